@@ -1,0 +1,87 @@
+* bias_start
+.include ../cells/rx_bias.sp
+.include ../cells/rx_ctle.sp
+.param vdd=1.8
+
+* supply ramps from 0 V, final value for the operating point
+vfast VDDFAST 0 dc {vdd} pwl(0 0 1u {vdd})
+vslow VDDSLOW 0 dc {vdd} pwl(0 0 100u {vdd})
+vbench VBENCH 0 {vdd}
+
+* CTLE inputs at the mean-light level, through the TIA output resistance
+vinput DRIVE 0 dc 0.5
+rinputp DRIVE INP 1k
+rinputn DRIVE INN 1k
+
+* CTLE code 0 and TEST_EN low through kit buffers
+vcontrol CONTROL_IN 0 dc 0
+xbuftrim CONTROL_IN 0 0 VBENCH VBENCH TRIM sky130_fd_sc_hd__buf_2
+xbuftest CONTROL_IN 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
+
+* TIA source stand-in, W = 125 um on VBT, drains held at 0.6 V
+vtiadrain TIADRAIN 0 dc 0.6
+
+* fast ramp: bias, CTLE through its supply probe, TIA source
+xbiasfast VDDFAST 0 VBPFAST VBTFAST rx_bias
+vctlefast VDDFAST CTLEFAST dc 0
+xctlefast CTLEFAST 0 INP INN OUTPFAST OUTNFAST VBPFAST TRIM TRIM TRIM TEST_EN rx_ctle
+xtiafast TIAFAST VBTFAST VDDFAST VDDFAST sky130_fd_pr__pfet_01v8 w=125 l=1 nf=10 ad=36.25 as=36.25 pd=255.8 ps=255.8
+vtiafast TIAFAST TIADRAIN dc 0
+
+* slow ramp: the same
+xbiasslow VDDSLOW 0 VBPSLOW VBTSLOW rx_bias
+vctleslow VDDSLOW CTLESLOW dc 0
+xctleslow CTLESLOW 0 INP INN OUTPSLOW OUTNSLOW VBPSLOW TRIM TRIM TRIM TEST_EN rx_ctle
+xtiaslow TIASLOW VBTSLOW VDDSLOW VDDSLOW sky130_fd_pr__pfet_01v8 w=125 l=1 nf=10 ad=36.25 as=36.25 pd=255.8 ps=255.8
+vtiaslow TIASLOW TIADRAIN dc 0
+
+.save i(vctlefast) i(vtiafast) i(vctleslow) i(vtiaslow)
+
+.control
+* live currents with the supplies at their final value
+op
+let ctle_fast_ua = 1e6 * i(vctlefast)
+let tia_fast_ua = 1e6 * i(vtiafast)
+let ctle_slow_ua = 1e6 * i(vctleslow)
+let tia_slow_ua = 1e6 * i(vtiaslow)
+echo "ctle_live_ua = $&ctle_fast_ua"
+echo "tia_live_ua = $&tia_fast_ua"
+set ctle_fast = "$&ctle_fast_ua"
+set tia_fast = "$&tia_fast_ua"
+set ctle_slow = "$&ctle_slow_ua"
+set tia_slow = "$&tia_slow_ua"
+
+* a dead operating point fails both rows: both currents above half their design values
+let alive = (ctle_fast_ua gt 66) & (tia_fast_ua gt 125) & (ctle_slow_ua gt 66) & (tia_slow_ua gt 125)
+set alive = "$&alive"
+
+tran 5n 110u 0 20n
+
+* last time either current is more than 5% from its live value
+let error_fast = max(abs(1e6 * i(vctlefast) / $ctle_fast - 1), abs(1e6 * i(vtiafast) / $tia_fast - 1))
+let error_slow = max(abs(1e6 * i(vctleslow) / $ctle_slow - 1), abs(1e6 * i(vtiaslow) / $tia_slow - 1))
+let outside_fast = (error_fast gt 0.05) * time
+let outside_slow = (error_slow gt 0.05) * time
+let last_fast = vecmax(outside_fast)
+let last_slow = vecmax(outside_slow)
+let end_time = time[length(time) - 1]
+
+* settling after the ramp ends; a current still outside at the end fails the row
+let fast_ramp_us = 1e6 * (last_fast - 1u)
+let slow_ramp_us = 1e6 * (last_slow - 100u)
+if fast_ramp_us lt 0
+  let fast_ramp_us = 0
+end
+if slow_ramp_us lt 0
+  let slow_ramp_us = 0
+end
+if (last_fast ge end_time) | ($alive eq 0)
+  let fast_ramp_us = 1e3
+end
+if (last_slow ge end_time) | ($alive eq 0)
+  let slow_ramp_us = 1e3
+end
+echo "fast_ramp_us = $&fast_ramp_us"
+echo "slow_ramp_us = $&slow_ramp_us"
+.endc
+.end

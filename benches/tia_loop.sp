@@ -1,0 +1,77 @@
+* tia_loop
+.include ../cells/rx_tia.sp
+.include ../cells/rx_ref.sp
+.include ../cells/rx_inj.sp
+.param vdd=1.8
+
+* supplies
+vdd VDD 0 {vdd}
+vbench VBENCH 0 {vdd}
+
+* VBT stand-in until rx_bias is in the bench
+xmbias VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+ibias VBT 0 20u
+
+* photodiode at the mean photocurrent
+ipd VDD IN dc 10u
+cpd IN VDD 1.6p
+
+* injector with TEST_EN low, tester not connected
+xbufen 0 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
+xbufdata 0 0 0 VBENCH VBENCH DATA sky130_fd_sc_hd__buf_2
+itester IINJ 0 0
+xinj VDD 0 IINJ DATA TEST_EN IN rx_inj
+
+* TIA with the averager
+xtia VDD 0 IN OUT VBT rx_tia
+xref 0 OUT REF rx_ref
+
+* CTLE input stand-in, gate of a 20/0.15 um PMOS, until rx_ctle is in the bench
+cctle OUT 0 30f
+
+* AC drive of IN and OUT, open at DC so the loop sets its own operating point
+vdrivein DRIVEIN 0 dc 0 ac 1
+vdriveout DRIVEOUT 0 dc 0 ac 0
+cdrivein DRIVEIN IN 1
+cdriveout DRIVEOUT OUT 1
+
+.control
+op
+let out_dc = v(out)
+let ref_error = abs(v(ref) - v(out))
+let in_dc = v(in)
+
+* drive IN, then OUT, with the other held at AC ground
+ac dec 20 100k 10G
+alter vdrivein ac=0
+alter vdriveout ac=1
+ac dec 20 100k 10G
+
+* The feedback resistor and the core are both inside rx_tia, so no series
+* probe can break the loop. Instead the two-port admittances at IN and OUT
+* are measured; the passive part is reciprocal, so y21 - y12 is the core's
+* transconductance, and the loop gain is its return ratio (Bode).
+let y11 = -ac1.i(vdrivein)
+let y21 = -ac1.i(vdriveout)
+let y12 = -ac2.i(vdrivein)
+let y22 = -ac2.i(vdriveout)
+let transconductance = y21 - y12
+let loop_gain = -transconductance * y12 / (y11 * y22 - y12 * y12)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 + 180 / pi * cph(loop_gain)
+settype notype loop_mag loop_phase
+meas ac crossover_hz when loop_mag=1 fall=1
+meas ac loop_phase_deg find loop_phase at=crossover_hz
+let dc_loop_gain = loop_mag[0]
+echo "operating point: IN $&op1.in_dc V, OUT $&op1.out_dc V, DC loop gain $&dc_loop_gain"
+
+* reject a false operating point, such as REF far from OUT
+if (op1.out_dc < 0.2) | (op1.out_dc > 1.0) | (op1.ref_error > 0.01)
+  echo "operating point out of range, phase margin not valid"
+  let pm = 0
+else
+  let pm = loop_phase_deg
+end
+echo "pm_deg = $&pm"
+.endc
+.end

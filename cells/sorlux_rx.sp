@@ -1,0 +1,19 @@
+* sorlux_rx top level
+.subckt sorlux_rx VDD VSS PD CLK DOUT TRIM0 TRIM1 TRIM2 TEST_EN IINJ INJ_DATA
+
+* bias
+xbias VDD VSS VBP VBT rx_bias
+
+* input stage and threshold
+xtia VDD VSS PD TIA_OUT VBT rx_tia
+xref VSS TIA_OUT REF rx_ref
+
+* equalizer, polarity so that light gives DOUT = 1
+xctle VDD VSS REF TIA_OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
+
+* decision
+xslicer VDD VSS EQP EQN CLK DOUT DOUTB rx_slicer
+
+* production test current
+xinj VDD VSS IINJ INJ_DATA TEST_EN PD rx_inj
+.ends sorlux_rx

@@ -1,0 +1,1 @@
+"""Bench measurements and simulation helpers of the sorlux-rx receiver."""

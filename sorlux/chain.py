@@ -1,0 +1,127 @@
+"""Whole-receiver bench circuit and the trim search"""
+
+import math
+
+import numpy as np
+
+from . import measure, ngspice
+
+LED_POLE = 500e3
+PHOTODIODE_CAP = 1.6e-12
+RESPONSIVITY = 0.4
+PEAK_POWER = 50e-6
+PEAK_CURRENT = RESPONSIVITY * PEAK_POWER
+BIT_TIME = 50e-9
+CODES = range(8)
+
+
+def bits_of(code):
+    if code not in CODES:
+        raise ValueError(f"trim code {code} is not 0 to 7")
+    return [(code >> k) & 1 for k in range(3)]
+
+
+def circuit(drive, clock, code=0, test_en=0, tester=0.0):
+    """The receiver with its bench around it: supplies, LED and photodiode models, and kit cells on every pin.
+
+    drive is the LED drive source's value (0 dark, 1 full light, so 0.5 is the mean), clock the clock source's.
+    code is a trim code, or None for the parameters trim_b0 to trim_b2 that an AC search alters."""
+    trim = [f"trim_b{k}" for k in range(3)] if code is None else bits_of(code)
+    led_cap = 1 / (2 * math.pi * 1e3 * LED_POLE)
+    lines = [
+        "* supplies, the IP's apart from the bench's",
+        "vip vdd_ip 0 {vdd}",
+        "vbench vdd_b 0 {vdd}",
+        "vcathode vdd_pd 0 {vdd}",
+        "",
+        "* LED and photodiode",
+        f"vled led_in 0 {drive}",
+        "rled led_in led 1k",
+        f"cled led 0 {led_cap:.6e}",
+        f"gpd vdd_pd pd led 0 {PEAK_CURRENT:.6e}",
+        f"cpd vdd_pd pd {PHOTODIODE_CAP:.6e}",
+        "",
+        "* static pins through kit cells",
+    ]
+    for name, level in (("trim0", trim[0]), ("trim1", trim[1]), ("trim2", trim[2]), ("test_en", test_en), ("inj_data", 0)):
+        lines += [f"v{name} {name}_in 0 {{{level}*vdd}}", f"xbuf_{name} {name}_in 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2"]
+    lines += [
+        "",
+        "* clock",
+        f"vclk clk_in 0 {clock}",
+        "xbuf_clk clk_in 0 0 vdd_b vdd_b clk sky130_fd_sc_hd__clkbuf_4",
+        "",
+        "* tester current out of IINJ",
+        f"itester iinj 0 {tester:.6e}",
+        "",
+        "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en iinj inj_data sorlux_rx",
+        "",
+        "* DOUT into a kit cell",
+        "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2",
+        "cload dout_buf 0 5f",
+    ]
+    return "\n".join(lines)
+
+
+def response(setting, codes=CODES):
+    """The chain's transimpedance from photocurrent to the slicer input, at each code: {code: (freq, mag, phase)}."""
+    body = [circuit("dc 0.5 ac 1", "dc 0", code=None), ".param trim_b0=0 trim_b1=0 trim_b2=0", ".control",
+            "set wr_vecnames", "set wr_singlescale", "save v(xdut.eqp) v(xdut.eqn)"]
+    for code in codes:
+        body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(bits_of(code))]
+        body += ["reset", "ac dec 40 10k 300meg",
+                 f"let h = (v(xdut.eqp) - v(xdut.eqn)) / {PEAK_CURRENT:.6e}",
+                 "let magnitude = mag(h)", "let phase = cph(h)", f"wrdata ac{code}.txt magnitude phase", "destroy all"]
+    body += [".endc"]
+    ngspice.run(setting, "trim_ac", setting.deck("chain AC over the trim codes", "\n".join(body)))
+    found = {}
+    for code in codes:
+        table = ngspice.read_table(setting.folder / f"ac{code}.txt")
+        for column in ("frequency", "magnitude", "phase"):
+            if column not in table:
+                raise ngspice.SimulationError(f"ac{code}.txt has no column {column}")
+        found[code] = tuple(np.array(table[column]) for column in ("frequency", "magnitude", "phase"))
+    return found
+
+
+def search(setting):
+    """Pick the flattest code by the bench's own AC run. Returns (code, {code: (bandwidth, flatness)}, responses)."""
+    curves = response(setting)
+    figures = {}
+    for code, (freq, mag, _) in curves.items():
+        try:
+            figures[code] = (measure.bandwidth(freq, mag), measure.flatness(freq, mag))
+        except measure.MeasureError as error:
+            print(f"code {code}: {error}", flush=True)
+            figures[code] = (math.nan, math.inf)
+        print(f"code {code}: bandwidth {figures[code][0] / 1e6:.2f} MHz, flatness {figures[code][1]:.2f} dB", flush=True)
+    measured = {code: pair for code, pair in figures.items() if math.isfinite(pair[0])}
+    return measure.pick_code(measured), figures, curves
+
+
+def group_delay(freq, phase, low=1e6, high=10e6):
+    """Mean group delay in s over low to high, from the continuous phase in radians."""
+    inside = (freq >= low) & (freq <= high)
+    if inside.sum() < 2:
+        raise measure.MeasureError("group delay: too few points in the band")
+    slope = np.polyfit(2 * math.pi * freq[inside], phase[inside], 1)[0]
+    return float(-slope)
+
+
+def prbs_drive(bits, start, edge=2e-9):
+    """A PWL LED drive: the mean until start, then one level a bit, with real edges."""
+    points = [(0.0, 0.5), (start, 0.5)]
+    level = 0.5
+    for n, bit in enumerate(bits):
+        when = start + n * BIT_TIME
+        if bit != level:
+            points += [(when, level), (when + edge, bit)]
+            level = bit
+    points.append((start + len(bits) * BIT_TIME, level))
+    return "pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
+
+
+def clock_source(phase, vdd):
+    """20 MHz bench clock, rising at phase plus whole bit times."""
+    return f"pulse(0 {vdd:g} {phase:.4e} 0.5n 0.5n {BIT_TIME / 2 - 0.5e-9:.4e} {BIT_TIME:.4e})"
+

@@ -1,0 +1,180 @@
+"""Receiver measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The data cannot give the figure asked for."""
+
+
+def _curve(x, y, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"{what}: the two columns differ in length or shape")
+    if x.size < 2:
+        raise MeasureError(f"{what}: fewer than two points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{what}: a value is not a finite number")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{what}: the sweep does not rise strictly")
+    return x, y
+
+
+def _gain_db(freq, mag, reference, what):
+    freq, mag = _curve(freq, mag, what)
+    if np.any(mag <= 0):
+        raise MeasureError(f"{what}: a magnitude is zero or negative")
+    if not freq[0] <= reference <= freq[-1]:
+        raise MeasureError(f"{what}: the sweep {freq[0]:g} to {freq[-1]:g} Hz does not hold the {reference:g} Hz reference")
+    level = np.interp(math.log10(reference), np.log10(freq), 20 * np.log10(mag))
+    return freq, 20 * np.log10(mag) - level
+
+
+def bandwidth(freq, mag, reference=100e3, drop_db=3.0):
+    """Frequency in Hz where the gain first falls drop_db below its value at the reference."""
+    freq, gain = _gain_db(freq, mag, reference, "bandwidth")
+    above = np.nonzero((freq > reference) & (gain < -drop_db))[0]
+    if not above.size:
+        raise MeasureError(f"bandwidth: the gain never falls {drop_db:g} dB below its {reference:g} Hz value up to {freq[-1]:g} Hz")
+    k = above[0]
+    if freq[k - 1] < reference:
+        return float(freq[k])
+    share = (-drop_db - gain[k - 1]) / (gain[k] - gain[k - 1])
+    return float(10 ** (math.log10(freq[k - 1]) + share * (math.log10(freq[k]) - math.log10(freq[k - 1]))))
+
+
+def flatness(freq, mag, low=100e3, high=5e6):
+    """Largest deviation in dB, either sign, from the gain at low, over low to high."""
+    freq, gain = _gain_db(freq, mag, low, "flatness")
+    if freq[-1] < high:
+        raise MeasureError(f"flatness: the sweep ends at {freq[-1]:g} Hz, below {high:g} Hz")
+    inside = gain[(freq >= low) & (freq <= high)]
+    end = np.interp(math.log10(high), np.log10(freq), gain)
+    return float(max(np.max(np.abs(inside), initial=0.0), abs(end)))
+
+
+def pick_code(results):
+    """The trim code with the flattest response; of equally flat codes, the one with more bandwidth.
+
+    results maps each code to (bandwidth in Hz, flatness in dB)."""
+    if not results:
+        raise MeasureError("trim: no code was measured")
+    for code, (band, flat) in results.items():
+        if not (math.isfinite(band) and math.isfinite(flat)):
+            raise MeasureError(f"trim: code {code} has no finite bandwidth and flatness")
+    return min(results, key=lambda code: (round(results[code][1], 6), -results[code][0]))
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level upwards (or downwards), linearly interpolated."""
+    t, v = _curve(t, v, "crossings")
+    above = v > level
+    starts = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    share = (level - v[starts]) / (v[starts + 1] - v[starts])
+    return t[starts] + share * (t[starts + 1] - t[starts])
+
+
+def sample(t, v, instants):
+    """Values of v at the given instants, which must lie inside the record."""
+    t, v = _curve(t, v, "sample")
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < t[0] or instants.max() > t[-1]):
+        raise MeasureError(f"sample: an instant lies outside the record {t[0]:g} to {t[-1]:g} s")
+    return np.interp(instants, t, v)
+
+
+def decisions(t, clock, out, vdd, after=0.0):
+    """Slicer decisions: the rising clock edges after a time, and the output read at the falling edge after each.
+
+    The slicer decides on the rising edge and holds its output until the next one, so the falling edge reads
+    a settled bit."""
+    rising = crossings(t, clock, vdd / 2, rising=True)
+    falling = crossings(t, clock, vdd / 2, rising=False)
+    instants, bits = [], []
+    for edge in rising[rising >= after]:
+        later = falling[falling > edge]
+        if not later.size:
+            break
+        instants.append(edge)
+        bits.append(int(sample(t, out, [later[0]])[0] > vdd / 2))
+    return np.array(instants), bits
+
+
+def align(received, sent, first, most_lag):
+    """The lag (0 to most_lag bits) at which received[k] best matches sent[k - lag], and its error count.
+
+    The received bits from first on are compared at every lag, so each lag compares the same bits."""
+    received = [int(bit) for bit in received]
+    sent = [int(bit) for bit in sent]
+    if any(bit not in (0, 1) for bit in received + sent):
+        raise MeasureError("align: a bit is neither 0 nor 1")
+    if not 0 <= most_lag <= first < len(received):
+        raise MeasureError(f"align: {len(received)} received bits, first {first} and lag {most_lag} leave none to compare")
+    if len(sent) < len(received):
+        raise MeasureError("align: fewer bits were sent than received")
+    best = None
+    for lag in range(most_lag + 1):
+        errors = sum(received[k] != sent[k - lag] for k in range(first, len(received)))
+        if best is None or errors < best[1]:
+            best = (lag, errors)
+    return best
+
+
+def eye_height(values, bits):
+    """Least value over the ones less the largest over the zeros; negative when the eye is shut."""
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits)
+    if values.shape != bits.shape or values.ndim != 1:
+        raise MeasureError("eye: values and bits differ in length")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("eye: a value is not a finite number")
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasureError("eye: the bits need both ones and zeros")
+    return float(values[bits == 1].min() - values[bits == 0].max())
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Average power in W of a supply current (drawn from the supply, so positive) over start to stop."""
+    t, current = _curve(t, current, "power")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"power: the window {start:g} to {stop:g} s is not inside the record")
+    if vdd <= 0:
+        raise MeasureError("power: the supply voltage must be positive")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    level = np.interp(grid, t, current)
+    average = float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
+    if average <= 0:
+        raise MeasureError("power: the supply delivers no current; check the sign of the current")
+    return average * vdd
+
+
+def offset_trip(instants, decisions, differences, transimpedance, turn):
+    """Input-referred offset current in A from a ramp up to turn and back down.
+
+    instants are the slicer's decision times, decisions its bits, and differences V(TIA_OUT) - V(REF) at
+    those instants. Light lowers TIA_OUT and gives a 1, so the trip on the up ramp is the first decision of 1,
+    and on the down ramp the first 0 after turn. Each trip voltage is divided by the transimpedance of the run,
+    and the two are averaged, which cancels the delay of the ramp."""
+    instants = np.asarray(instants, dtype=float)
+    decisions = np.asarray(decisions)
+    differences = np.asarray(differences, dtype=float)
+    if not instants.shape == decisions.shape == differences.shape or instants.ndim != 1:
+        raise MeasureError("offset: instants, decisions and differences differ in length")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(differences))):
+        raise MeasureError("offset: a value is not a finite number")
+    if not transimpedance > 0:
+        raise MeasureError("offset: the transimpedance must be positive")
+    if np.any(np.diff(instants) <= 0):
+        raise MeasureError("offset: the decision times do not rise")
+    trips = []
+    for leg, wanted in (((instants < turn), 1), ((instants >= turn), 0)):
+        if decisions[leg].size == 0 or decisions[leg][0] == wanted:
+            raise MeasureError(f"offset: the {'up' if wanted else 'down'} ramp does not start on the other decision")
+        flips = np.nonzero(leg & (decisions == wanted))[0]
+        if not flips.size:
+            raise MeasureError(f"offset: the slicer never gave {wanted} on the {'up' if wanted else 'down'} ramp")
+        trips.append(differences[flips[0]])
+    return float(-(trips[0] + trips[1]) / 2 / transimpedance)

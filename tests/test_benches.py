@@ -1,0 +1,75 @@
+"""Bench helpers: PRBS, tables, chain circuit"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sorlux import chain, ngspice
+from sorlux.prbs import prbs7
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_prbs7_period_and_balance():
+    bits = prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 254))
+
+
+def test_prbs7_starts_from_all_ones():
+    assert prbs7(8) == [0, 0, 0, 0, 0, 0, 1, 0]
+
+
+def test_prbs7_bad_state_fails():
+    with pytest.raises(ValueError):
+        prbs7(10, state=0)
+
+
+def test_read_table_good():
+    table = ngspice.read_table(CASES / "wrdata_good.txt")
+    assert table["frequency"] == [1e4, 1e5, 1e6]
+    assert table["magnitude"][2] == 1.8e4
+
+
+@pytest.mark.parametrize("name, words", [("wrdata_ragged.txt", "columns"), ("wrdata_garbled.txt", "not a number"),
+                                         ("wrdata_header_only.txt", "no data"), ("absent.txt", "no such")])
+def test_read_table_bad_fails(name, words):
+    with pytest.raises(ngspice.SimulationError, match=words):
+        ngspice.read_table(CASES / name)
+
+
+def test_setting_outside_signoff_fails():
+    with pytest.raises(ngspice.SimulationError, match="SIGNOFF_DIR"):
+        ngspice.Setting({})
+
+
+def test_trim_bits():
+    assert chain.bits_of(6) == [0, 1, 1]
+    assert chain.bits_of(1) == [1, 0, 0]
+    with pytest.raises(ValueError):
+        chain.bits_of(8)
+
+
+def test_group_delay_of_pure_delay():
+    freq = np.logspace(5, 8, 301)
+    assert chain.group_delay(freq, -2 * math.pi * freq * 37e-9) == pytest.approx(37e-9, rel=1e-6)
+
+
+def test_prbs_drive_levels_and_edges():
+    text = chain.prbs_drive([1, 1, 0], 100e-9)
+    numbers = [float(word) for word in text[4:-1].split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    assert points[0] == (0.0, 0.5)
+    assert (100e-9, 0.5) in points and (102e-9, 1.0) in points
+    assert (200e-9, 1.0) in points and (202e-9, 0.0) in points
+    assert all(b[0] >= a[0] for a, b in zip(points, points[1:]))
+
+
+def test_circuit_polarity_and_pins():
+    text = chain.circuit("dc 0.5", "dc 0", code=5)
+    assert "gpd vdd_pd pd led 0" in text
+    assert "vtrim0 trim0_in 0 {1*vdd}" in text and "vtrim1 trim1_in 0 {0*vdd}" in text and "vtrim2 trim2_in 0 {1*vdd}" in text
+    assert "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en iinj inj_data sorlux_rx" in text

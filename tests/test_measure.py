@@ -1,0 +1,251 @@
+"""Receiver measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+from sorlux import measure
+from sorlux.measure import MeasureError
+from sorlux.prbs import prbs7
+
+FREQ = np.logspace(4, 9, 801)
+
+
+def single_pole(pole, gain=1.0):
+    return gain / np.sqrt(1 + (FREQ / pole) ** 2)
+
+
+# bandwidth
+
+def test_bandwidth_of_single_pole():
+    assert measure.bandwidth(FREQ, single_pole(10e6)) == pytest.approx(10e6, rel=0.01)
+
+
+def test_bandwidth_ignores_gain():
+    assert measure.bandwidth(FREQ, single_pole(20e6, gain=6e3)) == pytest.approx(20e6, rel=0.01)
+
+
+def test_bandwidth_after_peaking():
+    peaked = single_pole(15e6) * (1 + 0.3 * np.exp(-((np.log10(FREQ) - 7.0) / 0.2) ** 2))
+    found = measure.bandwidth(FREQ, peaked)
+    assert 16e6 < found < 25e6
+
+
+def test_bandwidth_never_falling_fails():
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.bandwidth(FREQ, np.ones_like(FREQ))
+
+
+def test_bandwidth_reference_outside_sweep_fails():
+    with pytest.raises(MeasureError, match="reference"):
+        measure.bandwidth(FREQ[FREQ > 1e6], single_pole(10e6)[FREQ > 1e6])
+
+
+def test_bandwidth_garbled_input_fails():
+    mag = single_pole(10e6)
+    mag[100] = math.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.bandwidth(FREQ, mag)
+    with pytest.raises(MeasureError, match="rise"):
+        measure.bandwidth(FREQ[::-1], single_pole(10e6)[::-1])
+    with pytest.raises(MeasureError, match="length"):
+        measure.bandwidth(FREQ, single_pole(10e6)[:-1])
+
+
+# flatness
+
+def bump(height_db, centre=2e6):
+    return 10 ** (height_db * np.exp(-((np.log10(FREQ) - math.log10(centre)) / 0.1) ** 2) / 20)
+
+
+def test_flatness_of_bump_and_dip():
+    assert measure.flatness(FREQ, bump(1.5)) == pytest.approx(1.5, abs=0.02)
+    assert measure.flatness(FREQ, bump(-2.5)) == pytest.approx(2.5, abs=0.02)
+
+
+def test_flatness_outside_band_ignored():
+    assert measure.flatness(FREQ, bump(6.0, centre=40e6)) < 0.01
+
+
+def test_flatness_needs_whole_band():
+    inside = FREQ < 3e6
+    with pytest.raises(MeasureError, match="ends"):
+        measure.flatness(FREQ[inside], bump(1.0)[inside])
+
+
+# trim choice
+
+def test_pick_code_flattest_in_both_orders():
+    assert measure.pick_code({2: (12e6, 1.5), 5: (15e6, 0.5)}) == 5
+    assert measure.pick_code({5: (15e6, 0.5), 2: (12e6, 1.5)}) == 5
+    assert measure.pick_code({2: (15e6, 0.5), 5: (12e6, 1.5)}) == 2
+
+
+def test_pick_code_tie_takes_bandwidth_in_both_orders():
+    assert measure.pick_code({1: (11e6, 0.7), 6: (14e6, 0.7)}) == 6
+    assert measure.pick_code({6: (11e6, 0.7), 1: (14e6, 0.7)}) == 1
+
+
+def test_pick_code_bad_input_fails():
+    with pytest.raises(MeasureError, match="no code"):
+        measure.pick_code({})
+    with pytest.raises(MeasureError, match="finite"):
+        measure.pick_code({0: (math.nan, 1.0), 1: (12e6, 0.5)})
+
+
+# crossings and sampling
+
+def test_crossings_of_sine():
+    t = np.linspace(0, 3e-6, 30001)
+    v = 0.9 + 0.9 * np.sin(2 * math.pi * 1e6 * t + 0.1)
+    rising = measure.crossings(t, v, 0.9, rising=True)
+    falling = measure.crossings(t, v, 0.9, rising=False)
+    assert rising == pytest.approx([1e-6 - 0.1 / (2 * math.pi * 1e6) + k * 1e-6 for k in range(3)], abs=1e-10)
+    assert falling == pytest.approx([0.5e-6 - 0.1 / (2 * math.pi * 1e6) + k * 1e-6 for k in range(3)], abs=1e-10)
+
+
+def test_sample_outside_record_fails():
+    with pytest.raises(MeasureError, match="outside"):
+        measure.sample([0, 1], [0, 1], [2])
+    assert measure.sample([0, 1], [0, 2], [0.25]) == pytest.approx([0.5])
+
+
+# error count against the known pattern
+
+def test_align_finds_latency():
+    sent = prbs7(154)
+    received = [0, 1, 1] + sent[:151]
+    assert measure.align(received, sent, 27, 8) == (3, 0)
+
+
+def test_align_counts_one_error():
+    sent = prbs7(154)
+    received = [1] * 2 + sent[:152]
+    received[100] ^= 1
+    assert measure.align(received, sent, 27, 8) == (2, 1)
+
+
+def test_align_stuck_outputs_fail():
+    sent = prbs7(154)
+    assert measure.align([0] * 154, sent, 27, 8)[1] == 64
+    assert measure.align([1] * 154, sent, 27, 8)[1] == 63
+
+
+def test_align_inverted_output_fails():
+    sent = prbs7(154)
+    assert measure.align([1 - bit for bit in sent], sent, 27, 8)[1] > 40
+
+
+def test_align_bad_input_fails():
+    with pytest.raises(MeasureError, match="neither"):
+        measure.align([2] * 20, [0] * 20, 10, 4)
+    with pytest.raises(MeasureError, match="none to compare"):
+        measure.align([0] * 10, [0] * 10, 10, 4)
+    with pytest.raises(MeasureError, match="fewer"):
+        measure.align([0] * 20, [0] * 19, 10, 4)
+
+
+# eye height
+
+def test_eye_height_known():
+    values = [0.060, 0.052, -0.050, -0.041, 0.070]
+    bits = [1, 1, 0, 0, 1]
+    assert measure.eye_height(values, bits) == pytest.approx(0.093)
+
+
+def test_eye_height_swapped_bits_negative():
+    values = [0.060, 0.052, -0.050, -0.041, 0.070]
+    assert measure.eye_height(values, [0, 0, 1, 1, 0]) == pytest.approx(-0.120)
+
+
+def test_eye_height_bad_input_fails():
+    with pytest.raises(MeasureError, match="both"):
+        measure.eye_height([0.1, 0.2], [1, 1])
+    with pytest.raises(MeasureError, match="length"):
+        measure.eye_height([0.1, 0.2], [1, 0, 1])
+    with pytest.raises(MeasureError, match="finite"):
+        measure.eye_height([0.1, math.nan], [1, 0])
+
+
+# power
+
+def test_power_constant_and_ramp():
+    t = np.linspace(0, 1e-6, 101)
+    assert measure.mean_power(t, np.full_like(t, 100e-6), 1.8, 0, 1e-6) == pytest.approx(180e-6)
+    assert measure.mean_power(t, 200e-6 * t / 1e-6, 1.8, 0, 1e-6) == pytest.approx(180e-6)
+    assert measure.mean_power(t, 200e-6 * t / 1e-6, 1.8, 0.5e-6, 1e-6) == pytest.approx(270e-6)
+
+
+def test_power_wrong_sign_or_window_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.mean_power(t, np.full_like(t, -100e-6), 1.8, 0, 1e-6)
+    with pytest.raises(MeasureError, match="window"):
+        measure.mean_power(t, np.full_like(t, 100e-6), 1.8, 0, 2e-6)
+
+
+# offset trip
+
+def ramp_record(offset, transimpedance=18e3, delay=1):
+    """Decisions of an ideal slicer on a +-6 uA ramp up and back, deciding late by delay clocks."""
+    instants = np.arange(0, 4e-6, 50e-9)
+    current = np.where(instants < 2e-6, -6e-6 + 12e-6 * instants / 2e-6, 6e-6 - 12e-6 * (instants - 2e-6) / 2e-6)
+    difference = -transimpedance * current
+    decided = (current > offset).astype(int)
+    late = np.concatenate((decided[:delay], decided[:-delay])) if delay else decided
+    return instants, late, difference
+
+
+@pytest.mark.parametrize("offset", [1.03e-6, -0.71e-6, 0.02e-6])
+def test_offset_trip_known(offset):
+    instants, decisions, difference = ramp_record(offset)
+    assert measure.offset_trip(instants, decisions, difference, 18e3, 2e-6) == pytest.approx(offset, abs=0.15e-6)
+
+
+def test_offset_trip_uses_transimpedance():
+    instants, decisions, difference = ramp_record(1.03e-6, transimpedance=9e3)
+    assert measure.offset_trip(instants, decisions, difference, 9e3, 2e-6) == pytest.approx(1.03e-6, abs=0.1e-6)
+    assert measure.offset_trip(instants, decisions, difference, 18e3, 2e-6) == pytest.approx(0.515e-6, abs=0.05e-6)
+
+
+def test_offset_trip_no_flip_fails():
+    instants, decisions, difference = ramp_record(7e-6)
+    with pytest.raises(MeasureError, match="never"):
+        measure.offset_trip(instants, decisions, difference, 18e3, 2e-6)
+
+
+def test_offset_trip_bad_input_fails():
+    instants, decisions, difference = ramp_record(0.0)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.offset_trip(instants, decisions, difference, -18e3, 2e-6)
+    with pytest.raises(MeasureError, match="length"):
+        measure.offset_trip(instants[:-1], decisions, difference, 18e3, 2e-6)
+    with pytest.raises(MeasureError, match="other decision"):
+        measure.offset_trip(instants, 1 - decisions, difference, 18e3, 2e-6)
+
+
+# decisions
+
+def clocked(bits, vdd=1.8, period=50e-9, latency=10e-9):
+    """A clock and an output that takes each bit latency after the rising edge, on a fine grid."""
+    t = np.arange(0, (len(bits) + 1) * period, 0.1e-9)
+    clock = np.where((t % period) < period / 2, vdd, 0.0)
+    index = np.floor((t - latency) / period).astype(int)
+    out = np.where(index >= 0, np.array(bits + [bits[-1]])[np.clip(index, 0, len(bits))], 0) * vdd
+    return t, clock, out
+
+
+def test_decisions_read_each_bit():
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    t, clock, out = clocked(bits)
+    instants, found = measure.decisions(t, clock, out, 1.8, after=1e-9)
+    assert found[:7] == bits[1:]
+    assert instants[0] == pytest.approx(50e-9, abs=0.2e-9)
+
+
+def test_decisions_on_falling_clock_differ():
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    t, clock, out = clocked(bits)
+    _, found = measure.decisions(t, 1.8 - clock, out, 1.8, after=1e-9)
+    assert found[:7] != bits[1:]
