@@ -155,9 +155,10 @@ def offset_trip(instants, decisions, differences, transimpedance, turn):
     """Input-referred offset current in A from a ramp up to turn and back down.
 
     instants are the slicer's decision times, decisions its bits, and differences V(TIA_OUT) - V(REF) at
-    those instants. Light lowers TIA_OUT and gives a 1, so the trip on the up ramp is the first decision of 1,
-    and on the down ramp the first 0 after turn. Each trip voltage is divided by the transimpedance of the run,
-    and the two are averaged, which cancels the delay of the ramp."""
+    those instants. Light lowers TIA_OUT and gives a 1, so the up ramp goes from 0 to 1 and the down ramp back.
+    Where the decisions dither near the trip, the flip is the middle of that window: the mean of the differences
+    at the first new decision and at the last old one. Each trip voltage is divided by the transimpedance of the
+    run, and the two are averaged, which cancels the delay of the ramp."""
     instants = np.asarray(instants, dtype=float)
     decisions = np.asarray(decisions)
     differences = np.asarray(differences, dtype=float)
@@ -170,11 +171,13 @@ def offset_trip(instants, decisions, differences, transimpedance, turn):
     if np.any(np.diff(instants) <= 0):
         raise MeasureError("offset: the decision times do not rise")
     trips = []
-    for leg, wanted in (((instants < turn), 1), ((instants >= turn), 0)):
-        if decisions[leg].size == 0 or decisions[leg][0] == wanted:
-            raise MeasureError(f"offset: the {'up' if wanted else 'down'} ramp does not start on the other decision")
-        flips = np.nonzero(leg & (decisions == wanted))[0]
-        if not flips.size:
-            raise MeasureError(f"offset: the slicer never gave {wanted} on the {'up' if wanted else 'down'} ramp")
-        trips.append(differences[flips[0]])
+    for leg, new, name in (((instants < turn), 1, "up"), ((instants >= turn), 0, "down")):
+        bits, values = decisions[leg], differences[leg]
+        if not bits.size or bits[-1] != new:
+            raise MeasureError(f"offset: the slicer does not end the {name} ramp on {new}")
+        old = np.nonzero(bits != new)[0]
+        if not old.size:
+            raise MeasureError(f"offset: the slicer never gave {1 - new} on the {name} ramp, so it never flipped")
+        first_new = np.nonzero(bits == new)[0][0]
+        trips.append((values[first_new] + values[old[-1]]) / 2)
     return float(-(trips[0] + trips[1]) / 2 / transimpedance)

@@ -211,8 +211,24 @@ def test_offset_trip_uses_transimpedance():
 
 def test_offset_trip_no_flip_fails():
     instants, decisions, difference = ramp_record(7e-6)
-    with pytest.raises(MeasureError, match="never"):
+    with pytest.raises(MeasureError, match="does not end"):
         measure.offset_trip(instants, decisions, difference, 18e3, 2e-6)
+    instants, decisions, difference = ramp_record(-7e-6)
+    with pytest.raises(MeasureError, match="never flipped"):
+        measure.offset_trip(instants, decisions, difference, 18e3, 2e-6)
+
+
+def test_offset_trip_dither_takes_window_centre():
+    instants, decisions, difference = ramp_record(1.03e-6)
+    clean = measure.offset_trip(instants, decisions, difference, 18e3, 2e-6)
+    up = int(np.nonzero(decisions == 1)[0][0])
+    down = int(np.nonzero((instants >= 2e-6) & (decisions == 0))[0][0])
+    dithered = decisions.copy()
+    dithered[[up - 3, up - 1, up + 2, down - 3, down - 1, down + 2]] ^= 1
+    assert measure.offset_trip(instants, dithered, difference, 18e3, 2e-6) == pytest.approx(clean, abs=0.05e-6)
+    one_sided = decisions.copy()
+    one_sided[[up - 4, up - 3, up - 2]] = 1
+    assert measure.offset_trip(instants, one_sided, difference, 18e3, 2e-6) < clean - 0.15e-6
 
 
 def test_offset_trip_bad_input_fails():
@@ -221,7 +237,7 @@ def test_offset_trip_bad_input_fails():
         measure.offset_trip(instants, decisions, difference, -18e3, 2e-6)
     with pytest.raises(MeasureError, match="length"):
         measure.offset_trip(instants[:-1], decisions, difference, 18e3, 2e-6)
-    with pytest.raises(MeasureError, match="other decision"):
+    with pytest.raises(MeasureError, match="does not end"):
         measure.offset_trip(instants, 1 - decisions, difference, 18e3, 2e-6)
 
 
