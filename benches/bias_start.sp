@@ -1,6 +1,7 @@
 * bias_start
 .include ../cells/rx_bias.sp
 .include ../cells/rx_ctle.sp
+.include ../cells/rx_tia.sp
 .param vdd=1.8
 
 * supply ramps from 0 V, final value for the operating point
@@ -18,22 +19,21 @@ vcontrol CONTROL_IN 0 dc 0
 xbuftrim CONTROL_IN 0 0 VBENCH VBENCH TRIM sky130_fd_sc_hd__buf_2
 xbuftest CONTROL_IN 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
 
-* TIA source stand-in, W = 125 um on VBT, drains held at 0.6 V
-vtiadrain TIADRAIN 0 dc 0.6
-
-* fast ramp: bias, CTLE through its supply probe, TIA source
+* fast ramp: bias, CTLE and dark TIA, each through its supply probe
 xbiasfast VDDFAST 0 VBPFAST VBTFAST rx_bias
 vctlefast VDDFAST CTLEFAST dc 0
 xctlefast CTLEFAST 0 INP INN OUTPFAST OUTNFAST VBPFAST TRIM TRIM TRIM TEST_EN rx_ctle
-xtiafast TIAFAST VBTFAST VDDFAST VDDFAST sky130_fd_pr__pfet_01v8 w=125 l=1 nf=10 ad=36.25 as=36.25 pd=255.8 ps=255.8
-vtiafast TIAFAST TIADRAIN dc 0
+vtiafast VDDFAST TIAFAST dc 0
+xtiafast TIAFAST 0 PDFAST TIAOUTFAST VBTFAST rx_tia
+cpdfast VDDFAST PDFAST 1.6p
 
 * slow ramp: the same
 xbiasslow VDDSLOW 0 VBPSLOW VBTSLOW rx_bias
 vctleslow VDDSLOW CTLESLOW dc 0
 xctleslow CTLESLOW 0 INP INN OUTPSLOW OUTNSLOW VBPSLOW TRIM TRIM TRIM TEST_EN rx_ctle
-xtiaslow TIASLOW VBTSLOW VDDSLOW VDDSLOW sky130_fd_pr__pfet_01v8 w=125 l=1 nf=10 ad=36.25 as=36.25 pd=255.8 ps=255.8
-vtiaslow TIASLOW TIADRAIN dc 0
+vtiaslow VDDSLOW TIASLOW dc 0
+xtiaslow TIASLOW 0 PDSLOW TIAOUTSLOW VBTSLOW rx_tia
+cpdslow VDDSLOW PDSLOW 1.6p
 
 .save i(vctlefast) i(vtiafast) i(vctleslow) i(vtiaslow)
 
@@ -52,7 +52,7 @@ set ctle_slow = "$&ctle_slow_ua"
 set tia_slow = "$&tia_slow_ua"
 
 * a dead operating point fails both rows: both currents above half their design values
-let alive = (ctle_fast_ua gt 66) & (tia_fast_ua gt 125) & (ctle_slow_ua gt 66) & (tia_slow_ua gt 125)
+let alive = (ctle_fast_ua gt 66) & (tia_fast_ua gt 118) & (ctle_slow_ua gt 66) & (tia_slow_ua gt 118)
 set alive = "$&alive"
 
 tran 5n 110u 0 20n

@@ -1,6 +1,7 @@
-* ctle_peak
+CTLE peaking over the trim codes
 .include ../cells/rx_bias.sp
 .include ../cells/rx_ctle.sp
+.include ../cells/rx_slicer.sp
 .param vdd=1.8
 
 * supplies
@@ -26,10 +27,11 @@ xbuftrim1 TRIM1_IN 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
 xbuftrim2 TRIM2_IN 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbuftest TEST_IN 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
 
-* equalizer with the slicer input stand-in, 55 fF a side
+* equalizer loaded by the slicer in reset
 xctle VDD 0 INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
-cslicerp OUTP 0 55f
-cslicern OUTN 0 55f
+xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
+xslicer VDD 0 OUTP OUTN CLK DOUT DOUTB rx_slicer
+xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2
 
 .control
 * check that the bias is alive: supply current and output common mode

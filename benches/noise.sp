@@ -34,7 +34,6 @@ xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2
 cload dout_buf 0 5f
 
 .control
-save v(xdut.eqp) v(xdut.eqn)
 ac lin 1 1meg 1meg
 let passband_kohm = mag(v(xdut.eqp) - v(xdut.eqn)) / 20u / 1000
 print passband_kohm

@@ -1,16 +1,18 @@
-* tia_loop
+TIA loop gain with its real loads
+.include ../cells/rx_bias.sp
 .include ../cells/rx_tia.sp
 .include ../cells/rx_ref.sp
 .include ../cells/rx_inj.sp
+.include ../cells/rx_ctle.sp
+.include ../cells/rx_slicer.sp
 .param vdd=1.8
 
 * supplies
 vdd VDD 0 {vdd}
 vbench VBENCH 0 {vdd}
 
-* VBT stand-in until rx_bias is in the bench
-xmbias VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-ibias VBT 0 20u
+* bias
+xbias VDD 0 VBP VBT rx_bias
 
 * photodiode at the mean photocurrent
 ipd VDD IN dc 10u
@@ -26,8 +28,14 @@ xinj VDD 0 IINJ DATA TEST_EN IN rx_inj
 xtia VDD 0 IN OUT VBT rx_tia
 xref 0 OUT REF rx_ref
 
-* CTLE input stand-in, gate of a 20/0.15 um PMOS, until rx_ctle is in the bench
-cctle OUT 0 30f
+* CTLE at the mid code with TEST_EN low, loaded by the slicer in reset
+xbuftrim0 VBENCH 0 0 VBENCH VBENCH TRIM0 sky130_fd_sc_hd__buf_2
+xbuftrim1 VBENCH 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
+xbuftrim2 0 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
+xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
+xctle VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
+xslicer VDD 0 EQP EQN CLK DOUT DOUTB rx_slicer
+xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2
 
 * AC drive of IN and OUT, open at DC so the loop sets its own operating point
 vdrivein DRIVEIN 0 dc 0 ac 1
