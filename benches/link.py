@@ -17,6 +17,7 @@ MOST_LAG = 8
 START = 100e-9
 STEP_AT = 20e-9
 STEP_CHECK = (1.0e-6, 1.5e-6)
+SCAN_STEP = 0.5e-9
 REF_START_LIMIT = 5e-3
 SAVED = ["clk", "dout", "difference", "ref", "tia_out", "supply"]
 
@@ -45,11 +46,16 @@ def main():
     setting = ngspice.Setting()
     vdd = setting.vdd
     print(f"link: trim search at {setting.corner}", flush=True)
-    code, _, curves = chain.search(setting)
-    freq, _, phase = curves[code]
-    delay = chain.group_delay(freq, phase)
-    offset = (delay + chain.BIT_TIME / 2) % chain.BIT_TIME
-    print(f"link: code {code}, group delay {delay * 1e9:.1f} ns, clock {offset * 1e9:.1f} ns into each bit", flush=True)
+    code, _, _ = chain.search(setting)
+    sent = prbs7(SENT)
+    first = SENT - COMPARED
+
+    print(f"link: code {code}, eye scan with the slicer idle", flush=True)
+    idle = transient(setting, "idle", chain.prbs_drive(sent, START), "dc 0", code, START + (SENT + 1) * chain.BIT_TIME)
+    idle_eye, latency, offset = measure.eye_scan(idle["time"], idle["difference"], sent, START, chain.BIT_TIME,
+                                                 first, MOST_LAG, SCAN_STEP)
+    print(f"link: widest idle eye {idle_eye * 1e3:.1f} mV, {latency} bits late, clock {offset * 1e9:.1f} ns into each bit",
+          flush=True)
 
     print("link: DC light step", flush=True)
     step = transient(setting, "step", f"pwl(0 0.5 {STEP_AT:.3e} 0.5 {STEP_AT + 2e-9:.3e} 1)",
@@ -62,7 +68,6 @@ def main():
     print(f"link: {len(bits)} decisions under full light, {step_errors} of them 0", flush=True)
 
     print("link: PRBS7 at 20 Mb/s", flush=True)
-    sent = prbs7(SENT)
     stop = START + (SENT + 1) * chain.BIT_TIME + offset
     table = transient(setting, "prbs", chain.prbs_drive(sent, START), chain.clock_source(START + offset, vdd), code, stop)
     instants, received = measure.decisions(table["time"], table["clk"], table["dout"], vdd, START)
@@ -70,20 +75,23 @@ def main():
     if len(received) < SENT or list(slots[:SENT]) != list(range(SENT)):
         raise measure.MeasureError(f"link: {len(received)} decisions do not fill the {SENT} bit slots one each")
     received = received[:SENT]
-    first = SENT - COMPARED
+    late = measure.late_bits(table["time"], table["clk"], table["dout"], vdd, instants[:SENT])
+    hold_errors = sum(early != held for early, held in zip(received, late))
     lag, errors = measure.align(received, sent, first, MOST_LAG)
     values = measure.sample(table["time"], table["difference"], instants[first:SENT])
     expected = [sent[k - lag] for k in range(first, SENT)]
     eye = measure.eye_height(values, expected)
     power = measure.mean_power(table["time"], table["supply"], vdd, START, START + SENT * chain.BIT_TIME)
-    print(f"link: latency {lag} bits, {errors} errors in {COMPARED} bits, {step_errors} in the step", flush=True)
+    print(f"link: latency {lag} bits, {errors} errors in {COMPARED} bits, {step_errors} in the step, "
+          f"{hold_errors} decisions not held through reset", flush=True)
 
     print(f"code = {code}")
     print(f"eye_mv = {eye * 1e3:.3f}")
-    print(f"errors = {errors + step_errors}")
+    print(f"errors = {errors + step_errors + hold_errors}")
     print(f"bits = {COMPARED}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"latency_bits = {lag}")
+    print(f"idle_eye_mv = {idle_eye * 1e3:.3f}")
 
 
 if __name__ == "__main__":

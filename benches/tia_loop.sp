@@ -81,5 +81,11 @@ else
   let pm = loop_phase_deg
 end
 echo "pm_deg = $&pm"
+
+* OUT with no light, which the CTLE's headroom needs at 0.65 V or less
+alter ipd dc=0
+op
+let dark_out_v = v(out)
+echo "dark_out_v = $&dark_out_v"
 .endc
 .end

@@ -99,15 +99,6 @@ def search(setting):
     return measure.pick_code(measured), figures, curves
 
 
-def group_delay(freq, phase, low=1e6, high=10e6):
-    """Mean group delay in s over low to high, from the continuous phase in radians."""
-    inside = (freq >= low) & (freq <= high)
-    if inside.sum() < 2:
-        raise measure.MeasureError("group delay: too few points in the band")
-    slope = np.polyfit(2 * math.pi * freq[inside], phase[inside], 1)[0]
-    return float(-slope)
-
-
 def prbs_drive(bits, start, edge=2e-9):
     """A PWL LED drive: the mean until start, then one level a bit, with real edges."""
     points = [(0.0, 0.5), (start, 0.5)]

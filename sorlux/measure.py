@@ -103,6 +103,18 @@ def decisions(t, clock, out, vdd, after=0.0):
     return np.array(instants), bits
 
 
+def late_bits(t, clock, out, vdd, instants, margin=1e-9):
+    """The output read margin before the rising edge that follows each decision, to show that it held."""
+    rising = crossings(t, clock, vdd / 2, rising=True)
+    bits = []
+    for instant in instants:
+        later = rising[rising > instant]
+        if not later.size:
+            raise MeasureError("late bits: a decision has no rising edge after it")
+        bits.append(int(sample(t, out, [later[0] - margin])[0] > vdd / 2))
+    return bits
+
+
 def align(received, sent, first, most_lag):
     """The lag (0 to most_lag bits) at which received[k] best matches sent[k - lag], and its error count.
 
@@ -134,6 +146,27 @@ def eye_height(values, bits):
     if not (np.any(bits == 1) and np.any(bits == 0)):
         raise MeasureError("eye: the bits need both ones and zeros")
     return float(values[bits == 1].min() - values[bits == 0].max())
+
+
+def eye_scan(t, v, bits, start, bit_time, first, most_latency, step):
+    """The sampling point with the widest eye in a record taken with the slicer idle.
+
+    Bit n of bits is sent from start + n bit_time. Each latency of whole bits and each phase within a bit, in
+    steps of step, samples bits first to the end; the result is (eye, latency, phase) of the widest."""
+    t, v = _curve(t, v, "eye scan")
+    if not 0 <= most_latency <= first < len(bits):
+        raise MeasureError("eye scan: the first compared bit must leave room for the latency")
+    last = len(bits) - most_latency
+    if start + (last + most_latency) * bit_time > t[-1]:
+        raise MeasureError("eye scan: the record ends before the last bit")
+    best = None
+    for latency in range(most_latency + 1):
+        for phase in np.arange(0.0, bit_time, step):
+            instants = start + (np.arange(first, last) + latency) * bit_time + phase
+            eye = eye_height(np.interp(instants, t, v), np.asarray(bits[first:last]))
+            if best is None or eye > best[0]:
+                best = (eye, latency, float(phase))
+    return best
 
 
 def mean_power(t, current, vdd, start, stop):

@@ -53,11 +53,6 @@ def test_trim_bits():
         chain.bits_of(8)
 
 
-def test_group_delay_of_pure_delay():
-    freq = np.logspace(5, 8, 301)
-    assert chain.group_delay(freq, -2 * math.pi * freq * 37e-9) == pytest.approx(37e-9, rel=1e-6)
-
-
 def test_prbs_drive_levels_and_edges():
     text = chain.prbs_drive([1, 1, 0], 100e-9)
     numbers = [float(word) for word in text[4:-1].split()]

@@ -265,3 +265,49 @@ def test_decisions_on_falling_clock_differ():
     t, clock, out = clocked(bits)
     _, found = measure.decisions(t, 1.8 - clock, out, 1.8, after=1e-9)
     assert found[:7] != bits[1:]
+
+
+# eye scan
+
+def smoothed_record(bits, delay, bit_time=50e-9, start=100e-9, amplitude=0.05):
+    """A bipolar NRZ record through a first-order filter, delayed by a known time."""
+    t = np.arange(0, start + (len(bits) + 4) * bit_time, 0.25e-9)
+    level = np.zeros_like(t)
+    index = np.floor((t - start - delay) / bit_time).astype(int)
+    inside = (index >= 0) & (index < len(bits))
+    level[inside] = amplitude * (2 * np.array(bits)[index[inside]] - 1)
+    out = np.zeros_like(t)
+    for k in range(1, len(t)):
+        out[k] = out[k - 1] + (level[k] - out[k - 1]) * 0.25e-9 / 8e-9
+    return t, out
+
+
+def test_eye_scan_finds_late_centre():
+    bits = prbs7(60)
+    t, v = smoothed_record(bits, delay=62e-9)
+    eye, latency, phase = measure.eye_scan(t, v, bits, 100e-9, 50e-9, 10, 3, 1e-9)
+    assert 62e-9 + 25e-9 <= latency * 50e-9 + phase <= 62e-9 + 50e-9
+    assert eye == pytest.approx(0.1, abs=0.01)
+
+
+def test_eye_scan_short_record_fails():
+    bits = prbs7(60)
+    t, v = smoothed_record(bits, delay=10e-9)
+    with pytest.raises(MeasureError, match="ends"):
+        measure.eye_scan(t[: len(t) // 2], v[: len(t) // 2], bits, 100e-9, 50e-9, 10, 3, 1e-9)
+
+
+def test_late_bits_hold_and_reset_low():
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    t, clock, out = clocked(bits)
+    instants, found = measure.decisions(t, clock, out, 1.8, after=1e-9)
+    assert measure.late_bits(t, clock, out, 1.8, instants[:-1]) == found[:-1]
+    dropped = np.where(clock > 0.9, out, 0.0)
+    assert measure.late_bits(t, clock, dropped, 1.8, instants[:-1]) == [0] * (len(instants) - 1)
+
+
+def test_late_bits_without_next_edge_fails():
+    t, clock, out = clocked([1, 0, 1])
+    instants, _ = measure.decisions(t, clock, out, 1.8, after=1e-9)
+    with pytest.raises(MeasureError, match="no rising edge"):
+        measure.late_bits(t, clock, out, 1.8, instants)

@@ -21,3 +21,38 @@ Both VBT sources drive current into the feedback network, so the noise of the bi
 
 ### OUT too high at ss_cold with low resistors
 In the crossing of ss_cold with the low resistor corner OUT sat at 0.655 V with no light. Raising R1 from 1.2 to 1.5 kOhm moved it to 0.634 V.
+
+## rx_ctle
+
+### Peaking short with a bare L = 0.15 um pair
+A pfet_01v8 at L = 0.15 um never exceeds a gm/Id of about 15.5 at tt (18 at -20 C), against the 21 of the plan, and its gm/gds is only about 7.7. The pair's output resistance shunted RD at high frequency and the mid-code peaking came out at 23.2 dB. A PMOS cascode on each side (gate at VSS, 64/0.25 um) restores the output resistance, and the least peaking over the codes is 27.6 dB at tt (ctle_peak bench).
+
+### Output common mode too high
+At gm/Id of 15 a DC gain of 0.32 needs Id RD near 0.8 V, which puts the outputs far above the 0.50 V that the PMOS slicer needs at ss_cold. NMOS sinks take about half of each tail current past the loads, so gm RD reaches 16 with the output common mode at 0.53 V at tt and 0.42 V at ss_cold.
+
+### Trim pins shorted to internal nodes
+The internal taps of Rs were first named trim1 to trim3, which ngspice, being case-insensitive, joined to the TRIM1 and TRIM2 ports. They are now tap1 to tap4.
+
+### Tail knee at ss_cold
+Tails at L = 4 um lost 7% of their current at the 0.15 V left at ss_cold. They are now W = 200 um and L = 2 um, which keeps the 400 um2 area.
+
+### TEST_EN switch resistance
+A 48 um switch had 163 Ohm at ss_cold. At 128 um it has 56 Ohm and gives back 0.3 dB of peaking.
+
+## rx_bias
+
+### Spread of gm Rb with short core devices
+With the core PMOS at L = 0.15 um, drain-induced barrier lowering between the diode and the K = 4 device spread gm Rb by -28% to +31% over the corners. At L = 0.5 um the spread is -6% to +3%, and the stacks still fit at ss_cold (core PMOS Vsg 1.10 V, NMOS mirror Vds 0.52 V).
+
+## rx_slicer
+
+### Reset of every internal node kicked the inputs
+Resetting the pair drains as well as the latch outputs pulled the input gates to -0.57 V at reset (tt) and let the common source leak down to 0.71 V, which doubled the kick at the next edge and slowed a 1 mV decision to 4.1 ns at ss_cold. Only the latch outputs are reset now, and a 1 mV decision takes 3.1 ns at ss_cold.
+
+## rx_bist
+
+### Logic clocked twice by the bridge
+An adc_bridge with in_low below in_high outputs an unknown level between its thresholds, and Verilog counts 0 to x and x to 1 as two edges, so the logic advanced twice on each clock edge. Both thresholds are now at half the supply.
+
+### Second run inside d_cosim read zeros
+A `run` in the .control block of a d_cosim deck under `ngspice -b` simulated twice, and the second run read zeros. The test_mode deck uses .meas lines only.
