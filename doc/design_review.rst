@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. Figures below are from schematic simulations, in the run named in the last column. "CI" means ``signoff run signoff/sorlux_rx.toml`` as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck and is not repeated by CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - serious
+     - The least peaking over the eight codes falls under 26 dB when p1 sits only 3 to 5 times below p2.
+     - P of 37 at the mid code. The bare L = 0.15 um pair gave only 23.2 dB at the mid code because its gm/gds is about 8, so each side has a PMOS cascode. Least peaking is 27.6 dB at tt and 27.0 dB at ss_cold.
+     - Row ``ctle_peaking`` at every corner in CI. The ctle_peak bench prints every code's peaking.
+   * - R2
+     - serious
+     - A larger P lowers A0, and at ff_cold the top code and low Rf shrink the eye to about 49 mV.
+     - A0 of 0.32 at the tt mid code (0.30 at ff_cold), Rf of 21.3 kOhm. The eye is 72 mV at ff_cold. At ss_hot it is 27.5 mV, which is open on the pending list.
+     - Row ``eye_height`` at every corner in CI.
+   * - R3
+     - serious
+     - A small TEST_EN switch in series with Cs lowers p1 and the lowest-code peaking.
+     - The switch is 128/0.15 um, 56 Ohm at ss_cold (outside CI), and every CTLE bench goes through it with TEST_EN low from a kit buffer.
+     - Rows ``eq_bandwidth`` and ``ctle_peaking`` at every corner in CI.
+   * - R4
+     - serious
+     - At ss_cold the slicer pair, a long CTLE pair and long bias-core devices run out of headroom.
+     - Pairs at L = 0.15 and 0.18 um with bodies at their sources, CTLE output common mode 0.42 V at ss_cold, TIA output with no light 0.62 V at ss_cold. The bias core keeps L = 0.5 um, because at L = 0.15 um gm Rb spread by 30% over corners, and its stacks still fit (core PMOS Vsg 1.10 V at ss_cold).
+     - Rows ``link_errors`` and ``test_errors`` at ss_cold, row ``slicer_decision`` (1 mV within 10 ns, 2.0 ns at ss_cold) and row ``tia_dark_headroom`` in CI.
+   * - R5
+     - serious
+     - A self-biased inverter starves at ss_cold and the TIA phase margin drops to about 45 deg.
+     - See S1. The core current comes from a VBT source in parallel with a small inverter PMOS.
+     - Row ``tia_phase_margin`` at every corner in CI (66.6 deg at ss_cold).
+   * - R6
+     - serious
+     - A NAND SR latch drives both outputs high while a PMOS StrongARM resets low, so DOUT is not held.
+     - NOR SR latch in rx_slicer.
+     - The slicer bench and the link bench read DOUT just before the next rising edge and count any change as an error (rows ``slicer_errors`` and ``link_errors`` in CI).
+   * - R7
+     - serious
+     - REF follows a slow ramp, so a large offset never trips and slow legs overstate it.
+     - Ramps of 6 uA up and down in 2 us each, the trip divided by the DC transimpedance of the same run, up and down averaged. Where the decisions dither, the trip is the middle of that window.
+     - Row ``offset_sigma`` in CI (open, see the pending list) and the unit tests of ``offset_trip``.
+   * - R8
+     - serious
+     - In test mode REF starts one data level from the mean and is still 8 mV off when counting starts.
+     - rx_bist settles for SETTLE_BITS (2500 by default). The test_mode bench holds a 10 uA mean current in the photodiode node during the operating point and uses 16 settle bits.
+     - Row ``test_errors`` at every corner in CI. The BIST testbench case for the settle count is on the pending list.
+   * - R9
+     - serious
+     - A DOUT stuck at 0 passes the self-synchronising checker.
+     - A window without exactly 64 ones sets bit 7 of err_count and clears pass. The link bench counts errors against the known pattern.
+     - Unit tests of ``align`` with stuck-at-0 and stuck-at-1 outputs. A scratch Icarus testbench (outside CI) read 128 and 255 for the stuck cases. The BIST testbench in CI is on the pending list.
+   * - R10
+     - serious
+     - TIA_OUT on the CTLE's INP gives DOUT = 0 under light.
+     - TIA_OUT goes to INN and REF to INP in ``cells/sorlux_rx.sp``.
+     - The link bench's DC light step must give DOUT = 1, and each 0 counts as an error (row ``link_errors`` in CI).
+   * - R11
+     - minor
+     - A failed operating point falls back to a transient one and leaves REF off the mean.
+     - Every transient bench checks REF against TIA_OUT at t = 0.
+     - The link bench and the offset post script fail the run beyond 5 mV, and the test_mode deck turns its error count to 255.
+   * - R12
+     - minor
+     - The trim span misses ff_cold and binary steps are too coarse.
+     - Rs spans 0.718 to 1.40 of nominal with switch resistance counted, in steps of 9.7% of nominal.
+     - Rows ``eq_bandwidth`` and ``eq_flatness`` at every corner in CI. The trim bench prints its code.
+   * - R13
+     - minor
+     - The split tails' noise was left out of the noise budget.
+     - None yet. The noise reads 66.5 nA at tt and 79.2 nA at ff_cold against the 60 nA stretch row, and the larger CTLE tails and bleed sinks add to it.
+     - Stretch row ``noise`` in CI, printed only. Listed on the pending list.
+   * - R14
+     - minor
+     - gm/Id falls at 85 C, so the tail offset term grows.
+     - Tails of 400 um2 each, slicer pair sigma 2.96 mV from a 20-sample scratch run (outside CI).
+     - Row ``offset_sigma`` at -20, 27 and 85 C in CI (open).
+   * - R15
+     - minor
+     - The CI run could take 43 to 55 minutes on 2 cores.
+     - Faults aim at short rows. The whole run takes about 4 minutes on 8 cores. CPU time of each bench is in ``doc/cpu_times.md``.
+     - The CI log's times.
+   * - S1
+     - serious
+     - With the plan's series source, at ss_cold the core carried 48 uA with the source in triode, and OUT sat at 0.690 V with no light (outside CI). The case held.
+     - The VBT source now sits in parallel with a small inverter PMOS, and a second VBT source feeds a tap of Rf 1.5 kOhm from OUT, so OUT rests 0.16 V below IN. At ss_cold the core carries 190 uA and OUT sits at 0.62 V with the real bias.
+     - Row ``tia_dark_headroom`` (0.65 V at most, every corner) and ``tia_phase_margin`` in CI.
+   * - S2
+     - serious
+     - A start-up figure taken from VBP and VBT can read 0 us for a dead core. With the start-up device's gate on VSS, the operating point still found the live core (134 uA in the CTLE, 235 uA in the TIA at tt) while the ramped core stayed off. The case held.
+     - The bias_start bench takes the supply currents of a real rx_ctle and rx_tia on each bias instance, requires both to enter and stay within 5% of their live operating-point values, and fails both rows if either live current is under half its design value.
+     - Rows ``startup_fast_ramp`` and ``startup_slow_ramp`` in CI, and the planted fault ``startup_gate_on_vss``, which must fail ``startup_slow_ramp``.
