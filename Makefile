@@ -26,7 +26,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit signoff
 
 clean:
 	rm -rf build spec

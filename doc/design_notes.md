@@ -49,6 +49,9 @@ With the core PMOS at L = 0.15 um, drain-induced barrier lowering between the di
 ### Reset of every internal node kicked the inputs
 Resetting the pair drains as well as the latch outputs pulled the input gates to -0.57 V at reset (tt) and let the common source leak down to 0.71 V, which doubled the kick at the next edge and slowed a 1 mV decision to 4.1 ns at ss_cold. Only the latch outputs are reset now, and a 1 mV decision takes 3.1 ns at ss_cold.
 
+### Trip moved by the slicer's own common-mode kick
+In the offset bench the decisions near the trip dithered for many clocks, and one sample at tt decided 0 with +15 mV at the slicer input. The full-swing tail lifted the slicer's common source by 0.85 V in 0.2 ns, which kicked the CTLE outputs up by about 330 mV and pushed the CTLE cascodes and pair out of saturation. The CTLE turns that common-mode kick into a differential error that grows with its own signal (0.5% of the kick at balance, 12% at +120 mV on its input), so the trip moved by +12.6 mV and -6.3 mV with the CTLE's state at tt. Two runs of one sample that decided differently had slicer inputs within 0.04 mV of each other before each edge, so the cause was not a slow memory in REF or the degeneration network. The tail is now a current-limited 0.5/0.5 um PMOS, and a 0.42/0.8 um keep-alive PMOS holds the pair at its conduction point in reset. The kick is about 82 mV, the trip moves by at most 1.4 mV at tt and 2.1 mV at ss_hot, and 58 of 60 offset runs flip once on each ramp. A 1 mV decision now takes 1.8 ns at tt and 3.7 ns at ss_cold (slicer bench). A weak tail alone slowed the decision to 3.5 ns and left a 12.7 mV shift, and a cascode between pair and latch did not help.
+
 ## rx_bist
 
 ### Logic clocked twice by the bridge
