@@ -3,7 +3,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all rtl sim deps unit test signoff pending clean
+.PHONY: all rtl sim deps unit test signoff pending plots clean
 
 all: rtl
 
@@ -27,6 +27,11 @@ pending:
 	@cat signoff/pending
 
 test: unit signoff
+
+# equalized response plot of the README, from a trim run at tt
+plots: deps
+	signoff sim signoff/sorlux_rx.toml trim --corner tt
+	$(PYTHON) scripts/plot_response.py build/signoff/sorlux_rx.sim.trim/spec/trim/tt doc/equalized_response.png
 
 clean:
 	rm -rf build spec
