@@ -7,40 +7,42 @@ xmta sourcea VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=8 ad=58 as=58 pd=4
 xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=8 ad=58 as=58 pd=404.64 ps=404.64 $ 60 uA, 400 um2 for offset
 
 * input pair, drains crossed for a non-inverting output
-xmpa draina INP sourcea sourcea sky130_fd_pr__pfet_01v8 w=352 l=0.15 nf=22 ad=102.08 as=102.08 pd=716.76 ps=716.76 $ tail Vds 0.15 V at ss_cold, 0.65 V in
-xmpb drainb INN sourceb sourceb sky130_fd_pr__pfet_01v8 w=352 l=0.15 nf=22 ad=102.08 as=102.08 pd=716.76 ps=716.76 $ tail Vds 0.15 V at ss_cold, 0.65 V in
+xmpa draina INP sourcea sourcea sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.31 V at ss_hot, tail Vds 0.35 V at ss_cold
+xmpb drainb INN sourceb sourceb sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.31 V at ss_hot, tail Vds 0.35 V at ss_cold
 
 * cascodes, gates at VSS
-* The L = 0.15 um pair has gm/gds near 8, so without cascodes its output
+* The short pair has gm/gds near 8, so without cascodes its output
 * resistance would shunt RD at high frequency and cost about 8 dB of peaking.
-xmca OUTN VSS draina draina sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=4 ad=18.56 as=18.56 pd=130.32 ps=130.32 $ Vsd 0.29 V at ss_hot
-xmcb OUTP VSS drainb drainb sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=4 ad=18.56 as=18.56 pd=130.32 ps=130.32 $ Vsd 0.29 V at ss_hot
+* The cascode matches the pair, so draina sits one pair Vsg above VSS and the
+* pair keeps a Vsd near its input common mode, 0.31 V at ss_hot.
+xmca OUTN VSS draina draina sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.20 V at ss_hot
+xmcb OUTP VSS drainb drainb sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.20 V at ss_hot
 
-* degeneration resistor, code 0 to 7 gives 0.72 to 1.40 of 97 kOhm
-xrsa sourcea tap1 VSS sky130_fd_pr__res_high_po w=0.69 l=69.31 $ with xrsb and three on switches, 0.72 of nominal
-xrs0 tap1 tap2 VSS sky130_fd_pr__res_high_po w=0.69 l=21.52 $ one step, 9.7% of nominal, plus a switch
-xrs1 tap2 tap3 VSS sky130_fd_pr__res_high_po w=0.69 l=41.56 $ two steps
-xrs2 tap3 tap4 VSS sky130_fd_pr__res_high_po w=0.69 l=81.64 $ four steps
-xrsb tap4 sourceb VSS sky130_fd_pr__res_high_po w=0.69 l=69.31
+* degeneration resistor, code 0 to 7 gives 0.72 to 1.40 of 103 kOhm
+xrsa sourcea tap1 VSS sky130_fd_pr__res_high_po w=0.69 l=73.47 $ with xrsb and three on switches, 0.72 of nominal
+xrs0 tap1 tap2 VSS sky130_fd_pr__res_high_po w=0.69 l=22.81 $ one step, 9.7% of nominal, plus a switch
+xrs1 tap2 tap3 VSS sky130_fd_pr__res_high_po w=0.69 l=44.05 $ two steps
+xrs2 tap3 tap4 VSS sky130_fd_pr__res_high_po w=0.69 l=86.54 $ four steps
+xrsb tap4 sourceb VSS sky130_fd_pr__res_high_po w=0.69 l=73.47
 xsw0 tap1 TRIM0 tap2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.2 kOhm on
 xsw1 tap2 TRIM1 tap3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.2 kOhm on
 xsw2 tap3 TRIM2 tap4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.2 kOhm on
 
 * degeneration capacitor and its test switch
-xcs sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=40.5 l=40.5 $ zero at 500 kHz at the mid code
+xcs sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=39.34 l=39.34 $ zero at 500 kHz at the mid code
 xsw capnode TEST_EN sourceb VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64 $ Ron 56 Ohm at ss_cold
 
 * loads
-xrdp OUTP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76.5 $ 17.8 kOhm, DC gain 0.32 at the mid code
-xrdn OUTN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76.5 $ 17.8 kOhm, DC gain 0.32 at the mid code
+xrdp OUTP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76.5 $ 17.8 kOhm, DC gain 0.33 at the mid code
+xrdn OUTN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76.5 $ 17.8 kOhm, DC gain 0.33 at the mid code
 
 * bleed sinks
-* Half of each tail current bypasses RD, so gm RD reaches 16 while the output
-* common mode stays near 0.5 V for the PMOS slicer.
+* Five eighths of each tail current bypass RD, so gm RD reaches 16 while the
+* output common mode stays at 0.46 V at ss_hot, where the tail current is highest.
 xmbr bleed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16 $ 15 uA
 xmbd bleed bleed VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmbp OUTP bleed VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 30 uA
-xmbn OUTN bleed VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 30 uA
+xmbp OUTP bleed VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 37.5 uA
+xmbn OUTN bleed VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 37.5 uA
 
 * estimated wire loads
 cwsourcea sourcea VSS 10f

@@ -39,6 +39,12 @@ Tails at L = 4 um lost 7% of their current at the 0.15 V left at ss_cold. They a
 ### TEST_EN switch resistance
 A 48 um switch had 163 Ohm at ss_cold. At 128 um it has 56 Ohm and gives back 0.3 dB of peaking.
 
+### Pair in triode at hot
+With the cascode gates at VSS, the pair drains sat one cascode Vsg above VSS, and a 64/0.25 um cascode needs about 0.25 V more Vsg than the pair. At ss_hot the CTLE inputs rest at 0.31 V, so the pair had only 0.059 V of Vsd, its gds reached 0.45 mS against a gm of 0.72 mS, and it compressed on TIA_OUT's low-frequency swing. The link eye at ss_hot was 27.6 mV where a linear response gives about 120 mV, and two offset runs at 85 C never flipped cleanly. The pair and the cascodes are now both 352/0.18 um, so the pair drains sit one pair Vsg above VSS and the pair has 0.31 V at ss_hot. Cascodes at L = 0.15 um were tried first and cost peaking (25.1 dB at ff_cold), because their gm/gds is only about 7.
+
+### Output common mode rising at hot
+The constant-gm bias raises the tail current by 34% from ss_cold to ss_hot, which put the outputs at 0.60 V at ss_hot and left the cascodes little room. The bleed sinks now take 5/8 of each tail (37.5 uA), and the output common mode is 0.41 V at tt, 0.32 V at ss_cold and 0.46 V at ss_hot. Rs is 6% longer and Cs 6% smaller, which keeps the zero at 507 kHz at the tt mid code and adds about 0.3 dB of peaking at ss_cold.
+
 ## rx_bias
 
 ### Spread of gm Rb with short core devices
