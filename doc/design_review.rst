@@ -15,12 +15,12 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R1
      - serious
      - The least peaking over the eight codes falls under 26 dB when p1 sits only 3 to 5 times below p2.
-     - P of 37 at the mid code. The bare L = 0.15 um pair gave only 23.2 dB at the mid code because its gm/gds is about 8, so each side has a PMOS cascode. Least peaking is 27.6 dB at tt and 27.0 dB at ss_cold.
+     - P of 37 at the mid code. The bare L = 0.15 um pair gave only 23.2 dB at the mid code because its gm/gds is about 8, so each side has a PMOS cascode, and pair and cascode are both 352/0.18 um. Least peaking is 27.6 dB at tt and 26.6 dB at ss_cold.
      - Row ``ctle_peaking`` at every corner in CI. The ctle_peak bench prints every code's peaking.
    * - R2
      - serious
      - A larger P lowers A0, and at ff_cold the top code and low Rf shrink the eye to about 49 mV.
-     - A0 of 0.32 at the tt mid code (0.30 at ff_cold), Rf of 21.3 kOhm. The eye is 72 mV at ff_cold. At ss_hot it is 27.5 mV, which is open on the pending list.
+     - A0 of 0.33 at the tt mid code, Rf of 21.3 kOhm. The eye is 81.4 mV at ff_cold, the least of the four corners.
      - Row ``eye_height`` at every corner in CI.
    * - R3
      - serious
@@ -30,13 +30,13 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R4
      - serious
      - At ss_cold the slicer pair, a long CTLE pair and long bias-core devices run out of headroom.
-     - Pairs at L = 0.15 and 0.18 um with bodies at their sources, CTLE output common mode 0.42 V at ss_cold, TIA output with no light 0.62 V at ss_cold. The bias core keeps L = 0.5 um, because at L = 0.15 um gm Rb spread by 30% over corners, and its stacks still fit (core PMOS Vsg 1.10 V at ss_cold).
-     - Rows ``link_errors`` and ``test_errors`` at ss_cold, row ``slicer_decision`` (1 mV within 10 ns, 2.0 ns at ss_cold) and row ``tia_dark_headroom`` in CI.
+     - Pairs at L = 0.15 and 0.18 um with bodies at their sources, CTLE output common mode 0.32 V at ss_cold, TIA output with no light 0.62 V at ss_cold. The bias core keeps L = 0.5 um, because at L = 0.15 um gm Rb spread by 30% over corners, and its stacks still fit (core PMOS Vsg 1.10 V at ss_cold).
+     - Rows ``link_errors`` and ``test_errors`` at ss_cold, row ``slicer_decision`` (1 mV within 10 ns, 3.7 ns at ss_cold) and row ``tia_dark_headroom`` in CI.
    * - R5
      - serious
      - A self-biased inverter starves at ss_cold and the TIA phase margin drops to about 45 deg.
      - See S1. The core current comes from a VBT source in parallel with a small inverter PMOS.
-     - Row ``tia_phase_margin`` at every corner in CI (66.6 deg at ss_cold).
+     - Row ``tia_phase_margin`` at every corner in CI (64.3 deg at ss_cold).
    * - R6
      - serious
      - A NAND SR latch drives both outputs high while a PMOS StrongARM resets low, so DOUT is not held.
@@ -46,7 +46,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - serious
      - REF follows a slow ramp, so a large offset never trips and slow legs overstate it.
      - Ramps of 6 uA up and down in 2 us each, the trip divided by the DC transimpedance of the same run, up and down averaged. Where the decisions dither, the trip is the middle of that window.
-     - Row ``offset_sigma`` in CI (open, see the pending list) and the unit tests of ``offset_trip``.
+     - Row ``offset_sigma`` in CI (1.11 uA at 27 C) and the unit tests of ``offset_trip``.
    * - R8
      - serious
      - In test mode REF starts one data level from the mean and is still 8 mV off when counting starts.
@@ -75,17 +75,17 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R13
      - minor
      - The split tails' noise was left out of the noise budget.
-     - None yet. The noise reads 66.5 nA at tt and 79.2 nA at ff_cold against the 60 nA stretch row, and the larger CTLE tails and bleed sinks add to it.
+     - None yet. The noise reads 66.6 nA at tt and 78.2 nA at ff_cold against the 60 nA stretch row, and the larger CTLE tails and bleed sinks add to it.
      - Stretch row ``noise`` in CI, printed only. Listed on the pending list.
    * - R14
      - minor
      - gm/Id falls at 85 C, so the tail offset term grows.
      - Tails of 400 um2 each, slicer pair sigma 2.96 mV from a 20-sample scratch run (outside CI).
-     - Row ``offset_sigma`` at -20, 27 and 85 C in CI (open).
+     - Row ``offset_sigma`` at -20, 27 and 85 C in CI (1.10, 1.11 and 1.10 uA).
    * - R15
      - minor
      - The CI run could take 43 to 55 minutes on 2 cores.
-     - Faults aim at short rows. The whole run takes about 4 minutes on 8 cores. CPU time of each bench is in ``doc/cpu_times.md``.
+     - Faults aim at short rows. The whole ``.ci/run`` took 3.5 minutes on 8 cores. CPU time of each bench is in ``doc/cpu_times.md``.
      - The CI log's times.
    * - S1
      - serious

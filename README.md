@@ -15,13 +15,36 @@ Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthe
 
 ## Results
 
-Each figure is from the schematic (no block is drawn yet), simulated by `signoff run signoff/sorlux_rx.toml` at the four corners of the limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low). The worst corner is given.
+Each figure is from the schematic (no block is drawn yet), simulated by the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone, at the four corners of the limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low). The worst corner is given.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-RESULTS
+| eq_bandwidth | at least 10 MHz | 19.7 | 13.7 (ss_hot) | met |
+| eq_flatness, 100 kHz to 5 MHz | at most 2 dB | 0.19 | 0.57 (ss_hot) | met |
+| ctle_peaking, least of eight codes | at least 26 dB | 27.6 | 26.6 (ss_cold) | met |
+| link_errors, PRBS7 at 20 Mb/s | 0 | 0 | 0 | met |
+| link_bits | at least 127 | 127 | 127 | met |
+| eye_height | at least 50 mV | 128.6 | 81.4 (ff_cold) | met |
+| power, tt only | at most 2.5 mW | 0.776 | | met |
+| offset_sigma, 20 samples at -20, 27, 85 C | at most 1.5 uA | 1.11 (27 C) | 1.11 (27 C) | met |
+| test_errors | 0 | 0 | 0 | met |
+| test_bits | at least 127 | 127 | 127 | met |
+| injector_amplitude | 17 to 23 uA | 19.87 | 19.74 (ss_cold) | met |
+| tia_phase_margin | at least 50 deg | 72.9 | 64.3 (ss_cold) | met |
+| startup_fast_ramp | at most 5 us | 2.29 | 2.87 (ss_cold) | met |
+| startup_slow_ramp | at most 5 us | 0 | 0 | met |
+| tia_dark_headroom | at most 0.65 V | 0.585 | 0.621 (ss_cold) | met |
+| slicer_decision, 1 mV | at most 10 ns | 1.78 | 3.73 (ss_cold) | met |
+| slicer_errors | 0 | 0 | 0 | met |
+| noise, .noise estimate (stretch) | at most 60 nA | 66.6 | 78.2 (ff_cold) | missed, gates nothing |
+| model_agreement, model_sensitivity | | | | model not built |
+| bist_failures, bist_unknown, flow rows | | | | not built |
 
-Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The rows tia_dark_headroom, slicer_decision and slicer_errors are the project's own. Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints. The figures that are binding on the extracted front end (eq_bandwidth, offset_sigma) are still from the schematic.
+
+![Equalized response at tt](doc/equalized_response.png)
+
+The plot shows the transimpedance from the LED drive to the slicer input at each trim code, at tt on the schematic. It is made by `make plots` (`scripts/plot_response.py` over the trim bench's AC records). Code 3 is the flattest at tt.
 
 ## Pins
 
