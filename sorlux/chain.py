@@ -64,31 +64,31 @@ def circuit(drive, clock, code=0, test_en=0, tester=0.0):
 
 
 def response(setting, codes=CODES):
-    """The chain's transimpedance from photocurrent to the slicer input, at each code: {code: (freq, mag, phase)}."""
+    """Transimpedance from the LED drive, scaled to peak photocurrent, to the slicer input: {code: (freq, mag)}."""
     body = [circuit("dc 0.5 ac 1", "dc 0", code=None), ".param trim_b0=0 trim_b1=0 trim_b2=0", ".control",
             "set wr_vecnames", "set wr_singlescale", "save v(xdut.eqp) v(xdut.eqn)"]
     for code in codes:
         body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(bits_of(code))]
         body += ["reset", "ac dec 40 10k 300meg",
                  f"let h = (v(xdut.eqp) - v(xdut.eqn)) / {PEAK_CURRENT:.6e}",
-                 "let magnitude = mag(h)", "let phase = cph(h)", f"wrdata ac{code}.txt magnitude phase", "destroy all"]
+                 "let magnitude = mag(h)", f"wrdata ac{code}.txt magnitude", "destroy all"]
     body += [".endc"]
     ngspice.run(setting, "trim_ac", setting.deck("chain AC over the trim codes", "\n".join(body)))
     found = {}
     for code in codes:
         table = ngspice.read_table(setting.folder / f"ac{code}.txt")
-        for column in ("frequency", "magnitude", "phase"):
+        for column in ("frequency", "magnitude"):
             if column not in table:
                 raise ngspice.SimulationError(f"ac{code}.txt has no column {column}")
-        found[code] = tuple(np.array(table[column]) for column in ("frequency", "magnitude", "phase"))
+        found[code] = (np.array(table["frequency"]), np.array(table["magnitude"]))
     return found
 
 
 def search(setting):
-    """Pick the flattest code by the bench's own AC run. Returns (code, {code: (bandwidth, flatness)}, responses)."""
+    """Pick the flattest code by the bench's own AC run. Returns (code, {code: (bandwidth, flatness)})."""
     curves = response(setting)
     figures = {}
-    for code, (freq, mag, _) in curves.items():
+    for code, (freq, mag) in curves.items():
         try:
             figures[code] = (measure.bandwidth(freq, mag), measure.flatness(freq, mag))
         except measure.MeasureError as error:
@@ -96,7 +96,7 @@ def search(setting):
             figures[code] = (math.nan, math.inf)
         print(f"code {code}: bandwidth {figures[code][0] / 1e6:.2f} MHz, flatness {figures[code][1]:.2f} dB", flush=True)
     measured = {code: pair for code, pair in figures.items() if math.isfinite(pair[0])}
-    return measure.pick_code(measured), figures, curves
+    return measure.pick_code(measured), figures
 
 
 def prbs_drive(bits, start, edge=2e-9):
