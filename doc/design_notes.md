@@ -1,11 +1,11 @@
 # Design notes
 
-Each entry is a design failure met while building sorlux-rx, with its cause and the fix. Figures are from schematic simulations at the corner named, run by the scratch decks or benches named.
+Each entry is a design failure met while building sorlux-rx, with its cause and the fix. Every figure is from a schematic simulation at the corner named. Where an entry names a bench, the figure comes from that bench under `signoff sim`. Otherwise it comes from a scratch deck run outside CI, which the project does not keep.
 
 ## rx_tia
 
 ### Core starved at ss_cold with the source in series
-The first plan fed the inverter from a VBT current source in series with its PMOS. At ss_cold (1.62 V, -20 C) the inverter PMOS sees 0.905 V of Vsg against a 0.881 V threshold, the source sits in triode with 24 mV across it, and the core carries 48 uA instead of 250 uA. With no light OUT sits at 0.690 V, above the 0.65 V that the CTLE's headroom needs. Widening the NMOS to 640 um still gave only 100 uA. The VBT source now sits in parallel with a small inverter PMOS to VDD, and a second VBT source injects a current into the feedback resistor, so OUT rests about 0.16 V below IN. At ss_cold the core then carries 190 uA with OUT at 0.592 V.
+The first plan fed the inverter from a VBT current source in series with its PMOS. At ss_cold (1.62 V, -20 C) the inverter PMOS sees 0.905 V of Vsg against a 0.881 V threshold, the source sits in triode with 24 mV across it, and the core carries 48 uA instead of 250 uA. With no light OUT sits at 0.690 V, above the 0.65 V that the CTLE's headroom needs. Widening the NMOS to 640 um still gave only 100 uA. The VBT source now sits in parallel with a small inverter PMOS to VDD, and a second VBT source injects a current into the feedback resistor, so OUT rests about 0.16 V below IN. At ss_cold the core then carries 190 uA with OUT at 0.592 V, with a bench stand-in for VBT. With the real bias OUT sits at 0.621 V (tia_loop bench).
 
 ### Offset current into IN as noisy as Rf
 Feeding the level-shift current straight into IN put the whole drain noise of its PMOS at the input, which added about 60% to the noise power of Rf. The current now enters a tap 1.5 kOhm from OUT, so its noise reaches IN scaled by R1/Rf.
