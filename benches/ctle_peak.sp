@@ -1,5 +1,7 @@
 CTLE peaking over the trim codes
 .include ../cells/rx_bias.sp
+.include ../cells/rx_tia.sp
+.include ../cells/rx_ref.sp
 .include ../cells/rx_ctle.sp
 .include ../cells/rx_slicer.sp
 .param vdd=1.8
@@ -11,7 +13,13 @@ vbench VBENCH 0 {vdd}
 * bias
 xbias VDD 0 VBP VBT rx_bias
 
-* differential drive at the mean-light level, through the TIA output resistance
+* TIA and averager at the mean light, which set the drive's common mode
+ipd VDD PD dc 10u
+cpd PD VDD 1.6p
+xtia VDD 0 PD TIAOUT VBT rx_tia
+xref 0 TIAOUT TIAREF rx_ref
+
+* differential drive at the TIA's level, through the TIA output resistance
 vdrivep DRIVEP 0 dc 0.5 ac 0.5
 vdriven DRIVEN 0 dc 0.5 ac -0.5
 rsourcep DRIVEP INP 1k
@@ -27,20 +35,29 @@ xbuftrim1 TRIM1_IN 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
 xbuftrim2 TRIM2_IN 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbuftest TEST_IN 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
 
-* equalizer loaded by the slicer in reset
-xctle VDD 0 INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
+* equalizer through its supply probe, loaded by the slicer in reset
+vctle VDD CTLE_VDD dc 0
+xctle CTLE_VDD 0 INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
 xslicer VDD 0 OUTP OUTN CLK DOUT DOUTB rx_slicer
 xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2
 
 .control
-* check that the bias is alive: supply current and output common mode
+* move the drive to the TIA output level at this corner
 op
-let supply_ua = -1e6 * i(vdd)
+let input_cm = v(tiaout)
+let ref_error = abs(v(tiaref) - v(tiaout))
+echo "input_cm_v = $&input_cm"
+alter vdrivep dc = $&input_cm
+alter vdriven dc = $&input_cm
+
+* check that the CTLE is alive: its supply current and output common mode
+op
+let supply_ua = 1e6 * i(vctle)
 let out_cm = (v(outp) + v(outn)) / 2
 echo "supply_ua = $&supply_ua"
 echo "out_cm_v = $&out_cm"
-let alive = (supply_ua gt 90) & (out_cm gt 0.2) & (out_cm lt 1.0)
+let alive = (supply_ua gt 66) & (out_cm gt 0.2) & (out_cm lt 1.0) & (op1.input_cm gt 0.2) & (op1.ref_error lt 0.01)
 set alive = "$&alive"
 let supply = v(vbench)
 set supply = "$&supply"
@@ -48,7 +65,9 @@ set supply = "$&supply"
 * AC at each code, TRIM0 the least significant bit
 set code = 0
 set least = 1000
-foreach name peaking_code0_db peaking_code1_db peaking_code2_db peaking_code3_db peaking_code4_db peaking_code5_db peaking_code6_db peaking_code7_db
+set gain_least = 1000
+set gain_most = 0
+foreach name code0 code1 code2 code3 code4 code5 code6 code7
   let bit0 = $supply * ($code - 2 * floor($code / 2))
   let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
   let bit2 = $supply * floor($code / 4)
@@ -61,27 +80,39 @@ foreach name peaking_code0_db peaking_code1_db peaking_code2_db peaking_code3_db
   let gain = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
   let dc_gain = gain[0]
   let peaking = db(vecmax(gain) / dc_gain)
-  echo "$name = $&peaking"
+  echo "peaking_$name""_db = $&peaking"
+  echo "dc_gain_$name = $&dc_gain"
   let least = $least
   if peaking lt least
     set least = "$&peaking"
+  end
+  let gain_least = $gain_least
+  if dc_gain lt gain_least
+    set gain_least = "$&dc_gain"
+  end
+  let gain_most = $gain_most
+  if dc_gain gt gain_most
+    set gain_most = "$&dc_gain"
   end
   if $code eq 3
     let zero_level = sqrt(2) * dc_gain
     meas ac zero_hz when gain=$&zero_level rise=1
     let zero_khz = zero_hz / 1e3
-    echo "mid_dc_gain = $&dc_gain"
     echo "mid_zero_khz = $&zero_khz"
   end
   set code = $next
 end
 
-* a dead bias voids the figure
+* a dead bias voids the figures
 if $alive
   echo "peaking_db = $least"
+  echo "dc_gain_least = $gain_least"
+  echo "dc_gain_most = $gain_most"
 else
-  echo "bias not alive, peaking not valid"
+  echo "bias not alive, figures not valid"
   echo "peaking_db = 0"
+  echo "dc_gain_least = 0"
+  echo "dc_gain_most = 100"
 end
 .endc
 .end

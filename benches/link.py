@@ -46,7 +46,7 @@ def main():
     setting = ngspice.Setting()
     vdd = setting.vdd
     print(f"link: trim search at {setting.corner}", flush=True)
-    code, _ = chain.search(setting)
+    code, _, _ = chain.search(setting)
     sent = prbs7(SENT)
     first = SENT - COMPARED
 

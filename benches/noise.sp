@@ -15,11 +15,14 @@ vclk clk_in 0 0
 ac lin 1 1meg 1meg
 let passband_kohm = mag(v(xdut.eqp) - v(xdut.eqn)) / 20u / 1000
 print passband_kohm
-noise v(xdut.eqp, xdut.eqn) vled dec 20 10k 10meg
+noise v(xdut.eqp, xdut.eqn) vled dec 20 10k 10meg 1
 setplot noise2
 let out_rms_uv = 1e6 * onoise_total
 print out_rms_uv
 let in_rms_na = out_rms_uv / ac1.passband_kohm
 print in_rms_na
+
+* every device's share, for the post script's ranking
+print all > noise_contributions.txt
 .endc
 .end

@@ -28,12 +28,13 @@ xinj VDD 0 IINJ DATA TEST_EN IN rx_inj
 xtia VDD 0 IN OUT VBT rx_tia
 xref 0 OUT REF rx_ref
 
-* CTLE at the mid code with TEST_EN low, loaded by the slicer in reset
+* CTLE at the mid code with TEST_EN low, through its supply probe, loaded by the slicer in reset
 xbuftrim0 VBENCH 0 0 VBENCH VBENCH TRIM0 sky130_fd_sc_hd__buf_2
 xbuftrim1 VBENCH 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
 xbuftrim2 0 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
-xctle VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
+vctle VDD CTLE_VDD dc 0
+xctle CTLE_VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
 xslicer VDD 0 EQP EQN CLK DOUT DOUTB rx_slicer
 xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2
 
@@ -46,6 +47,7 @@ cdriveout DRIVEOUT OUT 1
 .control
 op
 let out_dc = v(out)
+let ctle_mean_ua = 1e6 * i(vctle)
 let ref_error = abs(v(ref) - v(out))
 let in_dc = v(in)
 
@@ -87,5 +89,11 @@ alter ipd dc=0
 op
 let dark_out_v = v(out)
 echo "dark_out_v = $&dark_out_v"
+
+* CTLE supply current with no light against the mean light; the tails carry all of its change
+let ctle_dark_ua = 1e6 * i(vctle)
+let ctle_dark_pct = 100 * (ctle_dark_ua / op1.ctle_mean_ua - 1)
+echo "ctle_mean_ua = $&op1.ctle_mean_ua"
+echo "ctle_dark_pct = $&ctle_dark_pct"
 .endc
 .end

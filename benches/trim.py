@@ -12,7 +12,7 @@ from sorlux import chain, measure, ngspice  # noqa: E402
 def main():
     setting = ngspice.Setting()
     print(f"trim: AC of the whole chain at {setting.corner}, eight codes", flush=True)
-    code, figures = chain.search(setting)
+    code, figures, _ = chain.search(setting)
     band, flat = figures[code]
     print(f"code = {code}")
     print(f"bw_mhz = {band / 1e6:.4f}")

@@ -1,10 +1,10 @@
 * rx_ctle
 .subckt rx_ctle VDD VSS INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN
-* VBP is the gate of a pfet_01v8 diode at VDD, W 25 um, L 2 um, 7.5 uA
+* VBP is the gate of a pfet_01v8 diode at VDD, W 37.5 um, L 3 um, 7.5 uA
 
 * split tails, 8 fingers of the VBP diode each
-xmta sourcea VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=8 ad=58 as=58 pd=404.64 ps=404.64 $ 60 uA, 400 um2 for offset
-xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=2 nf=8 ad=58 as=58 pd=404.64 ps=404.64 $ 60 uA, 400 um2 for offset
+xmta sourcea VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=3 nf=8 ad=87 as=87 pd=604.64 ps=604.64 $ 60 uA, 900 um2 for offset, same Vdsat as at 200/2
+xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=3 nf=8 ad=87 as=87 pd=604.64 ps=604.64 $ 60 uA, 900 um2 for offset, same Vdsat as at 200/2
 
 * input pair, drains crossed for a non-inverting output
 xmpa draina INP sourcea sourcea sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.31 V at ss_hot, tail Vds 0.35 V at ss_cold
@@ -29,7 +29,8 @@ xsw1 tap2 TRIM1 tap3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32
 xsw2 tap3 TRIM2 tap4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.2 kOhm on
 
 * degeneration capacitor and its test switch
-xcs sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=39.34 l=39.34 $ zero at 500 kHz at the mid code
+xcs0 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=27.77 l=27.77 $ two units within the 30 um side, area and perimeter of one 39.34 um square
+xcs1 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=27.77 l=27.77 $ zero at 500 kHz at the mid code
 xsw capnode TEST_EN sourceb VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64 $ Ron 56 Ohm at ss_cold
 
 * loads
@@ -39,18 +40,8 @@ xrdn OUTN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76.5 $ 17.8 kOhm, DC gain 0
 * bleed sinks
 * Five eighths of each tail current bypass RD, so gm RD reaches 16 while the
 * output common mode stays at 0.46 V at ss_hot, where the tail current is highest.
-xmbr bleed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16 $ 15 uA
+xmbr bleed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=3 nf=2 ad=21.75 as=21.75 pd=151.16 ps=151.16 $ 15 uA
 xmbd bleed bleed VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmbp OUTP bleed VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 37.5 uA
+xmbp OUTP bleed VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 37.5 uA, 40/8 would halve its offset share but cost 0.8 dB of peaking
 xmbn OUTN bleed VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 37.5 uA
-
-* estimated wire loads
-cwsourcea sourcea VSS 10f
-cwsourceb sourceb VSS 10f
-cwdraina draina VSS 5f
-cwdrainb drainb VSS 5f
-cwoutp OUTP VSS 10f
-cwoutn OUTN VSS 10f
-cwcapnode capnode VSS 5f
-cwbleed bleed VSS 2f
 .ends rx_ctle

@@ -43,18 +43,4 @@ xobn OUTB Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 
 * keep the pair at its conduction point in reset
 xkeep CS VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 12 uA in reset, 6 uA at ss_cold
-
-* estimated wire loads
-cwclkb CLKB VSS 5f
-cwcs CS VSS 5f
-cwda DA VSS 3f
-cwdb DB VSS 3f
-cwxr XR VSS 3f
-cwxs XS VSS 3f
-cwqm QM VSS 1f
-cwqbm QBM VSS 1f
-cwq Q VSS 2f
-cwqb QB VSS 2f
-cwout OUT VSS 10f
-cwoutb OUTB VSS 10f
 .ends rx_slicer

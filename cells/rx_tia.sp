@@ -10,7 +10,8 @@ xmsrc OUT VBF VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 nf=3 ad=13.05 as=13.05 pd
 
 * feedback, split at TAP
 xr1 OUT TAP VSS sky130_fd_pr__res_high_po w=0.69 l=2 $ 1.5 kOhm
-xr2 TAP IN VSS sky130_fd_pr__res_high_po w=0.69 l=41 $ 19.8 kOhm, Rf 21.3 kOhm at tt
+xr2a TAP RMID VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ two straight segments, 20.2 kOhm together
+xr2b RMID IN VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ Rf 21.7 kOhm at tt
 xcf OUT IN sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, bandwidth 55 MHz at tt
 
 * Offset current into TAP holds OUT about 0.16 V below IN with no light, so the
@@ -21,10 +22,4 @@ xmoff TAP VBF VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=1
 * filter VBT noise, corner near 250 kHz
 xrflt VBT VBF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm
 xmcap VDD VBF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF to VDD
-
-* estimated wire loads
-cwin IN VSS 10f
-cwout OUT VSS 10f
-cwtap TAP VSS 3f
-cwvbf VBF VSS 5f
 .ends rx_tia

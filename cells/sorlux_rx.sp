@@ -16,4 +16,13 @@ xslicer VDD VSS EQP EQN CLK DOUT DOUTB rx_slicer
 
 * production test current
 xinj VDD VSS IINJ INJ_DATA TEST_EN PD rx_inj
+
+* estimated wire loads between blocks
+* They stay here when the blocks are drawn, because an extracted block holds only its own wiring.
+cwtia_out TIA_OUT VSS 15f $ TIA to the CTLE gate and the averager, about 150 um
+cwref REF VSS 10f $ averager to the CTLE gate
+cweqp EQP VSS 15f $ CTLE to the slicer gate, about 150 um
+cweqn EQN VSS 15f
+cwvbp VBP VSS 15f $ bias to the CTLE tails
+cwvbt VBT VSS 15f $ bias to the TIA sources
 .ends sorlux_rx

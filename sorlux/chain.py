@@ -1,6 +1,7 @@
 """Whole-receiver bench circuit and the trim search"""
 
 import math
+import re
 
 import numpy as np
 
@@ -64,16 +65,22 @@ def circuit(drive, clock, code=0, test_en=0, tester=0.0):
 
 
 def response(setting, codes=CODES):
-    """Transimpedance from the LED drive, scaled to peak photocurrent, to the slicer input: {code: (freq, mag)}."""
+    """Transimpedance from the LED drive, scaled to peak photocurrent, to the slicer input.
+
+    Returns {code: (freq, mag)} and {code: slicer input at the mean light in V}."""
     body = [circuit("dc 0.5 ac 1", "dc 0", code=None), ".param trim_b0=0 trim_b1=0 trim_b2=0", ".control",
             "set wr_vecnames", "set wr_singlescale", "save v(xdut.eqp) v(xdut.eqn)"]
     for code in codes:
         body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(bits_of(code))]
-        body += ["reset", "ac dec 40 10k 300meg",
+        body += ["reset", "op", "let equalized_dc = v(xdut.eqp) - v(xdut.eqn)",
+                 f'echo "equalized_dc_code{code} = $&equalized_dc"', "ac dec 40 10k 300meg",
                  f"let h = (v(xdut.eqp) - v(xdut.eqn)) / {PEAK_CURRENT:.6e}",
                  "let magnitude = mag(h)", f"wrdata ac{code}.txt magnitude", "destroy all"]
     body += [".endc"]
-    ngspice.run(setting, "trim_ac", setting.deck("chain AC over the trim codes", "\n".join(body)))
+    log = ngspice.run(setting, "trim_ac", setting.deck("chain AC over the trim codes", "\n".join(body)))
+    levels = {int(code): float(value) for code, value in re.findall(r"^equalized_dc_code(\d) = (\S+)", log, re.MULTILINE)}
+    if sorted(levels) != sorted(codes):
+        raise ngspice.SimulationError("trim_ac: the run did not print the slicer input at the mean for every code")
     found = {}
     for code in codes:
         table = ngspice.read_table(setting.folder / f"ac{code}.txt")
@@ -81,12 +88,14 @@ def response(setting, codes=CODES):
             if column not in table:
                 raise ngspice.SimulationError(f"ac{code}.txt has no column {column}")
         found[code] = (np.array(table["frequency"]), np.array(table["magnitude"]))
-    return found
+    return found, levels
 
 
 def search(setting):
-    """Pick the flattest code by the bench's own AC run. Returns (code, {code: (bandwidth, flatness)})."""
-    curves = response(setting)
+    """Pick the flattest code by the bench's own AC run.
+
+    Returns (code, {code: (bandwidth, flatness)}, {code: slicer input at the mean light in V})."""
+    curves, levels = response(setting)
     figures = {}
     for code, (freq, mag) in curves.items():
         try:
@@ -96,7 +105,7 @@ def search(setting):
             figures[code] = (math.nan, math.inf)
         print(f"code {code}: bandwidth {figures[code][0] / 1e6:.2f} MHz, flatness {figures[code][1]:.2f} dB", flush=True)
     measured = {code: pair for code, pair in figures.items() if math.isfinite(pair[0])}
-    return measure.pick_code(measured), figures
+    return measure.pick_code(measured), figures, levels
 
 
 def prbs_drive(bits, start, edge=2e-9):

@@ -214,3 +214,36 @@ def offset_trip(instants, decisions, differences, transimpedance, turn):
         first_new = np.nonzero(bits == new)[0][0]
         trips.append((values[first_new] + values[old[-1]]) / 2)
     return float(-(trips[0] + trips[1]) / 2 / transimpedance)
+
+
+def noise_contributors(values, total, most=5):
+    """The devices that add most to an ngspice .noise total, largest first, as (instance, rms) pairs.
+
+    values maps the noise2 plot's names to their integrated rms values, as `print all` gives them
+    (onoise_total.m.X.msky130_... for a transistor, onoise_total_r.X.rhead and .rbody for a kit resistor).
+    The parts of one instance add in power. The shares must add up to total within 10%, or the
+    names were not read as meant."""
+    if not total > 0:
+        raise MeasureError("noise: the total must be positive")
+    powers = {}
+    for name, value in values.items():
+        parts = name.split(".")
+        if parts[0] not in ("onoise_total", "onoise_total_r") or len(parts) < 3:
+            continue
+        leaf = parts[-1]
+        if parts[0] == "onoise_total" and parts[1] == "m" and leaf.startswith("msky130"):
+            instance = ".".join(parts[2:-1])
+        elif parts[0] == "onoise_total_r" and leaf in ("rhead", "rbody"):
+            instance = ".".join(parts[1:-1])
+        else:
+            continue
+        if not (np.isfinite(value) and value >= 0):
+            raise MeasureError(f"noise: {name} is not a noise value ({value})")
+        powers[instance] = powers.get(instance, 0.0) + value ** 2
+    if not powers:
+        raise MeasureError("noise: no device contributions in the records")
+    if abs(sum(powers.values()) / total ** 2 - 1) > 0.1:
+        raise MeasureError(f"noise: the device contributions give {np.sqrt(sum(powers.values())):.4g} against a total "
+                           f"of {total:.4g}")
+    ranked = sorted(powers.items(), key=lambda item: item[1], reverse=True)[:most]
+    return [(instance, float(np.sqrt(power))) for instance, power in ranked]

@@ -311,3 +311,44 @@ def test_late_bits_without_next_edge_fails():
     instants, _ = measure.decisions(t, clock, out, 1.8, after=1e-9)
     with pytest.raises(MeasureError, match="no rising edge"):
         measure.late_bits(t, clock, out, 1.8, instants)
+
+
+# noise contributors
+
+def noise_values(shares):
+    values = {"onoise_total": float(np.sqrt(sum(share ** 2 for share in shares.values())))}
+    for instance, share in shares.items():
+        if ".xr" in instance:
+            values[f"onoise_total_r.{instance}.rhead"] = share / np.sqrt(2)
+            values[f"onoise_total_r.{instance}.rbody"] = share / np.sqrt(2)
+            values[f"onoise_total_r.{instance}.rbody_thermal"] = share / np.sqrt(2)
+        else:
+            values[f"onoise_total.m.{instance}.msky130_fd_pr__nfet_01v8"] = share
+            values[f"onoise_total.m.{instance}.msky130_fd_pr__nfet_01v8.id"] = share * 0.9
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_contributors_known_ranking(order):
+    shares = dict(list({"xdut.xtia.xr2": 3e-4, "xdut.xctle.xmbp": 2e-4, "xdut.xtia.xmn": 1e-4}.items())[::order])
+    values = noise_values(shares)
+    ranked = measure.noise_contributors(values, values["onoise_total"], most=2)
+    assert [name for name, _ in ranked] == ["xdut.xtia.xr2", "xdut.xctle.xmbp"]
+    assert ranked[0][1] == pytest.approx(3e-4, rel=1e-6)
+
+
+def test_noise_contributors_must_add_up():
+    values = noise_values({"xdut.xtia.xr2": 3e-4, "xdut.xtia.xmn": 1e-4})
+    with pytest.raises(measure.MeasureError, match="give"):
+        measure.noise_contributors(values, 2 * values["onoise_total"])
+
+
+def test_noise_contributors_bad_input_fails():
+    with pytest.raises(measure.MeasureError, match="no device"):
+        measure.noise_contributors({"onoise_total": 1e-4, "inoise_total": 1e-3}, 1e-4)
+    values = noise_values({"xdut.xtia.xmn": 1e-4})
+    values["onoise_total.m.xdut.xtia.xmn.msky130_fd_pr__nfet_01v8"] = float("nan")
+    with pytest.raises(measure.MeasureError, match="not a noise value"):
+        measure.noise_contributors(values, 1e-4)
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.noise_contributors(values, 0)

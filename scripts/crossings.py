@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Crossings record"""
+
+import argparse
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/crossings.toml"
+CROSSINGS = ["ff_hot_low", "ff_hot_high", "tt_low", "tt_high", "ss_cold_low", "ff_cold_high"]
+
+# each block's shortest bench at every crossing, and the longer runs where a case needs them
+RUNS = [(bench, corner, []) for bench in ("tia_loop", "bias_start", "ctle_peak", "slicer", "trim", "test_mode")
+        for corner in CROSSINGS]
+RUNS += [("link", corner, []) for corner in ("ff_hot_low", "ff_hot_high")]
+RUNS += [("offset", corner, ["--samples", "20", "--at", "temp=27"]) for corner in ("tt_low", "tt_high")]
+RUNS += [("offset", corner, ["--samples", "0"]) for corner in CROSSINGS]
+
+
+def run_bench(bench, runs, schematic):
+    """Run one bench at its corners in turn, since runs of one bench share a build folder."""
+    found = []
+    for corner, extra in runs:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra] + (["--schematic"] if schematic else [])
+        print(f"crossings: {' '.join(command[2:])}", flush=True)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        lines = [line.strip() for line in done.stdout.splitlines()
+                 if line.startswith(f"{bench} ") or line.startswith("row ")]
+        if done.returncode:
+            lines.append(f"failed with exit code {done.returncode}: {(done.stderr.strip() or done.stdout.strip())[-300:]}")
+        found.append((" ".join(command), lines or ["printed no figure"]))
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics of the drawn blocks")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default="doc/crossings.md")
+    options = parser.parse_args()
+
+    benches = {}
+    for bench, corner, extra in RUNS:
+        benches.setdefault(bench, []).append((corner, extra))
+    with ThreadPoolExecutor(options.jobs) as pool:
+        results = dict(zip(benches, pool.map(lambda item: run_bench(*item, options.schematic), benches.items())))
+
+    view = "schematic" if options.schematic else "extracted where a block is drawn"
+    text = ["# Crossings", "",
+            "This file is written by `scripts/crossings.py` (`make crossings`), and is not edited by hand. Each bench "
+            "ran once at each crossing of the specification's ranges that the corners of the limits file leave out, "
+            f"on the {view} netlists. The crossings are defined in `crossings/crossings.toml`. Every line that a run "
+            "printed is kept, with the command that made it, failures too.", "",
+            "| Crossing | Process | Supply | Temperature | Resistors and capacitors |", "|---|---|---|---|---|",
+            "| ff_hot_low | ff | 1.62 V | 85 C | low |", "| ff_hot_high | ff | 1.62 V | 85 C | high |",
+            "| tt_low | tt | 1.8 V | 27 C | low |", "| tt_high | tt | 1.8 V | 27 C | high |",
+            "| ss_cold_low | ss | 1.62 V | -20 C | low |", "| ff_cold_high | ff | 1.98 V | -20 C | high |", ""]
+    for bench, found in results.items():
+        text += [f"## {bench}", ""]
+        for command, lines in found:
+            text += [f"`{command}`", "", "```", *lines, "```", ""]
+    Path(ROOT / options.out).write_text("\n".join(text))
+    print(f"crossings: wrote {options.out}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
