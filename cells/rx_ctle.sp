@@ -29,8 +29,8 @@ xsw1 tap2 TRIM1 tap3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32
 xsw2 tap3 TRIM2 tap4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.2 kOhm on
 
 * degeneration capacitor and its test switch
-xcs0 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=27.77 l=27.77 $ two units within the 30 um side, area and perimeter of one 39.34 um square
-xcs1 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=27.77 l=27.77 $ zero at 500 kHz at the mid code
+xcs0 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78 $ two units within the 30 um side
+xcs1 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78 $ 7% under the bare zero, for the drawn plate and source-node wiring
 xsw capnode TEST_EN sourceb VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64 $ Ron 56 Ohm at ss_cold
 
 * loads

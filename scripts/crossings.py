@@ -16,13 +16,14 @@ RUNS = [(bench, corner, []) for bench in ("tia_loop", "bias_start", "ctle_peak",
 RUNS += [("link", corner, []) for corner in ("ff_hot_low", "ff_hot_high")]
 RUNS += [("offset", corner, ["--samples", "20", "--at", "temp=27"]) for corner in ("tt_low", "tt_high")]
 RUNS += [("offset", corner, ["--samples", "0"]) for corner in CROSSINGS]
+RUNS += [(bench, "ff_hot_low", ["--schematic"]) for bench in ("ctle_peak", "trim", "link")]
 
 
-def run_bench(bench, runs, schematic):
+def run_bench(bench, runs):
     """Run one bench at its corners in turn, since runs of one bench share a build folder."""
     found = []
     for corner, extra in runs:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra] + (["--schematic"] if schematic else [])
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra]
         print(f"crossings: {' '.join(command[2:])}", flush=True)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         lines = [line.strip() for line in done.stdout.splitlines()
@@ -35,7 +36,6 @@ def run_bench(bench, runs, schematic):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--schematic", action="store_true", help="simulate the schematics of the drawn blocks")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="doc/crossings.md")
     options = parser.parse_args()
@@ -44,13 +44,12 @@ def main():
     for bench, corner, extra in RUNS:
         benches.setdefault(bench, []).append((corner, extra))
     with ThreadPoolExecutor(options.jobs) as pool:
-        results = dict(zip(benches, pool.map(lambda item: run_bench(*item, options.schematic), benches.items())))
+        results = dict(zip(benches, pool.map(lambda item: run_bench(*item), benches.items())))
 
-    view = "schematic" if options.schematic else "extracted where a block is drawn"
     text = ["# Crossings", "",
             "This file is written by `scripts/crossings.py` (`make crossings`), and is not edited by hand. Each bench "
             "ran once at each crossing of the specification's ranges that the corners of the limits file leave out, "
-            f"on the {view} netlists. The crossings are defined in `crossings/crossings.toml`. Every line that a run "
+            "on the extracted netlists of the drawn blocks, unless the command has --schematic. The crossings are defined in `crossings/crossings.toml`. Every line that a run "
             "printed is kept, with the command that made it, failures too.", "",
             "| Crossing | Process | Supply | Temperature | Resistors and capacitors |", "|---|---|---|---|---|",
             "| ff_hot_low | ff | 1.62 V | 85 C | low |", "| ff_hot_high | ff | 1.62 V | 85 C | high |",
