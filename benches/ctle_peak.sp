@@ -57,6 +57,10 @@ let supply_ua = 1e6 * i(vctle)
 let out_cm = (v(outp) + v(outn)) / 2
 echo "supply_ua = $&supply_ua"
 echo "out_cm_v = $&out_cm"
+let pair_vsd = v(xctle.sourceb) - v(xctle.drainb)
+let cascode_vsd = v(xctle.drainb) - v(outp)
+echo "pair_vsd_v = $&pair_vsd"
+echo "cascode_vsd_v = $&cascode_vsd"
 let alive = (supply_ua gt 66) & (out_cm gt 0.2) & (out_cm lt 1.0) & (op1.input_cm gt 0.2) & (op1.ref_error lt 0.01)
 set alive = "$&alive"
 let supply = v(vbench)

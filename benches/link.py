@@ -26,7 +26,7 @@ def transient(setting, name, drive, clock, code, stop):
     """Run one transient of the receiver and return its table."""
     body = [chain.circuit(drive, clock, code), ".control", "set wr_vecnames", "set wr_singlescale",
             "save v(clk) v(dout) v(xdut.eqp) v(xdut.eqn) v(xdut.ref) v(xdut.tia_out) i(vip)",
-            f"tran 0.1n {stop:.4e}",
+            f"tran 0.5n {stop:.4e}",
             "let clk = v(clk)", "let dout = v(dout)", "let difference = v(xdut.eqp) - v(xdut.eqn)",
             "let ref = v(xdut.ref)", "let tia_out = v(xdut.tia_out)", "let supply = -i(vip)",
             f"wrdata {name}.txt {' '.join(SAVED)}", ".endc"]

@@ -31,7 +31,7 @@ def offset_deck(setting, code):
     body = [chain.circuit(ramp_drive(), clock, code), ".control", "set wr_vecnames", "set wr_singlescale",
             "op", "let equalized_dc = v(xdut.eqp) - v(xdut.eqn)", 'echo "equalized_dc = $&equalized_dc"',
             "save v(clk) v(dout) v(xdut.tia_out) v(xdut.ref) v(xdut.eqp) v(xdut.eqn)",
-            f"tran 0.2n {STOP:.4e}",
+            f"tran 1n {STOP:.4e}",
             "let clk = v(clk)", "let dout = v(dout)", "let difference = v(xdut.tia_out) - v(xdut.ref)",
             "let equalized = v(xdut.eqp) - v(xdut.eqn)",
             f"wrdata offset_tran.txt {' '.join(SAVED)}", "destroy all",

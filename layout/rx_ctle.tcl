@@ -7,9 +7,9 @@ set tail_nf 8
 set pair_w 352
 set pair_l 0.18
 set pair_nf 22
-set cascode_w 352
+set cascode_w 192
 set cascode_l 0.18
-set cascode_nf 22
+set cascode_nf 12
 set mirror_w 75
 set mirror_l 3
 set mirror_nf 2

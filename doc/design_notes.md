@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building sorlux-rx, with its cause and the fix. Every figure is from a schematic simulation at the corner named. Where an entry names a bench, the figure comes from that bench under `signoff sim`. Otherwise it comes from a scratch deck run outside CI, which the project does not keep.
+Each entry is a design failure met while building sorlux-rx, with its cause and the fix. Every figure is from a schematic simulation at the corner named, unless the entry says extracted. Where an entry names a bench, the figure comes from that bench under `signoff sim`. Otherwise it comes from a scratch deck run outside CI, which the project does not keep.
 
 ## rx_tia
 
@@ -21,6 +21,9 @@ Both VBT sources drive current into the feedback network, so the noise of the bi
 
 ### OUT too high at ss_cold with low resistors
 In the crossing of ss_cold with the low resistor corner OUT sat at 0.655 V with no light. Raising R1 from 1.2 to 1.5 kOhm moved it to 0.634 V.
+
+### Rf segments and the input wiring once drawn
+Rf is drawn as two straight 20.5 um segments, and each segment brings its own contact head, so the drawn Rf came out 2% above the single 41 um resistor of the schematic. The schematic now has the same two segments. The extracted IN to OUT wiring adds 6.1 fF to the 76 fF of Cf, which costs about 9% of the TIA bandwidth (57.0 to 52.3 MHz at tt, 42.4 to 38.8 MHz at ss_hot, tia_bandwidth bench of `signoff/rx_tia.toml`). Routing VBF between the IN and OUT buses brought that capacitance down from 7.0 fF.
 
 ## rx_ctle
 
@@ -45,6 +48,37 @@ With the cascode gates at VSS, the pair drains sat one cascode Vsg above VSS, an
 ### Output common mode rising at hot
 The constant-gm bias raises the tail current by 34% from ss_cold to ss_hot, which put the outputs at 0.60 V at ss_hot and left the cascodes little room. The bleed sinks now take 5/8 of each tail (37.5 uA), and the output common mode is 0.41 V at tt, 0.32 V at ss_cold and 0.46 V at ss_hot. Rs is 6% longer and Cs 6% smaller, which keeps the zero at 507 kHz at the tt mid code and adds about 0.3 dB of peaking at ss_cold.
 
+### Offset at the high trim codes
+A die with low resistors trims to code 6 or 7, where the tail, load and sink terms of the offset all scale with Rs. The offset bench now searches its own code at its corner, and `scripts/offset_breakdown.py` (`make offset-breakdown`) runs it with mismatch in one device group at a time (the kit's mismatch switched off per device in a copy of its model files, seeds 1 to 10, tt with low passives, 27 C, searched code 6, schematic).
+
+| Group | Sigma | Share of the variance |
+|---|---|---|
+| CTLE tails (200/2 um) | 0.78 uA | 48% |
+| CTLE bleed sinks | 0.59 uA | 27% |
+| Slicer pair | 0.51 uA | 20% |
+| CTLE loads | 0.23 uA | 4% |
+| CTLE pair and cascodes | 0.14 uA | 1% |
+| Slicer latch and clocking | 0.14 uA | 1% |
+| Everything else | 0.11 uA | 1% |
+| All together | 1.13 uA | 100% |
+
+The tails were the cheapest place to gain margin. At 300/3 um they keep their W/L, and so their Vdsat and the ss_cold headroom, while their area grows 2.25 times. The VBP diode and the bleed reference follow the tail finger (37.5/3 um). With 20 samples after the change the whole offset was 0.94 uA and the tails' part 0.60 uA at the same corner. Bleed sinks at 40/8 um would have halved their share too, but their drain capacitance on the outputs cost 0.8 dB of peaking at tt and ff_cold (ctle_peak bench), so they stay at 20/4 um.
+
+### Breakdown runs outside signoff
+Run without signoff's start-up file, ngspice stopped on the kit's binned NMOS with "Pclm = -0.104 is not positive", because the kit needs `ngbehavior=hsa`. The breakdown script copies that file into its own folder and points SPICE_USERINIT_DIR at it.
+
+### A seed is a die only for one netlist
+The kit draws its mismatch numbers in netlist order. Splitting Rf into two segments put one more resistor ahead of the CTLE, so every later device drew other numbers and the same seed gave another die. Two breakdowns of different netlists compare only as independent samples, each within about 22% at 10 samples.
+
+### Zero low on the drawn block
+The first extraction put the zero 5 to 7% below the schematic's (460 against 489 kHz at the tt mid code). Magic adds 136 fF between the MIM plates (4.4% of Cs), each source node carries about 200 fF of wiring, and the two-segment Rs adds 1.5% of head resistance. Cs is now two 26.78 um units, 7% smaller, and the extracted zero is 493 kHz at tt (ctle_peak bench, `signoff/sorlux_rx.toml`).
+
+### Least peaking under 26 dB at ff, 85 C, 1.62 V once drawn
+With the smaller Cs, p1 sits closer to p2, and the extracted CTLE gave 25.86 dB of least peaking at ff, 85 C, 1.62 V with low passives (ctle_peak bench of `crossings/crossings.toml`). The cascode there had only about 0.12 V of Vsd, and its 352 um drain loaded the outputs. The cascodes are now 192/0.18 um. Their Vsg is about 50 mV above the pair's, which moves that much Vsd from the pair (0.26 V left at ss_hot) to the cascode (0.17 V at that crossing), and their drain capacitance on the outputs is nearly halved. The extracted least peaking at the crossing is 26.49 dB (27.13 dB on the schematic). A replica of the cascode's Vsg setting the output common mode was not needed. The crossing is now a corner of the row in `signoff/rx_ctle.toml`.
+
+### Output wiring of the drawn CTLE
+The first drawing ran both outputs 95 um up to the loads on neighbouring metal2 trunks, which gave 18 fF between OUTP and OUTN and 23 fF from each to VSS, and lost 0.8 dB of peaking at tt. The loads now sit beside the cascode row, the two outputs never run side by side, and the strips are 1 um wide. About 0.5 dB is still lost, mostly in the long output strips across the sink row.
+
 ## rx_bias
 
 ### Spread of gm Rb with short core devices
@@ -57,6 +91,28 @@ Resetting the pair drains as well as the latch outputs pulled the input gates to
 
 ### Trip moved by the slicer's own common-mode kick
 In the offset bench the decisions near the trip dithered for many clocks, and one sample at tt decided 0 with +15 mV at the slicer input. The full-swing tail lifted the slicer's common source by 0.85 V in 0.2 ns, which kicked the CTLE outputs up by about 330 mV and pushed the CTLE cascodes and pair out of saturation. The CTLE turns that common-mode kick into a differential error that grows with its own signal (0.5% of the kick at balance, 12% at +120 mV on its input), so the trip moved by +12.6 mV and -6.3 mV with the CTLE's state at tt. Two runs of one sample that decided differently had slicer inputs within 0.04 mV of each other before each edge, so the cause was not a slow memory in REF or the degeneration network. The tail is now a current-limited 0.5/0.5 um PMOS, and a 0.42/0.8 um keep-alive PMOS holds the pair at its conduction point in reset. The kick is about 82 mV, the trip moves by at most 1.4 mV at tt and 2.1 mV at ss_hot, and 58 of 60 offset runs flip once on each ramp. A 1 mV decision now takes 1.8 ns at tt and 3.7 ns at ss_cold (slicer bench). A weak tail alone slowed the decision to 3.5 ns and left a 12.7 mV shift, and a cascode between pair and latch did not help.
+
+### Drawn latch slower at ss_cold
+The drawn wiring of DA and DB is 11.6 fF each against the 3 fF estimate, mostly where their buses cross the CS strips, and XR and XS carry 7.3 fF each. The 1 mV decision at ss_cold went from 3.7 ns on the schematic to 4.7 ns extracted (slicer bench of `signoff/rx_slicer.toml`), still under the 10 ns limit.
+
+### CS shorted to INN in the first drawing
+A metal3 drop of CS landed its via2 on a gate via1 of the input pair where the gap above the pair was too small. LVS found it. The buses are now placed from the pair's height, and the script stops if the gap is under 2.6 um.
+
+## Benches
+
+### Transients on the extracted front end
+The extracted CTLE has one device a finger, about 160 in all, so a transient of the whole receiver ran 3.5 times slower than on the schematic. With a print step of 0.1 or 0.2 ns, ngspice also held its largest step there. The offset transient now runs with a 1 ns step (0.230 against 0.228 uA at tt with low passives, extracted), the link and test_mode transients with 0.5 ns. The eye is sampled by interpolation between points, which at 0.5 ns errs by less than 0.1 mV on the 20 Mb/s signal.
+
+## Layout
+
+### Generator traps
+Each was met while drawing the three blocks with Magic's device generators.
+- Below L = 0.26 um a device with more than one finger takes its gate contacts alternately at the top and the bottom, whatever topc and botc say. Each device's fingers are joined by a strap on one side, or by a metal3 column that joins both gate bars.
+- A bare generated gate pad (0.067 um2) is under the metal1 minimum area. Unused pads are grown.
+- Magic refuses a second identical generated cell placed on the first. Each device is generated at its own spot and then moved.
+- Abutted guard rings of cells of different height misalign their contact arrays (licon.2). Such cells keep a gap with n-well across it.
+- A via1 or via2 on a stacked gate bar needed 0.05 um of metal on every side, more than the usual enclosure.
+- Tcl's `41 / 2` is 20. The first Rf was drawn 40 um long, and the read-back of the generator's parameters passed because it used the same expression. Sizes are computed with `double()`.
 
 ## rx_bist
 
