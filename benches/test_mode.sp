@@ -53,7 +53,7 @@ cpass pass 0 1f
 
 .save v(done) v(pass) v(e7) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(xdut.ref) v(xdut.tia_out)
 .save @m.xdut.xinj.xmswout.msky130_fd_pr__pfet_01v8[id]
-.tran 0.5n 7.8u
+.tran 0.2n 7.8u
 
 * REF at the mean at the start, or every count below is void
 .meas tran ref_start_mv find par('1000*(v(xdut.ref)-v(xdut.tia_out))') at=0

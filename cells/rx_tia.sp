@@ -9,14 +9,14 @@ xmp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 p
 xmsrc OUT VBF VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 nf=3 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ 4.5 x VBT, 80 uA
 
 * feedback, split at TAP
-xr1 OUT TAP VSS sky130_fd_pr__res_high_po w=0.69 l=2 $ 1.5 kOhm
+xr1 OUT TAP VSS sky130_fd_pr__res_high_po w=0.69 l=2.6 $ 1.8 kOhm, dark OUT 0.61 V at ss_cold with low resistors
 xr2a TAP RMID VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ two straight segments, 20.2 kOhm together
 xr2b RMID IN VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ Rf 21.7 kOhm at tt
 xcf OUT IN sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, bandwidth 55 MHz at tt
 
-* Offset current into TAP holds OUT about 0.16 V below IN with no light, so the
-* CTLE keeps its headroom at ss_cold. Its noise reaches IN scaled by R1/Rf, so
-* R1 is small and the current large.
+* Offset current into TAP holds OUT about 0.2 V below IN with no light, so the
+* CTLE keeps its headroom at ss_cold with low resistors. Its noise reaches IN
+* scaled by R1/Rf, so R1 is small and the current large.
 xmoff TAP VBF VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 6 x VBT, 110 uA
 
 * filter VBT noise, corner near 250 kHz

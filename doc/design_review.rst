@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. Figures below are from schematic simulations, in the run named in the last column. "CI" means ``signoff run signoff/sorlux_rx.toml`` as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. Figures for R1 to R15, S1 and S2 are from schematic simulations. Figures for R16 to R24 say whether they are schematic or extracted. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it, where rx_tia, rx_ctle and rx_slicer are extracted. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,48 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - A start-up figure taken from VBP and VBT can read 0 us for a dead core. With the start-up device's gate on VSS, the operating point still found the live core (134 uA in the CTLE, 235 uA in the TIA at tt) while the ramped core stayed off. The case held.
      - The bias_start bench takes the supply currents of a real rx_ctle and rx_tia on each bias instance, requires both to enter and stay within 5% of their live operating-point values, and fails both rows if either live current is under half its design value.
      - Rows ``startup_fast_ramp`` and ``startup_slow_ramp`` in CI, and the planted fault ``startup_gate_on_vss``, which must fail ``startup_slow_ramp``.
+   * - R16
+     - serious
+     - At ff, 85 C and 1.62 V the CTLE cascode nears triode. With the CTLE driven at the real TIA level (R19), the schematic gave 26.51 dB of least peaking there with low passives (outside CI). On the first extracted CTLE, with Cs 7% smaller to put the drawn zero back at 500 kHz, it gave 25.86 dB. The case held.
+     - The cascodes are 192/0.18 um, so their Vsg sits about 50 mV above the pair's. The cascode keeps 0.17 V of Vsd at that crossing and the pair 0.26 V at ss_hot, and the drain capacitance on the outputs is nearly halved. The extracted least peaking there is 26.26 dB with the top level's 15 fF wire estimate on each output. A replica of the cascode's Vsg for the output common mode was not needed.
+     - Row ``ctle_peaking_alone`` of ``signoff/rx_ctle.toml`` at the ff, 85 C, 1.62 V, low-passive corner in CI, on the extracted CTLE. ``doc/crossings.md`` holds ctle_peak, trim and link there on the schematic and extracted.
+   * - R17
+     - serious
+     - The offset grows with the trim code, and a die with low resistors trims to code 6 or 7, which the fixed code 3 of the offset bench never saw.
+     - The offset bench searches its own code at its corner and temperature, as link does, and checks that the search and the ramp drew the same mismatch. An offset breakdown by device group (design notes) found the tails at 48% of the variance at tt with low passives and code 6. The tails are now 300/3 um, with the same W/L and 2.25 times the area, and the whole offset there fell from 1.13 to 0.94 uA (schematic, outside CI).
+     - Row ``offset_sigma`` in CI at the searched code, extracted. ``doc/crossings.md`` holds 20-sample offset runs at tt with low and with high passives.
+   * - R18
+     - minor
+     - With no light the CTLE tails keep only about 0.10 V at ss_cold.
+     - The tails stay saturated. The CTLE's supply current with no light is 3.3% below its value at the mean light at ss_cold and under 0.4% elsewhere (tia_loop bench).
+     - Project row ``ctle_dark_current`` (within 4% of the supply, which holds the tails within 4.5%) at every corner in CI.
+   * - R19
+     - minor
+     - ctle_peak drove both CTLE inputs at 0.5 V, where the TIA output rests at 0.31 V at ss_hot.
+     - ctle_peak runs the real TIA and averager at the mean light, then drives the CTLE at that level (0.31 V at ss_hot, 0.44 V at ff_cold). It also prints the pair's and the cascode's Vsd there.
+     - Row ``ctle_peaking`` in CI.
+   * - R20
+     - minor
+     - Once the blocks are drawn, nothing loads the nets between them.
+     - ``cells/sorlux_rx.sp`` keeps estimates of 15 fF on TIA_OUT, EQP, EQN, VBP and VBT and 10 fF on REF, and ctle_peak puts the same 15 fF on the CTLE outputs.
+     - Rows ``eq_bandwidth`` and ``ctle_peaking`` in CI, on the extracted front end.
+   * - R21
+     - minor
+     - offset_sigma is taken about the sample mean, so a systematic trip shift can never fail it.
+     - A row on the offset without mismatch, at most 0.5 uA either way, a third of the sigma limit, so a die at 3 sigma still keeps half of the 10 uA half-eye.
+     - Project row ``offset_systematic`` at every corner in CI, extracted.
+   * - R22
+     - minor
+     - The peaking divides by a DC gain that nothing bounds, so an open Rs segment reads as large peaking.
+     - ctle_peak prints the DC gain at each code, and two rows bound the least (an open segment takes it near zero) and the most (lost degeneration gives about 16).
+     - Project rows ``ctle_dc_gain_least`` (at least 0.15) and ``ctle_dc_gain_most`` (at most 0.6) in CI.
+   * - R23
+     - minor
+     - ``make sim`` did not install numpy and scipy.
+     - The sim target depends on deps, which installs the Python packages that the benches import.
+     - ``make sim`` in the CI clone with an empty HOME.
+   * - R24
+     - minor
+     - res_xhigh_po is almost silent in ``.noise``, so the estimate leaves out REF's resistor.
+     - The noise bench's post script ranks the five largest contributors, referred to the input, and says that the averager's resistor (about 0.7 nA by hand) is not in the figure.
+     - The noise stretch row's log in CI (``post.log`` of each noise run).

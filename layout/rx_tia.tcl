@@ -17,7 +17,7 @@ set filter_cap_w 20
 set filter_cap_l 20
 set filter_cap_nf 1
 set r1_w 0.69
-set r1_l 2
+set r1_l 2.6
 set r2_w 0.69
 set r2_l 41
 set r2_segments 2

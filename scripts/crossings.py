@@ -38,11 +38,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="doc/crossings.md")
+    parser.add_argument("--benches", nargs="*", help="run only these, and keep the other sections of the record")
     options = parser.parse_args()
 
     benches = {}
     for bench, corner, extra in RUNS:
-        benches.setdefault(bench, []).append((corner, extra))
+        if not options.benches or bench in options.benches:
+            benches.setdefault(bench, []).append((corner, extra))
+    if options.benches and set(options.benches) - set(benches):
+        raise SystemExit(f"crossings: no such bench: {', '.join(sorted(set(options.benches) - set(benches)))}")
+    kept = {}
+    if options.benches:
+        record = (ROOT / options.out).read_text().split("\n## ")
+        kept = {part.split("\n", 1)[0]: "## " + part.rstrip("\n") for part in record[1:]}
     with ThreadPoolExecutor(options.jobs) as pool:
         results = dict(zip(benches, pool.map(lambda item: run_bench(*item), benches.items())))
 
@@ -55,10 +63,13 @@ def main():
             "| ff_hot_low | ff | 1.62 V | 85 C | low |", "| ff_hot_high | ff | 1.62 V | 85 C | high |",
             "| tt_low | tt | 1.8 V | 27 C | low |", "| tt_high | tt | 1.8 V | 27 C | high |",
             "| ss_cold_low | ss | 1.62 V | -20 C | low |", "| ff_cold_high | ff | 1.98 V | -20 C | high |", ""]
-    for bench, found in results.items():
-        text += [f"## {bench}", ""]
-        for command, lines in found:
-            text += [f"`{command}`", "", "```", *lines, "```", ""]
+    for bench in dict.fromkeys(bench for bench, _, _ in RUNS):
+        if bench in results:
+            text += [f"## {bench}", ""]
+            for command, lines in results[bench]:
+                text += [f"`{command}`", "", "```", *lines, "```", ""]
+        elif bench in kept:
+            text += [kept[bench], ""]
     Path(ROOT / options.out).write_text("\n".join(text))
     print(f"crossings: wrote {options.out}", flush=True)
 
