@@ -12,7 +12,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 
 # main job: the link bench at the typical corner
-sim: rtl deps
+sim: rtl deps layout
 	signoff sim signoff/sorlux_rx.toml link --corner tt
 
 deps:

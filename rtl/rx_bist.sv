@@ -1,5 +1,5 @@
 // rx_bist
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module rx_bist #(
     parameter int SETTLE_BITS = 2500

@@ -1,5 +1,5 @@
 // rx_bist_cosim
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 // Bench-only wrapper for ngspice d_cosim. One vector each way, ascending,
 // so that element k of the ngspice port list is bit k here.

@@ -25,6 +25,9 @@ In the crossing of ss_cold with the low resistor corner OUT sat at 0.655 V with 
 ### Rf segments and the input wiring once drawn
 Rf is drawn as two straight 20.5 um segments, and each segment brings its own contact head, so the drawn Rf came out 2% above the single 41 um resistor of the schematic. The schematic now has the same two segments. The extracted IN to OUT wiring adds 6.1 fF to the 76 fF of Cf, which costs about 9% of the TIA bandwidth (57.0 to 52.3 MHz at tt, 42.4 to 38.8 MHz at ss_hot, tia_bandwidth bench of `signoff/rx_tia.toml`). Routing VBF between the IN and OUT buses brought that capacitance down from 7.0 fF.
 
+### CTLE headroom at ss_cold with low resistors
+At ss, -20 C and 1.62 V with low passives, the 14% lower Rf and R1 put OUT 0.05 V higher than at ss_cold. On the extracted front end the CTLE's least peaking there was 25.93 dB, and its supply current with no light was 9% under its value at the mean light, because the tails left saturation (`make crossings`). R1 is now 1.8 kOhm instead of 1.5 kOhm, which lowers OUT by about 33 mV at every corner. The least peaking there is 26.17 dB and the loss with no light 5.1% (extracted). The pair keeps 0.19 V of Vsd at ff, 85 C, 1.62 V with high passives, where the input is lowest.
+
 ## rx_ctle
 
 ### Peaking short with a bare L = 0.15 um pair
@@ -101,7 +104,10 @@ A metal3 drop of CS landed its via2 on a gate via1 of the input pair where the g
 ## Benches
 
 ### Transients on the extracted front end
-The extracted CTLE has one device a finger, about 160 in all, so a transient of the whole receiver ran 3.5 times slower than on the schematic. With a print step of 0.1 or 0.2 ns, ngspice also held its largest step there. The offset transient now runs with a 1 ns step (0.230 against 0.228 uA at tt with low passives, extracted), the link and test_mode transients with 0.5 ns. The eye is sampled by interpolation between points, which at 0.5 ns errs by less than 0.1 mV on the 20 Mb/s signal.
+The extracted CTLE has one device a finger, about 160 in all, so a transient of the whole receiver ran 3.5 times slower than on the schematic. With a print step of 0.1 or 0.2 ns, ngspice also held its largest step there. The offset transient now runs with a 1 ns step (0.230 against 0.228 uA at tt with low passives, extracted), the link transients with 0.5 ns. The eye is sampled by interpolation between points, which at 0.5 ns errs by less than 0.1 mV on the 20 Mb/s signal.
+
+### Time reversal in the Icarus shim
+With a 0.5 ns step, and later once with 0.2 ns, the test_mode deck failed with "time reversal in Icarus Shim VPI" at ss_hot and ss_cold on the schematic and at every crossing on the extracted front end. ngspice had rejected a time step after Icarus had already moved past it, by 1 to 10 ps. The shim accepts a step back of less than one Verilog time tick, so the BIST and its wrapper now have a time precision of 100 ps instead of 1 ps, which also passed at ss_cold and ss_hot where a 0.2 ns step had failed. The logic has no delays, so the precision changes nothing in it.
 
 ## Layout
 
