@@ -12,7 +12,7 @@ xmsrc OUT VBF VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 nf=3 ad=13.05 as=13.05 pd
 xr1 OUT TAP VSS sky130_fd_pr__res_high_po w=0.69 l=2.6 $ 1.8 kOhm, dark OUT 0.61 V at ss_cold with low resistors
 xr2a TAP RMID VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ two straight segments, 20.2 kOhm together
 xr2b RMID IN VSS sky130_fd_pr__res_high_po w=0.69 l=20.5 $ Rf 21.7 kOhm at tt
-xcf OUT IN sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, bandwidth 55 MHz at tt
+xcf OUT IN sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 67 fF, with 6 fF of drawn wiring across it
 
 * Offset current into TAP holds OUT about 0.2 V below IN with no light, so the
 * CTLE keeps its headroom at ss_cold with low resistors. Its noise reaches IN

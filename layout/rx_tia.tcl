@@ -24,8 +24,8 @@ set r2_segments 2
 set filter_w 0.35
 set filter_l 200
 set filter_segments 10
-set cf_w 6
-set cf_l 6
+set cf_w 5.6
+set cf_l 5.6
 
 # spacing and wire widths, in um
 set row_gap 1.0

@@ -28,6 +28,9 @@ Rf is drawn as two straight 20.5 um segments, and each segment brings its own co
 ### CTLE headroom at ss_cold with low resistors
 At ss, -20 C and 1.62 V with low passives, the 14% lower Rf and R1 put OUT 0.05 V higher than at ss_cold. On the extracted front end the CTLE's least peaking there was 25.93 dB, and its supply current with no light was 9% under its value at the mean light, because the tails left saturation (`make crossings`). R1 is now 1.8 kOhm instead of 1.5 kOhm, which lowers OUT by about 33 mV at every corner. The least peaking there is 26.17 dB and the loss with no light 5.1% (extracted). The pair keeps 0.19 V of Vsd at ff, 85 C, 1.62 V with high passives, where the input is lowest.
 
+### TIA bandwidth after the lower output level
+The lower OUT of the 1.8 kOhm R1 takes Vds from the core NMOS, and at ss_hot the drawn TIA's bandwidth fell to 34.98 MHz against the 35 MHz of its row (`signoff/rx_tia.toml`). Cf is now 5.6 um a side (67 fF) instead of 6 um (76 fF), with the 6 fF of drawn IN to OUT wiring across it. The bandwidth at ss_hot is 37.3 MHz extracted, and the least phase margin is 63.8 deg at ss_cold and 54.2 deg at ss, -20 C, 1.62 V with low passives (tia_loop bench).
+
 ## rx_ctle
 
 ### Peaking short with a bare L = 0.15 um pair
