@@ -7,14 +7,14 @@ xmta sourcea VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=3 nf=8 ad=87 as=87 pd=6
 xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=3 nf=8 ad=87 as=87 pd=604.64 ps=604.64 $ 60 uA, 900 um2 for offset, same Vdsat as at 200/2
 
 * input pair, drains crossed for a non-inverting output
-xmpa draina INP sourcea sourcea sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.26 V at ss_hot, tail Vds 0.35 V at ss_cold
-xmpb drainb INN sourceb sourceb sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.26 V at ss_hot, tail Vds 0.35 V at ss_cold
+xmpa draina INP sourcea sourcea sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.23 V at ss_hot, tail Vds 0.35 V at ss_cold
+xmpb drainb INN sourceb sourceb sky130_fd_pr__pfet_01v8 w=352 l=0.18 nf=22 ad=102.1 as=102.1 pd=716.8 ps=716.8 $ Vsd 0.23 V at ss_hot, tail Vds 0.35 V at ss_cold
 
 * cascodes, gates at VSS
 * The short pair has gm/gds near 8, so without cascodes its output
 * resistance would shunt RD at high frequency and cost about 8 dB of peaking.
 * At a little over half the pair's width the cascode's Vsg is about 50 mV above
-* the pair's, which moves that much Vsd from the pair (0.26 V at ss_hot) to the
+* the pair's, which moves that much Vsd from the pair (0.23 V at ss_hot) to the
 * cascode (0.17 V at ff, 85 C, 1.62 V, where it is least) and halves the drain
 * capacitance on the outputs.
 xmca OUTN VSS draina draina sky130_fd_pr__pfet_01v8 w=192 l=0.18 nf=12 ad=55.68 as=55.68 pd=390.96 ps=390.96 $ half the drain capacitance of a 352 um cascode

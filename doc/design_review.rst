@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. Figures for R1 to R15, S1 and S2 are from schematic simulations. Figures for R16 to R24 say whether they are schematic or extracted. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it, where rx_tia, rx_ctle and rx_slicer are extracted. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R1
      - serious
      - The least peaking over the eight codes falls under 26 dB when p1 sits only 3 to 5 times below p2.
-     - P of 37 at the mid code. The bare L = 0.15 um pair gave only 23.2 dB at the mid code because its gm/gds is about 8, so each side has a PMOS cascode, and pair and cascode are both 352/0.18 um. Least peaking is 27.6 dB at tt and 26.6 dB at ss_cold.
+     - P of 37 at the mid code. The bare L = 0.15 um pair gave only 23.2 dB at the mid code because its gm/gds is about 8, so each side has a PMOS cascode (192/0.18 um since R16) under the 352/0.18 um pair. Least peaking is 27.3 dB at tt and 26.8 dB at ff_cold, extracted.
      - Row ``ctle_peaking`` at every corner in CI. The ctle_peak bench prints every code's peaking.
    * - R2
      - serious
      - A larger P lowers A0, and at ff_cold the top code and low Rf shrink the eye to about 49 mV.
-     - A0 of 0.33 at the tt mid code, Rf of 21.3 kOhm. The eye is 81.4 mV at ff_cold, the least of the four corners.
+     - A0 of 0.33 at the tt mid code, Rf of 21.7 kOhm. The eye is 84.5 mV at ff_cold, the least of the four corners, extracted.
      - Row ``eye_height`` at every corner in CI.
    * - R3
      - serious
@@ -30,13 +30,13 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R4
      - serious
      - At ss_cold the slicer pair, a long CTLE pair and long bias-core devices run out of headroom.
-     - Pairs at L = 0.15 and 0.18 um with bodies at their sources, CTLE output common mode 0.32 V at ss_cold, TIA output with no light 0.62 V at ss_cold. The bias core keeps L = 0.5 um, because at L = 0.15 um gm Rb spread by 30% over corners, and its stacks still fit (core PMOS Vsg 1.10 V at ss_cold).
-     - Rows ``link_errors`` and ``test_errors`` at ss_cold, row ``slicer_decision`` (1 mV within 10 ns, 3.7 ns at ss_cold) and row ``tia_dark_headroom`` in CI.
+     - Pairs at L = 0.15 and 0.18 um with bodies at their sources, CTLE output common mode 0.33 V at ss_cold, TIA output with no light 0.60 V at ss_cold (extracted). The bias core keeps L = 0.5 um, because at L = 0.15 um gm Rb spread by 30% over corners, and its stacks still fit (core PMOS Vsg 1.10 V at ss_cold).
+     - Rows ``link_errors`` and ``test_errors`` at ss_cold, row ``slicer_decision`` (1 mV within 10 ns, 4.7 ns at ss_cold, extracted) and row ``tia_dark_headroom`` in CI.
    * - R5
      - serious
      - A self-biased inverter starves at ss_cold and the TIA phase margin drops to about 45 deg.
      - See S1. The core current comes from a VBT source in parallel with a small inverter PMOS.
-     - Row ``tia_phase_margin`` at every corner in CI (64.3 deg at ss_cold).
+     - Row ``tia_phase_margin`` at every corner in CI (63.8 deg at ss_cold, extracted).
    * - R6
      - serious
      - A NAND SR latch drives both outputs high while a PMOS StrongARM resets low, so DOUT is not held.
@@ -46,7 +46,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - serious
      - REF follows a slow ramp, so a large offset never trips and slow legs overstate it.
      - Ramps of 6 uA up and down in 2 us each, the trip divided by the DC transimpedance of the same run, up and down averaged. Where the decisions dither, the trip is the middle of that window.
-     - Row ``offset_sigma`` in CI (1.11 uA at 27 C) and the unit tests of ``offset_trip``.
+     - Row ``offset_sigma`` in CI (0.72 uA at 27 C, extracted) and the unit tests of ``offset_trip``.
    * - R8
      - serious
      - In test mode REF starts one data level from the mean and is still 8 mV off when counting starts.
@@ -66,7 +66,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - minor
      - A failed operating point falls back to a transient one and leaves REF off the mean.
      - Every transient bench checks REF against TIA_OUT at t = 0.
-     - The link bench and the offset post script fail the run beyond 5 mV, and the test_mode deck turns its error count to 255.
+     - The link and offset benches fail the run beyond 5 mV, and the test_mode deck turns its error count to 255.
    * - R12
      - minor
      - The trim span misses ff_cold and binary steps are too coarse.
@@ -75,22 +75,22 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R13
      - minor
      - The split tails' noise was left out of the noise budget.
-     - None yet. The noise reads 66.6 nA at tt and 78.2 nA at ff_cold against the 60 nA stretch row, and the larger CTLE tails and bleed sinks add to it.
+     - None yet. The noise reads 65.3 nA at tt and 76.2 nA at ff_cold against the 60 nA stretch row (extracted). The bench's post script ranks the bleed sinks, the tails and Rf as the largest contributors.
      - Stretch row ``noise`` in CI, printed only. Listed on the pending list.
    * - R14
      - minor
      - gm/Id falls at 85 C, so the tail offset term grows.
-     - Tails of 400 um2 each, slicer pair sigma 2.96 mV from a 20-sample scratch run (outside CI).
-     - Row ``offset_sigma`` at -20, 27 and 85 C in CI (1.10, 1.11 and 1.10 uA).
+     - Tails of 900 um2 each since R17, slicer pair sigma 2.96 mV from a 20-sample scratch run (outside CI).
+     - Row ``offset_sigma`` at -20, 27 and 85 C in CI (0.72, 0.72 and 0.73 uA, extracted).
    * - R15
      - minor
      - The CI run could take 43 to 55 minutes on 2 cores.
-     - Faults aim at short rows. The whole ``.ci/run`` took 3.5 minutes on 8 cores. CPU time of each bench is in ``doc/cpu_times.md``.
+     - Faults aim at short rows. With the extracted front end the whole ``.ci/run`` took 29 minutes on 8 cores, with the crossings running beside it. CPU time of each bench is in ``doc/cpu_times.md``.
      - The CI log's times.
    * - S1
      - serious
      - With the plan's series source, at ss_cold the core carried 48 uA with the source in triode, and OUT sat at 0.690 V with no light (outside CI). The case held.
-     - The VBT source now sits in parallel with a small inverter PMOS, and a second VBT source feeds a tap of Rf 1.5 kOhm from OUT, so OUT rests 0.16 V below IN. At ss_cold the core carries 190 uA and OUT sits at 0.62 V with the real bias.
+     - The VBT source now sits in parallel with a small inverter PMOS, and a second VBT source feeds a tap of Rf 1.8 kOhm from OUT, so OUT rests about 0.2 V below IN. At ss_cold the core carries 190 uA and OUT sits at 0.60 V with the real bias (extracted).
      - Row ``tia_dark_headroom`` (0.65 V at most, every corner) and ``tia_phase_margin`` in CI.
    * - S2
      - serious
@@ -100,22 +100,22 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R16
      - serious
      - At ff, 85 C and 1.62 V the CTLE cascode nears triode. With the CTLE driven at the real TIA level (R19), the schematic gave 26.51 dB of least peaking there with low passives (outside CI). On the first extracted CTLE, with Cs 7% smaller to put the drawn zero back at 500 kHz, it gave 25.86 dB. The case held.
-     - The cascodes are 192/0.18 um, so their Vsg sits about 50 mV above the pair's. The cascode keeps 0.17 V of Vsd at that crossing and the pair 0.26 V at ss_hot, and the drain capacitance on the outputs is nearly halved. The extracted least peaking there is 26.26 dB with the top level's 15 fF wire estimate on each output. A replica of the cascode's Vsg for the output common mode was not needed.
+     - The cascodes are 192/0.18 um, so their Vsg sits about 50 mV above the pair's. The cascode keeps 0.17 V of Vsd at that crossing and the pair 0.23 V at ss_hot (extracted), and the drain capacitance on the outputs is nearly halved. With the top level's 15 fF wire estimate on each output and the TIA's lower output level of S1, the extracted least peaking there is 26.43 dB (CI). A replica of the cascode's Vsg for the output common mode was not needed.
      - Row ``ctle_peaking_alone`` of ``signoff/rx_ctle.toml`` at the ff, 85 C, 1.62 V, low-passive corner in CI, on the extracted CTLE. ``doc/crossings.md`` holds ctle_peak, trim and link there on the schematic and extracted.
    * - R17
      - serious
      - The offset grows with the trim code, and a die with low resistors trims to code 6 or 7, which the fixed code 3 of the offset bench never saw.
-     - The offset bench searches its own code at its corner and temperature, as link does, and checks that the search and the ramp drew the same mismatch. An offset breakdown by device group (design notes) found the tails at 48% of the variance at tt with low passives and code 6. The tails are now 300/3 um, with the same W/L and 2.25 times the area, and the whole offset there fell from 1.13 to 0.94 uA (schematic, outside CI).
+     - The offset bench searches its own code at its corner and temperature, as link does, and checks that the search and the ramp drew the same mismatch. An offset breakdown by device group (design notes) found the tails at 48% of the variance at tt with low passives and code 6. The tails are now 300/3 um, with the same W/L and 2.25 times the area, and the whole offset there fell from 1.13 to 0.94 uA (schematic, outside CI). On the final extracted front end it is 1.10 uA there at code 6 and 0.62 uA with high passives at code 1 (``doc/crossings.md``).
      - Row ``offset_sigma`` in CI at the searched code, extracted. ``doc/crossings.md`` holds 20-sample offset runs at tt with low and with high passives.
    * - R18
      - minor
      - With no light the CTLE tails keep only about 0.10 V at ss_cold.
-     - The tails stay saturated. The CTLE's supply current with no light is 3.3% below its value at the mean light at ss_cold and under 0.4% elsewhere (tia_loop bench).
+     - The tails stay saturated at the four corners. The CTLE's supply current with no light is 2.2% below its value at the mean light at ss_cold and under 0.4% elsewhere (CI, extracted). At ss, -20 C, 1.62 V with low passives it is 5.1% below, which is on the pending list.
      - Project row ``ctle_dark_current`` (within 4% of the supply, which holds the tails within 4.5%) at every corner in CI.
    * - R19
      - minor
      - ctle_peak drove both CTLE inputs at 0.5 V, where the TIA output rests at 0.31 V at ss_hot.
-     - ctle_peak runs the real TIA and averager at the mean light, then drives the CTLE at that level (0.31 V at ss_hot, 0.44 V at ff_cold). It also prints the pair's and the cascode's Vsd there.
+     - ctle_peak runs the real TIA and averager at the mean light, then drives the CTLE at that level (0.27 V at ss_hot, 0.41 V at ff_cold, extracted). It also prints the pair's and the cascode's Vsd there.
      - Row ``ctle_peaking`` in CI.
    * - R20
      - minor
@@ -126,7 +126,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - minor
      - offset_sigma is taken about the sample mean, so a systematic trip shift can never fail it.
      - A row on the offset without mismatch, at most 0.5 uA either way, a third of the sigma limit, so a die at 3 sigma still keeps half of the 10 uA half-eye.
-     - Project row ``offset_systematic`` at every corner in CI, extracted.
+     - Project row ``offset_systematic`` at every corner in CI (0.44 uA at ff_cold, extracted). At ff, 85 C, 1.62 V with low passives it reads 0.68 uA, which is on the pending list.
    * - R22
      - minor
      - The peaking divides by a DC gain that nothing bounds, so an open Rs segment reads as large peaking.

@@ -27,7 +27,7 @@ def main(folder, output):
     axes.set_ylim(-10, 25)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Transimpedance (dB re 1 kOhm)")
-    axes.set_title("LED drive to slicer input, tt, schematic (trim bench)")
+    axes.set_title("LED drive to slicer input, tt, extracted front end (trim bench)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()

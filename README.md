@@ -2,7 +2,7 @@
 
 sorlux-rx is the visible-light receiver front end of a SKY130 smart-building sensor chip. It takes commands and firmware from LED luminaires at 20 Mb/s on-off keying, through a phosphor white LED whose own bandwidth is only 500 kHz. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean as the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration puts its zero on the LED pole and restores a channel of more than 10 MHz. A clocked StrongARM slicer decides each bit. For production test, TEST_EN opens the degeneration capacitor's switch and a current injector drives a PRBS7 pattern from the BIST logic into the TIA input.
 
-Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthesisable SystemVerilog.
+Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthesisable SystemVerilog. The TIA, the CTLE and the slicer are drawn by short Magic scripts from the kit's device generators.
 
 ```
  bench                         sorlux_rx                                                          logic
@@ -15,36 +15,54 @@ Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthe
 
 ## Results
 
-Each figure is from the schematic (no block is drawn yet), simulated by the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone, at the four corners of the limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low). The worst corner is given.
+rx_tia, rx_ctle and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
-| Row | Limit | tt | Worst | Status |
+The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on the same design. The worst corner is given.
+
+| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Status |
+|---|---|---|---|---|---|
+| eq_bandwidth | at least 10 MHz | 15.9 (ss_hot) | 19.2 | 13.7 (ss_hot) | met |
+| eq_flatness, 100 kHz to 5 MHz | at most 2 dB | 0.4706 (ss_hot) | 0.3343 | 0.3343 (tt) | met |
+| ctle_peaking, least of eight codes | at least 26 dB | 27.4 (ff_cold) | 27.3 | 26.8 (ff_cold) | met |
+| link_errors, PRBS7 at 20 Mb/s | 0 | 0 | 0 | 0 | met |
+| link_bits | at least 127 | 127 | 127 | 127 | met |
+| eye_height | at least 50 mV | 78.7 (ff_cold) | 132 | 84.5 (ff_cold) | met |
+| power, tt only | at most 2.5 mW | 0.7767 | 0.7786 |  | met |
+| offset_sigma, 20 samples at -20, 27, 85 C | at most 1.5 uA | 0.7765 (85 C) | 0.7196 | 0.7317 (85 C) | met |
+| test_errors | 0 | 0 | 0 | 0 | met |
+| test_bits | at least 127 | 127 | 127 | 127 | met |
+| injector_amplitude | 17 to 23 uA | 19.7 (ss_cold) | 19.9 | 19.7 (ss_cold) | met |
+| tia_phase_margin | at least 50 deg | 62.4 (ss_cold) | 74 | 63.8 (ss_cold) | met |
+| startup_fast_ramp | at most 5 us | 2.864 (ss_cold) | 2.416 | 3.036 (ss_cold) | met |
+| startup_slow_ramp | at most 5 us | 0 | 0 | 0 | met |
+| tia_dark_headroom | at most 0.65 V | 0.5972 (ss_cold) | 0.5552 | 0.5978 (ss_cold) | met |
+| slicer_decision, 1 mV | at most 10 ns | 3.002 (ss_cold) | 2.127 | 4.692 (ss_cold) | met |
+| slicer_errors | 0 | 0 | 0 | 0 | met |
+| ctle_dark_current | -4 to 4 % | -2.136 (ss_cold) | -0.2715 | -2.172 (ss_cold) | met |
+| offset_systematic | -0.5 to 0.5 uA | 0.2207 (ss_cold) | 0.1023 | 0.4405 (ff_cold) | met |
+| ctle_dc_gain_least | at least 0.15 | 0.2234 (ff_cold) | 0.2337 | 0.2246 (ff_cold) | met |
+| ctle_dc_gain_most | at most 0.6 | 0.454 (ss_cold) | 0.4292 | 0.4557 (ss_cold) | met |
+| noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 65.3 | 76.2 (ff_cold) | missed, gates nothing |
+
+The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least and ctle_dc_gain_most are the project's own. Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+
+Each drawn block also has its own configuration of kind analog, which checks DRC and LVS and holds one row on the extracted block alone.
+
+| Block | Configuration | Row on the block alone | Extracted, worst corner | Area |
 |---|---|---|---|---|
-| eq_bandwidth | at least 10 MHz | 19.7 | 13.7 (ss_hot) | met |
-| eq_flatness, 100 kHz to 5 MHz | at most 2 dB | 0.19 | 0.57 (ss_hot) | met |
-| ctle_peaking, least of eight codes | at least 26 dB | 27.6 | 26.6 (ss_cold) | met |
-| link_errors, PRBS7 at 20 Mb/s | 0 | 0 | 0 | met |
-| link_bits | at least 127 | 127 | 127 | met |
-| eye_height | at least 50 mV | 128.6 | 81.4 (ff_cold) | met |
-| power, tt only | at most 2.5 mW | 0.776 | | met |
-| offset_sigma, 20 samples at -20, 27, 85 C | at most 1.5 uA | 1.11 (27 C) | 1.11 (27 C) | met |
-| test_errors | 0 | 0 | 0 | met |
-| test_bits | at least 127 | 127 | 127 | met |
-| injector_amplitude | 17 to 23 uA | 19.87 | 19.74 (ss_cold) | met |
-| tia_phase_margin | at least 50 deg | 72.9 | 64.3 (ss_cold) | met |
-| startup_fast_ramp | at most 5 us | 2.29 | 2.87 (ss_cold) | met |
-| startup_slow_ramp | at most 5 us | 0 | 0 | met |
-| tia_dark_headroom | at most 0.65 V | 0.585 | 0.621 (ss_cold) | met |
-| slicer_decision, 1 mV | at most 10 ns | 1.78 | 3.73 (ss_cold) | met |
-| slicer_errors | 0 | 0 | 0 | met |
-| noise, .noise estimate (stretch) | at most 60 nA | 66.6 | 78.2 (ff_cold) | missed, gates nothing |
-| model_agreement, model_sensitivity | | | | model not built |
-| bist_failures, bist_unknown, flow rows | | | | not built |
-
-The rows tia_dark_headroom, slicer_decision and slicer_errors are the project's own. Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints. The figures that are binding on the extracted front end (eq_bandwidth, offset_sigma) are still from the schematic.
+| rx_tia | `signoff/rx_tia.toml` | tia_bandwidth, at least 35 MHz with 1.9 pF at IN | 37.3 MHz (ss_hot) | 2440 um2 |
+| rx_ctle | `signoff/rx_ctle.toml` | ctle_peaking_alone, at least 26 dB, also at ff, 85 C, 1.62 V with low passives | 26.4 dB (that crossing) | 12222 um2 |
+| rx_slicer | `signoff/rx_slicer.toml` | slicer_decision, at most 10 ns, with the planted layout fault slicer_latch_via | 4.69 ns (ss_cold) | 483 um2 |
 
 ![Equalized response at tt](doc/equalized_response.png)
 
-The plot shows the transimpedance from the LED drive to the slicer input at each trim code, at tt on the schematic. It is made by `make plots` (`scripts/plot_response.py` over the trim bench's AC records). Code 3 is the flattest at tt.
+The plot shows the transimpedance from the LED drive to the slicer input at each trim code, at tt on the extracted front end. It is made by `make plots` (`scripts/plot_response.py` over the trim bench's AC records), which also draws the layout pictures below from the built GDS (`scripts/plot_layout.py`).
+
+| rx_tia | rx_ctle | rx_slicer |
+|---|---|---|
+| ![rx_tia](doc/layout_rx_tia.png) | ![rx_ctle](doc/layout_rx_ctle.png) | ![rx_slicer](doc/layout_rx_slicer.png) |
+
+The crossings that the specification's ranges allow beyond the four corners (ff at 85 C and 1.62 V with low and high passives, tt with low and high passives, ss at -20 C with low passives, ff at -20 C with high passives) are run outside CI by `make crossings`. Every figure is recorded in `doc/crossings.md`.
 
 ## Pins
 
@@ -81,7 +99,7 @@ The CTLE zero must sit on the LED pole, and the resistor, capacitor and temperat
 
 ## Using it
 
-The project needs ngspice with its Icarus bridge (`ivlng.so`), Icarus Verilog, Python 3 with numpy and scipy, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with its Icarus bridge (`ivlng.so`), Icarus Verilog, Magic and Netgen, Python 3 with numpy and scipy, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all set-up on a fresh machine:
 
@@ -90,16 +108,26 @@ make sim     # the link bench at tt: errors, eye and power
 make test    # installs missing Python packages, runs the unit tests, then signoff run on every configuration
 ```
 
-`make sim` builds the BIST image and runs `signoff sim signoff/sorlux_rx.toml link --corner tt`. Any other bench runs the same way with its name and a corner.
+`make sim` installs the Python packages, builds the BIST image and the three layouts, and runs `signoff sim signoff/sorlux_rx.toml link --corner tt`. Any other bench runs the same way with its name and a corner, and `--schematic` simulates the drawn blocks from their schematics.
+
+| Target | Does |
+|---|---|
+| `make layout` | Draws rx_tia, rx_ctle and rx_slicer from the kit's device generators into `build/gds/`. A Tcl error fails it. |
+| `make crossings` | Runs each block's shortest bench at every crossing and rewrites `doc/crossings.md`. It takes about an hour on 8 cores. |
+| `make offset-breakdown` | Runs the offset bench with mismatch in one device group at a time, at tt with low passives. |
+| `make plots` | Redraws the equalized response and the layout pictures in `doc/`. |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit a block, and `sorlux_rx.sp`, the top-level wiring that the benches include |
+| `layout/` | One Magic script a drawn block, and the batch wrapper that fails on a Tcl error |
 | `rtl/` | rx_bist and its bench-only d_cosim wrapper |
-| `benches/` | ngspice decks, and the trim and link command benches in Python |
+| `benches/` | ngspice decks, and the trim, link and offset command benches in Python |
 | `sorlux/` | Bench measurements and simulation helpers |
-| `signoff/` | The configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | The configurations, the copy of the locked limits, and the pending list |
+| `crossings/` | The configuration of the crossings, which adds their corners to the receiver's |
+| `scripts/` | Plots, the crossings record and the offset breakdown |
 | `tests/` | Unit tests of the measurements, their cases, and the planted faults |
-| `doc/` | Design review table, design notes and bench CPU times |
+| `doc/` | Design review table, design notes, crossings record, bench CPU times and pictures |

@@ -1,17 +1,17 @@
 # Bench CPU times
 
-Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with schematic netlists. The offset time is the mean of the 60 mismatch runs of one `signoff run`.
+Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with rx_tia, rx_ctle and rx_slicer extracted. It includes signoff's own set-up of that run, a few seconds. The offset run is one sample without mismatch, which costs the same as one with.
 
 | Bench | CPU a run | Runs in CI | CPU in CI |
 |---|---|---|---|
-| trim | 2.9 s | 4 | 12 s |
-| link | 106 s | 4 | 7.1 min |
-| test_mode | 45 s | 4 | 3.0 min |
-| tia_loop | 1.9 s | 4 | 8 s |
-| bias_start | 3.6 s | 4, and 4 more for the planted fault | 29 s |
-| ctle_peak | 2.4 s | 4 | 10 s |
-| slicer | 5.2 s | 4 | 21 s |
-| offset | 18 s | 60 | 18 min |
-| noise | 1.7 s | 4 | 7 s |
+| trim | 18 s | 4 | 1.2 min |
+| link | 180 s | 4 | 12 min |
+| test_mode | 231 s | 4 | 15 min |
+| tia_loop | 10 s | 4 | 0.7 min |
+| bias_start | 42 s | 4, and 4 more for the planted fault | 5.6 min |
+| ctle_peak | 15 s | 4, and 5 in `signoff/rx_ctle.toml` | 2.3 min |
+| slicer | 15 s | 4, and 3 in `signoff/rx_slicer.toml` | 1.8 min |
+| offset | 59 s | 60 with mismatch, and 4 without | 63 min |
+| noise | 11 s | 4 | 0.7 min |
 
-The whole `signoff run` needs about 30 CPU-minutes, which is about 4 minutes of wall time on 8 cores and about 15 minutes on 2. The link bench is the longest single run, because it holds three transients of the whole receiver: the idle eye scan, the DC light step and 154 bits of PRBS7.
+The whole `.ci/run` needs about 105 CPU-minutes. On a clean clone it took 29 minutes of wall time on 8 cores, with `make crossings` running beside it, and it would take about an hour on 2 cores. The offset row dominates, because each of its 60 samples runs its own trim search and a 4 us transient of the whole extracted receiver. The extracted CTLE has one device a finger, which makes a transient of the whole receiver about 3.5 times slower than on the schematic.

@@ -16,8 +16,8 @@ This file is written by `scripts/crossings.py` (`make crossings`), and is not ed
 `signoff sim crossings/crossings.toml tia_loop --corner ff_hot_low`
 
 ```
-tia_loop ff_hot_low: crossover_hz=7.6117e+07, loop_phase_deg=81.25, pm_deg=81.25, dark_out_v=0.50918, ctle_mean_ua=171.73, ctle_dark_pct=-0.2363
-row tia_phase_margin, met on the schematic: 81.2502 deg (at least 50) at ff_hot_low
+tia_loop ff_hot_low: crossover_hz=7.464e+07, loop_phase_deg=79.096, pm_deg=79.097, dark_out_v=0.50918, ctle_mean_ua=171.73, ctle_dark_pct=-0.2363
+row tia_phase_margin, met on the schematic: 79.0965 deg (at least 50) at ff_hot_low
 row tia_dark_headroom, met on the schematic: 0.509182 V (at most 0.65) at ff_hot_low
 row ctle_dark_current, met on the schematic: -0.236305 % (at least -4, at most 4) at ff_hot_low
 ```
@@ -25,8 +25,8 @@ row ctle_dark_current, met on the schematic: -0.236305 % (at least -4, at most 4
 `signoff sim crossings/crossings.toml tia_loop --corner ff_hot_high`
 
 ```
-tia_loop ff_hot_high: crossover_hz=5.6481e+07, loop_phase_deg=99.739, pm_deg=99.74, dark_out_v=0.49477, ctle_mean_ua=126.9, ctle_dark_pct=-0.27575
-row tia_phase_margin, met on the schematic: 99.7395 deg (at least 50) at ff_hot_high
+tia_loop ff_hot_high: crossover_hz=5.421e+07, loop_phase_deg=97.62, pm_deg=97.62, dark_out_v=0.49477, ctle_mean_ua=126.9, ctle_dark_pct=-0.27575
+row tia_phase_margin, met on the schematic: 97.6195 deg (at least 50) at ff_hot_high
 row tia_dark_headroom, met on the schematic: 0.494771 V (at most 0.65) at ff_hot_high
 row ctle_dark_current, met on the schematic: -0.275754 % (at least -4, at most 4) at ff_hot_high
 ```
@@ -34,8 +34,8 @@ row ctle_dark_current, met on the schematic: -0.275754 % (at least -4, at most 4
 `signoff sim crossings/crossings.toml tia_loop --corner tt_low`
 
 ```
-tia_loop tt_low: crossover_hz=8.8027e+07, loop_phase_deg=70.089, pm_deg=70.089, dark_out_v=0.56221, ctle_mean_ua=158.8, ctle_dark_pct=-0.24937
-row tia_phase_margin, met on the schematic: 70.0886 deg (at least 50) at tt_low
+tia_loop tt_low: crossover_hz=8.6701e+07, loop_phase_deg=67.661, pm_deg=67.661, dark_out_v=0.56221, ctle_mean_ua=158.8, ctle_dark_pct=-0.24937
+row tia_phase_margin, met on the schematic: 67.6611 deg (at least 50) at tt_low
 row tia_dark_headroom, met on the schematic: 0.56221 V (at most 0.65) at tt_low
 row ctle_dark_current, met on the schematic: -0.249366 % (at least -4, at most 4) at tt_low
 ```
@@ -43,8 +43,8 @@ row ctle_dark_current, met on the schematic: -0.249366 % (at least -4, at most 4
 `signoff sim crossings/crossings.toml tia_loop --corner tt_high`
 
 ```
-tia_loop tt_high: crossover_hz=7.4941e+07, loop_phase_deg=82.642, pm_deg=82.642, dark_out_v=0.54952, ctle_mean_ua=117.72, ctle_dark_pct=-0.29317
-row tia_phase_margin, met on the schematic: 82.6422 deg (at least 50) at tt_high
+tia_loop tt_high: crossover_hz=7.224e+07, loop_phase_deg=80.359, pm_deg=80.359, dark_out_v=0.54952, ctle_mean_ua=117.72, ctle_dark_pct=-0.29317
+row tia_phase_margin, met on the schematic: 80.3591 deg (at least 50) at tt_high
 row tia_dark_headroom, met on the schematic: 0.549518 V (at most 0.65) at tt_high
 row ctle_dark_current, met on the schematic: -0.293171 % (at least -4, at most 4) at tt_high
 ```
@@ -52,8 +52,8 @@ row ctle_dark_current, met on the schematic: -0.293171 % (at least -4, at most 4
 `signoff sim crossings/crossings.toml tia_loop --corner ss_cold_low`
 
 ```
-tia_loop ss_cold_low: crossover_hz=8.2751e+07, loop_phase_deg=56.822, pm_deg=56.822, dark_out_v=0.61191, ctle_mean_ua=130.59, ctle_dark_pct=-5.0718
-row tia_phase_margin, met on the schematic: 56.8225 deg (at least 50) at ss_cold_low
+tia_loop ss_cold_low: crossover_hz=8.1863e+07, loop_phase_deg=54.169, pm_deg=54.169, dark_out_v=0.61191, ctle_mean_ua=130.59, ctle_dark_pct=-5.0718
+row tia_phase_margin, met on the schematic: 54.169 deg (at least 50) at ss_cold_low
 row tia_dark_headroom, met on the schematic: 0.611912 V (at most 0.65) at ss_cold_low
 row ctle_dark_current, missed on the schematic: -5.07184 % (at least -4, at most 4) at ss_cold_low
 failed with exit code 1: atic: 0.611912 V (at most 0.65) at ss_cold_low
@@ -64,8 +64,8 @@ Not a sign-off. Schematic of rx_bias, sky130_fd_sc_hd__buf_2, rx_inj, rx_ref, sk
 `signoff sim crossings/crossings.toml tia_loop --corner ff_cold_high`
 
 ```
-tia_loop ff_cold_high: crossover_hz=8.683e+07, loop_phase_deg=85.227, pm_deg=85.227, dark_out_v=0.5846, ctle_mean_ua=104.66, ctle_dark_pct=-0.25001
-row tia_phase_margin, met on the schematic: 85.2269 deg (at least 50) at ff_cold_high
+tia_loop ff_cold_high: crossover_hz=8.3283e+07, loop_phase_deg=83.061, pm_deg=83.061, dark_out_v=0.5846, ctle_mean_ua=104.66, ctle_dark_pct=-0.25001
+row tia_phase_margin, met on the schematic: 83.0613 deg (at least 50) at ff_cold_high
 row tia_dark_headroom, met on the schematic: 0.584602 V (at most 0.65) at ff_cold_high
 row ctle_dark_current, met on the schematic: -0.250013 % (at least -4, at most 4) at ff_cold_high
 ```
@@ -75,48 +75,48 @@ row ctle_dark_current, met on the schematic: -0.250013 % (at least -4, at most 4
 `signoff sim crossings/crossings.toml bias_start --corner ff_hot_low`
 
 ```
-bias_start ff_hot_low: ctle_live_ua=171.35, tia_live_ua=288.33, fast_ramp_us=2.1357, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.13571 us (at most 5) at ff_hot_low
+bias_start ff_hot_low: ctle_live_ua=171.35, tia_live_ua=288.33, fast_ramp_us=2.1376, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.1376 us (at most 5) at ff_hot_low
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml bias_start --corner ff_hot_high`
 
 ```
-bias_start ff_hot_high: ctle_live_ua=126.54, tia_live_ua=227.22, fast_ramp_us=2.8088, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.80884 us (at most 5) at ff_hot_high
+bias_start ff_hot_high: ctle_live_ua=126.54, tia_live_ua=227.22, fast_ramp_us=2.8117, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.81173 us (at most 5) at ff_hot_high
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml bias_start --corner tt_low`
 
 ```
-bias_start tt_low: ctle_live_ua=158.55, tia_live_ua=268.78, fast_ramp_us=2.0863, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.08632 us (at most 5) at tt_low
+bias_start tt_low: ctle_live_ua=158.55, tia_live_ua=268.78, fast_ramp_us=2.0729, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.07287 us (at most 5) at tt_low
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml bias_start --corner tt_high`
 
 ```
-bias_start tt_high: ctle_live_ua=117.46, tia_live_ua=212.34, fast_ramp_us=2.7479, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.74789 us (at most 5) at tt_high
+bias_start tt_high: ctle_live_ua=117.46, tia_live_ua=212.34, fast_ramp_us=2.7313, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.73132 us (at most 5) at tt_high
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml bias_start --corner ss_cold_low`
 
 ```
-bias_start ss_cold_low: ctle_live_ua=130.03, tia_live_ua=185.81, fast_ramp_us=2.2872, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.2872 us (at most 5) at ss_cold_low
+bias_start ss_cold_low: ctle_live_ua=130.03, tia_live_ua=185.81, fast_ramp_us=2.2775, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.27753 us (at most 5) at ss_cold_low
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml bias_start --corner ff_cold_high`
 
 ```
-bias_start ff_cold_high: ctle_live_ua=104.5, tia_live_ua=238.98, fast_ramp_us=2.6322, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.63215 us (at most 5) at ff_cold_high
+bias_start ff_cold_high: ctle_live_ua=104.5, tia_live_ua=238.98, fast_ramp_us=2.6506, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.65062 us (at most 5) at ff_cold_high
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_cold_high
 ```
 
@@ -125,7 +125,7 @@ row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_cold_high
 `signoff sim crossings/crossings.toml ctle_peak --corner ff_hot_low`
 
 ```
-ctle_peak ff_hot_low: input_cm_v=0.31898, supply_ua=171.73, out_cm_v=0.47096, pair_vsd_v=0.26492, cascode_vsd_v=0.17138, dc_gain_code0=0.40578, dc_gain_code1=0.36475, dc_gain_code2=0.32992, dc_gain_code3=0.30268, zero_hz=6.1666e+05, mid_zero_khz=616.66, dc_gain_code4=0.27588, dc_gain_code5=0.25688, dc_gain_code6=0.23964, dc_gain_code7=0.22538, peaking_db=26.306, dc_gain_least=0.22538, dc_gain_most=0.40578
+ctle_peak ff_hot_low: input_cm_v=0.31898, supply_ua=171.73, out_cm_v=0.47096, pair_vsd_v=0.26492, cascode_vsd_v=0.17138, dc_gain_code0=0.40578, dc_gain_code1=0.36475, dc_gain_code2=0.32992, dc_gain_code3=0.30268, zero_hz=6.1667e+05, mid_zero_khz=616.67, dc_gain_code4=0.27588, dc_gain_code5=0.25688, dc_gain_code6=0.23964, dc_gain_code7=0.22538, peaking_db=26.306, dc_gain_least=0.22538, dc_gain_most=0.40578
 row ctle_peaking, met on the schematic: 26.3059 dB (at least 26) at ff_hot_low
 row ctle_dc_gain_least, met on the schematic: 0.225383 (at least 0.15) at ff_hot_low
 row ctle_dc_gain_most, met on the schematic: 0.405778 (at most 0.6) at ff_hot_low
@@ -240,57 +240,57 @@ row slicer_errors, met on the schematic: 0 (at most 0) at ff_cold_high
 `signoff sim crossings/crossings.toml trim --corner ff_hot_low`
 
 ```
-trim ff_hot_low: code=5, bw_mhz=18.726, flat_db=0.3355
-row eq_bandwidth, met on the schematic: 18.7261 MHz (at least 10) at ff_hot_low
-row eq_flatness, met on the schematic: 0.3355 dB (at most 2) at ff_hot_low
+trim ff_hot_low: code=5, bw_mhz=18.961, flat_db=0.3311
+row eq_bandwidth, met on the schematic: 18.9613 MHz (at least 10) at ff_hot_low
+row eq_flatness, met on the schematic: 0.3311 dB (at most 2) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_hot_high`
 
 ```
-trim ff_hot_high: code=0, bw_mhz=12.082, flat_db=0.3147
-row eq_bandwidth, met on the schematic: 12.0822 MHz (at least 10) at ff_hot_high
-row eq_flatness, met on the schematic: 0.3147 dB (at most 2) at ff_hot_high
+trim ff_hot_high: code=0, bw_mhz=12.238, flat_db=0.3132
+row eq_bandwidth, met on the schematic: 12.2379 MHz (at least 10) at ff_hot_high
+row eq_flatness, met on the schematic: 0.3132 dB (at most 2) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner tt_low`
 
 ```
-trim tt_low: code=6, bw_mhz=23.68, flat_db=0.1395
-row eq_bandwidth, met on the schematic: 23.6803 MHz (at least 10) at tt_low
-row eq_flatness, met on the schematic: 0.1395 dB (at most 2) at tt_low
+trim tt_low: code=6, bw_mhz=24.024, flat_db=0.1397
+row eq_bandwidth, met on the schematic: 24.024 MHz (at least 10) at tt_low
+row eq_flatness, met on the schematic: 0.1397 dB (at most 2) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner tt_high`
 
 ```
-trim tt_high: code=1, bw_mhz=15.865, flat_db=0.6109
-row eq_bandwidth, met on the schematic: 15.8649 MHz (at least 10) at tt_high
-row eq_flatness, met on the schematic: 0.6109 dB (at most 2) at tt_high
+trim tt_high: code=1, bw_mhz=16.105, flat_db=0.6118
+row eq_bandwidth, met on the schematic: 16.1054 MHz (at least 10) at tt_high
+row eq_flatness, met on the schematic: 0.6118 dB (at most 2) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ss_cold_low`
 
 ```
-trim ss_cold_low: code=7, bw_mhz=22.155, flat_db=0.5561
-row eq_bandwidth, met on the schematic: 22.1555 MHz (at least 10) at ss_cold_low
-row eq_flatness, met on the schematic: 0.5561 dB (at most 2) at ss_cold_low
+trim ss_cold_low: code=7, bw_mhz=22.449, flat_db=0.5534
+row eq_bandwidth, met on the schematic: 22.4491 MHz (at least 10) at ss_cold_low
+row eq_flatness, met on the schematic: 0.5534 dB (at most 2) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_cold_high`
 
 ```
-trim ff_cold_high: code=1, bw_mhz=15.521, flat_db=0.4824
-row eq_bandwidth, met on the schematic: 15.5209 MHz (at least 10) at ff_cold_high
-row eq_flatness, met on the schematic: 0.4824 dB (at most 2) at ff_cold_high
+trim ff_cold_high: code=1, bw_mhz=15.754, flat_db=0.4832
+row eq_bandwidth, met on the schematic: 15.7541 MHz (at least 10) at ff_cold_high
+row eq_flatness, met on the schematic: 0.4832 dB (at most 2) at ff_cold_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_hot_low --schematic`
 
 ```
-trim ff_hot_low: code=6, bw_mhz=20.866, flat_db=0.2829
-row eq_bandwidth, met on the schematic: 20.8662 MHz (at least 10) at ff_hot_low
-row eq_flatness, met on the schematic: 0.2829 dB (at most 2) at ff_hot_low
+trim ff_hot_low: code=6, bw_mhz=21.162, flat_db=0.2789
+row eq_bandwidth, met on the schematic: 21.1617 MHz (at least 10) at ff_hot_low
+row eq_flatness, met on the schematic: 0.2789 dB (at most 2) at ff_hot_low
 ```
 
 ## test_mode
@@ -298,59 +298,55 @@ row eq_flatness, met on the schematic: 0.2829 dB (at most 2) at ff_hot_low
 `signoff sim crossings/crossings.toml test_mode --corner ff_hot_low`
 
 ```
-test_mode ff_hot_low: ngspice: Error: time reversal (4.75438e-07->4.754291131e-07) in Icarus Shim VPI!, Error: time reversal (4.75438e-07->4.75431237e-07) in Icarus Shim VPI! and 162 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_low/run.log
-row test_errors, not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice: Error: time reversal (4.75438e-07->4.754291131e-07) in Icarus Shim VPI!, Error: time reversal (4.75438e-07->4.75431237e-07) in Icarus Shim VPI! and 162 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_low/run.log
-row test_bits, not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice: Error: time reversal (4.75438e-07->4.754291131e-07) in Icarus Shim VPI!, Error: time reversal (4.75438e-07->4.75431237e-07) in Icarus Shim VPI! and 162 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_low/run.log
-row injector_amplitude, not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice: Error: time reversal (4.75438e-07->4.754291131e-07) in Icarus Shim VPI!, Error: time reversal (4.75438e-07->4.75431237e-07) in Icarus Shim VPI! and 162 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_low/run.log
-failed with exit code 1: 7e-07) in Icarus Shim VPI! and 162 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_low/run.log
-Not a sign-off. Schematic of sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__and2_1, rx_bias, rx_ref and 1 more; runs in build/signoff/crossings.sim.test_mode/spec
+test_mode ff_hot_low: ref_start_mv=-3.3822e-11, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9577e-06, inj_ua=19.76
+row test_errors, met on the schematic: 0 (at most 0) at ff_hot_low
+row test_bits, met on the schematic: 127 (at least 127) at ff_hot_low
+row injector_amplitude, met on the schematic: 19.7597 uA (at least 17, at most 23) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner ff_hot_high`
 
 ```
-test_mode ff_hot_high: ngspice: Error: time reversal (4.75437e-07->4.754284338e-07) in Icarus Shim VPI!, Error: time reversal (4.75437e-07->4.754305607e-07) in Icarus Shim VPI! and 176 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_high/run.log
-row test_errors, not measured: 1 of 1 runs gave no value: at ff_hot_high, ngspice: Error: time reversal (4.75437e-07->4.754284338e-07) in Icarus Shim VPI!, Error: time reversal (4.75437e-07->4.754305607e-07) in Icarus Shim VPI! and 176 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_high/run.log
-row test_bits, not measured: 1 of 1 runs gave no value: at ff_hot_high, ngspice: Error: time reversal (4.75437e-07->4.754284338e-07) in Icarus Shim VPI!, Error: time reversal (4.75437e-07->4.754305607e-07) in Icarus Shim VPI! and 176 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_high/run.log
-row injector_amplitude, not measured: 1 of 1 runs gave no value: at ff_hot_high, ngspice: Error: time reversal (4.75437e-07->4.754284338e-07) in Icarus Shim VPI!, Error: time reversal (4.75437e-07->4.754305607e-07) in Icarus Shim VPI! and 176 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_high/run.log
-failed with exit code 1: e-07) in Icarus Shim VPI! and 176 more; see build/signoff/crossings.sim.test_mode/spec/test_mode/ff_hot_high/run.log
-Not a sign-off. Schematic of sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__and2_1, rx_bias, rx_ref and 1 more; runs in build/signoff/crossings.sim.test_mode/spec
+test_mode ff_hot_high: ref_start_mv=1.7602e-10, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9513e-06, inj_ua=19.747
+row test_errors, met on the schematic: 0 (at most 0) at ff_hot_high
+row test_bits, met on the schematic: 127 (at least 127) at ff_hot_high
+row injector_amplitude, met on the schematic: 19.7472 uA (at least 17, at most 23) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner tt_low`
 
 ```
-test_mode tt_low: ref_start_mv=-8.0337e-10, start_ok=1, done_level=1.8, pass_level=1.8, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.864
+test_mode tt_low: ref_start_mv=-8.032e-10, start_ok=1, done_level=1.8, pass_level=1.8, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
 row test_errors, met on the schematic: 0 (at most 0) at tt_low
 row test_bits, met on the schematic: 127 (at least 127) at tt_low
-row injector_amplitude, met on the schematic: 19.8636 uA (at least 17, at most 23) at tt_low
+row injector_amplitude, met on the schematic: 19.8631 uA (at least 17, at most 23) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner tt_high`
 
 ```
-test_mode tt_high: ref_start_mv=-6.1692e-10, start_ok=1, done_level=1.8, pass_level=1.8, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
+test_mode tt_high: ref_start_mv=-6.1686e-10, start_ok=1, done_level=1.8, pass_level=1.8, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
 row test_errors, met on the schematic: 0 (at most 0) at tt_high
 row test_bits, met on the schematic: 127 (at least 127) at tt_high
-row injector_amplitude, met on the schematic: 19.8631 uA (at least 17, at most 23) at tt_high
+row injector_amplitude, met on the schematic: 19.8626 uA (at least 17, at most 23) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner ss_cold_low`
 
 ```
-test_mode ss_cold_low: ref_start_mv=-1.1926e-09, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9474e-06, inj_ua=19.739
+test_mode ss_cold_low: ref_start_mv=-1.1926e-09, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9505e-06, inj_ua=19.746
 row test_errors, met on the schematic: 0 (at most 0) at ss_cold_low
 row test_bits, met on the schematic: 127 (at least 127) at ss_cold_low
-row injector_amplitude, met on the schematic: 19.7394 uA (at least 17, at most 23) at ss_cold_low
+row injector_amplitude, met on the schematic: 19.7456 uA (at least 17, at most 23) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner ff_cold_high`
 
 ```
-test_mode ff_cold_high: ref_start_mv=-3.9972e-10, start_ok=1, done_level=1.98, pass_level=1.98, count=0, finished=1, errors=0, bits=127, inj_mean=1.0009e-05, inj_ua=19.861
+test_mode ff_cold_high: ref_start_mv=-3.9978e-10, start_ok=1, done_level=1.98, pass_level=1.98, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
 row test_errors, met on the schematic: 0 (at most 0) at ff_cold_high
 row test_bits, met on the schematic: 127 (at least 127) at ff_cold_high
-row injector_amplitude, met on the schematic: 19.8614 uA (at least 17, at most 23) at ff_cold_high
+row injector_amplitude, met on the schematic: 19.8633 uA (at least 17, at most 23) at ff_cold_high
 ```
 
 ## link
@@ -358,34 +354,34 @@ row injector_amplitude, met on the schematic: 19.8614 uA (at least 17, at most 2
 `signoff sim crossings/crossings.toml link --corner ff_hot_low`
 
 ```
-link ff_hot_low: code=5, eye_mv=89.84, errors=0, bits=127, power_mw=0.8666, latency_bits=1, idle_eye_mv=89.804
+link ff_hot_low: code=5, eye_mv=89.847, errors=0, bits=127, power_mw=0.8666, latency_bits=1, idle_eye_mv=89.815
 row link_errors_tt, met on the schematic: 0 (at most 0) at ff_hot_low
 row link_errors, met on the schematic: 0 (at most 0) at ff_hot_low
 row link_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row eye_height, met on the schematic: 89.84 mV (at least 50) at ff_hot_low
+row eye_height, met on the schematic: 89.847 mV (at least 50) at ff_hot_low
 row power, met on the schematic: 0.8666 mW (at most 2.5) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml link --corner ff_hot_high`
 
 ```
-link ff_hot_high: code=0, eye_mv=109.09, errors=0, bits=127, power_mw=0.6707, latency_bits=1, idle_eye_mv=109.05
+link ff_hot_high: code=0, eye_mv=108.59, errors=0, bits=127, power_mw=0.6707, latency_bits=1, idle_eye_mv=109.94
 row link_errors_tt, met on the schematic: 0 (at most 0) at ff_hot_high
 row link_errors, met on the schematic: 0 (at most 0) at ff_hot_high
 row link_bits, met on the schematic: 127 (at least 127) at ff_hot_high
-row eye_height, met on the schematic: 109.095 mV (at least 50) at ff_hot_high
+row eye_height, met on the schematic: 108.586 mV (at least 50) at ff_hot_high
 row power, met on the schematic: 0.6707 mW (at most 2.5) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml link --corner ff_hot_low --schematic`
 
 ```
-link ff_hot_low: code=6, eye_mv=83.53, errors=0, bits=127, power_mw=0.8639, latency_bits=1, idle_eye_mv=83.592
+link ff_hot_low: code=6, eye_mv=83.532, errors=0, bits=127, power_mw=0.864, latency_bits=1, idle_eye_mv=83.598
 row link_errors_tt, met on the schematic: 0 (at most 0) at ff_hot_low
 row link_errors, met on the schematic: 0 (at most 0) at ff_hot_low
 row link_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row eye_height, met on the schematic: 83.53 mV (at least 50) at ff_hot_low
-row power, met on the schematic: 0.8639 mW (at most 2.5) at ff_hot_low
+row eye_height, met on the schematic: 83.532 mV (at least 50) at ff_hot_low
+row power, met on the schematic: 0.864 mW (at most 2.5) at ff_hot_low
 ```
 
 ## offset
@@ -393,62 +389,62 @@ row power, met on the schematic: 0.8639 mW (at most 2.5) at ff_hot_low
 `signoff sim crossings/crossings.toml offset --corner tt_low --samples 20 --at temp=27`
 
 ```
-offset tt_low temp=27.0 mismatch: code=6, bw_mhz=22.924..24.393(sigma 0.404), rt_kohm=18.072..18.328(sigma 0.0655), offset_ua=-1.1442..2.7316(sigma 1.13)
-offset tt_low temp=27.0: code=6, bw_mhz=23.68, rt_kohm=18.192, offset_ua=0.1007
-row offset_sigma, met on the schematic: 1.126567 uA (at most 1.5) at tt_low temp=27.0, sigma of 20 samples
-row offset_systematic, met on the schematic: 0.1007 uA (at least -0.5, at most 0.5) at tt_low temp=27.0
+offset tt_low temp=27.0 mismatch: code=6, bw_mhz=23.248..24.78(sigma 0.426), rt_kohm=18.034..18.287(sigma 0.0837), offset_ua=-1.1449..2.6395(sigma 1.1)
+offset tt_low temp=27.0: code=6, bw_mhz=24.024, rt_kohm=18.192, offset_ua=0.1647
+row offset_sigma, met on the schematic: 1.104354 uA (at most 1.5) at tt_low temp=27.0, sigma of 20 samples
+row offset_systematic, met on the schematic: 0.1647 uA (at least -0.5, at most 0.5) at tt_low temp=27.0
 ```
 
 `signoff sim crossings/crossings.toml offset --corner tt_high --samples 20 --at temp=27`
 
 ```
-offset tt_high temp=27.0 mismatch: code=1, bw_mhz=15.338..16.379(sigma 0.284), rt_kohm=24.024..24.358(sigma 0.0834), offset_ua=-0.6901..1.5349(sigma 0.62)
-offset tt_high temp=27.0: code=1, bw_mhz=15.865, rt_kohm=24.187, offset_ua=0.1019
-row offset_sigma, met on the schematic: 0.6202442 uA (at most 1.5) at tt_high temp=27.0, sigma of 20 samples
-row offset_systematic, met on the schematic: 0.1019 uA (at least -0.5, at most 0.5) at tt_high temp=27.0
+offset tt_high temp=27.0 mismatch: code=1, bw_mhz=15.57..16.678(sigma 0.299), rt_kohm=23.995..24.297(sigma 0.105), offset_ua=-0.548..1.5361(sigma 0.622)
+offset tt_high temp=27.0: code=1, bw_mhz=16.105, rt_kohm=24.187, offset_ua=0.102
+row offset_sigma, met on the schematic: 0.6220818 uA (at most 1.5) at tt_high temp=27.0, sigma of 20 samples
+row offset_systematic, met on the schematic: 0.102 uA (at least -0.5, at most 0.5) at tt_high temp=27.0
 ```
 
 `signoff sim crossings/crossings.toml offset --corner ff_hot_low --samples 0`
 
 ```
-offset ff_hot_low: code=5, bw_mhz=18.726, rt_kohm=18.839, offset_ua=0.6808
-row offset_systematic, missed on the schematic: 0.6808 uA (at least -0.5, at most 0.5) at ff_hot_low
-failed with exit code 1: w_mhz=18.726, rt_kohm=18.839, offset_ua=0.6808
-row offset_systematic, missed on the schematic: 0.6808 uA (at least -0.5, at most 0.5) at ff_hot_low
+offset ff_hot_low: code=5, bw_mhz=18.961, rt_kohm=18.839, offset_ua=0.6811
+row offset_systematic, missed on the schematic: 0.6811 uA (at least -0.5, at most 0.5) at ff_hot_low
+failed with exit code 1: w_mhz=18.961, rt_kohm=18.839, offset_ua=0.6811
+row offset_systematic, missed on the schematic: 0.6811 uA (at least -0.5, at most 0.5) at ff_hot_low
 Not a sign-off. Schematic of rx_bias, rx_ref, rx_inj, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4; runs in build/signoff/crossings.sim.offset/spec
 ```
 
 `signoff sim crossings/crossings.toml offset --corner ff_hot_high --samples 0`
 
 ```
-offset ff_hot_high: code=0, bw_mhz=12.082, rt_kohm=24.753, offset_ua=0.2239
-row offset_systematic, met on the schematic: 0.2239 uA (at least -0.5, at most 0.5) at ff_hot_high
+offset ff_hot_high: code=0, bw_mhz=12.238, rt_kohm=24.753, offset_ua=0.224
+row offset_systematic, met on the schematic: 0.224 uA (at least -0.5, at most 0.5) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml offset --corner tt_low --samples 0`
 
 ```
-offset tt_low: code=6, bw_mhz=23.68, rt_kohm=18.192, offset_ua=0.1007
-row offset_systematic, met on the schematic: 0.1007 uA (at least -0.5, at most 0.5) at tt_low
+offset tt_low: code=6, bw_mhz=24.024, rt_kohm=18.192, offset_ua=0.1647
+row offset_systematic, met on the schematic: 0.1647 uA (at least -0.5, at most 0.5) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml offset --corner tt_high --samples 0`
 
 ```
-offset tt_high: code=1, bw_mhz=15.865, rt_kohm=24.187, offset_ua=0.1019
-row offset_systematic, met on the schematic: 0.1019 uA (at least -0.5, at most 0.5) at tt_high
+offset tt_high: code=1, bw_mhz=16.105, rt_kohm=24.187, offset_ua=0.102
+row offset_systematic, met on the schematic: 0.102 uA (at least -0.5, at most 0.5) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml offset --corner ss_cold_low --samples 0`
 
 ```
-offset ss_cold_low: code=7, bw_mhz=22.155, rt_kohm=17.671, offset_ua=0.157
-row offset_systematic, met on the schematic: 0.157 uA (at least -0.5, at most 0.5) at ss_cold_low
+offset ss_cold_low: code=7, bw_mhz=22.449, rt_kohm=17.671, offset_ua=0.1464
+row offset_systematic, met on the schematic: 0.1464 uA (at least -0.5, at most 0.5) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml offset --corner ff_cold_high --samples 0`
 
 ```
-offset ff_cold_high: code=1, bw_mhz=15.521, rt_kohm=24.158, offset_ua=0.2401
-row offset_systematic, met on the schematic: 0.2401 uA (at least -0.5, at most 0.5) at ff_cold_high
+offset ff_cold_high: code=1, bw_mhz=15.754, rt_kohm=24.158, offset_ua=0.2992
+row offset_systematic, met on the schematic: 0.2992 uA (at least -0.5, at most 0.5) at ff_cold_high
 ```

@@ -80,7 +80,7 @@ The kit draws its mismatch numbers in netlist order. Splitting Rf into two segme
 The first extraction put the zero 5 to 7% below the schematic's (460 against 489 kHz at the tt mid code). Magic adds 136 fF between the MIM plates (4.4% of Cs), each source node carries about 200 fF of wiring, and the two-segment Rs adds 1.5% of head resistance. Cs is now two 26.78 um units, 7% smaller, and the extracted zero is 493 kHz at tt (ctle_peak bench, `signoff/sorlux_rx.toml`).
 
 ### Least peaking under 26 dB at ff, 85 C, 1.62 V once drawn
-With the smaller Cs, p1 sits closer to p2, and the extracted CTLE gave 25.86 dB of least peaking at ff, 85 C, 1.62 V with low passives (ctle_peak bench of `crossings/crossings.toml`). The cascode there had only about 0.12 V of Vsd, and its 352 um drain loaded the outputs. The cascodes are now 192/0.18 um. Their Vsg is about 50 mV above the pair's, which moves that much Vsd from the pair (0.26 V left at ss_hot) to the cascode (0.17 V at that crossing), and their drain capacitance on the outputs is nearly halved. The extracted least peaking at the crossing is 26.49 dB (27.13 dB on the schematic). A replica of the cascode's Vsg setting the output common mode was not needed. The crossing is now a corner of the row in `signoff/rx_ctle.toml`.
+With the smaller Cs, p1 sits closer to p2, and the extracted CTLE gave 25.86 dB of least peaking at ff, 85 C, 1.62 V with low passives (ctle_peak bench of `crossings/crossings.toml`). The cascode there had only about 0.12 V of Vsd, and its 352 um drain loaded the outputs. The cascodes are now 192/0.18 um. Their Vsg is about 50 mV above the pair's, which moves that much Vsd from the pair (0.26 V left at ss_hot, 0.23 V with the 1.8 kOhm R1 of the TIA) to the cascode (0.17 V at that crossing), and their drain capacitance on the outputs is nearly halved. The extracted least peaking at the crossing was 26.49 dB (27.13 dB on the schematic), and is 26.43 dB in CI with the final TIA and the wire estimates on the outputs. A replica of the cascode's Vsg setting the output common mode was not needed. The crossing is now a corner of the row in `signoff/rx_ctle.toml`.
 
 ### Output wiring of the drawn CTLE
 The first drawing ran both outputs 95 um up to the loads on neighbouring metal2 trunks, which gave 18 fF between OUTP and OUTN and 23 fF from each to VSS, and lost 0.8 dB of peaking at tt. The loads now sit beside the cascode row, the two outputs never run side by side, and the strips are 1 um wide. About 0.5 dB is still lost, mostly in the long output strips across the sink row.
