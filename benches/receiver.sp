@@ -1,4 +1,4 @@
-* receiver in normal mode at the mid trim code, for the offset and noise decks
+* receiver in normal mode at the mid trim code, for the noise deck
 .include ../cells/sorlux_rx.sp
 
 * supplies, the IP's apart from the bench's

@@ -136,7 +136,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - minor
      - ``make sim`` did not install numpy and scipy.
      - The sim target depends on deps, which installs the Python packages that the benches import.
-     - ``make sim`` in the CI clone with an empty HOME.
+     - ``make sim`` in a fresh clone with an empty HOME, outside CI. It built the BIST image and the layouts and gave 0 errors and a 132 mV eye at tt (extracted). The Python packages were already on this machine, so the install step was run apart, as `make deps` with a fresh Python virtual environment, which installed numpy, scipy, matplotlib and pytest.
    * - R24
      - minor
      - res_xhigh_po is almost silent in ``.noise``, so the estimate leaves out REF's resistor.
