@@ -1,6 +1,6 @@
 # Bench CPU times
 
-Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with rx_tia, rx_ctle and rx_slicer extracted. It includes signoff's own set-up of that run, a few seconds. The offset run is one sample without mismatch, which costs the same as one with.
+Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with rx_tia, rx_ctle and rx_slicer extracted. It includes signoff's own set-up of that run, which extracts the drawn blocks that the bench uses, so the shortest benches read several seconds high. The offset run is one sample without mismatch, which costs the same as one with.
 
 | Bench | CPU a run | Runs in CI | CPU in CI |
 |---|---|---|---|
