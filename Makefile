@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim deps unit test signoff pending plots crossings offset-breakdown clean
+.PHONY: all sim deps unit test signoff pending plots flow crossings offset-breakdown clean
 
 all: rtl layout
 
@@ -30,11 +30,23 @@ pending:
 
 test: unit signoff
 
-# equalized response plot of the README, from a trim run at tt
+# datasheet plots: equalized response, model against transistors and the eye at tt and ff_cold, and the layouts
 plots: deps layout
 	signoff sim signoff/sorlux_rx.toml trim --corner tt
 	$(PYTHON) scripts/plot_response.py build/signoff/sorlux_rx.sim.trim/spec/trim/tt doc/equalized_response.png
+	signoff sim signoff/sorlux_rx.toml model --corner tt
+	$(PYTHON) scripts/plot_model.py build/signoff/sorlux_rx.sim.model/spec/model/tt doc/model_response.png "tt, extracted front end (model bench)"
+	mkdir -p build/plots
+	signoff sim signoff/sorlux_rx.toml link --corner ff_cold
+	rm -rf build/plots/link_ff_cold && cp -r build/signoff/sorlux_rx.sim.link/spec/link/ff_cold build/plots/link_ff_cold
+	signoff sim signoff/sorlux_rx.toml link --corner tt
+	$(PYTHON) scripts/plot_eye.py doc/eye.png "tt, code from the link bench" build/signoff/sorlux_rx.sim.link/spec/link/tt \
+		"ff_cold, code from the link bench" build/plots/link_ff_cold
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py
+
+# BIST through the stock OpenROAD flow on sky130hd, as the bist_flow bench runs it
+flow:
+	signoff sim signoff/sorlux_rx.toml bist_flow --corner tt
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,18 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - res_xhigh_po is almost silent in ``.noise``, so the estimate leaves out REF's resistor.
      - The noise bench's post script ranks the five largest contributors, referred to the input, and says that the averager's resistor (about 0.7 nA by hand) is not in the figure.
      - The noise stretch row's log in CI (``post.log`` of each noise run).
+   * - R25
+     - minor
+     - Any odd number of bit errors also moves the count of ones off 64, so err_count[7] is set by one flipped bit as well as by a stuck DOUT, and bit 7 alone does not tell lost lock from errors.
+     - None in the logic, because pass is 0 either way and a dead path still fails. The datasheet says how to read err_count: a DOUT stuck at 0 gives bit 7 with no counted errors, and one stuck at 1 gives bit 7 with 127.
+     - bist_sim cases one_error (0x83 expected), stuck_at_0 and stuck_at_1, at three settle counts in CI.
+   * - R26
+     - minor
+     - A SETTLE_BITS below the receiver's latency plus 7 lets bits from before a restart into the first checks, which then count false errors. The RTL's floor of 8 fills only the checker's history.
+     - None needed at the default of 2500. The datasheet gives the least SETTLE_BITS as the latency plus 7. The receiver's latency is 1 bit in the link bench at every corner (CI), so the 16 of the test_mode bench leaves room.
+     - bist_sim at settle counts 16, 40 and 2500 with latencies of 2 and 5 bits, and row ``test_errors`` in CI.
+   * - R27
+     - minor
+     - The model's sensitivity integrates the noise that the slicer sees, to 1 GHz. The CTLE boosts the TIA's input noise up to its 36 MHz pole pair, so 3.85 of the 3.88 mV rms lies above 10 MHz and the sensitivity is 5.35 uA at tt (extracted, model bench), over the 3 uA of the stretch row.
+     - None yet. A low pass between the CTLE and the slicer would cut it at the cost of the eq_bandwidth margin at ss_hot, and is not tried. The row gates nothing and is on the pending list.
+     - Stretch row ``model_sensitivity`` at tt in CI.

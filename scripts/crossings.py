@@ -11,7 +11,7 @@ CONFIG = "crossings/crossings.toml"
 CROSSINGS = ["ff_hot_low", "ff_hot_high", "tt_low", "tt_high", "ss_cold_low", "ff_cold_high"]
 
 # each block's shortest bench at every crossing, and the longer runs where a case needs them
-RUNS = [(bench, corner, []) for bench in ("tia_loop", "bias_start", "ctle_peak", "slicer", "trim", "test_mode")
+RUNS = [(bench, corner, []) for bench in ("tia_loop", "bias_start", "ctle_peak", "slicer", "trim", "test_mode", "model")
         for corner in CROSSINGS]
 RUNS += [("link", corner, []) for corner in ("ff_hot_low", "ff_hot_high")]
 RUNS += [("offset", corner, ["--samples", "20", "--at", "temp=27"]) for corner in ("tt_low", "tt_high")]

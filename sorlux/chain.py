@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -125,3 +126,24 @@ def clock_source(phase, vdd):
     """20 MHz bench clock, rising at phase plus whole bit times."""
     return f"pulse(0 {vdd:g} {phase:.4e} 0.5n 0.5n {BIT_TIME / 2 - 0.5e-9:.4e} {BIT_TIME:.4e})"
 
+
+
+def wire_loads(path=None):
+    """The top level's estimated wire loads, {net: farads}, from its cw lines to VSS."""
+    path = Path(path) if path else Path(__file__).resolve().parent.parent / "cells" / "sorlux_rx.sp"
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path}: no top-level netlist")
+    loads = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("cw"):
+            continue
+        if len(words) < 4 or words[2].upper() != "VSS":
+            raise ngspice.SimulationError(f"{path.name}: wire load '{line.strip()}' is not a capacitor to VSS")
+        found = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpn]?)", words[3].lower())
+        if not found:
+            raise ngspice.SimulationError(f"{path.name}: wire load value '{words[3]}' is not read")
+        loads[words[1].upper()] = float(found[1]) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}[found[2]]
+    if not loads:
+        raise ngspice.SimulationError(f"{path.name}: no wire loads found")
+    return loads

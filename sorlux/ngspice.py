@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such vector|Unable to open|Undefined parameter|is not a valid .* line|Too (few|many) parameters",
                    re.MULTILINE)
@@ -74,3 +76,25 @@ def read_table(path):
     except ValueError:
         raise SimulationError(f"{path}: a value is not a number") from None
     return {name: [row[k] for row in values] for k, name in enumerate(names)}
+
+
+def echoed(log, names):
+    """The last value that a run echoed as 'name = number', for each name; a missing or garbled one raises."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
+        if not values:
+            raise SimulationError(f"the run printed no {name}")
+        try:
+            found[name] = float(values[-1])
+        except ValueError:
+            raise SimulationError(f"{name} is not a number ({values[-1][:40]})") from None
+    return found
+
+
+def complex_column(table, name):
+    """The complex vector that a table holds as NAME_re and NAME_im."""
+    for part in ("re", "im"):
+        if f"{name}_{part}" not in table:
+            raise SimulationError(f"the table has no column {name}_{part}")
+    return np.array(table[f"{name}_re"]) + 1j * np.array(table[f"{name}_im"])

@@ -68,3 +68,39 @@ def test_circuit_polarity_and_pins():
     assert "gpd vdd_pd pd led 0" in text
     assert "vtrim0 trim0_in 0 {1*vdd}" in text and "vtrim1 trim1_in 0 {0*vdd}" in text and "vtrim2 trim2_in 0 {1*vdd}" in text
     assert "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en iinj inj_data sorlux_rx" in text
+
+
+def test_echoed_takes_last_value():
+    log = "x = 1\nrt_kohm = 18.5\nnoise\nrt_kohm = 21.25\n"
+    assert ngspice.echoed(log, ["rt_kohm", "x"]) == {"rt_kohm": 21.25, "x": 1.0}
+
+
+def test_echoed_missing_or_garbled_fails():
+    with pytest.raises(ngspice.SimulationError, match="printed no"):
+        ngspice.echoed("rt = 1\n", ["rt_kohm"])
+    with pytest.raises(ngspice.SimulationError, match="not a number"):
+        ngspice.echoed("rt_kohm = nine\n", ["rt_kohm"])
+
+
+def test_complex_column():
+    table = {"h_re": [1.0, 0.0], "h_im": [0.0, -2.0]}
+    assert list(ngspice.complex_column(table, "h")) == [1 + 0j, -2j]
+    with pytest.raises(ngspice.SimulationError, match="h_im"):
+        ngspice.complex_column({"h_re": [1.0]}, "h")
+
+
+def test_wire_loads_good():
+    loads = chain.wire_loads(CASES / "wires_good.txt")
+    assert loads == {"A": pytest.approx(15e-15), "B": pytest.approx(0.2e-12)}
+
+
+@pytest.mark.parametrize("name, words", [("wires_garbled.txt", "not read"), ("wires_not_to_vss.txt", "VSS"),
+                                         ("absent.sp", "no top-level")])
+def test_wire_loads_bad_fails(name, words):
+    with pytest.raises(ngspice.SimulationError, match=words):
+        chain.wire_loads(CASES / name)
+
+
+def test_wire_loads_of_the_top_level():
+    loads = chain.wire_loads()
+    assert set(loads) >= {"TIA_OUT", "REF", "EQP", "EQN", "VBP", "VBT"}

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Model bench: block runs, the model, and the chain at the model's code"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import channel, fit, noise  # noqa: E402
+from model import offset as offsets  # noqa: E402
+from sorlux import chain, measure, ngspice  # noqa: E402
+
+TIA_CODE = 3
+NOISE_BAND = (10e3, 10e6)
+SLICER_BAND = (10e3, 1e9)
+PASSBAND = 1e6
+SWEEP = "dec 40 1k 1g"
+
+
+def tia_run(setting):
+    """The TIA at the mean light, with its photodiode, the injector and its real loads, from a small-signal
+    photocurrent: transimpedance, averager and input noise."""
+    body = [chain.circuit("dc 0.5", "dc 0", code=TIA_CODE),
+            "",
+            "* small-signal photocurrent",
+            "iac vdd_pd pd dc 0 ac 1",
+            ".control", "set wr_vecnames", "set wr_singlescale",
+            "op",
+            "let tia_level = v(xdut.tia_out)", "let ref_level = v(xdut.ref)",
+            'echo "tia_level_v = $&tia_level"', 'echo "ref_level_v = $&ref_level"',
+            f"ac {SWEEP}",
+            "let tia_re = real(v(xdut.tia_out))", "let tia_im = imag(v(xdut.tia_out))",
+            "let ref_re = real(v(xdut.ref))", "let ref_im = imag(v(xdut.ref))",
+            "wrdata tia_ac.txt tia_re tia_im ref_re ref_im",
+            f"noise v(xdut.tia_out) iac {SWEEP}",
+            "setplot noise1", "let tia_input = inoise_spectrum", "wrdata tia_noise.txt tia_input",
+            ".endc"]
+    log = ngspice.run(setting, "tia_block", setting.deck("TIA block at the mean light", "\n".join(body)))
+    levels = ngspice.echoed(log, ["tia_level_v", "ref_level_v"])
+    response = ngspice.read_table(setting.folder / "tia_ac.txt")
+    density = ngspice.read_table(setting.folder / "tia_noise.txt")
+    for table, column in ((response, "frequency"), (density, "frequency"), (density, "tia_input")):
+        if column not in table:
+            raise ngspice.SimulationError(f"model: a TIA table has no column {column}")
+    freq = np.array(response["frequency"])
+    tia_out = ngspice.complex_column(response, "tia")
+    ref = ngspice.complex_column(response, "ref")
+    return levels, freq, tia_out, ref, np.array(density["frequency"]), np.array(density["tia_input"])
+
+
+def ctle_circuit(levels):
+    """The CTLE from ideal sources at the TIA's and averager's levels, loaded by the slicer and the wires."""
+    wires = chain.wire_loads()
+    lines = ["* supplies", "vip vdd_ip 0 {vdd}", "vbench vdd_b 0 {vdd}", "",
+             "* bias", "xbias vdd_ip 0 vbp vbt rx_bias", "",
+             "* inputs at the mean light, INN as TIA_OUT and INP as REF",
+             f"vinp inp 0 dc {levels['ref_level_v']:.6f}",
+             f"vinn inn 0 dc {levels['tia_level_v']:.6f} ac 1", "",
+             "* static pins through kit cells"]
+    for name, level in (("trim0", "trim_b0"), ("trim1", "trim_b1"), ("trim2", "trim_b2"), ("test_en", 0), ("clk", 0)):
+        lines += [f"v{name} {name}_in 0 {{{level}*vdd}}", f"xbuf_{name} {name}_in 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2"]
+    lines += ["", "xctle vdd_ip 0 inp inn eqp eqn vbp trim0 trim1 trim2 test_en rx_ctle",
+              "xslicer vdd_ip 0 eqp eqn clk dout doutb rx_slicer",
+              "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2", "",
+              "* top-level wire estimates"]
+    lines += [f"cw{net.lower()} {net.lower()} 0 {wires[net]:.4e}" for net in ("EQP", "EQN", "VBP", "VBT")]
+    return "\n".join(lines)
+
+
+def ctle_run(setting, levels):
+    """The CTLE's response and output noise at each trim code."""
+    body = [ctle_circuit(levels), ".param trim_b0=0 trim_b1=0 trim_b2=0",
+            ".control", "set wr_vecnames", "set wr_singlescale"]
+    for code in chain.CODES:
+        body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(chain.bits_of(code))]
+        body += ["reset", f"ac {SWEEP}",
+                 "let ctle_re = real(v(eqp) - v(eqn))", "let ctle_im = imag(v(eqp) - v(eqn))",
+                 f"wrdata ctle_ac{code}.txt ctle_re ctle_im",
+                 f"noise v(eqp, eqn) vinn {SWEEP}",
+                 "setplot noise1", "let ctle_output = onoise_spectrum", f"wrdata ctle_noise{code}.txt ctle_output",
+                 "destroy all"]
+    body += [".endc"]
+    ngspice.run(setting, "ctle_block", setting.deck("CTLE block over the trim codes", "\n".join(body)))
+    responses, densities = {}, {}
+    for code in chain.CODES:
+        response = ngspice.read_table(setting.folder / f"ctle_ac{code}.txt")
+        density = ngspice.read_table(setting.folder / f"ctle_noise{code}.txt")
+        if "frequency" not in response or "frequency" not in density or "ctle_output" not in density:
+            raise ngspice.SimulationError(f"model: a CTLE table of code {code} lacks a column")
+        responses[code] = (np.array(response["frequency"]), ngspice.complex_column(response, "ctle"))
+        densities[code] = (np.array(density["frequency"]), np.array(density["ctle_output"]))
+    return responses, densities
+
+
+def main():
+    setting = ngspice.Setting()
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise ngspice.SimulationError("model: SIGNOFF_TEMP is unset")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    # simulate the blocks
+    print(f"model: TIA block at {setting.corner}", flush=True)
+    levels, freq, tia_out, ref, tia_noise_freq, tia_noise = tia_run(setting)
+    print(f"model: CTLE block at TIA_OUT {levels['tia_level_v']:.3f} V, REF {levels['ref_level_v']:.3f} V, eight codes",
+          flush=True)
+    ctle_responses, ctle_noise = ctle_run(setting, levels)
+
+    # fit the model's parameters
+    tia, tia_miss = fit.fit_tia(freq, tia_out, *fit.TIA_BAND)
+    ref_pole, coupling, ref_miss = fit.fit_threshold(freq, tia_out, ref, *fit.THRESHOLD_BAND)
+    print(f"model: TIA {tia.transimpedance / 1e3:.2f} kOhm, f0 {tia.natural / 1e6:.1f} MHz, Q {tia.quality:.3f}, "
+          f"pole {tia.pole / 1e6:.0f} MHz, zero {tia.zero / 1e6:.0f} MHz (fit within {tia_miss:.2f} dB)", flush=True)
+    print(f"model: averager pole {ref_pole / 1e3:.2f} kHz, {coupling * 100:.2f}% of TIA_OUT coupled to REF "
+          f"(fit within {ref_miss:.2f} dB)", flush=True)
+    stages = {}
+    for code, (ctle_freq, response) in ctle_responses.items():
+        stages[code], miss = fit.fit_ctle(ctle_freq, response, *fit.CTLE_BAND)
+        stage = stages[code]
+        print(f"model: code {code} A0 {stage.gain:.3f}, zero {stage.zero / 1e3:.0f} kHz, pair {stage.natural / 1e6:.2f} MHz "
+              f"with Q {stage.quality:.3f}, p3 {stage.third_pole / 1e6:.0f} MHz, P {20 * math.log10(stage.peaking):.1f} dB "
+              f"(fit within {miss:.2f} dB)", flush=True)
+    blocks = channel.Blocks(chain.LED_POLE, tia, ref_pole, coupling, stages)
+
+    # pick the code by the model
+    grid = 10e3 * 10 ** (np.arange(180) / 40)
+    results = {}
+    for code in chain.CODES:
+        magnitude = np.abs(channel.equalized(grid, blocks, code))
+        try:
+            results[code] = (measure.bandwidth(grid, magnitude), measure.flatness(grid, magnitude))
+        except measure.MeasureError as error:
+            print(f"model: code {code}: {error}", flush=True)
+            continue
+        print(f"model: code {code} predicts {results[code][0] / 1e6:.2f} MHz, {results[code][1]:.2f} dB", flush=True)
+    code = measure.pick_code(results)
+    predicted = results[code][0]
+
+    # run the chain at that code
+    print(f"model: chain AC at code {code}", flush=True)
+    curves, _ = chain.response(setting, codes=[code])
+    chain_freq, chain_magnitude = curves[code]
+    simulated = measure.bandwidth(chain_freq, chain_magnitude)
+    error = 100 * (predicted / simulated - 1)
+    print(f"model: {predicted / 1e6:.2f} MHz predicted against {simulated / 1e6:.2f} MHz simulated, {error:+.2f}%", flush=True)
+
+    # noise at the slicer input
+    noise_freq, ctle_density = ctle_noise[code]
+    if not np.allclose(noise_freq, tia_noise_freq, rtol=1e-9):
+        raise ngspice.SimulationError("model: the TIA and CTLE noise runs have different sweeps")
+    density = noise.slicer_input(tia_noise, channel.front_end(noise_freq, blocks, code), ctle_density)
+    passband = abs(channel.equalized(PASSBAND, blocks, code))
+    band_noise = noise.integrate(noise_freq, density, *NOISE_BAND) / passband
+    slicer = noise.slicer_estimate(temperature)
+    wide = noise.integrate(noise_freq, density, *SLICER_BAND)
+    input_noise = math.hypot(wide, slicer) / passband
+    sensitivity = noise.sensitivity(input_noise)
+    print(f"model: noise {band_noise * 1e9:.1f} nA over 10 kHz to 10 MHz; at the slicer {wide * 1e3:.3f} mV rms "
+          f"to 1 GHz and {slicer * 1e3:.3f} mV rms estimated for the slicer itself, so {input_noise * 1e9:.1f} nA "
+          f"at the input through {passband / 1e3:.2f} kOhm", flush=True)
+
+    # offset referral
+    stage = stages[code]
+    per_mv_ctle = offsets.input_offset(1e-3, 0.0, stage.gain, tia.transimpedance)
+    per_mv_slicer = offsets.input_offset(0.0, 1e-3, stage.gain, tia.transimpedance)
+
+    print(f"code = {code}")
+    print(f"bw_mhz = {predicted / 1e6:.4f}")
+    print(f"chain_bw_mhz = {simulated / 1e6:.4f}")
+    print(f"bw_err_pct = {abs(error):.4f}")
+    print(f"bw_error_signed_pct = {error:.4f}")
+    print(f"tia_rt_kohm = {tia.transimpedance / 1e3:.4f}")
+    print(f"tia_f0_mhz = {tia.natural / 1e6:.4f}")
+    print(f"tia_q = {tia.quality:.4f}")
+    print(f"ref_pole_khz = {ref_pole / 1e3:.4f}")
+    print(f"ref_coupling_pct = {coupling * 100:.4f}")
+    print(f"ctle_gain = {stage.gain:.4f}")
+    print(f"zero_khz = {stage.zero / 1e3:.4f}")
+    print(f"zero_err_pct = {abs(100 * (stage.zero / blocks.led_pole - 1)):.4f}")
+    print(f"pair_mhz = {stage.natural / 1e6:.4f}")
+    print(f"pair_q = {stage.quality:.4f}")
+    print(f"third_pole_mhz = {stage.third_pole / 1e6:.4f}")
+    print(f"peaking_db = {20 * math.log10(stage.peaking):.4f}")
+    print(f"noise_na = {band_noise * 1e9:.4f}")
+    print(f"slicer_noise_mv = {slicer * 1e3:.4f}")
+    print(f"input_noise_na = {input_noise * 1e9:.4f}")
+    print(f"offset_ctle_ua_per_mv = {per_mv_ctle * 1e6:.5f}")
+    print(f"offset_slicer_ua_per_mv = {per_mv_slicer * 1e6:.5f}")
+    print(f"sens_uapp = {sensitivity * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, fit.FitError, noise.NoiseError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Receiver model of channel response, noise and offset"""

@@ -1,0 +1,100 @@
+"""Channel response"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Tia:
+    """Shunt-feedback TIA with the photodiode at its input: the loop's pole pair, and a pole and
+    zero of the output node with the CTLE's input on it."""
+
+    transimpedance: float
+    natural: float
+    quality: float
+    pole: float
+    zero: float
+
+
+@dataclass(frozen=True)
+class Ctle:
+    """Source-degenerated CTLE at one trim code: a zero, a pole pair and a third pole.
+
+    The pair holds p1 of the degeneration and the output pole, which are real when Q is
+    0.5 or less. The third pole stands for the cascode and source nodes."""
+
+    gain: float
+    zero: float
+    natural: float
+    quality: float
+    third_pole: float
+
+    @property
+    def pair(self):
+        """The pair's two poles in Hz, lower first; complex if Q is over 0.5."""
+        spread = np.sqrt(complex(1 - 4 * self.quality ** 2))
+        return tuple(sorted(self.natural / (2 * self.quality) * np.array([1 - spread, 1 + spread]), key=abs))
+
+    @property
+    def peaking(self):
+        """Ideal peaking P = p1 / z from the lower pole of the pair."""
+        return abs(self.pair[0]) / self.zero
+
+
+@dataclass(frozen=True)
+class Blocks:
+    """Every block's parameters at one corner; ctle maps each trim code to its Ctle.
+
+    ref_coupling is the share of TIA_OUT that reaches REF above the averager pole, through
+    the CTLE's input capacitance."""
+
+    led_pole: float
+    tia: Tia
+    ref_pole: float
+    ref_coupling: float
+    ctle: dict
+
+
+def pole(freq, corner):
+    """1 / (1 + s / wp)"""
+    return 1 / (1 + 1j * np.asarray(freq, dtype=float) / corner)
+
+
+def second_order(freq, natural, quality):
+    """1 / (1 + s / (Q w0) + s^2 / w0^2)"""
+    x = np.asarray(freq, dtype=float) / natural
+    return 1 / (1 - x ** 2 + 1j * x / quality)
+
+
+def tia(freq, stage):
+    """Rt (1 + s / wz) / ((1 + s / (Q w0) + s^2 / w0^2) (1 + s / wp))"""
+    freq = np.asarray(freq, dtype=float)
+    return (stage.transimpedance * second_order(freq, stage.natural, stage.quality) * pole(freq, stage.pole)
+            * (1 + 1j * freq / stage.zero))
+
+
+def ctle(freq, stage):
+    """A0 (1 + s / wz) / ((1 + s / (Q wp) + s^2 / wp^2) (1 + s / wp3))"""
+    freq = np.asarray(freq, dtype=float)
+    return (stage.gain * (1 + 1j * freq / stage.zero) * second_order(freq, stage.natural, stage.quality)
+            * pole(freq, stage.third_pole))
+
+
+def threshold_path(freq, ref_pole, coupling=0.0):
+    """TIA_OUT less REF over TIA_OUT: (1 - k) (s / wr) / (1 + s / wr), the running mean taken out."""
+    freq = np.asarray(freq, dtype=float)
+    return (1 - coupling) * (1j * freq / ref_pole) * pole(freq, ref_pole)
+
+
+def equalized(freq, blocks, code):
+    """Slicer input over peak photocurrent, in ohms: LED, TIA, threshold and CTLE in cascade."""
+    if code not in blocks.ctle:
+        raise KeyError(f"no CTLE parameters for trim code {code}")
+    return (pole(freq, blocks.led_pole) * tia(freq, blocks.tia) * threshold_path(freq, blocks.ref_pole, blocks.ref_coupling)
+            * ctle(freq, blocks.ctle[code]))
+
+
+def front_end(freq, blocks, code):
+    """Slicer input over photocurrent at the photodiode, in ohms, without the LED."""
+    return tia(freq, blocks.tia) * threshold_path(freq, blocks.ref_pole, blocks.ref_coupling) * ctle(freq, blocks.ctle[code])

@@ -1,0 +1,110 @@
+"""Block parameters from simulated AC responses"""
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import channel
+
+# a fit that leaves more than this is not the block's shape
+MOST_RESIDUAL_DB = 0.5
+
+# Fit each block over the band where its form holds. Above 100 MHz the
+# CTLE shows a further pole that its form leaves out.
+TIA_BAND = (10e3, 200e6)
+THRESHOLD_BAND = (1e3, 100e6)
+CTLE_BAND = (10e3, 100e6)
+
+
+class FitError(ValueError):
+    """A response that the model's form cannot represent, or data that is not a response."""
+
+
+def _response(freq, data, low, high, what):
+    freq = np.asarray(freq, dtype=float)
+    data = np.asarray(data, dtype=complex)
+    if freq.ndim != 1 or freq.shape != data.shape:
+        raise FitError(f"{what}: frequency and response differ in length or shape")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(data))):
+        raise FitError(f"{what}: a value is not a finite number")
+    if np.any(np.diff(freq) <= 0):
+        raise FitError(f"{what}: the sweep does not rise strictly")
+    if np.any(data == 0):
+        raise FitError(f"{what}: the response is zero somewhere")
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"{what}: fewer than 8 points between {low:g} and {high:g} Hz")
+
+    # Fix the sign by the low-frequency phase, because an inverting block fits the same form negated
+    sign = -1.0 if data[inside][0].real < 0 else 1.0
+    return freq[inside], sign * data[inside]
+
+
+def _fit(freq, data, form, guess, what):
+    """Least squares on the complex log of model over data, in the log of each positive parameter."""
+    def residual(logs):
+        ratio = form(freq, np.exp(logs)) / data
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    if not all(value > 0 and math.isfinite(value) for value in guess):
+        raise FitError(f"{what}: the starting guess {guess} is not positive and finite")
+    found = least_squares(residual, np.log(guess), method="lm", max_nfev=4000)
+    if not found.success:
+        raise FitError(f"{what}: the fit did not converge ({found.message})")
+    values = np.exp(found.x)
+    worst_db = 20 / math.log(10) * np.max(np.abs(residual(found.x)[:freq.size]))
+    if worst_db > MOST_RESIDUAL_DB:
+        raise FitError(f"{what}: the fit misses the response by {worst_db:.2f} dB")
+    return values, worst_db
+
+
+def corner_of(freq, magnitude, level):
+    """First frequency at which magnitude crosses level, log-interpolated."""
+    above = magnitude >= level
+    crossing = np.nonzero(above[:-1] != above[1:])[0]
+    if not crossing.size:
+        return None
+    k = crossing[0]
+    share = (level - magnitude[k]) / (magnitude[k + 1] - magnitude[k])
+    return float(10 ** (math.log10(freq[k]) + share * (math.log10(freq[k + 1]) - math.log10(freq[k]))))
+
+
+def fit_threshold(freq, tia_out, ref, low, high):
+    """The threshold path (TIA_OUT - REF) / TIA_OUT as a high pass: returns (pole in Hz, coupling k, worst dB)."""
+    tia_out = np.asarray(tia_out, dtype=complex)
+    if np.shape(tia_out) != np.shape(ref) or np.any(tia_out == 0):
+        raise FitError("threshold fit: TIA_OUT and REF differ in shape, or TIA_OUT is zero")
+    freq, data = _response(freq, (tia_out - np.asarray(ref, dtype=complex)) / tia_out, low, high, "threshold fit")
+    corner = corner_of(freq, np.abs(data), np.abs(data[-1]) / math.sqrt(2))
+    if corner is None:
+        raise FitError("threshold fit: the path never rises 3 dB from its low end")
+    (corner, gain), worst = _fit(freq, data, lambda f, p: channel.threshold_path(f, p[0], 1 - p[1]),
+                                 [corner, abs(data[-1])], "threshold fit")
+    return float(corner), float(1 - gain), worst
+
+
+def fit_tia(freq, data, low, high):
+    """The TIA's transimpedance: returns (Tia, worst residual in dB)."""
+    freq, data = _response(freq, data, low, high, "TIA fit")
+    rt = abs(data[0])
+    corner = corner_of(freq, np.abs(data), rt / math.sqrt(2))
+    if corner is None:
+        raise FitError("TIA fit: the response never falls 3 dB")
+    values, worst = _fit(freq, data, lambda f, p: channel.tia(f, channel.Tia(*p)),
+                         [rt, corner, 0.7, 4 * corner, 6 * corner], "TIA fit")
+    return channel.Tia(*(float(value) for value in values)), worst
+
+
+def fit_ctle(freq, data, low, high):
+    """A zero, a pole pair and a third pole: returns (Ctle, worst residual in dB)."""
+    freq, data = _response(freq, data, low, high, "CTLE fit")
+    magnitude = np.abs(data)
+    gain = magnitude[0]
+    zero = corner_of(freq, magnitude, gain * math.sqrt(2))
+    if zero is None:
+        raise FitError("CTLE fit: the response never rises 3 dB above its DC gain")
+    natural = freq[np.argmax(magnitude)]
+    values, worst = _fit(freq, data, lambda f, p: channel.ctle(f, channel.Ctle(*p)),
+                         [gain, zero, natural, 0.5, 4 * natural], "CTLE fit")
+    return channel.Ctle(*(float(value) for value in values)), worst

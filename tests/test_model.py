@@ -1,0 +1,186 @@
+"""Receiver model"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import channel, fit, noise, offset
+from sorlux import measure
+
+FREQ = np.logspace(3, 9, 241)
+FLAT_TIA = channel.Tia(20e3, 1e12, 0.5, 1e12, 1e12)
+
+
+def ctle_at(zero, natural=40e6, quality=0.45, third=200e6, gain=0.3):
+    return channel.Ctle(gain, zero, natural, quality, third)
+
+
+# single pole
+
+def test_pole_corner_and_phase():
+    value = channel.pole(10e6, 10e6)
+    assert abs(value) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert math.degrees(np.angle(value)) == pytest.approx(-45, abs=1e-6)
+
+
+def test_pole_bandwidth_known():
+    assert measure.bandwidth(FREQ, np.abs(channel.pole(FREQ, 3e6))) == pytest.approx(3e6, rel=0.01)
+
+
+def test_threshold_path_is_high_pass_at_ref_pole():
+    path = channel.threshold_path(FREQ, 10e3, coupling=0.02)
+    assert abs(path[-1]) == pytest.approx(0.98, rel=1e-4)
+    assert abs(channel.threshold_path(10e3, 10e3)) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert abs(channel.threshold_path(1e3, 10e3)) < 0.11
+
+
+# zero against the LED pole
+
+def test_zero_on_led_pole_is_flat():
+    stages = {0: ctle_at(500e3, natural=1e12, quality=0.5, third=1e15),
+              1: ctle_at(500e3, natural=40e6, quality=0.5, third=1e15)}
+    blocks = channel.Blocks(500e3, FLAT_TIA, 1.0, 0.0, stages)
+    assert measure.flatness(FREQ, np.abs(channel.equalized(FREQ, blocks, 0))) < 0.001
+    response = np.abs(channel.equalized(FREQ, blocks, 1))
+
+    # a double real pole falls 3 dB at sqrt(sqrt(2) - 1) of its frequency
+    assert measure.bandwidth(FREQ, response) == pytest.approx(40e6 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def test_zero_off_led_pole_is_not_flat():
+    for zero in (250e3, 1e6):
+        blocks = channel.Blocks(500e3, FLAT_TIA, 1.0, 0.0, {0: ctle_at(zero)})
+        assert measure.flatness(FREQ, np.abs(channel.equalized(FREQ, blocks, 0))) > 3
+
+
+def test_peaking_is_lower_pole_over_zero():
+    stage = ctle_at(500e3, natural=20e6, quality=0.4)
+    low, high = stage.pair
+    assert abs(low) < abs(high)
+    assert abs(low) * abs(high) == pytest.approx(20e6 ** 2, rel=1e-9)
+    assert abs(low) + abs(high) == pytest.approx(20e6 / 0.4, rel=1e-9)
+    assert stage.peaking == pytest.approx(abs(low) / 500e3, rel=1e-9)
+
+
+def test_equalized_unknown_code_fails():
+    blocks = channel.Blocks(500e3, FLAT_TIA, 1.0, 0.0, {3: ctle_at(500e3)})
+    with pytest.raises(KeyError):
+        channel.equalized(FREQ, blocks, 4)
+
+
+# fits
+
+def test_fit_tia_recovers_parameters():
+    stage = channel.Tia(21e3, 80e6, 0.7, 70e6, 130e6)
+    found, worst = fit.fit_tia(FREQ, -channel.tia(FREQ, stage), 10e3, 200e6)
+    assert worst < 0.01
+    assert found.transimpedance == pytest.approx(21e3, rel=1e-3)
+    assert found.natural == pytest.approx(80e6, rel=1e-2)
+    assert found.quality == pytest.approx(0.7, rel=1e-2)
+
+
+def test_fit_ctle_recovers_zero_and_pair():
+    stage = ctle_at(480e3, natural=36e6, quality=0.43, third=190e6)
+    found, worst = fit.fit_ctle(FREQ, channel.ctle(FREQ, stage), 10e3, 100e6)
+    assert worst < 0.01
+    assert found.zero == pytest.approx(480e3, rel=1e-3)
+    assert found.natural == pytest.approx(36e6, rel=1e-2)
+    assert found.gain == pytest.approx(0.3, rel=1e-3)
+
+
+def test_fit_threshold_recovers_pole_and_coupling():
+    tia_out = channel.tia(FREQ, channel.Tia(21e3, 80e6, 0.7, 70e6, 130e6))
+    ref = tia_out * (1 - channel.threshold_path(FREQ, 9.7e3, 0.003))
+    pole, coupling, worst = fit.fit_threshold(FREQ, tia_out, ref, 1e3, 100e6)
+    assert pole == pytest.approx(9.7e3, rel=1e-3)
+    assert coupling == pytest.approx(0.003, abs=1e-4)
+    assert worst < 0.01
+
+
+def test_fit_wrong_shape_fails():
+    notch = channel.ctle(FREQ, ctle_at(480e3)) * (1 - 0.9 * np.exp(-((np.log10(FREQ) - 6.5) / 0.1) ** 2))
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit_ctle(FREQ, notch, 10e3, 100e6)
+
+
+def test_fit_flat_ctle_fails():
+    with pytest.raises(fit.FitError, match="never rises"):
+        fit.fit_ctle(FREQ, np.full(FREQ.shape, 0.3 + 0j), 10e3, 100e6)
+
+
+def test_fit_garbled_input_fails():
+    data = channel.tia(FREQ, FLAT_TIA)
+    data[50] = np.nan
+    with pytest.raises(fit.FitError, match="finite"):
+        fit.fit_tia(FREQ, data, 10e3, 200e6)
+    with pytest.raises(fit.FitError, match="length"):
+        fit.fit_tia(FREQ, data[:-1], 10e3, 200e6)
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.fit_tia(FREQ[::-1], channel.tia(FREQ, FLAT_TIA), 10e3, 200e6)
+    with pytest.raises(fit.FitError, match="fewer than 8"):
+        fit.fit_tia(FREQ, channel.tia(FREQ, FLAT_TIA), 10e3, 11e3)
+
+
+# noise integrals
+
+def test_white_noise_integral():
+    density = np.full(FREQ.shape, 10e-9)
+    assert noise.integrate(FREQ, density, 1e3, 1e6) == pytest.approx(10e-9 * math.sqrt(1e6 - 1e3), rel=1e-3)
+
+
+def test_rising_noise_integral():
+    # a density a f integrates to a sqrt((f2^3 - f1^3) / 3)
+    fine = np.logspace(3, 8, 2001)
+    found = noise.integrate(fine, 1e-15 * fine, 1e4, 1e7)
+    assert found == pytest.approx(1e-15 * math.sqrt((1e21 - 1e12) / 3), rel=1e-3)
+
+
+def test_noise_band_outside_sweep_fails():
+    with pytest.raises(noise.NoiseError, match="outside"):
+        noise.integrate(FREQ, np.ones_like(FREQ), 10, 1e6)
+
+
+def test_noise_garbled_input_fails():
+    density = np.ones_like(FREQ)
+    density[3] = np.inf
+    with pytest.raises(noise.NoiseError, match="finite"):
+        noise.integrate(FREQ, density, 1e4, 1e6)
+    with pytest.raises(noise.NoiseError, match="negative"):
+        noise.integrate(FREQ, -np.ones_like(FREQ), 1e4, 1e6)
+    with pytest.raises(noise.NoiseError, match="shape"):
+        noise.integrate(FREQ, np.ones(5), 1e4, 1e6)
+
+
+def test_slicer_estimate_known():
+    expected = math.sqrt(8 * noise.BOLTZMANN * 300.15 / (0.5e-3 * 0.5e-9))
+    assert noise.slicer_estimate(27.0) == pytest.approx(expected, rel=1e-9)
+    assert noise.slicer_estimate(85.0) > noise.slicer_estimate(-20.0)
+
+
+def test_slicer_input_adds_in_power():
+    found = noise.slicer_input(np.array([3e-12]), np.array([1e3 + 1e3j]), np.array([4e-9 * math.sqrt(2)]))
+    assert found[0] == pytest.approx(math.sqrt((3e-12 * math.sqrt(2e6)) ** 2 + 32e-18), rel=1e-9)
+
+
+def test_sensitivity_equation():
+    assert noise.sensitivity(100e-9) == pytest.approx(2 * 4.753 * 100e-9, rel=1e-12)
+    assert noise.sensitivity(100e-9, offset=-0.1e-6) == pytest.approx(2 * 4.753 * 100e-9 + 0.2e-6, rel=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivity(-1e-9)
+
+
+# offset referral
+
+def test_input_offset_through_gains():
+    assert offset.input_offset(1e-3, 0.0, 0.3, 20e3) == pytest.approx(50e-9, rel=1e-12)
+    assert offset.input_offset(0.0, 3e-3, 0.3, 20e3) == pytest.approx(0.5e-6, rel=1e-12)
+    assert offset.input_offset(1e-3, -0.3e-3, 0.3, 20e3) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(ValueError):
+        offset.input_offset(1e-3, 0.0, 0.0, 20e3)
+
+
+def test_tail_offset_known():
+    assert offset.tail_offset(0.01, 37, 60e-6, 0.9e-3) == pytest.approx(0.01 * 37 * 60e-6 / 0.9e-3, rel=1e-12)
+    with pytest.raises(ValueError):
+        offset.tail_offset(0.01, 0.5, 60e-6, 0.9e-3)

@@ -15,6 +15,8 @@ Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthe
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions, electrical characteristics with the run behind each figure, the trim and test-mode procedures, the areas and the main curves. This section keeps the short table.
+
 rx_tia, rx_ctle and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
 The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on the same design. The worst corner is given.
@@ -54,52 +56,11 @@ Each drawn block also has its own configuration of kind analog, which checks DRC
 | rx_ctle | `signoff/rx_ctle.toml` | ctle_peaking_alone, at least 26 dB, also at ff, 85 C, 1.62 V with low passives | 26.4 dB (that crossing) | 12222 um2 |
 | rx_slicer | `signoff/rx_slicer.toml` | slicer_decision, at most 10 ns, with the planted layout fault slicer_latch_via | 4.69 ns (ss_cold) | 483 um2 |
 
-![Equalized response at tt](doc/equalized_response.png)
-
-The plot shows the transimpedance from the LED drive to the slicer input at each trim code, at tt on the extracted front end. It is made by `make plots` (`scripts/plot_response.py` over the trim bench's AC records), which also draws the layout pictures below from the built GDS (`scripts/plot_layout.py`).
-
-| rx_tia | rx_ctle | rx_slicer |
-|---|---|---|
-| ![rx_tia](doc/layout_rx_tia.png) | ![rx_ctle](doc/layout_rx_ctle.png) | ![rx_slicer](doc/layout_rx_slicer.png) |
-
 The crossings that the specification's ranges allow beyond the four corners (ff at 85 C and 1.62 V with low and high passives, tt with low and high passives, ss at -20 C with low passives, ff at -20 C with high passives) are run outside CI by `make crossings`. Every figure is recorded in `doc/crossings.md`.
-
-## Pins
-
-| Pin | Type | Function |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | |
-| PD | analog input | Photodiode anode. The cathode is at VDD, so light drives current into PD. |
-| CLK | digital input | 20 MHz sampling clock. The slicer decides on the rising edge. |
-| DOUT | digital output | 1 when light is on. Valid from 10 ns after the rising edge of CLK until the next rising edge. |
-| TRIM0, TRIM1, TRIM2 | digital inputs | CTLE degeneration trim code, TRIM0 the least significant bit. A higher code gives more Rs, which lowers the zero and raises the peaking. |
-| TEST_EN | digital input | High for production test: opens the degeneration capacitor's switch and enables the injector. |
-| IINJ | analog | In test mode the tester draws 5 uA out of this pin. The injector mirrors it 1:4. |
-| INJ_DATA | digital input | Injector data. High steers 20 uA into PD. |
-
-The BIST logic `rtl/rx_bist.sv` has these ports.
-
-| Port | Direction | Function |
-|---|---|---|
-| clk | input | The receiver's clock. rx_data is sampled on the falling edge, everything else runs on the rising edge. |
-| rst_n | input | Asynchronous reset, active low. |
-| test_en | input | Starts the test when high. Low holds the logic idle. |
-| rx_data | input | DOUT of the receiver. |
-| inj_data | output | PRBS7 (x^7 + x^6 + 1) for INJ_DATA. Low in reset. |
-| err_count[7:0] | output | Bits 6 to 0 count errors over 127 bits. Bit 7 is set when the window did not hold exactly 64 ones, which a stuck DOUT causes. |
-| done | output | High when the 127-bit window has ended. |
-| pass | output | done, lock and no error. |
-
-The parameter SETTLE_BITS (2500 by default) is the number of bits the generator runs before counting starts, while REF settles to the test-mode mean.
-
-## Trim
-
-The CTLE zero must sit on the LED pole, and the resistor, capacitor and temperature spreads move it by up to 36%. The trim code is chosen at test by sweeping the eight codes and taking the flattest channel from 100 kHz to 5 MHz. The trim and link benches make that choice themselves, from an AC run of the whole chain through the LED model.
 
 ## Using it
 
-The project needs ngspice with its Icarus bridge (`ivlng.so`), Icarus Verilog, Magic and Netgen, Python 3 with numpy and scipy, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with its Icarus bridge (`ivlng.so`), Icarus Verilog, Magic and Netgen, Yosys, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and scipy, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all set-up on a fresh machine:
 
@@ -115,7 +76,8 @@ make test    # installs missing Python packages, runs the unit tests, then signo
 | `make layout` | Draws rx_tia, rx_ctle and rx_slicer from the kit's device generators into `build/gds/`. A Tcl error fails it. |
 | `make crossings` | Runs each block's shortest bench at every crossing and rewrites `doc/crossings.md`. It takes about an hour on 8 cores. |
 | `make offset-breakdown` | Runs the offset bench with mismatch in one device group at a time, at tt with low passives. |
-| `make plots` | Redraws the equalized response and the layout pictures in `doc/`. |
+| `make plots` | Redraws the datasheet's curves in `doc/`: the equalized response, the model against the transistors, the eye at tt and ff_cold, and the layouts. |
+| `make flow` | Runs rx_bist through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners, as the bist_flow bench does. |
 
 ## Files
 
@@ -123,11 +85,13 @@ make test    # installs missing Python packages, runs the unit tests, then signo
 |---|---|
 | `cells/` | One subcircuit a block, and `sorlux_rx.sp`, the top-level wiring that the benches include |
 | `layout/` | One Magic script a drawn block, and the batch wrapper that fails on a Tcl error |
-| `rtl/` | rx_bist and its bench-only d_cosim wrapper |
-| `benches/` | ngspice decks, and the trim, link and offset command benches in Python |
+| `rtl/` | rx_bist, its bench-only d_cosim wrapper, and in `rtl/tb/` its self-checking testbench and reset test |
+| `flow/` | The OpenROAD flow's configuration and constraints of rx_bist |
+| `model/` | The numpy and scipy model of channel response, noise and offset |
+| `benches/` | ngspice decks, and the trim, link, offset, model, bist_sim and bist_flow command benches in Python |
 | `sorlux/` | Bench measurements and simulation helpers |
 | `signoff/` | The configurations, the copy of the locked limits, and the pending list |
 | `crossings/` | The configuration of the crossings, which adds their corners to the receiver's |
 | `scripts/` | Plots, the crossings record and the offset breakdown |
 | `tests/` | Unit tests of the measurements, their cases, and the planted faults |
-| `doc/` | Design review table, design notes, crossings record, bench CPU times and pictures |
+| `doc/` | Datasheet, design review table, design notes, crossings record, bench CPU times, records of attempts, and pictures |

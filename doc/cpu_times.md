@@ -13,5 +13,8 @@ Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` a
 | slicer | 15 s | 4, and 3 in `signoff/rx_slicer.toml` | 1.8 min |
 | offset | 59 s | 60 with mismatch, and 4 without | 63 min |
 | noise | 11 s | 4 | 0.7 min |
+| model | 17 s | 4, and 4 more for the planted fault cs_side_halved | 2.3 min |
+| bist_sim | 3 s | 1, and 1 more for the planted fault bist_prbs_tap | 0.1 min |
+| bist_flow | 170 s | 1 | 2.8 min |
 
-The whole `.ci/run` needs about 105 CPU-minutes. On a clean clone it took 29 minutes of wall time on 8 cores, with `make crossings` running beside it, and it would take about an hour on 2 cores. The offset row dominates, because each of its 60 samples runs its own trim search and a 4 us transient of the whole extracted receiver. The extracted CTLE has one device a finger, which makes a transient of the whole receiver about 3.5 times slower than on the schematic.
+The bist_flow time is the flow's own, on 2 threads, and the timing of the final layout at two corners (125 s of wall time). The whole `.ci/run` needs about 110 CPU-minutes. On a clean clone it took 29 minutes of wall time on 8 cores, with `make crossings` running beside it, and it would take about an hour on 2 cores. The offset row dominates, because each of its 60 samples runs its own trim search and a 4 us transient of the whole extracted receiver. The extracted CTLE has one device a finger, which makes a transient of the whole receiver about 3.5 times slower than on the schematic.

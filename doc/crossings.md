@@ -349,6 +349,62 @@ row test_bits, met on the schematic: 127 (at least 127) at ff_cold_high
 row injector_amplitude, met on the schematic: 19.8633 uA (at least 17, at most 23) at ff_cold_high
 ```
 
+## model
+
+`signoff sim crossings/crossings.toml model --corner ff_hot_low`
+
+```
+model ff_hot_low: code=5, bw_mhz=19.371, chain_bw_mhz=18.961, bw_err_pct=2.1598, bw_error_signed_pct=2.1598, tia_rt_kohm=18.867, tia_f0_mhz=95.713, tia_q=0.6722, ref_pole_khz=12.83, ref_coupling_pct=0.313, ctle_gain=0.2569, zero_khz=510.2, zero_err_pct=2.0396, pair_mhz=39.972, pair_q=0.4321, third_pole_mhz=242.97, peaking_db=33.073, noise_na=88.692, slicer_noise_mv=0.3978, input_noise_na=749, offset_ctle_ua_per_mv=0.053, offset_slicer_ua_per_mv=0.20633, sens_uapp=7.1199
+row model_agreement, met on the schematic: 2.1598 % (at most 10) at ff_hot_low
+row model_sensitivity, missed on the schematic: 7.1199 uA (at most 3) at ff_hot_low
+row model_zero, met on the schematic: 2.0396 % (at most 10) at ff_hot_low
+```
+
+`signoff sim crossings/crossings.toml model --corner ff_hot_high`
+
+```
+model ff_hot_high: code=0, bw_mhz=12.428, chain_bw_mhz=12.238, bw_err_pct=1.5516, bw_error_signed_pct=1.5516, tia_rt_kohm=24.806, tia_f0_mhz=74.395, tia_q=0.4196, ref_pole_khz=7.4834, ref_coupling_pct=0.2872, ctle_gain=0.3933, zero_khz=478.75, zero_err_pct=4.2494, pair_mhz=26.486, pair_q=0.4044, third_pole_mhz=181.12, peaking_db=28.997, noise_na=55.696, slicer_noise_mv=0.3978, input_noise_na=279.54, offset_ctle_ua_per_mv=0.04031, offset_slicer_ua_per_mv=0.10251, sens_uapp=2.6573
+row model_agreement, met on the schematic: 1.5516 % (at most 10) at ff_hot_high
+row model_sensitivity, met on the schematic: 2.6573 uA (at most 3) at ff_hot_high
+row model_zero, met on the schematic: 4.2494 % (at most 10) at ff_hot_high
+```
+
+`signoff sim crossings/crossings.toml model --corner tt_low`
+
+```
+model tt_low: code=6, bw_mhz=24.628, chain_bw_mhz=24.024, bw_err_pct=2.5148, bw_error_signed_pct=2.5148, tia_rt_kohm=18.215, tia_f0_mhz=93.91, tia_q=0.8236, ref_pole_khz=12.842, ref_coupling_pct=0.2992, ctle_gain=0.25, zero_khz=495.94, zero_err_pct=0.8111, pair_mhz=45.08, pair_q=0.4443, third_pole_mhz=225.62, peaking_db=34.867, noise_na=84.665, slicer_noise_mv=0.3642, input_noise_na=924.43, offset_ctle_ua_per_mv=0.0549, offset_slicer_ua_per_mv=0.21956, sens_uapp=8.7877
+row model_agreement, met on the schematic: 2.5148 % (at most 10) at tt_low
+row model_sensitivity, missed on the schematic: 8.7877 uA (at most 3) at tt_low
+row model_zero, met on the schematic: 0.8111 % (at most 10) at tt_low
+```
+
+`signoff sim crossings/crossings.toml model --corner tt_high`
+
+```
+model tt_high: code=1, bw_mhz=16.335, chain_bw_mhz=16.105, bw_err_pct=1.4261, bw_error_signed_pct=1.4261, tia_rt_kohm=24.243, tia_f0_mhz=84.087, tia_q=0.6333, ref_pole_khz=7.4901, ref_coupling_pct=0.2811, ctle_gain=0.3809, zero_khz=461.32, zero_err_pct=7.7369, pair_mhz=30.164, pair_q=0.4196, third_pole_mhz=170.1, peaking_db=31.017, noise_na=53.564, slicer_noise_mv=0.3642, input_noise_na=364.97, offset_ctle_ua_per_mv=0.04125, offset_slicer_ua_per_mv=0.10829, sens_uapp=3.4694
+row model_agreement, met on the schematic: 1.4261 % (at most 10) at tt_high
+row model_sensitivity, missed on the schematic: 3.4694 uA (at most 3) at tt_high
+row model_zero, met on the schematic: 7.7369 % (at most 10) at tt_high
+```
+
+`signoff sim crossings/crossings.toml model --corner ss_cold_low`
+
+```
+model ss_cold_low: code=7, bw_mhz=23.218, chain_bw_mhz=22.449, bw_err_pct=3.4244, bw_error_signed_pct=3.4244, tia_rt_kohm=17.681, tia_f0_mhz=82.537, tia_q=1.0608, ref_pole_khz=12.847, ref_coupling_pct=0.3004, ctle_gain=0.2668, zero_khz=529.23, zero_err_pct=5.8459, pair_mhz=45.818, pair_q=0.4396, third_pole_mhz=200.63, peaking_db=34.247, noise_na=76.214, slicer_noise_mv=0.3344, input_noise_na=990.98, offset_ctle_ua_per_mv=0.05656, offset_slicer_ua_per_mv=0.21197, sens_uapp=9.4203
+row model_agreement, met on the schematic: 3.4244 % (at most 10) at ss_cold_low
+row model_sensitivity, missed on the schematic: 9.4203 uA (at most 3) at ss_cold_low
+row model_zero, met on the schematic: 5.8459 % (at most 10) at ss_cold_low
+```
+
+`signoff sim crossings/crossings.toml model --corner ff_cold_high`
+
+```
+model ff_cold_high: code=1, bw_mhz=15.958, chain_bw_mhz=15.754, bw_err_pct=1.2916, bw_error_signed_pct=1.2916, tia_rt_kohm=24.223, tia_f0_mhz=98.508, tia_q=0.6096, ref_pole_khz=7.4872, ref_coupling_pct=0.286, ctle_gain=0.3733, zero_khz=469.48, zero_err_pct=6.1049, pair_mhz=29.974, pair_q=0.4229, third_pole_mhz=203.05, peaking_db=30.933, noise_na=50.37, slicer_noise_mv=0.3344, input_noise_na=332.07, offset_ctle_ua_per_mv=0.04128, offset_slicer_ua_per_mv=0.1106, sens_uapp=3.1566
+row model_agreement, met on the schematic: 1.2916 % (at most 10) at ff_cold_high
+row model_sensitivity, missed on the schematic: 3.1566 uA (at most 3) at ff_cold_high
+row model_zero, met on the schematic: 6.1049 % (at most 10) at ff_cold_high
+```
+
 ## link
 
 `signoff sim crossings/crossings.toml link --corner ff_hot_low`

@@ -123,6 +123,17 @@ Each was met while drawing the three blocks with Magic's device generators.
 - A via1 or via2 on a stacked gate bar needed 0.05 um of metal on every side, more than the usual enclosure.
 - Tcl's `41 / 2` is 20. The first Rf was drawn 40 um long, and the read-back of the generator's parameters passed because it used the same expression. Sizes are computed with `double()`.
 
+## Model
+
+### CTLE's poles are not two real ones
+The first CTLE form had a zero and two real poles, as in the plan's equations. The fit put both poles at 30 MHz and still missed the extracted CTLE by 1.13 dB near 100 MHz, because the response has a third pole near 190 MHz from the cascode and source nodes. The form is now a zero, a second-order pair and a third real pole, which fits within 0.2 dB from 10 kHz to 100 MHz at the four corners. The pair's Q is 0.41 to 0.45 there, so p1 and p2 are still real.
+
+### Bandwidth 5% high from the TIA and REF forms
+With a second-order TIA and a single-pole averager the model gave 20.24 MHz at tt against 19.22 MHz from the chain, although the product of the raw block responses gave 19.23 MHz, so all of the error came from the forms. The second-order TIA left 0.15 dB too much gain at 20 MHz, and REF is not a single pole above 1 MHz, because about 0.3% of TIA_OUT reaches it through the CTLE's input capacitance. The TIA form now has a pole and zero of its output node (77 and 134 MHz at tt), and the threshold path is a high pass whose passband is one less that coupling. The error fell to 1.9% at tt and 1.5 to 2.3% at the other corners.
+
+### Sensitivity set by noise above 10 MHz
+The model's noise over 10 kHz to 10 MHz (65.7 nA at tt) matches the noise bench (65.3 nA), but the slicer sees its input to about 1 GHz. Of the 3.88 mV rms at the slicer input from 10 kHz to 1 GHz, 3.85 mV lies above 10 MHz, where the CTLE still boosts the TIA's input noise up to its 36 MHz pole pair. The sensitivity at Q = 4.753 is 5.3 uA at tt, over the 3 uA of the stretch row. A low pass between the CTLE and the slicer would cut that noise at the cost of the eq_bandwidth margin at ss_hot. It is not tried yet.
+
 ## rx_bist
 
 ### Logic clocked twice by the bridge
