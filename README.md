@@ -19,7 +19,7 @@ The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions
 
 rx_tia, rx_ctle and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
-The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on the same design. The worst corner is given.
+The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit 730012c. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on the same design. The worst corner is given.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
@@ -44,9 +44,17 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | offset_systematic | -0.5 to 0.5 uA | 0.2207 (ss_cold) | 0.1023 | 0.4405 (ff_cold) | met |
 | ctle_dc_gain_least | at least 0.15 | 0.2234 (ff_cold) | 0.2337 | 0.2246 (ff_cold) | met |
 | ctle_dc_gain_most | at most 0.6 | 0.454 (ss_cold) | 0.4292 | 0.4557 (ss_cold) | met |
+| model_agreement, equalized bandwidth | at most 10 % | 2.76 (ff_cold) | 1.94 | 2.27 (ss_cold) | met |
+| model_zero | at most 10 % | 6.25 (ss_hot) | 3.89 | 3.89 (tt) | met |
+| bist_failures, with the reset test | 0 | RTL | 0 |  | met |
+| bist_unknown | 0 | RTL | 0 |  | met |
+| flow_violations | 0 | flow | 0 |  | met |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 ns | flow | 13.8 |  | met |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 ns | flow | 0.241 |  | met |
 | noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 65.3 | 76.2 (ff_cold) | missed, gates nothing |
+| model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 5.35 |  | missed, gates nothing |
 
-The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least and ctle_dc_gain_most are the project's own. Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero are the project's own. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
 
 Each drawn block also has its own configuration of kind analog, which checks DRC and LVS and holds one row on the extracted block alone.
 

@@ -17,4 +17,4 @@ Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` a
 | bist_sim | 3 s | 1, and 1 more for the planted fault bist_prbs_tap | 0.1 min |
 | bist_flow | 170 s | 1 | 2.8 min |
 
-The bist_flow time is the flow's own, on 2 threads, and the timing of the final layout at two corners (125 s of wall time). The whole `.ci/run` needs about 110 CPU-minutes. On a clean clone it took 29 minutes of wall time on 8 cores, with `make crossings` running beside it, and it would take about an hour on 2 cores. The offset row dominates, because each of its 60 samples runs its own trim search and a 4 us transient of the whole extracted receiver. The extracted CTLE has one device a finger, which makes a transient of the whole receiver about 3.5 times slower than on the schematic.
+The bist_flow time is the flow's own, on 2 threads, and the timing of the final layout at two corners (125 s of wall time). The whole `.ci/run` needs about 110 CPU-minutes. On a clean clone of commit 730012c it took 18.4 minutes of wall time on 8 cores, with nothing else running, and it would take about an hour on 2 cores. The offset row dominates, because each of its 60 samples runs its own trim search and a 4 us transient of the whole extracted receiver. The extracted CTLE has one device a finger, which makes a transient of the whole receiver about 3.5 times slower than on the schematic.

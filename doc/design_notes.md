@@ -141,3 +141,6 @@ An adc_bridge with in_low below in_high outputs an unknown level between its thr
 
 ### Second run inside d_cosim read zeros
 A `run` in the .control block of a d_cosim deck under `ngspice -b` simulated twice, and the second run read zeros. The test_mode deck uses .meas lines only.
+
+### Fanout count crashed OpenROAD
+In the timing script of the final layout, `sta::max_fanout_violation_count` crashed this machine's OpenROAD with signal 11 when it was the first check of its kind in the session. The script now runs `report_check_types` first, which also puts the violators in the log.

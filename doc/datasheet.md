@@ -1,0 +1,198 @@
+# sorlux-rx datasheet
+
+sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A kit. It receives 20 Mb/s on-off keyed light from a phosphor white LED whose own bandwidth is 500 kHz, and gives you one decided bit a clock on DOUT. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean, which is the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration places its zero on the LED pole and restores an equalized channel of more than 10 MHz. A StrongARM slicer with a NOR SR latch decides each bit on the rising clock edge. For production test, TEST_EN opens the switch in series with the degeneration capacitor, and a current injector drives the PRBS7 pattern of the BIST logic into the TIA input, so the part tests itself without light.
+
+## Block diagram
+
+```
+ LED  --> photodiode --PD--> rx_tia --TIA_OUT--------------------> INN             OUTP --> INP
+ 500 kHz  1.6 pF, 0.4 A/W     ^       |                                 rx_ctle          rx_slicer --DOUT--> rx_bist
+                              |       +--> rx_ref --REF----------> INP             OUTN --> INN   ^  NOR SR     |
+ tester 5 uA --IINJ--> rx_inj-+                          TRIM[2:0] TEST_EN VBP <-- rx_bias       CLK            |
+                         ^ DATA <-------------------------------------------------------------------- INJ_DATA --+
+```
+
+| Block | Function | Drawn |
+|---|---|---|
+| rx_tia | Shunt-feedback TIA on an inverter core whose current source follows VBT. Rf is 21.7 kOhm at tt (a 1.8 kOhm tap and two straight segments), Cf 67 fF. | yes |
+| rx_ref | RC averager of 1.6 MOhm and 10.2 pF, a pole near 10 kHz | no |
+| rx_ctle | PMOS pair with split tails, Rs in a 3-bit trim ladder (0.72 to 1.40 of 103 kOhm) and Cs with its TEST_EN switch, cascodes, bleed sinks | yes |
+| rx_slicer | StrongARM comparator with a current-limited tail and a NOR SR latch | yes |
+| rx_bias | Constant-gm bias with start-up, giving VBP for the CTLE tails and VBT for the TIA | no |
+| rx_inj | 1:4 current mirror of the tester's 5 uA, steered into PD by INJ_DATA | no |
+| rx_bist | PRBS7 generator, settle count and self-synchronising error checker, in SystemVerilog | through the stock flow |
+
+## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| PD | analog input | Photodiode anode. The cathode is at VDD, so light drives current into PD. |
+| CLK | digital input | 20 MHz sampling clock. The slicer decides on the rising edge. |
+| DOUT | digital output | 1 when light is on. Valid from 10 ns after the rising edge of CLK until the next rising edge. |
+| TRIM0, TRIM1, TRIM2 | digital inputs | CTLE degeneration trim code, TRIM0 the least significant bit. A higher code gives more Rs, which lowers the zero and raises the peaking. |
+| TEST_EN | digital input | High for production test. Opens the degeneration capacitor's switch and enables the injector. |
+| IINJ | analog | In test mode the tester draws 5 uA out of this pin, and the injector mirrors it 1:4. |
+| INJ_DATA | digital input | Injector data. High steers 20 uA into PD. |
+
+The BIST logic `rtl/rx_bist.sv` has these ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | The receiver's clock. rx_data is sampled on the falling edge, everything else runs on the rising edge. |
+| rst_n | input | Asynchronous reset, active low. |
+| test_en | input | Starts the test when high. Low holds the logic idle and clears it. |
+| rx_data | input | DOUT of the receiver. |
+| inj_data | output | PRBS7 (x^7 + x^6 + 1) for INJ_DATA. Low in reset. |
+| err_count[7:0] | output | Bits 6 to 0 count errors over 127 bits. Bit 7 is set when the window did not hold exactly 64 ones, which a stuck DOUT causes. |
+| done | output | High when the 127-bit window has ended. |
+| pass | output | done, lock and no error. |
+
+The parameter SETTLE_BITS (2500 by default) is the number of bits that the generator runs before counting starts, while REF settles to the test-mode mean. It must be at least the receiver's latency plus 7 bits. Below 8 the logic uses 8.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Photodiode | 1.6 pF, 0.4 A/W, cathode at VDD |
+| Light | 20 uA peak-to-peak photocurrent with a 10 uA mean, on-off keyed at 20 Mb/s |
+| LED | single pole at 500 kHz |
+| Clock | 20 MHz, rising edge at the eye's centre |
+| Trim inputs, TEST_EN, INJ_DATA | driven from standard cells on the digital supply |
+
+## Electrical characteristics
+
+Unless a row says otherwise, each figure is over the four corners of the specification's limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low), with the trim code that each bench searches for itself. Worst is the least or the greatest over those corners, whichever the limit bounds, with the corner in brackets.
+
+The source column says how each figure was made.
+- **Extracted:** the CI run of `signoff run signoff/sorlux_rx.toml` on commit 730012c, in a clean clone, with rx_tia, rx_ctle and rx_slicer simulated from their extracted layouts (capacitance only) and the other blocks as schematics.
+- **Block, extracted:** the same CI run of the block's own configuration (`signoff/rx_tia.toml`, `rx_ctle.toml` or `rx_slicer.toml`), on that block alone.
+- **Model:** the model bench in the same CI run, with its parameters fitted to block runs on the extracted netlists.
+- **RTL and flow:** the bist_sim and bist_flow benches in the same CI run.
+
+| Parameter | Conditions | tt | Worst | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| Equalized bandwidth | LED drive to slicer input, -3 dB from 100 kHz | 19.2 | 13.7 (ss_hot) | at least 10 | MHz | extracted, trim bench |
+| Flatness | 100 kHz to 5 MHz | 0.33 | 0.33 (tt) | at most 2 | dB | extracted, trim bench |
+| CTLE peaking | least of the eight codes | 27.3 | 26.8 (ff_cold) | at least 26 | dB | extracted, ctle_peak bench |
+| CTLE DC gain | over the eight codes | 0.234 to 0.429 | 0.225 (ff_cold) to 0.456 (ss_cold) | 0.15 to 0.6 | | extracted, ctle_peak bench |
+| Bit errors | 127 bits of PRBS7 at 20 Mb/s and 20 uA peak-to-peak, after a DC light step | 0 | 0 | 0 | | extracted, link bench |
+| Eye height | at the slicer input, at the link bench's clock phase | 132 | 84.5 (ff_cold) | at least 50 | mV | extracted, link bench |
+| Supply power | tt only, IP supply, during PRBS7 | 0.779 | | at most 2.5 | mW | extracted, link bench |
+| Input offset, one sigma | 20 fixed-seed mismatch samples at tt, at -20, 27 and 85 C | 0.720 (27 C) | 0.732 (85 C) | at most 1.5 | uA | extracted, offset bench |
+| Input offset without mismatch | at the searched code | 0.102 | 0.441 (ff_cold) | -0.5 to 0.5 | uA | extracted, offset bench |
+| TIA output with no light | | 0.555 | 0.598 (ss_cold) | at most 0.65 | V | extracted, tia_loop bench |
+| TIA loop phase margin | | 74.0 | 63.8 (ss_cold) | at least 50 | deg | extracted, tia_loop bench |
+| TIA bandwidth alone | 1.9 pF at IN | 53.6 | 37.3 (ss_hot) | at least 35 | MHz | block, extracted |
+| CTLE supply current with no light | against the mean light | -0.27 | -2.17 (ss_cold) | -4 to 4 | % | extracted, tia_loop bench |
+| Slicer decision time | 1 mV, clock pin to DOUT | 2.13 | 4.69 (ss_cold) | at most 10 | ns | extracted, slicer bench |
+| Bias start-up | fast supply ramp, slow ramp | 2.42, 0 | 3.04 (ss_cold), 0 | at most 5 | us | extracted, bias_start bench |
+| Test mode errors | 127 bits counted by rx_bist in d_cosim | 0 | 0 | 0 | | extracted, test_mode bench |
+| Injector amplitude | 5 uA drawn from IINJ | 19.9 | 19.7 (ss_cold) | 17 to 23 | uA | extracted, test_mode bench |
+| Noise at the slicer input | 10 kHz to 10 MHz, referred to the input through the passband transimpedance (.noise estimate) | 65.3 | 76.2 (ff_cold) | at most 60 (stretch) | nA | extracted, noise bench |
+| Model against transistors | equalized bandwidth at the model's code | 1.9 | 2.3 (ss_cold) | at most 10 | % | model |
+| CTLE zero against the LED pole | at the model's code | 3.9 | 3.9 (tt) | at most 10 | % | model |
+| Sensitivity | Q = 4.753 (bit error ratio 1e-6), slicer noise estimated | 5.35 | | at most 3 (stretch, tt) | uA peak-to-peak | model |
+| BIST testbench failures | 15 cases at three settle counts, and the reset test | 0 | | 0 | | RTL |
+| BIST outputs unknown after reset | | 0 | | 0 | | RTL |
+| BIST routing violations | detailed-route DRC, antenna, slew, capacitance, fanout | 0 | | 0 | | flow |
+| BIST setup and hold slack | slow and fast corners, 5% derate, 20 MHz | 13.8, 0.241 | | at least 0 | ns | flow |
+
+The sensitivity and the noise rows are stretch rows, which are printed and gate nothing. Both miss, for the reasons given under Limitations.
+
+## Trim
+
+The CTLE zero must sit on the LED pole, and the spreads of the resistors, the capacitor and temperature move it by up to 36%. You choose the code at test: sweep the eight codes, measure the channel from the LED drive to the slicer input, and take the flattest from 100 kHz to 5 MHz. Of equally flat codes, take the one with more bandwidth. The trim and link benches make the same choice from an AC run of the whole chain through the LED model, and the model makes it from its own equations. A code one step from the ideal keeps the zero within 10% of the LED pole.
+
+## Test mode
+
+1. Hold rst_n low, set TEST_EN high, and draw 5 uA out of IINJ. Leave the photodiode dark.
+2. Release rst_n. rx_bist runs its generator into INJ_DATA for SETTLE_BITS clocks while REF settles to the test-mode mean, then compares 127 received bits with the pattern's own history.
+3. Read the result once done is high. pass is 1 for a good part. err_count[6:0] is the number of errors, and err_count[7] shows that the window did not hold exactly 64 ones. A DOUT stuck at 0 gives err_count[7] with no counted errors, and one stuck at 1 gives it with 127. Any odd number of errors also sets err_count[7], so judge a part by pass.
+4. Set TEST_EN low for normal operation. This closes the degeneration capacitor's switch and turns the injector off, and clears the BIST.
+
+Dropping TEST_EN or asserting rst_n during the window clears the count and restarts the settle count. done then rises on the (SETTLE_BITS + 127)th rising edge of clk after TEST_EN is high and rst_n is released again.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| rx_tia | 2440 um2 | drawn, from `make layout` |
+| rx_ctle | 12222 um2 | drawn |
+| rx_slicer | 483 um2 | drawn |
+| rx_ref | about 6000 um2 | estimate: six MIM units of 29 um at the generator's pitch and the resistor |
+| rx_bias | about 1000 um2 | estimate: 280 um2 of devices, times the drawn TIA's ratio of area to device area (3.7) |
+| rx_inj | about 500 um2 | estimate: a handful of small devices in guard rings, like the drawn slicer (483 um2) |
+| rx_bist | 10000 um2 | placed and routed: a 100 x 100 um die around an 80 x 80 um core, 274 cells of 2556 um2 (bist_flow bench) |
+| Wiring between blocks | about 20% of the total | estimate |
+
+The blocks add up to about 32600 um2, so the receiver takes about 0.04 mm2 with its wiring. The BIST placement is not packed, and its cells alone take about a quarter of its die.
+
+## Curves
+
+![Equalized response at each trim code, tt](equalized_response.png)
+
+The transimpedance from the LED drive, scaled to peak photocurrent, to the slicer input at each trim code, at tt on the extracted front end (trim bench, `make plots`).
+
+![Model against transistors, tt](model_response.png)
+
+The model's prediction at its own trim code against the chain's AC run at that code, at tt on the extracted front end (model bench, `make plots`). The dotted line is the LED and TIA alone, which the CTLE lifts above the LED pole.
+
+![Eye at the slicer input](eye.png)
+
+The slicer input EQP - EQN during 127 bits of PRBS7 at 20 uA peak-to-peak, folded about each rising clock edge, at tt and at ff_cold, where the eye is least (link bench on the extracted front end, `make plots`). The small steps 25 ns from the edge are the slicer's reset.
+
+| rx_tia | rx_ctle | rx_slicer |
+|---|---|---|
+| ![rx_tia](layout_rx_tia.png) | ![rx_ctle](layout_rx_ctle.png) | ![rx_slicer](layout_rx_slicer.png) |
+
+The drawn blocks, from the GDS that `make layout` builds (`scripts/plot_layout.py`).
+
+## Model
+
+`model/` is a numpy and scipy model of the receiver's channel response, noise and offset. The model bench simulates each block alone at the run's corner, on the same netlists as the other benches, and fits the model's parameters to those runs.
+
+| Block | Form | From |
+|---|---|---|
+| LED | 1 / (1 + s / wl), wl at 500 kHz | the bench's LED model |
+| TIA | Rt (1 + s / wz) / ((1 + s / (Q w0) + s^2 / w0^2) (1 + s / wp)) | AC of the TIA with the photodiode, the injector and its real loads, from a small-signal photocurrent |
+| Threshold | (1 - k) (s / wr) / (1 + s / wr), TIA_OUT less REF | the same run, REF over TIA_OUT |
+| CTLE | A0 (1 + s / wz) / ((1 + s / (Q wp) + s^2 / wp^2) (1 + s / wp3)) at each code | AC of the CTLE from ideal sources at the TIA's levels, loaded by the slicer and the wire estimates |
+| Noise | the TIA's input noise through the front end, plus the CTLE's output noise | `.noise` of the same two runs |
+| Slicer noise | sqrt(8 k T gamma / (gm T)) | an estimate, with gm of 0.5 mS and T of 0.5 ns for the input pair |
+
+It picks the flattest code by the same rule as the trim bench, predicts the equalized bandwidth there, and the bench then runs the chain's AC at that code. The sensitivity is 2 Q i_n at Q = 4.753 for a bit error ratio of 1e-6 (FSO receiver thesis, Section 3.3, equation 3.3 and Table 3.2), where i_n is the noise at the slicer input from 10 kHz to 1 GHz, with the slicer's own estimate added, referred to the input through the transimpedance at 1 MHz. The offset referral gives the photocurrent of 1 mV at the CTLE input (1 / Rt) and at the slicer input (1 / (A0 Rt)).
+
+The model's parameters at each corner, from the same CI run:
+
+| Quantity | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Trim code picked by the model (and by the trim bench) | 3 | 1 | 0 | 6 |
+| TIA Rt | 21.3 kOhm | 23.6 kOhm | 24.4 kOhm | 18.2 kOhm |
+| TIA pole pair, f0 and Q | 86.1 MHz, 0.72 | 64.9 MHz, 0.82 | 79.3 MHz, 0.62 | 103.8 MHz, 0.77 |
+| Averager pole, TIA_OUT coupled to REF | 9.66 kHz, 0.29% | 7.49 kHz, 0.29% | 7.49 kHz, 0.28% | 12.8 kHz, 0.30% |
+| CTLE A0, zero | 0.316, 481 kHz | 0.405, 494 kHz | 0.416, 489 kHz | 0.241, 496 kHz |
+| CTLE pole pair and Q, third pole | 36.3 MHz, 0.43, 193 MHz | 31.1 MHz, 0.42, 152 MHz | 29.4 MHz, 0.41, 146 MHz | 44.5 MHz, 0.45, 267 MHz |
+| Ideal peaking p1 / z | 32.8 dB | 30.5 dB | 29.9 dB | 34.8 dB |
+| Equalized bandwidth, model and chain | 19.59, 19.22 MHz | 15.78, 15.43 MHz | 13.92, 13.72 MHz | 24.20, 23.68 MHz |
+| Passband transimpedance at 1 MHz | 6.93 kOhm | 9.59 kOhm | 10.28 kOhm | 4.38 kOhm |
+| Noise, 10 kHz to 10 MHz, at the input | 65.7 nA | 49.3 nA | 56.1 nA | 81.0 nA |
+| Slicer input noise to 1 GHz, and the slicer's estimate | 3.88, 0.36 mV | 3.91, 0.33 mV | 3.72, 0.40 mV | 3.62, 0.33 mV |
+| Sensitivity at Q = 4.753 | 5.35 uA | 3.89 uA | 3.46 uA | 7.87 uA |
+| Input current of 1 mV at the CTLE input, at the slicer input | 0.047, 0.148 uA | 0.042, 0.105 uA | 0.041, 0.099 uA | 0.055, 0.229 uA |
+
+The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 7% at every corner (0.5% at tt, 6.2% at ff_cold). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.52 uA at tt. `make crossings` also runs the model at the six crossings, where its agreement is 1.3 to 3.4% (`doc/crossings.md`).
+
+## Limitations
+
+- The slicer's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model takes it from the input pair's integration (0.36 mV rms at 27 C) and says so.
+- `.noise` leaves out the averager's res_xhigh_po resistor, which ngspice makes almost silent. By hand it adds about 0.7 nA over 10 kHz to 10 MHz.
+- The noise over 10 kHz to 10 MHz misses the stretch row of 60 nA, and the model's sensitivity misses the stretch row of 3 uA, because the slicer also sees the CTLE's boosted noise above 10 MHz. Neither gates sign-off.
+- rx_bias, rx_ref and rx_inj are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
+- Extraction is of capacitance only.
+- At two crossings outside the four corners, a project row misses: at ss, -20 C, 1.62 V with low passives the CTLE's dark current is 5.1% low (limit 4%), and at ff, 85 C, 1.62 V with low passives the offset without mismatch is +0.68 uA (limit 0.5 uA). Both are in `doc/crossings.md` and on the pending list.
+- err_count[7] is set by any odd number of errors as well as by a stuck DOUT. Read a part as good only from pass.
+- SETTLE_BITS must be at least the receiver's latency plus 7 (the receiver's latency is 1 bit), or stale bits enter the first checks after a restart.
