@@ -155,5 +155,5 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R27
      - minor
      - The model's sensitivity integrates the noise that the slicer sees, to 1 GHz. The CTLE boosts the TIA's input noise up to its 36 MHz pole pair, so 3.85 of the 3.88 mV rms lies above 10 MHz and the sensitivity is 5.35 uA at tt (extracted, model bench), over the 3 uA of the stretch row.
-     - None yet. A low pass between the CTLE and the slicer would cut it at the cost of the eq_bandwidth margin at ss_hot, and is not tried. The row gates nothing and is on the pending list.
+     - None yet. The model predicts that one real pole of 30 MHz between the CTLE and the slicer gives 2.70 uA at tt and leaves 12.1 MHz of equalized bandwidth at ss_hot (model, outside CI). It is not built. The row gates nothing and is on the pending list.
      - Stretch row ``model_sensitivity`` at tt in CI.
