@@ -61,8 +61,7 @@ def ctle_circuit(levels):
              f"vinp inp 0 dc {levels['ref_level_v']:.6f}",
              f"vinn inn 0 dc {levels['tia_level_v']:.6f} ac 1", "",
              "* static pins through kit cells"]
-    for name, level in (("trim0", "trim_b0"), ("trim1", "trim_b1"), ("trim2", "trim_b2"), ("test_en", 0), ("clk", 0)):
-        lines += [f"v{name} {name}_in 0 {{{level}*vdd}}", f"xbuf_{name} {name}_in 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2"]
+    lines += chain.kit_pins((("trim0", "trim_b0"), ("trim1", "trim_b1"), ("trim2", "trim_b2"), ("test_en", 0)), "dc 0")
     lines += ["", "xctle vdd_ip 0 inp inn eqp eqn vbp trim0 trim1 trim2 test_en rx_ctle",
               "xslicer vdd_ip 0 eqp eqn clk dout doutb rx_slicer",
               "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2", "",
@@ -110,23 +109,19 @@ def main():
     ctle_responses, ctle_noise = ctle_run(setting, levels)
 
     # fit the model's parameters
-    tia, tia_miss = fit.fit_tia(freq, tia_out, *fit.TIA_BAND)
-    ref_pole, coupling, ref_miss = fit.fit_threshold(freq, tia_out, ref, *fit.THRESHOLD_BAND)
+    blocks, misses = fit.fit_blocks(chain.LED_POLE, freq, tia_out, ref, ctle_responses)
+    tia = blocks.tia
     print(f"model: TIA {tia.transimpedance / 1e3:.2f} kOhm, f0 {tia.natural / 1e6:.1f} MHz, Q {tia.quality:.3f}, "
-          f"pole {tia.pole / 1e6:.0f} MHz, zero {tia.zero / 1e6:.0f} MHz (fit within {tia_miss:.2f} dB)", flush=True)
-    print(f"model: averager pole {ref_pole / 1e3:.2f} kHz, {coupling * 100:.2f}% of TIA_OUT coupled to REF "
-          f"(fit within {ref_miss:.2f} dB)", flush=True)
-    stages = {}
-    for code, (ctle_freq, response) in ctle_responses.items():
-        stages[code], miss = fit.fit_ctle(ctle_freq, response, *fit.CTLE_BAND)
-        stage = stages[code]
+          f"pole {tia.pole / 1e6:.0f} MHz, zero {tia.zero / 1e6:.0f} MHz (fit within {misses['tia']:.2f} dB)", flush=True)
+    print(f"model: averager pole {blocks.ref_pole / 1e3:.2f} kHz, {blocks.ref_coupling * 100:.2f}% of TIA_OUT coupled "
+          f"to REF (fit within {misses['threshold']:.2f} dB)", flush=True)
+    for code, stage in blocks.ctle.items():
         print(f"model: code {code} A0 {stage.gain:.3f}, zero {stage.zero / 1e3:.0f} kHz, pair {stage.natural / 1e6:.2f} MHz "
               f"with Q {stage.quality:.3f}, p3 {stage.third_pole / 1e6:.0f} MHz, P {20 * math.log10(stage.peaking):.1f} dB "
-              f"(fit within {miss:.2f} dB)", flush=True)
-    blocks = channel.Blocks(chain.LED_POLE, tia, ref_pole, coupling, stages)
+              f"(fit within {misses[code]:.2f} dB)", flush=True)
 
     # pick the code by the model
-    grid = 10e3 * 10 ** (np.arange(180) / 40)
+    grid, _ = chain.ac_sweep()
     results = {}
     for code in chain.CODES:
         magnitude = np.abs(channel.equalized(grid, blocks, code))
@@ -163,7 +158,7 @@ def main():
           f"at the input through {passband / 1e3:.2f} kOhm", flush=True)
 
     # offset referral
-    stage = stages[code]
+    stage = blocks.ctle[code]
     per_mv_ctle = offsets.input_offset(1e-3, 0.0, stage.gain, tia.transimpedance)
     per_mv_slicer = offsets.input_offset(0.0, 1e-3, stage.gain, tia.transimpedance)
 
@@ -175,8 +170,8 @@ def main():
     print(f"tia_rt_kohm = {tia.transimpedance / 1e3:.4f}")
     print(f"tia_f0_mhz = {tia.natural / 1e6:.4f}")
     print(f"tia_q = {tia.quality:.4f}")
-    print(f"ref_pole_khz = {ref_pole / 1e3:.4f}")
-    print(f"ref_coupling_pct = {coupling * 100:.4f}")
+    print(f"ref_pole_khz = {blocks.ref_pole / 1e3:.4f}")
+    print(f"ref_coupling_pct = {blocks.ref_coupling * 100:.4f}")
     print(f"ctle_gain = {stage.gain:.4f}")
     print(f"zero_khz = {stage.zero / 1e3:.4f}")
     print(f"zero_err_pct = {abs(100 * (stage.zero / blocks.led_pole - 1)):.4f}")

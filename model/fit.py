@@ -108,3 +108,15 @@ def fit_ctle(freq, data, low, high):
     values, worst = _fit(freq, data, lambda f, p: channel.ctle(f, channel.Ctle(*p)),
                          [gain, zero, natural, 0.5, 4 * natural], "CTLE fit")
     return channel.Ctle(*(float(value) for value in values)), worst
+
+
+def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses):
+    """Every block's parameters from the block runs: TIA_OUT and REF over a small-signal photocurrent on one sweep,
+    and {code: (freq, CTLE response)}. Returns (Blocks, {"tia", "threshold" or code: worst residual in dB})."""
+    tia, tia_miss = fit_tia(freq, tia_out, *TIA_BAND)
+    ref_pole, coupling, threshold_miss = fit_threshold(freq, tia_out, ref, *THRESHOLD_BAND)
+    misses = {"tia": tia_miss, "threshold": threshold_miss}
+    stages = {}
+    for code, (ctle_freq, response) in ctle_responses.items():
+        stages[code], misses[code] = fit_ctle(ctle_freq, response, *CTLE_BAND)
+    return channel.Blocks(led_pole, tia, ref_pole, coupling, stages), misses

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model against the transistors, from a model run"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -24,14 +23,13 @@ def main(folder, output, title):
 
     # fit the blocks again from the run's own tables
     response = ngspice.read_table(folder / "tia_ac.txt")
-    freq = np.array(response["frequency"])
-    tia_out = ngspice.complex_column(response, "tia")
-    ref = ngspice.complex_column(response, "ref")
-    tia, _ = fit.fit_tia(freq, tia_out, *fit.TIA_BAND)
-    ref_pole, coupling, _ = fit.fit_threshold(freq, tia_out, ref, *fit.THRESHOLD_BAND)
-    ctle_table = ngspice.read_table(folder / f"ctle_ac{code}.txt")
-    stage, _ = fit.fit_ctle(np.array(ctle_table["frequency"]), ngspice.complex_column(ctle_table, "ctle"), *fit.CTLE_BAND)
-    blocks = channel.Blocks(chain.LED_POLE, tia, ref_pole, coupling, {code: stage})
+    ctle_responses = {}
+    for each in chain.CODES:
+        table = ngspice.read_table(folder / f"ctle_ac{each}.txt")
+        ctle_responses[each] = (np.array(table["frequency"]), ngspice.complex_column(table, "ctle"))
+    blocks, _ = fit.fit_blocks(chain.LED_POLE, np.array(response["frequency"]), ngspice.complex_column(response, "tia"),
+                               ngspice.complex_column(response, "ref"), ctle_responses)
+    tia = blocks.tia
 
     simulated = ngspice.read_table(folder / f"ac{code}.txt")
     chain_freq = np.array(simulated["frequency"])
@@ -41,12 +39,12 @@ def main(folder, output, title):
                   label="model")
     axes.semilogx(chain_freq, 20 * np.log10(np.abs(channel.pole(chain_freq, chain.LED_POLE) * channel.tia(chain_freq, tia))
                                             / 1e3), ":", label="LED and TIA alone (model)")
-    found = re.findall(r"^bw_err_pct = (\S+)", log, re.MULTILINE)
+    error = ngspice.echoed(log, ["bw_err_pct"])["bw_err_pct"]
     axes.set_xlim(1e4, 3e8)
     axes.set_ylim(-20, 35)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Transimpedance (dB re 1 kOhm)")
-    axes.set_title(f"{title}, code {code}, bandwidth error {float(found[-1]):.1f}%", fontsize=9)
+    axes.set_title(f"{title}, code {code}, bandwidth error {error:.1f}%", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

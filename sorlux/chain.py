@@ -16,6 +16,11 @@ PEAK_CURRENT = RESPONSIVITY * PEAK_POWER
 BIT_TIME = 50e-9
 CODES = range(8)
 
+# chain AC sweep, as ngspice's "dec 40 10k 300meg" steps it
+AC_START = 10e3
+AC_STOP = 300e6
+AC_PER_DECADE = 40
+
 
 def bits_of(code):
     if code not in CODES:
@@ -45,13 +50,9 @@ def circuit(drive, clock, code=0, test_en=0, tester=0.0):
         "",
         "* static pins through kit cells",
     ]
-    for name, level in (("trim0", trim[0]), ("trim1", trim[1]), ("trim2", trim[2]), ("test_en", test_en), ("inj_data", 0)):
-        lines += [f"v{name} {name}_in 0 {{{level}*vdd}}", f"xbuf_{name} {name}_in 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2"]
+    lines += kit_pins((("trim0", trim[0]), ("trim1", trim[1]), ("trim2", trim[2]), ("test_en", test_en), ("inj_data", 0)),
+                      clock)
     lines += [
-        "",
-        "* clock",
-        f"vclk clk_in 0 {clock}",
-        "xbuf_clk clk_in 0 0 vdd_b vdd_b clk sky130_fd_sc_hd__clkbuf_4",
         "",
         "* tester current out of IINJ",
         f"itester iinj 0 {tester:.6e}",
@@ -65,6 +66,22 @@ def circuit(drive, clock, code=0, test_en=0, tester=0.0):
     return "\n".join(lines)
 
 
+def kit_pins(levels, clock):
+    """Static pins, each a level times vdd through a kit buffer on the bench supply, and the clock through a kit
+    clock buffer."""
+    lines = []
+    for name, level in levels:
+        lines += [f"v{name} {name}_in 0 {{{level}*vdd}}", f"xbuf_{name} {name}_in 0 0 vdd_b vdd_b {name} sky130_fd_sc_hd__buf_2"]
+    return lines + ["", "* clock", f"vclk clk_in 0 {clock}", "xbuf_clk clk_in 0 0 vdd_b vdd_b clk sky130_fd_sc_hd__clkbuf_4"]
+
+
+def ac_sweep():
+    """The chain AC run's frequencies, and its ngspice sweep."""
+    count = math.floor(AC_PER_DECADE * math.log10(AC_STOP / AC_START) + 1e-9) + 1
+    freq = AC_START * 10 ** (np.arange(count) / AC_PER_DECADE)
+    return freq, f"dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}"
+
+
 def response(setting, codes=CODES):
     """Transimpedance from the LED drive, scaled to peak photocurrent, to the slicer input.
 
@@ -74,7 +91,7 @@ def response(setting, codes=CODES):
     for code in codes:
         body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(bits_of(code))]
         body += ["reset", "op", "let equalized_dc = v(xdut.eqp) - v(xdut.eqn)",
-                 f'echo "equalized_dc_code{code} = $&equalized_dc"', "ac dec 40 10k 300meg",
+                 f'echo "equalized_dc_code{code} = $&equalized_dc"', f"ac {ac_sweep()[1]}",
                  f"let h = (v(xdut.eqp) - v(xdut.eqn)) / {PEAK_CURRENT:.6e}",
                  "let magnitude = mag(h)", f"wrdata ac{code}.txt magnitude", "destroy all"]
     body += [".endc"]

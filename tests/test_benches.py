@@ -104,3 +104,20 @@ def test_wire_loads_bad_fails(name, words):
 def test_wire_loads_of_the_top_level():
     loads = chain.wire_loads()
     assert set(loads) >= {"TIA_OUT", "REF", "EQP", "EQN", "VBP", "VBT"}
+
+
+def test_ac_sweep_matches_ngspice_steps():
+    freq, sweep = chain.ac_sweep()
+    assert sweep == "dec 40 10000 3e+08"
+    assert freq.size == 180
+    assert freq[0] == pytest.approx(10e3)
+    assert freq[40] == pytest.approx(100e3)
+    assert 290e6 < freq[-1] <= 300e6
+
+
+def test_kit_pins_levels_and_clock():
+    lines = chain.kit_pins((("trim0", "trim_b0"), ("test_en", 1)), "dc 0")
+    assert "vtrim0 trim0_in 0 {trim_b0*vdd}" in lines
+    assert "vtest_en test_en_in 0 {1*vdd}" in lines
+    assert "vclk clk_in 0 dc 0" in lines
+    assert any(line.startswith("xbuf_clk ") and line.endswith("sky130_fd_sc_hd__clkbuf_4") for line in lines)

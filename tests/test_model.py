@@ -184,3 +184,17 @@ def test_tail_offset_known():
     assert offset.tail_offset(0.01, 37, 60e-6, 0.9e-3) == pytest.approx(0.01 * 37 * 60e-6 / 0.9e-3, rel=1e-12)
     with pytest.raises(ValueError):
         offset.tail_offset(0.01, 0.5, 60e-6, 0.9e-3)
+
+
+def test_fit_blocks_recovers_every_block():
+    stage = channel.Tia(21e3, 80e6, 0.7, 70e6, 130e6)
+    tia_out = channel.tia(FREQ, stage)
+    ref = tia_out * (1 - channel.threshold_path(FREQ, 9.7e3, 0.003))
+    responses = {code: (FREQ, channel.ctle(FREQ, ctle_at(zero))) for code, zero in ((0, 650e3), (7, 350e3))}
+    blocks, misses = fit.fit_blocks(500e3, FREQ, tia_out, ref, responses)
+    assert blocks.led_pole == 500e3
+    assert blocks.tia.transimpedance == pytest.approx(21e3, rel=1e-3)
+    assert blocks.ref_pole == pytest.approx(9.7e3, rel=1e-3)
+    assert blocks.ctle[0].zero == pytest.approx(650e3, rel=1e-3)
+    assert blocks.ctle[7].zero == pytest.approx(350e3, rel=1e-3)
+    assert set(misses) == {"tia", "threshold", 0, 7}
