@@ -120,13 +120,13 @@ Dropping TEST_EN or asserting rst_n during the window clears the count and resta
 
 | Block | Area | Source |
 |---|---|---|
-| rx_tia | 2440 um2 | drawn, from `make layout` |
-| rx_ctle | 12222 um2 | drawn |
-| rx_slicer | 483 um2 | drawn |
+| rx_tia | 2440 um2 | drawn, from the CI run of `signoff/rx_tia.toml` on commit 730012c |
+| rx_ctle | 12222 um2 | drawn, from the CI run of `signoff/rx_ctle.toml` |
+| rx_slicer | 483 um2 | drawn, from the CI run of `signoff/rx_slicer.toml` |
 | rx_ref | about 6000 um2 | estimate: six MIM units of 29 um at the generator's pitch and the resistor |
 | rx_bias | about 1000 um2 | estimate: 280 um2 of devices, times the drawn TIA's ratio of area to device area (3.7) |
 | rx_inj | about 500 um2 | estimate: a handful of small devices in guard rings, like the drawn slicer (483 um2) |
-| rx_bist | 10000 um2 | placed and routed: a 100 x 100 um die around an 80 x 80 um core, 274 cells of 2556 um2 (bist_flow bench) |
+| rx_bist | 10000 um2 | placed and routed: a 100 x 100 um die around an 80 x 80 um core, 274 cells of 2556 um2 (the bist_flow bench in the CI run) |
 | Wiring between blocks | about 20% of the total | estimate |
 
 The blocks add up to about 32600 um2, so the receiver takes about 0.04 mm2 with its wiring. The BIST placement is not packed, and its cells alone take about a quarter of its die.

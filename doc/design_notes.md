@@ -125,14 +125,19 @@ Each was met while drawing the three blocks with Magic's device generators.
 
 ## Model
 
+The first two cases were met in `signoff sim signoff/sorlux_rx.toml model` runs at one corner each, on the extracted front end.
+
 ### CTLE's poles are not two real ones
 The first CTLE form had a zero and two real poles, as in the plan's equations. The fit put both poles at 30 MHz and still missed the extracted CTLE by 1.13 dB near 100 MHz, because the response has a third pole near 190 MHz from the cascode and source nodes. The form is now a zero, a second-order pair and a third real pole, which fits within 0.2 dB from 10 kHz to 100 MHz at the four corners. The pair's Q is 0.41 to 0.45 there, so p1 and p2 are still real.
 
 ### Bandwidth 5% high from the TIA and REF forms
 With a second-order TIA and a single-pole averager the model gave 20.24 MHz at tt against 19.22 MHz from the chain, although the product of the raw block responses gave 19.23 MHz, so all of the error came from the forms. The second-order TIA left 0.15 dB too much gain at 20 MHz, and REF is not a single pole above 1 MHz, because about 0.3% of TIA_OUT reaches it through the CTLE's input capacitance. The TIA form now has a pole and zero of its output node (77 and 134 MHz at tt), and the threshold path is a high pass whose passband is one less that coupling. The error fell to 1.9% at tt and 1.5 to 2.3% at the other corners.
 
+### model_zero missed at three crossings with a 5% bound
+The row on the model's zero was first set at the plan's budget of 5%. It held at the four corners, but `make crossings` (extracted) gave 7.7% at tt with high passives, 6.1% at ff, -20 C, 1.98 V with high passives and 5.8% at ss, -20 C, 1.62 V with low passives. The trim takes the flattest code, not the one whose zero is nearest, and a step of the ladder is up to 10%, so the zero can sit up to a step from the LED pole. The row was set at 10% before it was first committed. A Cs of half its size still gives 72% at ff_cold in the CI run's fault.
+
 ### Sensitivity set by noise above 10 MHz
-The model's noise over 10 kHz to 10 MHz (65.7 nA at tt) matches the noise bench (65.3 nA), but the slicer sees its input to about 1 GHz. Of the 3.88 mV rms at the slicer input from 10 kHz to 1 GHz, 3.85 mV lies above 10 MHz, where the CTLE still boosts the TIA's input noise up to its 36 MHz pole pair. The sensitivity at Q = 4.753 is 5.3 uA at tt, over the 3 uA of the stretch row. A low pass between the CTLE and the slicer would cut that noise at the cost of the eq_bandwidth margin at ss_hot. The model, refitted to the block runs of the CI run of commit 730012c, predicts that one real pole at 30 MHz there gives 2.70 uA at tt (3.47 uA at ff_cold) and leaves 12.1 MHz of equalized bandwidth at ss_hot. The pole would have to follow the CTLE's outputs, where ctle_peaking is measured, and the trim and link benches would then measure at the slicer's inputs. It is not built.
+In the CI run of commit 730012c (extracted), the model's noise over 10 kHz to 10 MHz (65.7 nA at tt) matches the noise bench (65.3 nA), but the slicer sees its input to about 1 GHz. Of the 3.88 mV rms at the slicer input from 10 kHz to 1 GHz, 3.85 mV lies above 10 MHz, where the CTLE still boosts the TIA's input noise up to its 36 MHz pole pair. The sensitivity at Q = 4.753 is 5.3 uA at tt, over the 3 uA of the stretch row. A low pass between the CTLE and the slicer would cut that noise at the cost of the eq_bandwidth margin at ss_hot. The model, refitted to the block runs of the CI run of commit 730012c, predicts that one real pole at 30 MHz there gives 2.70 uA at tt (3.47 uA at ff_cold) and leaves 12.1 MHz of equalized bandwidth at ss_hot. The pole would have to follow the CTLE's outputs, where ctle_peaking is measured, and the trim and link benches would then measure at the slicer's inputs. It is not built.
 
 ## rx_bist
 
