@@ -11,9 +11,14 @@ all: rtl layout
 include rtl/rtl.mk
 include layout/layout.mk
 
-# main job: the link bench at the typical corner
+# main job: the link bench at the typical corner, its progress shown from the run's log as it is written
+LINK_LOG := build/signoff/sorlux_rx.sim.link/spec/link/tt/command.log
+
 sim: rtl deps layout
-	signoff sim signoff/sorlux_rx.toml link --corner tt
+	@echo "sim: signoff extracts the drawn blocks, then runs the link bench at tt; its log follows as it is written"
+	rm -f $(LINK_LOG)
+	signoff sim signoff/sorlux_rx.toml link --corner tt & pid=$$!; \
+	tail -n +1 -F --pid=$$pid $(LINK_LOG) 2>/dev/null; wait $$pid
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt

@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorlux import chain, measure, ngspice  # noqa: E402
@@ -18,28 +16,20 @@ START = 100e-9
 STEP_AT = 20e-9
 STEP_CHECK = (1.0e-6, 1.5e-6)
 SCAN_STEP = 0.5e-9
-REF_START_LIMIT = 5e-3
-SAVED = ["clk", "dout", "difference", "ref", "tia_out", "supply"]
+AMBIENT = 200e-6
+SUPPLY = {"supply": (["i(vip)"], "-i(vip)")}
 
 
-def transient(setting, name, drive, clock, code, stop):
-    """Run one transient of the receiver and return its table."""
-    body = [chain.circuit(drive, clock, code), ".control", "set wr_vecnames", "set wr_singlescale",
-            "save v(clk) v(dout) v(xdut.eqp) v(xdut.eqn) v(xdut.ref) v(xdut.tia_out) i(vip)",
-            f"tran 0.5n {stop:.4e}",
-            "let clk = v(clk)", "let dout = v(dout)", "let difference = v(xdut.eqp) - v(xdut.eqn)",
-            "let ref = v(xdut.ref)", "let tia_out = v(xdut.tia_out)", "let supply = -i(vip)",
-            f"wrdata {name}.txt {' '.join(SAVED)}", ".endc"]
-    ngspice.run(setting, name, setting.deck(f"link {name}", "\n".join(body)))
-    table = ngspice.read_table(setting.folder / f"{name}.txt")
-    if missing := [column for column in ["time", *SAVED] if column not in table]:
-        raise ngspice.SimulationError(f"{name}.txt lacks {', '.join(missing)}")
-    table = {key: np.array(value) for key, value in table.items()}
-    start_gap = abs(table["ref"][0] - table["tia_out"][0])
-    print(f"{name}: REF - TIA_OUT at t = 0 is {start_gap * 1e3:.2f} mV", flush=True)
-    if start_gap > REF_START_LIMIT:
-        raise ngspice.SimulationError(f"{name}: REF did not start at the mean ({start_gap * 1e3:.1f} mV from TIA_OUT)")
-    return table
+def prbs_run(setting, name, code, offset, sent, first, ambient="dc 0"):
+    """PRBS7 through the receiver with the clock at offset into each bit: errors, decisions not held through reset,
+    latency, eye and mean power."""
+    vdd = setting.vdd
+    stop = START + (SENT + 1) * chain.BIT_TIME + offset
+    table = chain.transient(setting, name, f"link {name}", chain.prbs_drive(sent, START),
+                            chain.clock_source(START + offset, vdd), code, stop, ambient, SUPPLY)
+    result = chain.score(table, vdd, START, sent, first, MOST_LAG)
+    result["power"] = measure.mean_power(table["time"], table["supply"], vdd, START, START + SENT * chain.BIT_TIME)
+    return result
 
 
 def main():
@@ -51,15 +41,16 @@ def main():
     first = SENT - COMPARED
 
     print(f"link: code {code}, eye scan with the slicer idle", flush=True)
-    idle = transient(setting, "idle", chain.prbs_drive(sent, START), "dc 0", code, START + (SENT + 1) * chain.BIT_TIME)
+    idle = chain.transient(setting, "idle", "link idle", chain.prbs_drive(sent, START), "dc 0", code,
+                           START + (SENT + 1) * chain.BIT_TIME)
     idle_eye, latency, offset = measure.eye_scan(idle["time"], idle["difference"], sent, START, chain.BIT_TIME,
                                                  first, MOST_LAG, SCAN_STEP)
     print(f"link: widest idle eye {idle_eye * 1e3:.1f} mV, {latency} bits late, clock {offset * 1e9:.1f} ns into each bit",
           flush=True)
 
     print("link: DC light step", flush=True)
-    step = transient(setting, "step", f"pwl(0 0.5 {STEP_AT:.3e} 0.5 {STEP_AT + 2e-9:.3e} 1)",
-                     chain.clock_source(offset, vdd), code, STEP_CHECK[1] + chain.BIT_TIME)
+    step = chain.transient(setting, "step", "link step", f"pwl(0 0.5 {STEP_AT:.3e} 0.5 {STEP_AT + 2e-9:.3e} 1)",
+                           chain.clock_source(offset, vdd), code, STEP_CHECK[1] + chain.BIT_TIME)
     instants, bits = measure.decisions(step["time"], step["clk"], step["dout"], vdd, STEP_CHECK[0])
     bits = [bit for when, bit in zip(instants, bits) if when <= STEP_CHECK[1]]
     if not bits:
@@ -68,30 +59,25 @@ def main():
     print(f"link: {len(bits)} decisions under full light, {step_errors} of them 0", flush=True)
 
     print("link: PRBS7 at 20 Mb/s", flush=True)
-    stop = START + (SENT + 1) * chain.BIT_TIME + offset
-    table = transient(setting, "prbs", chain.prbs_drive(sent, START), chain.clock_source(START + offset, vdd), code, stop)
-    instants, received = measure.decisions(table["time"], table["clk"], table["dout"], vdd, START)
-    slots = np.floor((instants - START) / chain.BIT_TIME).astype(int)
-    if len(received) < SENT or list(slots[:SENT]) != list(range(SENT)):
-        raise measure.MeasureError(f"link: {len(received)} decisions do not fill the {SENT} bit slots one each")
-    received = received[:SENT]
-    late = measure.late_bits(table["time"], table["clk"], table["dout"], vdd, instants[:SENT])
-    hold_errors = sum(early != held for early, held in zip(received, late))
-    lag, errors = measure.align(received, sent, first, MOST_LAG)
-    values = measure.sample(table["time"], table["difference"], instants[first:SENT])
-    expected = [sent[k - lag] for k in range(first, SENT)]
-    eye = measure.eye_height(values, expected)
-    power = measure.mean_power(table["time"], table["supply"], vdd, START, START + SENT * chain.BIT_TIME)
-    print(f"link: latency {lag} bits, {errors} errors in {COMPARED} bits, {step_errors} in the step, "
-          f"{hold_errors} decisions not held through reset", flush=True)
+    nominal = prbs_run(setting, "prbs", code, offset, sent, first)
+    print(f"link: latency {nominal['lag']} bits, {nominal['errors']} errors in {COMPARED} bits, {step_errors} in the step, "
+          f"{nominal['hold_errors']} decisions not held through reset", flush=True)
+
+    print(f"link: PRBS7 with {AMBIENT * 1e6:.0f} uA of DC light", flush=True)
+    ambient = prbs_run(setting, "ambient", code, offset, sent, first, f"dc {AMBIENT:.4e}")
+    print(f"link: with DC light, {ambient['errors']} errors in {COMPARED} bits, {ambient['hold_errors']} decisions not "
+          f"held through reset, eye {ambient['eye'] * 1e3:.1f} mV", flush=True)
 
     print(f"code = {code}")
-    print(f"eye_mv = {eye * 1e3:.3f}")
-    print(f"errors = {errors + step_errors + hold_errors}")
+    print(f"eye_mv = {nominal['eye'] * 1e3:.3f}")
+    print(f"errors = {nominal['errors'] + step_errors + nominal['hold_errors']}")
     print(f"bits = {COMPARED}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    print(f"latency_bits = {lag}")
+    print(f"power_mw = {nominal['power'] * 1e3:.4f}")
+    print(f"latency_bits = {nominal['lag']}")
     print(f"idle_eye_mv = {idle_eye * 1e3:.3f}")
+    print(f"ambient_eye_mv = {ambient['eye'] * 1e3:.3f}")
+    print(f"ambient_errors = {ambient['errors'] + ambient['hold_errors']}")
+    print(f"ambient_bits = {COMPARED}")
 
 
 if __name__ == "__main__":

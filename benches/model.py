@@ -20,11 +20,14 @@ SLICER_BAND = (10e3, 1e9)
 PASSBAND = 1e6
 SWEEP = "dec 40 1k 1g"
 
+AMBIENT = 200e-6
 
-def tia_run(setting):
+
+def tia_run(setting, ambient="dc 0", name="tia"):
     """The TIA at the mean light, with its photodiode, the injector and its real loads, from a small-signal
-    photocurrent: transimpedance, averager and input noise."""
-    body = [chain.circuit("dc 0.5", "dc 0", code=TIA_CODE),
+    photocurrent: transimpedance, averager, input noise, and the operating point of the DC-light sink."""
+    sink = "@m.xdut.xdcr.xms.msky130_fd_pr__nfet_01v8"
+    body = [chain.circuit("dc 0.5", "dc 0", code=TIA_CODE, ambient=ambient),
             "",
             "* small-signal photocurrent",
             "iac vdd_pd pd dc 0 ac 1",
@@ -32,17 +35,22 @@ def tia_run(setting):
             "op",
             "let tia_level = v(xdut.tia_out)", "let ref_level = v(xdut.ref)",
             'echo "tia_level_v = $&tia_level"', 'echo "ref_level_v = $&ref_level"',
+            f"let sink_gm = {sink}[gm]", f"let sink_gmbs = {sink}[gmbs]", f"let sink_id = {sink}[id]",
+            "let sink_source = v(xdut.xdcr.ssrc)",
+            'echo "sink_gm_s = $&sink_gm"', 'echo "sink_gmbs_s = $&sink_gmbs"', 'echo "sink_id_a = $&sink_id"',
+            'echo "sink_source_v = $&sink_source"',
             f"ac {SWEEP}",
             "let tia_re = real(v(xdut.tia_out))", "let tia_im = imag(v(xdut.tia_out))",
             "let ref_re = real(v(xdut.ref))", "let ref_im = imag(v(xdut.ref))",
-            "wrdata tia_ac.txt tia_re tia_im ref_re ref_im",
+            f"wrdata {name}_ac.txt tia_re tia_im ref_re ref_im",
             f"noise v(xdut.tia_out) iac {SWEEP}",
-            "setplot noise1", "let tia_input = inoise_spectrum", "wrdata tia_noise.txt tia_input",
+            "setplot noise1", "let tia_input = inoise_spectrum", f"wrdata {name}_noise.txt tia_input",
             ".endc"]
-    log = ngspice.run(setting, "tia_block", setting.deck("TIA block at the mean light", "\n".join(body)))
-    levels = ngspice.echoed(log, ["tia_level_v", "ref_level_v"])
-    response = ngspice.read_table(setting.folder / "tia_ac.txt")
-    density = ngspice.read_table(setting.folder / "tia_noise.txt")
+    title = "TIA block at the mean light" + ("" if ambient == "dc 0" else " and DC light")
+    log = ngspice.run(setting, f"{name}_block", setting.deck(title, "\n".join(body)))
+    levels = ngspice.echoed(log, ["tia_level_v", "ref_level_v", "sink_gm_s", "sink_gmbs_s", "sink_id_a", "sink_source_v"])
+    response = ngspice.read_table(setting.folder / f"{name}_ac.txt")
+    density = ngspice.read_table(setting.folder / f"{name}_noise.txt")
     for table, column in ((response, "frequency"), (density, "frequency"), (density, "tia_input")):
         if column not in table:
             raise ngspice.SimulationError(f"model: a TIA table has no column {column}")
@@ -104,6 +112,8 @@ def main():
     # simulate the blocks
     print(f"model: TIA block at {setting.corner}", flush=True)
     levels, freq, tia_out, ref, tia_noise_freq, tia_noise = tia_run(setting)
+    print(f"model: TIA block with {AMBIENT * 1e6:.0f} uA of DC light", flush=True)
+    ambient_levels, _, _, _, ambient_freq, ambient_noise = tia_run(setting, f"dc {AMBIENT:g}", "tia_ambient")
     print(f"model: CTLE block at TIA_OUT {levels['tia_level_v']:.3f} V, REF {levels['ref_level_v']:.3f} V, eight codes",
           flush=True)
     ctle_responses, ctle_noise = ctle_run(setting, levels)
@@ -152,10 +162,44 @@ def main():
     slicer = noise.slicer_estimate(temperature)
     wide = noise.integrate(noise_freq, density, *SLICER_BAND)
     input_noise = math.hypot(wide, slicer) / passband
-    sensitivity = noise.sensitivity(input_noise)
+
+    # the photocurrent's shot noise, as the power that 1 A of mean current adds at the input
+    front = channel.front_end(noise_freq, blocks, code)
+    unit = noise.slicer_input(np.full(noise_freq.shape, noise.shot_noise(1.0)), front, np.zeros(noise_freq.shape))
+    shot_gain = (noise.integrate(noise_freq, unit, *SLICER_BAND) / passband) ** 2
+    sensitivity = noise.sensitivity_with_shot(input_noise, shot_gain)
     print(f"model: noise {band_noise * 1e9:.1f} nA over 10 kHz to 10 MHz; at the slicer {wide * 1e3:.3f} mV rms "
           f"to 1 GHz and {slicer * 1e3:.3f} mV rms estimated for the slicer itself, so {input_noise * 1e9:.1f} nA "
-          f"at the input through {passband / 1e3:.2f} kOhm", flush=True)
+          f"at the input through {passband / 1e3:.2f} kOhm, and the signal's own shot noise "
+          f"{math.sqrt(shot_gain * sensitivity / 2) * 1e9:.1f} nA at the sensitivity", flush=True)
+
+    # DC-light sink against its model
+    if not np.allclose(ambient_freq, noise_freq, rtol=1e-9):
+        raise ngspice.SimulationError("model: the TIA runs with and without DC light have different sweeps")
+    sink_current = ambient_levels["sink_id_a"]
+
+    # The set-point leaves about 13 uA in the TIA, so the sink must carry all but a few uA of the DC light.
+    if not sink_current > 0.9 * AMBIENT:
+        raise ngspice.SimulationError(f"model: the DC-light sink carries {sink_current * 1e6:.1f} uA, not most of "
+                                      f"the {AMBIENT * 1e6:.0f} uA of DC light")
+    sink_rs = ambient_levels["sink_source_v"] / sink_current
+    sink_gm, sink_gmbs = ambient_levels["sink_gm_s"], ambient_levels["sink_gmbs_s"]
+    sink_density = noise.sink_noise(sink_gm, sink_rs, temperature, gmbs=sink_gmbs)
+    servo_model = sink_density * math.sqrt(NOISE_BAND[1] - NOISE_BAND[0])
+    servo_sim = noise.excess(noise.integrate(noise_freq, ambient_noise, *NOISE_BAND),
+                             noise.integrate(noise_freq, tia_noise, *NOISE_BAND))
+    print(f"model: sink at {sink_current * 1e6:.1f} uA, gm {sink_gm * 1e3:.3f} mS, gmbs {sink_gmbs * 1e3:.3f} mS, "
+          f"Rs {sink_rs:.0f} Ohm, so {sink_density * 1e12:.2f} pA/rtHz and {servo_model * 1e9:.1f} nA over "
+          f"10 kHz to 10 MHz against {servo_sim * 1e9:.1f} nA simulated", flush=True)
+
+    # sensitivity under DC light
+    ambient_density = noise.slicer_input(ambient_noise, front, ctle_density)
+    input_noise_ambient = math.hypot(noise.integrate(noise_freq, ambient_density, *SLICER_BAND), slicer) / passband
+    sensitivity_ambient = noise.sensitivity_with_shot(input_noise_ambient, shot_gain, AMBIENT)
+    shot_input = math.sqrt(shot_gain * (sensitivity_ambient / 2 + AMBIENT))
+    print(f"model: with {AMBIENT * 1e6:.0f} uA of DC light, {input_noise_ambient * 1e9:.1f} nA of circuit noise and "
+          f"{shot_input * 1e9:.1f} nA of shot noise at the input, so {sensitivity_ambient * 1e6:.2f} uA "
+          "peak-to-peak", flush=True)
 
     # offset referral
     stage = blocks.ctle[code]
@@ -185,6 +229,11 @@ def main():
     print(f"offset_ctle_ua_per_mv = {per_mv_ctle * 1e6:.5f}")
     print(f"offset_slicer_ua_per_mv = {per_mv_slicer * 1e6:.5f}")
     print(f"sens_uapp = {sensitivity * 1e6:.4f}")
+    print(f"sens_ambient_uapp = {sensitivity_ambient * 1e6:.4f}")
+    print(f"input_noise_ambient_na = {input_noise_ambient * 1e9:.4f}")
+    print(f"shot_noise_na = {shot_input * 1e9:.4f}")
+    print(f"servo_noise_model_na = {servo_model * 1e9:.4f}")
+    print(f"servo_noise_sim_na = {servo_sim * 1e9:.4f}")
 
 
 if __name__ == "__main__":

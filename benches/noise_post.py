@@ -40,6 +40,9 @@ def main():
         print(f"noise: {rank}. {instance} {rms / transimpedance * 1e9:.1f} nA", flush=True)
     print("noise: res_xhigh_po is almost silent in ngspice's .noise, so the averager's resistor "
           "(about 0.7 nA by hand) is not in this figure", flush=True)
+    share = measure.noise_share(values, values["onoise_total"], "xdut.xdcr")
+    print(f"noise: rx_dcr adds {share:.2f}% of the noise power", flush=True)
+    print(f"dcr_share_pct = {share:.4f}")
     print(f"largest_contributor_na = {measure.noise_contributors(values, values['onoise_total'], 1)[0][1] / transimpedance * 1e9:.3f}")
 
 

@@ -2,6 +2,7 @@ TIA loop gain with its real loads
 .include ../cells/rx_bias.sp
 .include ../cells/rx_tia.sp
 .include ../cells/rx_ref.sp
+.include ../cells/rx_dcr.sp
 .include ../cells/rx_inj.sp
 .include ../cells/rx_ctle.sp
 .include ../cells/rx_slicer.sp
@@ -28,6 +29,10 @@ xinj VDD 0 IINJ DATA TEST_EN IN rx_inj
 xtia VDD 0 IN OUT VBT rx_tia
 xref 0 OUT REF rx_ref
 
+* DC light servo, its sink current through a probe
+vdcr IN DCR_SINK dc 0
+xdcr VDD 0 DCR_SINK REF VBT rx_dcr
+
 * CTLE at the mid code with TEST_EN low, through its supply probe, loaded by the slicer in reset
 xbuftrim0 VBENCH 0 0 VBENCH VBENCH TRIM0 sky130_fd_sc_hd__buf_2
 xbuftrim1 VBENCH 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
@@ -50,6 +55,8 @@ let out_dc = v(out)
 let ctle_mean_ua = 1e6 * i(vctle)
 let ref_error = abs(v(ref) - v(out))
 let in_dc = v(in)
+let dcr_nominal_ua = 1e6 * i(vdcr)
+echo "dcr_nominal_ua = $&dcr_nominal_ua"
 
 * drive IN, then OUT, with the other held at AC ground
 ac dec 20 100k 10G

@@ -8,6 +8,9 @@ xbias VDD VSS VBP VBT rx_bias
 xtia VDD VSS PD TIA_OUT VBT rx_tia
 xref VSS TIA_OUT REF rx_ref
 
+* DC light cancellation
+xdcr VDD VSS PD REF VBT rx_dcr
+
 * equalizer, polarity so that light gives DOUT = 1
 xctle VDD VSS REF TIA_OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``, and R33 and R35 belong to later steps. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,23 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - The model's sensitivity integrates the noise that the slicer sees, to 1 GHz. The CTLE boosts the TIA's input noise up to its 36 MHz pole pair, so 3.85 of the 3.88 mV rms lies above 10 MHz and the sensitivity is 5.35 uA at tt (extracted, model bench), over the 3 uA of the stretch row.
      - None yet. The model predicts that one real pole of 30 MHz between the CTLE and the slicer gives 2.70 uA at tt and leaves 12.1 MHz of equalized bandwidth at ss_hot (model, outside CI). It is not built. The row gates nothing and is on the pending list.
      - Stretch row ``model_sensitivity`` at tt in CI.
+   * - R28
+     - serious
+     - The receiver held its link only near the nominal light. DC light under the nominal signal used up the TIA's 0.45 V of linear range: 10 uA of it shrank the eye from 128 to 26 mV and 50 uA gave 68 errors (tt, extracted, outside CI, on the design before rx_dcr).
+     - rx_dcr, a slow servo that compares REF with the output of a quarter-scale TIA replica at a 13 uA mean and sinks the excess mean current from PD. The gain steps for a larger swing come later (R29 to R31).
+     - Rows ``ambient_errors``, ``ambient_bits`` and ``ambient_eye`` (127 bits of PRBS7 with 200 uA of DC light, link bench) at every corner in CI.
+   * - R32
+     - serious
+     - A small-signal servo recovers from a 200 uA light step in several ms, because the saturated TIA clamps the error at REF and an integrator wound down to VSS adds travel.
+     - A large-signal path that turns on past about 80 mV of error, and an anti-windup clamp that caps the integrator from a diode stack with a replica of two of the sink's fingers. REF settles within 10 mV in 0.42 ms after the step up and 0.37 ms after the step down, and 48 bits follow each with no error (recovery bench, tt, 41 s of CPU, so it runs in CI).
+     - Rows ``recovery_settle_up``, ``recovery_settle_down``, ``recovery_errors`` and ``recovery_bits`` at tt in CI, and the loop rows ``dcr_crossover``, ``dcr_phase_margin`` and ``dcr_gain_120hz`` (dcr_loop bench) at every corner.
+   * - R34
+     - minor
+     - With the servo's set-point at the nominal mean, the spread of rx_bias turns it on at the nominal light, where it adds noise.
+     - The set-point sits at a 13 uA mean at tt. The sink takes at most 0.14 uA at the nominal light (schematic, outside CI), and rx_dcr adds 0.66% of the noise power at tt (noise bench).
+     - Rows ``dcr_nominal_current`` (tia_loop bench) and ``dcr_noise_share`` (noise bench) at every corner in CI, and the planted fault dcr_inputs_swapped, which that first row catches.
+   * - R36
+     - minor
+     - A noiseless link at a weak light passes below the model's noise-limited sensitivity, so alone it overstates the weakest light.
+     - The datasheet gives the weakest light as the model's sensitivity, and with 200 uA of DC light adds the photocurrent's shot noise to it. The noiseless link at a weak light is not built yet and is listed in ``signoff/pending``.
+     - Row ``model_sensitivity`` (model bench) at tt in CI, the model's sensitivity at every corner in the same run, and the model at the crossings (``make crossings``).

@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
 
 # Personick Q for a bit error ratio of 1e-6 (FSO receiver thesis, Table 3.2)
 Q_BER_1E6 = 4.753
@@ -17,6 +18,9 @@ Q_BER_1E6 = 4.753
 SLICER_GM = 0.5e-3
 SLICER_INTEGRATION = 0.5e-9
 SLICER_GAMMA = 1.0
+
+# channel noise factor of the DC-light sink, the long-channel value in saturation for its 1 um length
+SINK_GAMMA = 2 / 3
 
 
 class NoiseError(ValueError):
@@ -66,3 +70,51 @@ def sensitivity(input_noise, q=Q_BER_1E6, offset=0.0):
     if not (input_noise >= 0 and q > 0):
         raise NoiseError("noise: sensitivity needs a noise of zero or more and a positive Q")
     return 2 * (q * input_noise + abs(offset))
+
+
+def shot_noise(current):
+    """Shot noise density of a mean photocurrent in A/rtHz: sqrt(2 q I)."""
+    if not (math.isfinite(current) and current >= 0):
+        raise NoiseError("noise: shot noise needs a finite mean current of zero or more")
+    return math.sqrt(2 * ELEMENTARY_CHARGE * current)
+
+
+def sink_noise(gm, rs, temperature_c, gamma=SINK_GAMMA, gmbs=0.0):
+    """Output current noise density of a source-degenerated MOS sink in A/rtHz:
+    i^2 = 4 k T (gamma gm + g^2 Rs) / (1 + g Rs)^2 with g = gm + gmbs.
+
+    The source resistor moves the body-source voltage as well as the gate-source voltage, so the body
+    transconductance adds to the degeneration. With gmbs at zero this is the textbook form."""
+    values = (gm, rs, temperature_c, gamma, gmbs)
+    if not all(math.isfinite(value) for value in values):
+        raise NoiseError("noise: a value of the sink is not a finite number")
+    if not (gm > 0 and rs >= 0 and gamma > 0 and gmbs >= 0 and temperature_c > -273.15):
+        raise NoiseError("noise: the sink needs a positive gm and gamma, and an Rs and gmbs of zero or more")
+    kelvin = temperature_c + 273.15
+    degeneration = gm + gmbs
+    power = 4 * BOLTZMANN * kelvin * (gamma * gm + degeneration ** 2 * rs) / (1 + degeneration * rs) ** 2
+    return math.sqrt(power)
+
+
+def sensitivity_with_shot(input_noise, shot_gain, dc=0.0, q=Q_BER_1E6):
+    """Peak-to-peak photocurrent for a given Q when the photocurrent's own shot noise joins in.
+
+    At the sensitivity the mean photocurrent is half the peak-to-peak plus the DC light, and each ampere of it adds
+    shot_gain (the shot noise power of 1 A, referred to the input as input_noise is) to the noise power. Solving
+    i = 2 Q sqrt(n^2 + g (i / 2 + dc)) gives i = Q^2 g + sqrt(Q^4 g^2 + 4 Q^2 (n^2 + g dc))."""
+    values = (input_noise, shot_gain, dc, q)
+    if not all(math.isfinite(value) for value in values):
+        raise NoiseError("noise: a value of the sensitivity is not a finite number")
+    if not (input_noise >= 0 and shot_gain >= 0 and dc >= 0 and q > 0):
+        raise NoiseError("noise: sensitivity needs a noise, a shot gain and a DC light of zero or more, and a positive Q")
+    linear = q ** 2 * shot_gain
+    return linear + math.sqrt(linear ** 2 + 4 * q ** 2 * (input_noise ** 2 + shot_gain * dc))
+
+
+def excess(total, base):
+    """RMS that a total holds beyond a base noise: sqrt(total^2 - base^2)."""
+    if not (math.isfinite(total) and math.isfinite(base) and base >= 0):
+        raise NoiseError("noise: the excess needs finite noises of zero or more")
+    if total < base:
+        raise NoiseError(f"noise: the total {total:.4g} is below the base {base:.4g}, so it holds no excess")
+    return math.sqrt(total ** 2 - base ** 2)

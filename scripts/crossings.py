@@ -11,9 +11,9 @@ CONFIG = "crossings/crossings.toml"
 CROSSINGS = ["ff_hot_low", "ff_hot_high", "tt_low", "tt_high", "ss_cold_low", "ff_cold_high"]
 
 # each block's shortest bench at every crossing, and the longer runs where a case needs them
-RUNS = [(bench, corner, []) for bench in ("tia_loop", "bias_start", "ctle_peak", "slicer", "trim", "test_mode", "model")
+RUNS = [(bench, corner, []) for bench in ("tia_loop", "bias_start", "ctle_peak", "slicer", "trim", "test_mode", "model",
+                                                   "dcr_loop", "noise", "link")
         for corner in CROSSINGS]
-RUNS += [("link", corner, []) for corner in ("ff_hot_low", "ff_hot_high")]
 RUNS += [("offset", corner, ["--samples", "20", "--at", "temp=27"]) for corner in ("tt_low", "tt_high")]
 RUNS += [("offset", corner, ["--samples", "0"]) for corner in CROSSINGS]
 RUNS += [(bench, "ff_hot_low", ["--schematic"]) for bench in ("ctle_peak", "trim", "link")]

@@ -28,11 +28,12 @@ def bits_of(code):
     return [(code >> k) & 1 for k in range(3)]
 
 
-def circuit(drive, clock, code=0, test_en=0, tester=0.0):
+def circuit(drive, clock, code=0, test_en=0, tester=0.0, ambient="dc 0"):
     """The receiver with its bench around it: supplies, LED and photodiode models, and kit cells on every pin.
 
     drive is the LED drive source's value (0 dark, 1 full light, so 0.5 is the mean), clock the clock source's.
-    code is a trim code, or None for the parameters trim_b0 to trim_b2 that an AC search alters."""
+    code is a trim code, or None for the parameters trim_b0 to trim_b2 that an AC search alters. ambient is the
+    source value of the DC light's photocurrent in A, such as "dc 200u" or a pwl."""
     trim = [f"trim_b{k}" for k in range(3)] if code is None else bits_of(code)
     led_cap = 1 / (2 * math.pi * 1e3 * LED_POLE)
     lines = [
@@ -47,6 +48,11 @@ def circuit(drive, clock, code=0, test_en=0, tester=0.0):
         f"cled led 0 {led_cap:.6e}",
         f"gpd vdd_pd pd led 0 {PEAK_CURRENT:.6e}",
         f"cpd vdd_pd pd {PHOTODIODE_CAP:.6e}",
+        f"iambient vdd_pd pd {ambient}",
+        "",
+        "* photodiode junction, which takes the photocurrent once the TIA input passes the cathode",
+        "dpd pd vdd_pd dphotodiode",
+        ".model dphotodiode d(is=1e-15 n=1 cjo=0)",
         "",
         "* static pins through kit cells",
     ]
@@ -136,12 +142,61 @@ def prbs_drive(bits, start, edge=2e-9):
             points += [(when, level), (when + edge, bit)]
             level = bit
     points.append((start + len(bits) * BIT_TIME, level))
-    return "pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")"
+
+
+# saved vectors and the signals made of them, for a transient of the whole receiver
+SIGNALS = {"clk": (["v(clk)"], "v(clk)"), "dout": (["v(dout)"], "v(dout)"),
+           "difference": (["v(xdut.eqp)", "v(xdut.eqn)"], "v(xdut.eqp) - v(xdut.eqn)"),
+           "ref": (["v(xdut.ref)"], "v(xdut.ref)"), "tia_out": (["v(xdut.tia_out)"], "v(xdut.tia_out)")}
+REF_START_LIMIT = 5e-3
+
+
+def transient(setting, name, title, drive, clock, code, stop, ambient="dc 0", extra=None, longest=None):
+    """One transient of the receiver, as a table of time, the SIGNALS and any extra ones given the same way.
+
+    longest caps ngspice's time step. REF must start within REF_START_LIMIT of TIA_OUT, as it does at the mean light."""
+    signals = {**SIGNALS, **(extra or {})}
+    saved = dict.fromkeys(vector for vectors, _ in signals.values() for vector in vectors)
+    tran = f"tran 0.5n {stop:.4e}" + (f" 0 {longest:.1e}" if longest else "")
+    body = [circuit(drive, clock, code, ambient=ambient), ".control", "set wr_vecnames", "set wr_singlescale",
+            "save " + " ".join(saved), tran]
+    body += [f"let {key} = {expression}" for key, (_, expression) in signals.items()]
+    body += [f"wrdata {name}.txt {' '.join(signals)}", ".endc"]
+    ngspice.run(setting, name, setting.deck(title, "\n".join(body)))
+    table = ngspice.read_table(setting.folder / f"{name}.txt")
+    if missing := [column for column in ["time", *signals] if column not in table]:
+        raise ngspice.SimulationError(f"{name}.txt lacks {', '.join(missing)}")
+    table = {key: np.array(value) for key, value in table.items()}
+    start_gap = abs(table["ref"][0] - table["tia_out"][0])
+    print(f"{name}: REF - TIA_OUT at t = 0 is {start_gap * 1e3:.2f} mV", flush=True)
+    if start_gap > REF_START_LIMIT:
+        raise ngspice.SimulationError(f"{name}: REF did not start at the mean ({start_gap * 1e3:.1f} mV from TIA_OUT)")
+    return table
+
+
+def score(table, vdd, start, sent, first, most_lag):
+    """A clocked PRBS record against the pattern sent from start: errors, decisions not held through reset,
+    latency in bits and eye height at the slicer input.
+
+    table holds time, clk, dout and difference (EQP - EQN). Every bit slot must hold exactly one decision."""
+    instants, received = measure.decisions(table["time"], table["clk"], table["dout"], vdd, start)
+    slots = np.floor((instants - start) / BIT_TIME).astype(int)
+    count = len(sent)
+    if len(received) < count or list(slots[:count]) != list(range(count)):
+        raise measure.MeasureError(f"prbs: {len(received)} decisions do not fill the {count} bit slots one each")
+    received = received[:count]
+    late = measure.late_bits(table["time"], table["clk"], table["dout"], vdd, instants[:count])
+    hold_errors = sum(early != held for early, held in zip(received, late))
+    lag, errors = measure.align(received, sent, first, most_lag)
+    values = measure.sample(table["time"], table["difference"], instants[first:count])
+    expected = [sent[k - lag] for k in range(first, count)]
+    return {"errors": errors, "hold_errors": hold_errors, "lag": lag, "eye": measure.eye_height(values, expected)}
 
 
 def clock_source(phase, vdd):
     """20 MHz bench clock, rising at phase plus whole bit times."""
-    return f"pulse(0 {vdd:g} {phase:.4e} 0.5n 0.5n {BIT_TIME / 2 - 0.5e-9:.4e} {BIT_TIME:.4e})"
+    return f"pulse(0 {vdd:g} {phase:.9e} 0.5n 0.5n {BIT_TIME / 2 - 0.5e-9:.4e} {BIT_TIME:.4e})"
 
 
 

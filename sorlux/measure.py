@@ -216,8 +216,8 @@ def offset_trip(instants, decisions, differences, transimpedance, turn):
     return float(-(trips[0] + trips[1]) / 2 / transimpedance)
 
 
-def noise_contributors(values, total, most=5):
-    """The devices that add most to an ngspice .noise total, largest first, as (instance, rms) pairs.
+def noise_powers(values, total):
+    """Each device's noise power in an ngspice .noise total, {instance: power}.
 
     values maps the noise2 plot's names to their integrated rms values, as `print all` gives them
     (onoise_total.m.X.msky130_... for a transistor, onoise_total_r.X.rhead and .rbody for a kit resistor).
@@ -245,5 +245,63 @@ def noise_contributors(values, total, most=5):
     if abs(sum(powers.values()) / total ** 2 - 1) > 0.1:
         raise MeasureError(f"noise: the device contributions give {np.sqrt(sum(powers.values())):.4g} against a total "
                            f"of {total:.4g}")
-    ranked = sorted(powers.items(), key=lambda item: item[1], reverse=True)[:most]
+    return powers
+
+
+def noise_contributors(values, total, most=5):
+    """The devices that add most to an ngspice .noise total, largest first, as (instance, rms) pairs."""
+    ranked = sorted(noise_powers(values, total).items(), key=lambda item: item[1], reverse=True)[:most]
     return [(instance, float(np.sqrt(power))) for instance, power in ranked]
+
+
+def noise_share(values, total, block):
+    """Percentage of the noise power that the devices inside one block instance (such as xdut.xdcr) add."""
+    powers = noise_powers(values, total)
+    inside = [power for instance, power in powers.items() if instance.startswith(block + ".")]
+    if not inside:
+        raise MeasureError(f"noise: no device of {block} in the records")
+    return float(100 * sum(inside) / sum(powers.values()))
+
+
+def _average(t, v, start, stop):
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    level = np.interp(grid, t, v)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def settle_time(t, v, start, stop, tolerance, final_part):
+    """Time from start until v stays within tolerance of its final value, and that final value.
+
+    The final value is the mean of v over the last final_part seconds before stop. v must stay inside the band
+    through that part and change across it by less than a quarter of the tolerance, or it has not settled in
+    the window. A v that never leaves the band after start has no step to time, which fails too."""
+    t, v = _curve(t, v, "settle")
+    if not tolerance > 0:
+        raise MeasureError("settle: the tolerance must be positive")
+    if not t[0] <= start < stop - final_part < stop <= t[-1]:
+        raise MeasureError(f"settle: the window {start:g} to {stop:g} s with a final part of {final_part:g} s "
+                           f"is not inside the record {t[0]:g} to {t[-1]:g} s")
+    settled_from = stop - final_part
+    final = _average(t, v, settled_from, stop)
+    middle = settled_from + final_part / 2
+    drift = 2 * (_average(t, v, middle, stop) - _average(t, v, settled_from, middle))
+    if abs(drift) > tolerance / 4:
+        raise MeasureError(f"settle: v still changes by {drift:.3g} across its final part, against a tolerance of "
+                           f"{tolerance:g}, so it has not settled")
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    error = np.interp(times, t, v) - final
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if not outside.size:
+        raise MeasureError("settle: v never leaves the band after start, so there is no step to time")
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError("settle: v is outside the band at the end of the window")
+    edge = math.copysign(tolerance, error[last])
+    share = (edge - error[last]) / (error[last + 1] - error[last])
+    leaves = times[last] + share * (times[last + 1] - times[last])
+    if leaves >= settled_from:
+        raise MeasureError(f"settle: v leaves the band {(leaves - settled_from) * 1e3:.3g} ms into its final part, "
+                           "so it has not settled")
+    return float(leaves - start), final

@@ -63,6 +63,17 @@ def test_prbs_drive_levels_and_edges():
     assert all(b[0] >= a[0] for a, b in zip(points, points[1:]))
 
 
+
+def test_drive_and_clock_keep_edges_late_in_a_run():
+    start = 3.02e-3
+    numbers = [float(word) for word in chain.prbs_drive([1, 0], start)[4:-1].split()]
+    times = numbers[::2]
+    assert min(abs(t - (start + 2e-9)) for t in times) < 1e-13
+    assert min(abs(t - (start + 50e-9)) for t in times) < 1e-13
+    phase = float(chain.clock_source(start + 1.5e-9, 1.8).split()[2])
+    assert phase == pytest.approx(start + 1.5e-9, abs=1e-13)
+
+
 def test_circuit_polarity_and_pins():
     text = chain.circuit("dc 0.5", "dc 0", code=5)
     assert "gpd vdd_pd pd led 0" in text

@@ -352,3 +352,64 @@ def test_noise_contributors_bad_input_fails():
         measure.noise_contributors(values, 1e-4)
     with pytest.raises(measure.MeasureError, match="positive"):
         measure.noise_contributors(values, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_share_known_answer(order):
+    shares = dict(list({"xdut.xdcr.xms": 1e-4, "xdut.xtia.xr2": 3e-4, "xdut.xdcr.xrs": 1e-4}.items())[::order])
+    values = noise_values(shares)
+    assert measure.noise_share(values, values["onoise_total"], "xdut.xdcr") == pytest.approx(100 * 2 / 11, rel=1e-6)
+    assert measure.noise_share(values, values["onoise_total"], "xdut.xtia") == pytest.approx(100 * 9 / 11, rel=1e-6)
+
+
+def test_noise_share_needs_the_block():
+    values = noise_values({"xdut.xdcrx.xms": 1e-4, "xdut.xtia.xr2": 3e-4})
+    with pytest.raises(measure.MeasureError, match="no device of xdut.xdcr"):
+        measure.noise_share(values, values["onoise_total"], "xdut.xdcr")
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.noise_share(values, 0, "xdut.xdcr")
+
+
+def step_record(tau, rising=True):
+    t = np.linspace(0, 4e-3, 8001)
+    v = np.where(t > 1e-3, 1 - np.exp(-(t - 1e-3) / tau), 0.0)
+    return t, (0.5 + v if rising else 1.5 - v)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("tau", [0.1e-3, 0.2e-3])
+def test_settle_time_of_a_single_pole(tau, rising):
+    t, v = step_record(tau, rising)
+    settle, final = measure.settle_time(t, v, 1e-3, 4e-3, 0.01, 0.5e-3)
+    assert settle == pytest.approx(tau * math.log(100), rel=2e-3)
+    assert final == pytest.approx(1.5 if rising else 0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_takes_the_last_exit(sign):
+    t = np.linspace(0, 4e-3, 40001)
+    after = np.clip(t - 1e-3, 0, None)
+    ring = sign * 0.05 * np.exp(-after / 0.3e-3) * np.cos(2 * math.pi * after / 0.4e-3)
+    v = 1.0 + np.where(t > 1e-3, ring, sign * 0.05)
+    settle, _ = measure.settle_time(t, v, 1e-3, 4e-3, 0.01, 0.5e-3)
+    exits = after[(np.abs(ring) > 0.01) & (t > 1e-3)]
+    assert settle == pytest.approx(exits.max(), abs=2e-6)
+    assert 0.3e-3 < settle < 0.6e-3
+
+
+def test_settle_time_bad_records_fail():
+    t, v = step_record(0.2e-3)
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.settle_time(t, np.ones_like(t), 1e-3, 4e-3, 0.01, 0.5e-3)
+    with pytest.raises(MeasureError, match="still changes"):
+        measure.settle_time(t, t * 100, 1e-3, 4e-3, 0.01, 0.5e-3)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.settle_time(t, v, 1e-3, 5e-3, 0.01, 0.5e-3)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.settle_time(t, v, 1e-3, 4e-3, 0, 0.5e-3)
+    garbled = v.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.settle_time(t, garbled, 1e-3, 4e-3, 0.01, 0.5e-3)
+    with pytest.raises(MeasureError, match="still changes"):
+        measure.settle_time(*step_record(1.2e-3), 1e-3, 4e-3, 0.01, 0.5e-3)

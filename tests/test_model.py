@@ -198,3 +198,81 @@ def test_fit_blocks_recovers_every_block():
     assert blocks.ctle[0].zero == pytest.approx(650e3, rel=1e-3)
     assert blocks.ctle[7].zero == pytest.approx(350e3, rel=1e-3)
     assert set(misses) == {"tia", "threshold", 0, 7}
+
+
+# DC light
+
+def test_shot_noise_known():
+    assert noise.shot_noise(1e-3) == pytest.approx(17.9e-12, rel=2e-3)
+    assert noise.shot_noise(210e-6) == pytest.approx(math.sqrt(2 * 1.602176634e-19 * 210e-6), rel=1e-12)
+    assert noise.shot_noise(0.0) == 0.0
+
+
+def test_shot_noise_bad_input_fails():
+    for current in (-1e-6, math.nan, math.inf):
+        with pytest.raises(noise.NoiseError):
+            noise.shot_noise(current)
+
+
+def test_sink_noise_limits():
+    four_kt = 4 * noise.BOLTZMANN * 300.15
+    assert noise.sink_noise(1e-3, 0.0, 27.0, gamma=2 / 3) == pytest.approx(math.sqrt(four_kt * 2 / 3 * 1e-3), rel=1e-9)
+    assert noise.sink_noise(1.0, 1e6, 27.0) == pytest.approx(math.sqrt(four_kt / 1e6), rel=1e-5)
+
+
+def test_sink_noise_known():
+    four_kt = 4 * noise.BOLTZMANN * 300.15
+
+    # gm Rs = 1: (gamma gm + gm^2 Rs) / 4
+    assert noise.sink_noise(1e-3, 1e3, 27.0, gamma=2 / 3) == pytest.approx(math.sqrt(four_kt * (5 / 3) * 1e-3 / 4),
+                                                                           rel=1e-9)
+
+    # the body transconductance degenerates but adds no channel noise: (gamma gm + 4 gm^2 Rs) / 9
+    assert noise.sink_noise(1e-3, 1e3, 27.0, gamma=2 / 3, gmbs=1e-3) == pytest.approx(
+        math.sqrt(four_kt * (14 / 3) * 1e-3 / 9), rel=1e-9)
+    assert noise.sink_noise(1e-3, 1e3, 85.0) > noise.sink_noise(1e-3, 1e3, -20.0)
+
+
+def test_sink_noise_bad_input_fails():
+    for gm, rs, gamma, gmbs in ((0.0, 1e3, 2 / 3, 0.0), (-1e-3, 1e3, 2 / 3, 0.0), (1e-3, -1e3, 2 / 3, 0.0),
+                                (1e-3, 1e3, 0.0, 0.0), (1e-3, 1e3, 2 / 3, -1e-4), (math.nan, 1e3, 2 / 3, 0.0),
+                                (1e-3, math.nan, 2 / 3, 0.0), (1e-3, math.inf, 2 / 3, 0.0)):
+        with pytest.raises(noise.NoiseError):
+            noise.sink_noise(gm, rs, 27.0, gamma=gamma, gmbs=gmbs)
+    with pytest.raises(noise.NoiseError):
+        noise.sink_noise(1e-3, 1e3, -300.0)
+
+
+def test_sensitivity_with_shot_known():
+    assert noise.sensitivity_with_shot(1e-7, 0.0) == pytest.approx(noise.sensitivity(1e-7), rel=1e-12)
+
+    # shot noise alone: i = 2 Q sqrt(g i / 2), so i = 2 Q^2 g
+    assert noise.sensitivity_with_shot(0.0, 1e-9, q=2.0) == pytest.approx(8e-9, rel=1e-12)
+
+    # DC light alone sets the noise when it is far above the signal: i = 2 Q sqrt(g dc)
+    found = noise.sensitivity_with_shot(0.0, 1e-12, dc=1.0, q=4.0)
+    assert found == pytest.approx(8e-6, rel=1e-5)
+    assert found > 8e-6
+
+    # a root of the equation it solves
+    n, g, dc, q = 3e-7, 2e-8, 2e-4, 4.753
+    i = noise.sensitivity_with_shot(n, g, dc, q)
+    assert i == pytest.approx(2 * q * math.sqrt(n ** 2 + g * (i / 2 + dc)), rel=1e-12)
+
+
+def test_sensitivity_with_shot_bad_input_fails():
+    for values in ((-1e-7, 1e-8, 0.0), (1e-7, -1e-8, 0.0), (1e-7, 1e-8, -1e-6), (math.nan, 1e-8, 0.0),
+                   (1e-7, math.inf, 0.0)):
+        with pytest.raises(noise.NoiseError):
+            noise.sensitivity_with_shot(*values)
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivity_with_shot(1e-7, 1e-8, 0.0, q=0.0)
+
+
+def test_excess_in_both_orders():
+    assert noise.excess(5e-9, 3e-9) == pytest.approx(4e-9, rel=1e-12)
+    assert noise.excess(3e-9, 3e-9) == 0.0
+    with pytest.raises(noise.NoiseError, match="below"):
+        noise.excess(3e-9, 5e-9)
+    with pytest.raises(noise.NoiseError, match="finite"):
+        noise.excess(math.nan, 3e-9)

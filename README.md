@@ -8,7 +8,8 @@ Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthe
  bench                         sorlux_rx                                                          logic
  LED model --> PD model --PD--> rx_tia --TIA_OUT-------------------> INN             OUTP --> INP
  500 kHz      1.6 pF, 0.4 A/W    ^       |                                rx_ctle          rx_slicer --DOUT--> rx_bist
-                                 |       +--> rx_ref --REF---------> INP             OUTN --> INN   ^  NOR SR     |
+                                 |       +--> rx_ref --REF----+----> INP             OUTN --> INN   ^  NOR SR     |
+                                 +--< rx_dcr <----------------+                                     |             |
  tester 5 uA --IINJ--> rx_inj ---+                          TRIM[2:0] TEST_EN VBP <-- rx_bias      CLK (bench)    |
                          ^ DATA <-------------------------------------------------------------------- INJ_DATA ---+
 ```
@@ -77,7 +78,7 @@ make sim     # the link bench at tt: errors, eye and power
 make test    # installs missing Python packages, runs the unit tests, then signoff run on every configuration
 ```
 
-`make sim` installs the Python packages, builds the BIST image and the three layouts, and runs `signoff sim signoff/sorlux_rx.toml link --corner tt`. Any other bench runs the same way with its name and a corner, and `--schematic` simulates the drawn blocks from their schematics.
+`make sim` installs the Python packages, builds the BIST image and the three layouts, and runs `signoff sim signoff/sorlux_rx.toml link --corner tt`, showing the bench's log as it is written. It takes about 4 minutes. Any other bench runs the same way with its name and a corner, and `--schematic` simulates the drawn blocks from their schematics.
 
 | Target | Does |
 |---|---|

@@ -1,13 +1,14 @@
 # sorlux-rx datasheet
 
-sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A kit. It receives 20 Mb/s on-off keyed light from a phosphor white LED whose own bandwidth is 500 kHz, and gives you one decided bit a clock on DOUT. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean, which is the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration places its zero on the LED pole and restores an equalized channel of more than 10 MHz. A StrongARM slicer with a NOR SR latch decides each bit on the rising clock edge. For production test, TEST_EN opens the switch in series with the degeneration capacitor, and a current injector drives the PRBS7 pattern of the BIST logic into the TIA input, so the part tests itself without light.
+sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A kit. It receives 20 Mb/s on-off keyed light from a phosphor white LED whose own bandwidth is 500 kHz, and gives you one decided bit a clock on DOUT. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean, which is the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration places its zero on the LED pole and restores an equalized channel of more than 10 MHz. A StrongARM slicer with a NOR SR latch decides each bit on the rising clock edge. A slow servo sinks the mean photocurrent above about 13 uA from the TIA input, so DC light from daylight or lamps does not use up the TIA's range. For production test, TEST_EN opens the switch in series with the degeneration capacitor, and a current injector drives the PRBS7 pattern of the BIST logic into the TIA input, so the part tests itself without light.
 
 ## Block diagram
 
 ```
  LED  --> photodiode --PD--> rx_tia --TIA_OUT--------------------> INN             OUTP --> INP
  500 kHz  1.6 pF, 0.4 A/W     ^       |                                 rx_ctle          rx_slicer --DOUT--> rx_bist
-                              |       +--> rx_ref --REF----------> INP             OUTN --> INN   ^  NOR SR     |
+                              |       +--> rx_ref --REF----+-----> INP             OUTN --> INN   ^  NOR SR     |
+                              +--< rx_dcr <----------------+                                      |             |
  tester 5 uA --IINJ--> rx_inj-+                          TRIM[2:0] TEST_EN VBP <-- rx_bias       CLK            |
                          ^ DATA <-------------------------------------------------------------------- INJ_DATA --+
 ```
@@ -16,6 +17,7 @@ sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A
 |---|---|---|
 | rx_tia | Shunt-feedback TIA on an inverter core whose current source follows VBT. Rf is 21.7 kOhm at tt (a 1.8 kOhm tap and two straight segments), Cf 67 fF. | yes |
 | rx_ref | RC averager of 1.6 MOhm and 10.2 pF, a pole near 10 kHz | no |
+| rx_dcr | DC light servo: compares REF with a quarter-scale TIA replica at a 13 uA mean, integrates on 30 pF of gate, and sinks the excess mean current from PD through a degenerated NMOS | no |
 | rx_ctle | PMOS pair with split tails, Rs in a 3-bit trim ladder (0.72 to 1.40 of 103 kOhm) and Cs with its TEST_EN switch, cascodes, bleed sinks | yes |
 | rx_slicer | StrongARM comparator with a current-limited tail and a NOR SR latch | yes |
 | rx_bias | Constant-gm bias with start-up, giving VBP for the CTLE tails and VBT for the TIA | no |
@@ -59,6 +61,7 @@ The parameter SETTLE_BITS (2500 by default) is the number of bits that the gener
 | Temperature | -20 to 85 C |
 | Photodiode | 1.6 pF, 0.4 A/W, cathode at VDD |
 | Light | 20 uA peak-to-peak photocurrent with a 10 uA mean, on-off keyed at 20 Mb/s |
+| DC light | up to 200 uA of photocurrent under the signal, changing more slowly than 1 us |
 | LED | single pole at 500 kHz |
 | Clock | 20 MHz, rising edge at the eye's centre |
 | Trim inputs, TEST_EN, INJ_DATA | driven from standard cells on the digital supply |
@@ -103,6 +106,12 @@ The source column says how each figure was made.
 
 The sensitivity and the noise rows are stretch rows, which are printed and gate nothing. Both miss, for the reasons given under Limitations.
 
+## DC light
+
+rx_dcr keeps the TIA's mean output where the nominal light puts it. Its set-point is the output of a quarter-scale replica of the TIA fed a quarter of 13 uA, so below a 13 uA mean the servo sinks almost nothing and adds almost no noise. Above it, the servo compares REF with the set-point and sinks the excess mean current from PD through a degenerated NMOS, and the TIA sees the signal around a mean near 13 uA. A small path integrates the error with a crossover of a few kHz, well below the averager's corner, and rejects 120 Hz lamp ripple tenfold or more. A large path takes over past about 80 mV of error, so a step of DC light settles in well under a millisecond, and a clamp keeps the integrator from winding up while the TIA is saturated.
+
+After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
+
 ## Trim
 
 The CTLE zero must sit on the LED pole, and the spreads of the resistors, the capacitor and temperature move it by up to 36%. You choose the code at test: sweep the eight codes, measure the channel from the LED drive to the slicer input, and take the flattest from 100 kHz to 5 MHz. Of equally flat codes, take the one with more bandwidth. The trim and link benches make the same choice from an AC run of the whole chain through the LED model, and the model makes it from its own equations. A code one step from the ideal keeps the zero within 10% of the LED pole.
@@ -124,12 +133,13 @@ Dropping TEST_EN or asserting rst_n during the window clears the count and resta
 | rx_ctle | 12222 um2 | drawn, from the CI run of `signoff/rx_ctle.toml` |
 | rx_slicer | 483 um2 | drawn, from the CI run of `signoff/rx_slicer.toml` |
 | rx_ref | about 6000 um2 | estimate: six MIM units of 29 um at the generator's pitch and the resistor |
+| rx_dcr | about 6000 um2 | estimate: the integrator's 3600 um2 of gate as one array, and 440 um2 of other devices times the drawn TIA's ratio |
 | rx_bias | about 1000 um2 | estimate: 280 um2 of devices, times the drawn TIA's ratio of area to device area (3.7) |
 | rx_inj | about 500 um2 | estimate: a handful of small devices in guard rings, like the drawn slicer (483 um2) |
 | rx_bist | 10000 um2 | placed and routed: a 100 x 100 um die around an 80 x 80 um core, 274 cells of 2556 um2 (the bist_flow bench in the CI run) |
 | Wiring between blocks | about 20% of the total | estimate |
 
-The blocks add up to about 32600 um2, so the receiver takes about 0.04 mm2 with its wiring. The BIST placement is not packed, and its cells alone take about a quarter of its die.
+The blocks add up to about 38600 um2, so the receiver takes about 0.05 mm2 with its wiring. The BIST placement is not packed, and its cells alone take about a quarter of its die.
 
 ## Curves
 
@@ -191,7 +201,7 @@ The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 7% at
 - The slicer's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model takes it from the input pair's integration (0.36 mV rms at 27 C) and says so.
 - `.noise` leaves out the averager's res_xhigh_po resistor, which ngspice makes almost silent. By hand it adds about 0.7 nA over 10 kHz to 10 MHz.
 - The noise over 10 kHz to 10 MHz misses the stretch row of 60 nA, and the model's sensitivity misses the stretch row of 3 uA, because the slicer also sees the CTLE's boosted noise above 10 MHz. Neither gates sign-off.
-- rx_bias, rx_ref and rx_inj are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
+- rx_bias, rx_ref, rx_dcr and rx_inj are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
 - Extraction is of capacitance only.
 - At two crossings outside the four corners, a project row misses: at ss, -20 C, 1.62 V with low passives the CTLE's dark current is 5.1% low (limit 4%), and at ff, 85 C, 1.62 V with low passives the offset without mismatch is +0.68 uA (limit 0.5 uA). Both are in `doc/crossings.md` and on the pending list.
 - err_count[7] is set by any odd number of errors as well as by a stuck DOUT. Read a part as good only from pass.

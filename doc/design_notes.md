@@ -123,6 +123,19 @@ Each was met while drawing the three blocks with Magic's device generators.
 - A via1 or via2 on a stacked gate bar needed 0.05 um of metal on every side, more than the usual enclosure.
 - Tcl's `41 / 2` is 20. The first Rf was drawn 40 um long, and the read-back of the generator's parameters passed because it used the same expression. Sizes are computed with `double()`.
 
+## rx_dcr
+
+These cases were met in scratch decks and in `signoff sim` runs of the dcr_loop, tia_loop and recovery benches at one corner each, on the schematic.
+
+### Set-point off by a quarter
+The set-point source was first sized by its ratio to the TIA's sources for 3 uA (1.5/1 um), but in the quarter-scale replica it carried 3.87 uA at tt, which put the set-point at 15.5 uA of mean photocurrent. It was resized by simulation to 1.26/1 um, 3.25 uA at tt, so the servo starts near 13 uA. At the nominal 10 uA mean the sink then takes 38 to 139 nA over the four corners, the most at ss_cold.
+
+### Loop crossover 7 kHz at ff_cold
+With the small path's tail at an eightieth of the large path's reference, the loop crossed over at 7 kHz at ff_cold with 200 uA of light, over the 5 kHz of the dcr_crossover row and close to the averager's corner. The tail is now a hundred-sixtieth, which gives 2.2 to 4.2 kHz over the four corners with at least 71 deg of phase margin (dcr_loop bench).
+
+### Bench edges rounded at milliseconds
+The first recovery run counted 7 errors in 48 bits after each step with an eye of -140 mV, although REF had settled. The bench's PWL drive and clock wrote times with five digits, which at 3 ms is a resolution of 0.1 us, so the data and the clock lost their phase. Times are now written with ten digits, and a unit test checks an edge 2 ns into a 3 ms run.
+
 ## Model
 
 The first two cases were met in `signoff sim signoff/sorlux_rx.toml model` runs at one corner each, on the extracted front end.
@@ -138,6 +151,12 @@ The row on the model's zero was first set at the plan's budget of 5%. It held at
 
 ### Sensitivity set by noise above 10 MHz
 In the CI run of commit 730012c (extracted), the model's noise over 10 kHz to 10 MHz (65.7 nA at tt) matches the noise bench (65.3 nA), but the slicer sees its input to about 1 GHz. Of the 3.88 mV rms at the slicer input from 10 kHz to 1 GHz, 3.85 mV lies above 10 MHz, where the CTLE still boosts the TIA's input noise up to its 36 MHz pole pair. The sensitivity at Q = 4.753 is 5.3 uA at tt, over the 3 uA of the stretch row. A low pass between the CTLE and the slicer would cut that noise at the cost of the eq_bandwidth margin at ss_hot. The model, refitted to the block runs of the CI run of commit 730012c, predicts that one real pole at 30 MHz there gives 2.70 uA at tt (3.47 uA at ff_cold) and leaves 12.1 MHz of equalized bandwidth at ss_hot. The pole would have to follow the CTLE's outputs, where ctle_peaking is measured, and the trim and link benches would then measure at the slicer's inputs. It is not built.
+
+### Shot noise left out of the sensitivity
+The sensitivity first counted only the noise of `.noise`, in which the bench's photocurrent sources are silent. With 200 uA of DC light the photocurrent's shot noise (8.2 pA/rtHz) reaches the input as 1772 nA against 988 nA of circuit noise, because the CTLE boosts a white input current up to its pole pair as it boosts the TIA's own noise. The sensitivity now solves i = 2 Q sqrt(n^2 + g (i / 2 + I_dc)), where g is the noise power that 1 A of mean photocurrent adds at the input, so the signal's own shot noise is counted at the sensitivity's mean. At tt this moved the sensitivity from 5.35 to 5.72 uA, and with 200 uA of DC light it is 19.3 uA (model bench at tt, extracted front end).
+
+### Sink noise twice the white estimate
+The sink's noise from its operating point, 4kT (gamma gm + g^2 Rs) / (1 + g Rs)^2 with gamma = 2/3 and g = gm + gmbs, gives 9.0 nA over 10 kHz to 10 MHz at tt, against 18.4 nA from the difference of the TIA's input noise with and without DC light. A scratch `.noise` run that listed the sink's parts gave about 14 nA of flicker noise, 7.6 nA of channel noise (the white form gives 4.5 nA) and 7.6 nA from the source resistor (7.8 nA by the form). The model's sensitivity therefore takes the sink's noise from the TIA run with DC light, and the bench prints the white estimate beside it as a check.
 
 ## rx_bist
 
