@@ -2,7 +2,7 @@
 .subckt rx_dcr VDD VSS PD REF VBT
 
 * set-point, a quarter-scale TIA replica fed a quarter of the set-point current
-* SET sits where TIA_OUT does at a 13 uA mean, above the nominal 10 uA with room for the bias spread.
+* SET sits where TIA_OUT does at an 11 to 15 uA mean, above the nominal 10 uA with room for the spread.
 xmrn SET SIN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ quarter of the TIA's 48/0.5
 xmrp SET SIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.17 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, L up for the quarter current
 xmrsrc SET VBT VDD VDD sky130_fd_pr__pfet_01v8 w=11.25 l=1 nf=1 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 $ quarter of 45/1
@@ -20,7 +20,17 @@ xr2f R2E R2F VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 xr2g R2F R2G VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 xr2h R2G SIN VSS sky130_fd_pr__res_high_po w=0.69 l=20.5
 xcf SET SIN sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ quarter of Cf
-xmset SIN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=1 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3.25 uA at tt
+
+* set-point current, 3.2 uA at tt, part from VBT and part from a gate voltage over a resistor
+* VBT's current rises by a quarter from -20 to 85 C and the gate voltage falls, so their sum changes
+* little with temperature. The TIA has least range at 85 C, where a high set-point shuts the eye.
+xmset SIN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.43 l=1.2 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44 $ 1.4 uA
+xmgb GA VBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmg1 GA GB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2 GC GA GB VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrg GB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 0.56 V of gate, 3.9 uA
+xmgp GC GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for headroom at ss_cold
+xmgo SIN GC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.49 l=1 nf=1 ad=0.4321 as=0.4321 pd=3.56 ps=3.56 $ 1.8 uA
 
 * bias currents
 xmbl NBL VBT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference of the large path

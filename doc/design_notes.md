@@ -128,7 +128,10 @@ Each was met while drawing the three blocks with Magic's device generators.
 These cases were met in scratch decks and in `signoff sim` runs of the dcr_loop, tia_loop and recovery benches at one corner each, on the schematic.
 
 ### Set-point off by a quarter
-The set-point source was first sized by its ratio to the TIA's sources for 3 uA (1.5/1 um), but in the quarter-scale replica it carried 3.87 uA at tt, which put the set-point at 15.5 uA of mean photocurrent. It was resized by simulation to 1.26/1 um, 3.25 uA at tt, so the servo starts near 13 uA. At the nominal 10 uA mean the sink then takes 38 to 139 nA over the four corners, the most at ss_cold.
+The set-point source was first sized by its ratio to the TIA's sources for 3 uA (1.5/1 um), but in the quarter-scale replica it carried 3.87 uA at tt, which put the set-point at 15.5 uA of mean photocurrent. It was resized by simulation to 1.26/1 um, 3.25 uA at tt, so the servo started near 13 uA. That source was later split in two (next case).
+
+### Eye shut under DC light at 85 C
+With the set-point current taken from VBT alone, the link with 200 uA of DC light gave an eye of 56 mV at ss_hot, and 32 and 26 mV at ff, 85 C, 1.62 V with low and with high passives (link bench, extracted, `make crossings`), against 160, 90 and 110 mV without it. VBT's current rises by about a quarter from -20 to 85 C, so the set-point moved from 10.3 uA at ss_cold to 13.2 uA at ss_hot and 17.6 uA at ff, 85 C with low passives (scratch operating points, schematic). At 85 C the TIA has the least range, and a mean that far above the nominal pushes the ones into its floor. Part of the set-point current now comes from an NMOS gate voltage over a res_high_po resistor, which falls with temperature. The set-point then lies 17 to 107 mV of TIA_OUT below the nominal mean over the four corners and six crossings, where it was 10 to 142 mV, and the sink still takes under 0.1 uA at the nominal light. The eye with DC light is 135 mV at ss_hot and 60 mV at ff, 85 C, 1.62 V with high passives (link bench, extracted).
 
 ### Loop crossover 7 kHz at ff_cold
 With the small path's tail at an eightieth of the large path's reference, the loop crossed over at 7 kHz at ff_cold with 200 uA of light, over the 5 kHz of the dcr_crossover row and close to the averager's corner. The tail is now a hundred-sixtieth, which gives 2.2 to 4.2 kHz over the four corners with at least 71 deg of phase margin (dcr_loop bench).
