@@ -11,11 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sorlux import chain, measure, ngspice  # noqa: E402
 
-# photocurrent from the mean down 6 uA, up to 6 uA above in 2 us and back in 2 us, as LED drive
+# photocurrent from the mean down 6 uA, up to 6 uA above in 4 us and back in 4 us, as LED drive
+# At 6 uA/us the figure read up to 0.5 uA high, so the ramp is 3 uA/us.
 MEAN = 0.5
 SWING = 6e-6 / chain.PEAK_CURRENT
-TURN = 2.04e-6
-STOP = 4.1e-6
+TURN = 4.04e-6
+STOP = 8.1e-6
 REF_START_LIMIT = 5e-3
 SAME_SAMPLE_LIMIT = 1e-6
 SAVED = ["clk", "dout", "difference", "equalized"]
@@ -23,7 +24,7 @@ SAVED = ["clk", "dout", "difference", "equalized"]
 
 def ramp_drive():
     low, high = MEAN - SWING, MEAN + SWING
-    return f"pwl(0 {MEAN:g} 20n {MEAN:g} 40n {low:g} {TURN:.4e} {high:g} {TURN + 2e-6:.4e} {low:g})"
+    return f"pwl(0 {MEAN:g} 20n {MEAN:g} 40n {low:g} {TURN:.4e} {high:g} {TURN + 4e-6:.4e} {low:g})"
 
 
 def offset_deck(setting, code):

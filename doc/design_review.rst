@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``, and R33 and R35 belong to later steps. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 was found in the CI run of that work. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``, and R33 and R35 belong to later steps. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - A noiseless link at a weak light passes below the model's noise-limited sensitivity, so alone it overstates the weakest light.
      - The datasheet gives the weakest light as the model's sensitivity, and with 200 uA of DC light adds the photocurrent's shot noise to it. The noiseless link at a weak light is not built yet and is listed in ``signoff/pending``.
      - Row ``model_sensitivity`` (model bench) at tt in CI, the model's sensitivity at every corner in the same run, and the model at the crossings (``make crossings``).
+   * - D1
+     - minor
+     - The offset bench's figure without mismatch depends on the ramp's speed. At ff_cold it read 0.65 uA with the 6 uA/us ramp, over the 0.5 uA of offset_systematic, and 0.13 and 0.25 uA at 3 and 1.5 uA/us (extracted, outside CI).
+     - The ramp is 3 uA/us, at twice the bench's time. The figure still moves by up to 0.35 uA with the ramp at ss_cold, and the cause is not found. It is on the pending list as offset_repeatability.
+     - Row ``offset_systematic`` at every corner in CI, and the offset bench at the six crossings (``make crossings``).

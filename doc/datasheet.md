@@ -108,7 +108,7 @@ The sensitivity and the noise rows are stretch rows, which are printed and gate 
 
 ## DC light
 
-rx_dcr keeps the TIA's mean output where the nominal light puts it. Its set-point is the output of a quarter-scale replica of the TIA fed a quarter of 13 uA, so below a 13 uA mean the servo sinks almost nothing and adds almost no noise. Above it, the servo compares REF with the set-point and sinks the excess mean current from PD through a degenerated NMOS, and the TIA sees the signal around a mean near 13 uA. A small path integrates the error with a crossover of a few kHz, well below the averager's corner, and rejects 120 Hz lamp ripple tenfold or more. A large path takes over past about 80 mV of error, so a step of DC light settles in well under a millisecond, and a clamp keeps the integrator from winding up while the TIA is saturated.
+rx_dcr keeps the TIA's mean output near where the nominal light puts it. Its set-point is the output of a quarter-scale replica of the TIA fed a quarter of the set-point current, 13 uA at tt and 11 to 16 uA over the corners, so at the nominal 10 uA mean the servo sinks almost nothing and adds almost no noise. Part of that current comes from VBT and part from a gate voltage over a resistor, whose temperature coefficients cancel, because at 85 C the TIA has the least range for a mean above the nominal. Above it, the servo compares REF with the set-point and sinks the excess mean current from PD through a degenerated NMOS, and the TIA sees the signal around a mean near 13 uA. A small path integrates the error with a crossover of a few kHz, well below the averager's corner, and rejects 120 Hz lamp ripple tenfold or more. A large path takes over past about 80 mV of error, so a step of DC light settles in well under a millisecond, and a clamp keeps the integrator from winding up while the TIA is saturated.
 
 After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
 
