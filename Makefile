@@ -35,7 +35,7 @@ pending:
 
 test: unit signoff
 
-# datasheet plots: equalized response, model against transistors and the eye at tt and ff_cold, and the layouts
+# datasheet plots: equalized response, model against transistors, the eye at tt and ff_cold, the DC light recovery, and the layouts
 plots: deps layout
 	signoff sim signoff/sorlux_rx.toml trim --corner tt
 	$(PYTHON) scripts/plot_response.py build/signoff/sorlux_rx.sim.trim/spec/trim/tt doc/equalized_response.png
@@ -47,6 +47,8 @@ plots: deps layout
 	signoff sim signoff/sorlux_rx.toml link --corner tt
 	$(PYTHON) scripts/plot_eye.py doc/eye.png "tt, code from the link bench" build/signoff/sorlux_rx.sim.link/spec/link/tt \
 		"ff_cold, code from the link bench" build/plots/link_ff_cold
+	signoff sim signoff/sorlux_rx.toml recovery --corner tt
+	$(PYTHON) scripts/plot_recovery.py build/signoff/sorlux_rx.sim.recovery/spec/recovery/tt doc/recovery.png
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py
 
 # BIST through the stock OpenROAD flow on sky130hd, as the bist_flow bench runs it

@@ -105,7 +105,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R17
      - serious
      - The offset grows with the trim code, and a die with low resistors trims to code 6 or 7, which the fixed code 3 of the offset bench never saw.
-     - The offset bench searches its own code at its corner and temperature, as link does, and checks that the search and the ramp drew the same mismatch. An offset breakdown by device group (design notes) found the tails at 48% of the variance at tt with low passives and code 6. The tails are now 300/3 um, with the same W/L and 2.25 times the area, and the whole offset there fell from 1.13 to 0.94 uA (schematic, outside CI). On the final extracted front end it is 1.10 uA there at code 6 and 0.62 uA with high passives at code 1 (``doc/crossings.md``).
+     - The offset bench searches its own code at its corner and temperature, as link does, and checks that the search and the ramp drew the same mismatch. An offset breakdown by device group (design notes) found the tails at 48% of the variance at tt with low passives and code 6. The tails are now 300/3 um, with the same W/L and 2.25 times the area, and the whole offset there fell from 1.13 to 0.94 uA (schematic, outside CI). On the extracted front end of commit 571af5d, with the 3 uA/us ramp, it is 1.02 uA there at code 6 and 0.74 uA with high passives (``doc/crossings.md``).
      - Row ``offset_sigma`` in CI at the searched code, extracted. ``doc/crossings.md`` holds 20-sample offset runs at tt with low and with high passives.
    * - R18
      - minor
@@ -126,7 +126,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - minor
      - offset_sigma is taken about the sample mean, so a systematic trip shift can never fail it.
      - A row on the offset without mismatch, at most 0.5 uA either way, a third of the sigma limit, so a die at 3 sigma still keeps half of the 10 uA half-eye.
-     - Project row ``offset_systematic`` at every corner in CI (0.44 uA at ff_cold, extracted). At ff, 85 C, 1.62 V with low passives it reads 0.68 uA, which is on the pending list.
+     - Project row ``offset_systematic`` at every corner in CI (0.31 uA at ss_cold, extracted, CI run of commit 571af5d). At ff, 85 C, 1.62 V with low passives it read 0.68 uA with the first 6 uA/us ramp and reads 0.14 uA with the 3 uA/us ramp (D1).
    * - R22
      - minor
      - The peaking divides by a DC gain that nothing bounds, so an open Rs segment reads as large peaking.
@@ -160,17 +160,17 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R28
      - serious
      - The receiver held its link only near the nominal light. DC light under the nominal signal used up the TIA's 0.45 V of linear range: 10 uA of it shrank the eye from 128 to 26 mV and 50 uA gave 68 errors (tt, extracted, outside CI, on the design before rx_dcr).
-     - rx_dcr, a slow servo that compares REF with the output of a quarter-scale TIA replica at a 13 uA mean and sinks the excess mean current from PD. The gain steps for a larger swing come later (R29 to R31).
+     - rx_dcr, a slow servo that compares REF with the output of a quarter-scale TIA replica at a 13 uA mean and sinks the excess mean current from PD. With 200 uA of DC light the link has 0 errors and an eye of at least 82.0 mV at the four corners (ff_cold, extracted, CI run of commit 571af5d). The gain steps for a larger swing come later (R29 to R31).
      - Rows ``ambient_errors``, ``ambient_bits`` and ``ambient_eye`` (127 bits of PRBS7 with 200 uA of DC light, link bench) at every corner in CI.
    * - R32
      - serious
      - A small-signal servo recovers from a 200 uA light step in several ms, because the saturated TIA clamps the error at REF and an integrator wound down to VSS adds travel.
-     - A large-signal path that turns on past about 80 mV of error, and an anti-windup clamp that caps the integrator from a diode stack with a replica of two of the sink's fingers. REF settles within 10 mV in 0.42 ms after the step up and 0.37 ms after the step down, and 48 bits follow each with no error (recovery bench, tt, 41 s of CPU, so it runs in CI).
+     - A large-signal path that turns on past about 80 mV of error, and an anti-windup clamp that caps the integrator from a diode stack with a replica of two of the sink's fingers. REF settles within 10 mV in 0.41 ms after the step up and 0.47 ms after the step down, and 48 bits follow each with no error (recovery bench at tt, extracted, CI run of commit 571af5d). The bench takes under a CPU-minute, so it runs in CI.
      - Rows ``recovery_settle_up``, ``recovery_settle_down``, ``recovery_errors`` and ``recovery_bits`` at tt in CI, and the loop rows ``dcr_crossover``, ``dcr_phase_margin`` and ``dcr_gain_120hz`` (dcr_loop bench) at every corner.
    * - R34
      - minor
      - With the servo's set-point at the nominal mean, the spread of rx_bias turns it on at the nominal light, where it adds noise.
-     - The set-point sits at a 13 uA mean at tt. The sink takes at most 0.14 uA at the nominal light (schematic, outside CI), and rx_dcr adds 0.66% of the noise power at tt (noise bench).
+     - The set-point sits at a 13 uA mean at tt, and part of its current comes from a gate voltage over a resistor, so it moves little with temperature. The sink takes at most 0.089 uA at the nominal light and rx_dcr adds at most 1.94% of the noise power, both at ss_hot (extracted, CI run of commit 571af5d).
      - Rows ``dcr_nominal_current`` (tia_loop bench) and ``dcr_noise_share`` (noise bench) at every corner in CI, and the planted fault dcr_inputs_swapped, which that first row catches.
    * - R36
      - minor

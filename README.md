@@ -18,44 +18,56 @@ Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthe
 
 The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions, electrical characteristics with the run behind each figure, the trim and test-mode procedures, the areas and the main curves. This section keeps the short table.
 
-rx_tia, rx_ctle and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
+rx_tia, rx_ctle and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref, rx_dcr and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
-The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit 730012c. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on the same design. The worst corner is given.
+The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit 571af5d. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr joined the receiver, so rows added since have none. The worst corner is given.
 
-| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Status |
+| Row | Limit | Schematic, worst (730012c) | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
 | eq_bandwidth | at least 10 MHz | 15.9 (ss_hot) | 19.2 | 13.7 (ss_hot) | met |
-| eq_flatness, 100 kHz to 5 MHz | at most 2 dB | 0.4706 (ss_hot) | 0.3343 | 0.3343 (tt) | met |
+| eq_flatness, 100 kHz to 5 MHz | at most 2 dB | 0.4706 (ss_hot) | 0.3336 | 0.3336 (tt) | met |
 | ctle_peaking, least of eight codes | at least 26 dB | 27.4 (ff_cold) | 27.3 | 26.8 (ff_cold) | met |
 | link_errors, PRBS7 at 20 Mb/s | 0 | 0 | 0 | 0 | met |
 | link_bits | at least 127 | 127 | 127 | 127 | met |
 | eye_height | at least 50 mV | 78.7 (ff_cold) | 132 | 84.5 (ff_cold) | met |
-| power, tt only | at most 2.5 mW | 0.7767 | 0.7786 |  | met |
-| offset_sigma, 20 samples at -20, 27, 85 C | at most 1.5 uA | 0.7765 (85 C) | 0.7196 | 0.7317 (85 C) | met |
+| power, tt only | at most 2.5 mW | 0.7767 | 0.8977 |  | met |
+| offset_sigma, 20 samples at -20, 27, 85 C | at most 1.5 uA | 0.7765 (85 C) | 0.7238 | 0.7629 (-20 C) | met |
 | test_errors | 0 | 0 | 0 | 0 | met |
 | test_bits | at least 127 | 127 | 127 | 127 | met |
 | injector_amplitude | 17 to 23 uA | 19.7 (ss_cold) | 19.9 | 19.7 (ss_cold) | met |
-| tia_phase_margin | at least 50 deg | 62.4 (ss_cold) | 74 | 63.8 (ss_cold) | met |
+| tia_phase_margin | at least 50 deg | 62.4 (ss_cold) | 73.9 | 63.7 (ss_cold) | met |
 | startup_fast_ramp | at most 5 us | 2.864 (ss_cold) | 2.416 | 3.036 (ss_cold) | met |
 | startup_slow_ramp | at most 5 us | 0 | 0 | 0 | met |
-| tia_dark_headroom | at most 0.65 V | 0.5972 (ss_cold) | 0.5552 | 0.5978 (ss_cold) | met |
+| tia_dark_headroom | at most 0.65 V | 0.5972 (ss_cold) | 0.5552 | 0.5979 (ss_cold) | met |
 | slicer_decision, 1 mV | at most 10 ns | 3.002 (ss_cold) | 2.127 | 4.692 (ss_cold) | met |
 | slicer_errors | 0 | 0 | 0 | 0 | met |
-| ctle_dark_current | -4 to 4 % | -2.136 (ss_cold) | -0.2715 | -2.172 (ss_cold) | met |
-| offset_systematic | -0.5 to 0.5 uA | 0.2207 (ss_cold) | 0.1023 | 0.4405 (ff_cold) | met |
+| ctle_dark_current | -4 to 4 % | -2.136 (ss_cold) | -0.2707 | -2.172 (ss_cold) | met |
+| offset_systematic | -0.5 to 0.5 uA | 0.2207 (ss_cold) | -0.0038 | 0.3126 (ss_cold) | met |
 | ctle_dc_gain_least | at least 0.15 | 0.2234 (ff_cold) | 0.2337 | 0.2246 (ff_cold) | met |
 | ctle_dc_gain_most | at most 0.6 | 0.454 (ss_cold) | 0.4292 | 0.4557 (ss_cold) | met |
-| model_agreement, equalized bandwidth | at most 10 % | 2.76 (ff_cold) | 1.94 | 2.27 (ss_cold) | met |
-| model_zero | at most 10 % | 6.25 (ss_hot) | 3.89 | 3.89 (tt) | met |
+| model_agreement, equalized bandwidth | at most 10 % | 2.76 (ff_cold) | 1.95 | 2.28 (ss_cold) | met |
+| model_zero | at most 10 % | 6.25 (ss_hot) | 3.88 | 3.88 (tt) | met |
 | bist_failures, with the reset test | 0 | RTL | 0 |  | met |
 | bist_unknown | 0 | RTL | 0 |  | met |
 | flow_violations | 0 | flow | 0 |  | met |
 | flow_setup_slack, slow and fast, 5% derate | at least 0 ns | flow | 13.8 |  | met |
 | flow_hold_slack, slow and fast, 5% derate | at least 0 ns | flow | 0.241 |  | met |
-| noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 65.3 | 76.2 (ff_cold) | missed, gates nothing |
-| model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 5.35 |  | missed, gates nothing |
+| ambient_errors, 200 uA of DC light | 0 | not run | 0 | 0 | met |
+| ambient_bits | at least 127 | not run | 127 | 127 | met |
+| ambient_eye | at least 50 mV | not run | 124 | 82.0 (ff_cold) | met |
+| dcr_nominal_current | at most 0.5 uA | not run | 0.0415 | 0.0895 (ss_hot) | met |
+| dcr_crossover, 50 and 200 uA of DC light | at most 5 kHz | not run | 3.25 | 4.15 (ff_cold) | met |
+| dcr_phase_margin | at least 60 deg | not run | 71.1 | 71.1 (tt) | met |
+| dcr_gain_120hz | at least 20 dB | not run | 26.4 | 23.9 (ss_hot) | met |
+| dcr_noise_share | at most 10 % | not run | 0.75 | 1.94 (ss_hot) | met |
+| recovery_settle_up, tt only | at most 2 ms | not run | 0.414 |  | met |
+| recovery_settle_down, tt only | at most 2 ms | not run | 0.471 |  | met |
+| recovery_errors, tt only | 0 | not run | 0 |  | met |
+| recovery_bits, tt only | at least 40 | not run | 48 |  | met |
+| noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 65.6 | 76.4 (ff_cold) | missed, gates nothing |
+| model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 5.72 |  | missed, gates nothing |
 
-The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero are the project's own. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
+The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero, and every row from ambient_errors to recovery_bits, are the project's own. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
 
 Each drawn block also has its own configuration of kind analog, which checks DRC and LVS and holds one row on the extracted block alone.
 
@@ -83,9 +95,9 @@ make test    # installs missing Python packages, runs the unit tests, then signo
 | Target | Does |
 |---|---|
 | `make layout` | Draws rx_tia, rx_ctle and rx_slicer from the kit's device generators into `build/gds/`. A Tcl error fails it. |
-| `make crossings` | Runs each block's shortest bench at every crossing and rewrites `doc/crossings.md`. It takes about an hour on 8 cores. |
+| `make crossings` | Runs every bench of the receiver except recovery and the BIST's at every crossing, the offset bench also with 20 mismatch samples at tt with low and high passives, and rewrites `doc/crossings.md`. It took 23 minutes on 8 cores at commit 571af5d. |
 | `make offset-breakdown` | Runs the offset bench with mismatch in one device group at a time, at tt with low passives. |
-| `make plots` | Redraws the datasheet's curves in `doc/`: the equalized response, the model against the transistors, the eye at tt and ff_cold, and the layouts. |
+| `make plots` | Redraws the datasheet's curves in `doc/`: the equalized response, the model against the transistors, the eye at tt and ff_cold, the recovery after DC light steps, and the layouts. |
 | `make flow` | Runs rx_bist through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners, as the bist_flow bench does. |
 
 ## Files
@@ -97,7 +109,7 @@ make test    # installs missing Python packages, runs the unit tests, then signo
 | `rtl/` | rx_bist, its bench-only d_cosim wrapper, and in `rtl/tb/` its self-checking testbench and reset test |
 | `flow/` | The OpenROAD flow's configuration and constraints of rx_bist |
 | `model/` | The numpy and scipy model of channel response, noise and offset |
-| `benches/` | ngspice decks, and the trim, link, offset, model, bist_sim and bist_flow command benches in Python |
+| `benches/` | ngspice decks, and the trim, link, offset, model, recovery, bist_sim and bist_flow command benches in Python |
 | `sorlux/` | Bench measurements and simulation helpers |
 | `signoff/` | The configurations, the copy of the locked limits, and the pending list |
 | `crossings/` | The configuration of the crossings, which adds their corners to the receiver's |

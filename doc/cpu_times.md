@@ -1,20 +1,22 @@
 # Bench CPU times
 
-Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with rx_tia, rx_ctle and rx_slicer extracted. It includes signoff's own set-up of that run, which extracts the drawn blocks that the bench uses, so the shortest benches read several seconds high. The offset run is one sample without mismatch, which costs the same as one with.
+Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine at commit 571af5d, with rx_tia, rx_ctle and rx_slicer extracted. Four benches ran at a time, beside a `make crossings` run on four more cores, so the times read somewhat high. Each includes signoff's own set-up of that run, which extracts the drawn blocks that the bench uses, so the shortest benches read several seconds high. The offset run is one sample without mismatch, which costs the same as one with.
 
 | Bench | CPU a run | Runs in CI | CPU in CI |
 |---|---|---|---|
-| trim | 18 s | 4 | 1.2 min |
-| link | 180 s | 4 | 12 min |
-| test_mode | 231 s | 4 | 15 min |
-| tia_loop | 10 s | 4 | 0.7 min |
-| bias_start | 42 s | 4, and 4 more for the planted fault | 5.6 min |
-| ctle_peak | 15 s | 4, and 5 in `signoff/rx_ctle.toml` | 2.3 min |
-| slicer | 15 s | 4, and 3 in `signoff/rx_slicer.toml` | 1.8 min |
-| offset | 59 s | 60 with mismatch, and 4 without | 63 min |
-| noise | 11 s | 4 | 0.7 min |
-| model | 17 s | 4, and 4 more for the planted fault cs_side_halved | 2.3 min |
-| bist_sim | 3 s | 1, and 1 more for the planted fault bist_prbs_tap | 0.1 min |
-| bist_flow | 170 s | 1 | 2.8 min |
+| trim | 14 s | 4 | 0.9 min |
+| link | 167 s | 4 | 11.1 min |
+| test_mode | 140 s | 4 | 9.3 min |
+| tia_loop | 7 s | 4, and 4 more for the planted fault dcr_inputs_swapped | 0.9 min |
+| bias_start | 20 s | 4, and 4 more for the planted fault startup_gate_on_vss | 2.6 min |
+| ctle_peak | 6 s | 4, and 5 in `signoff/rx_ctle.toml` | 0.9 min |
+| slicer | 7 s | 4, and 3 in `signoff/rx_slicer.toml` | 0.8 min |
+| offset | 52 s | 60 with mismatch, and 4 without | 55.5 min |
+| noise | 6 s | 4 | 0.4 min |
+| model | 14 s | 4, and 4 more for the planted fault cs_side_halved | 1.9 min |
+| dcr_loop | 2 s | 4 | 0.1 min |
+| recovery | 50 s | 1 | 0.8 min |
+| bist_sim | 1 s | 1, and 1 more for the planted fault bist_prbs_tap | 0.1 min |
+| bist_flow | 98 s | 1 | 1.6 min |
 
-The bist_flow time is the flow's own, on 2 threads, and the timing of the final layout at two corners (125 s of wall time). The whole `.ci/run` needs about 110 CPU-minutes. On a clean clone of commit 730012c it took 18.4 minutes of wall time on 8 cores, with nothing else running, and it would take about an hour on 2 cores. The offset row dominates, because each of its 60 samples runs its own trim search and a 4 us transient of the whole extracted receiver. The extracted CTLE has one device a finger, which makes a transient of the whole receiver about 3.5 times slower than on the schematic.
+The rows add up to about 87 CPU-minutes. The whole `.ci/run` on a clean clone of commit 571af5d, with nothing else running, took 10.8 minutes of wall time on 8 cores and 74 minutes of user CPU, so it would take about 40 minutes on 2 cores, well inside the 200 CPU-minutes that CI allows. The offset row dominates, because each of its 64 runs has its own trim search and an 8 us transient of the whole extracted receiver. The link bench holds two PRBS7 runs, the nominal light and 200 uA of DC light, after one trim search. The recovery bench holds the clock low for 3 ms after each light step, so ngspice takes long steps until the 3 us of clocked data.

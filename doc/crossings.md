@@ -16,64 +16,64 @@ This file is written by `scripts/crossings.py` (`make crossings`), and is not ed
 `signoff sim crossings/crossings.toml tia_loop --corner ff_hot_low`
 
 ```
-tia_loop ff_hot_low: dcr_nominal_ua=0.030842, crossover_hz=7.4345e+07, loop_phase_deg=79.052, pm_deg=79.052, dark_out_v=0.50926, ctle_mean_ua=171.73, ctle_dark_pct=-0.23582
-row tia_phase_margin, met on the schematic: 79.0522 deg (at least 50) at ff_hot_low
-row tia_dark_headroom, met on the schematic: 0.509258 V (at most 0.65) at ff_hot_low
-row ctle_dark_current, met on the schematic: -0.235816 % (at least -4, at most 4) at ff_hot_low
-row dcr_nominal_current, met on the schematic: 0.0308422 uA (at most 0.5) at ff_hot_low
+tia_loop ff_hot_low: dcr_nominal_ua=0.046766, crossover_hz=7.4375e+07, loop_phase_deg=79.013, pm_deg=79.013, dark_out_v=0.50926, ctle_mean_ua=171.73, ctle_dark_pct=-0.23551
+row tia_phase_margin, met on the schematic: 79.0126 deg (at least 50) at ff_hot_low
+row tia_dark_headroom, met on the schematic: 0.509264 V (at most 0.65) at ff_hot_low
+row ctle_dark_current, met on the schematic: -0.235513 % (at least -4, at most 4) at ff_hot_low
+row dcr_nominal_current, met on the schematic: 0.0467661 uA (at most 0.5) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner ff_hot_high`
 
 ```
-tia_loop ff_hot_high: dcr_nominal_ua=0.037686, crossover_hz=5.4123e+07, loop_phase_deg=97.403, pm_deg=97.403, dark_out_v=0.49485, ctle_mean_ua=126.9, ctle_dark_pct=-0.27502
-row tia_phase_margin, met on the schematic: 97.4035 deg (at least 50) at ff_hot_high
-row tia_dark_headroom, met on the schematic: 0.494853 V (at most 0.65) at ff_hot_high
-row ctle_dark_current, met on the schematic: -0.27502 % (at least -4, at most 4) at ff_hot_high
-row dcr_nominal_current, met on the schematic: 0.0376858 uA (at most 0.5) at ff_hot_high
+tia_loop ff_hot_high: dcr_nominal_ua=0.058504, crossover_hz=5.4261e+07, loop_phase_deg=97.277, pm_deg=97.277, dark_out_v=0.49486, ctle_mean_ua=126.9, ctle_dark_pct=-0.27456
+row tia_phase_margin, met on the schematic: 97.2772 deg (at least 50) at ff_hot_high
+row tia_dark_headroom, met on the schematic: 0.494857 V (at most 0.65) at ff_hot_high
+row ctle_dark_current, met on the schematic: -0.274563 % (at least -4, at most 4) at ff_hot_high
+row dcr_nominal_current, met on the schematic: 0.0585039 uA (at most 0.5) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner tt_low`
 
 ```
-tia_loop tt_low: dcr_nominal_ua=0.037219, crossover_hz=8.6467e+07, loop_phase_deg=67.684, pm_deg=67.684, dark_out_v=0.56227, ctle_mean_ua=158.79, ctle_dark_pct=-0.24869
-row tia_phase_margin, met on the schematic: 67.6843 deg (at least 50) at tt_low
-row tia_dark_headroom, met on the schematic: 0.562265 V (at most 0.65) at tt_low
-row ctle_dark_current, met on the schematic: -0.248692 % (at least -4, at most 4) at tt_low
-row dcr_nominal_current, met on the schematic: 0.0372194 uA (at most 0.5) at tt_low
+tia_loop tt_low: dcr_nominal_ua=0.040301, crossover_hz=8.6469e+07, loop_phase_deg=67.681, pm_deg=67.681, dark_out_v=0.56227, ctle_mean_ua=158.79, ctle_dark_pct=-0.24863
+row tia_phase_margin, met on the schematic: 67.6811 deg (at least 50) at tt_low
+row tia_dark_headroom, met on the schematic: 0.562268 V (at most 0.65) at tt_low
+row ctle_dark_current, met on the schematic: -0.248632 % (at least -4, at most 4) at tt_low
+row dcr_nominal_current, met on the schematic: 0.0403014 uA (at most 0.5) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner tt_high`
 
 ```
-tia_loop tt_high: dcr_nominal_ua=0.038619, crossover_hz=7.1894e+07, loop_phase_deg=80.296, pm_deg=80.296, dark_out_v=0.54958, ctle_mean_ua=117.72, ctle_dark_pct=-0.29233
-row tia_phase_margin, met on the schematic: 80.2962 deg (at least 50) at tt_high
-row tia_dark_headroom, met on the schematic: 0.549578 V (at most 0.65) at tt_high
-row ctle_dark_current, met on the schematic: -0.292333 % (at least -4, at most 4) at tt_high
-row dcr_nominal_current, met on the schematic: 0.0386185 uA (at most 0.5) at tt_high
+tia_loop tt_high: dcr_nominal_ua=0.049115, crossover_hz=7.1903e+07, loop_phase_deg=80.272, pm_deg=80.272, dark_out_v=0.54958, ctle_mean_ua=117.72, ctle_dark_pct=-0.29208
+row tia_phase_margin, met on the schematic: 80.2716 deg (at least 50) at tt_high
+row tia_dark_headroom, met on the schematic: 0.54958 V (at most 0.65) at tt_high
+row ctle_dark_current, met on the schematic: -0.292083 % (at least -4, at most 4) at tt_high
+row dcr_nominal_current, met on the schematic: 0.0491153 uA (at most 0.5) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner ss_cold_low`
 
 ```
-tia_loop ss_cold_low: dcr_nominal_ua=0.038024, crossover_hz=8.1519e+07, loop_phase_deg=54.146, pm_deg=54.146, dark_out_v=0.61236, ctle_mean_ua=130.59, ctle_dark_pct=-5.1254
-row tia_phase_margin, met on the schematic: 54.1456 deg (at least 50) at ss_cold_low
-row tia_dark_headroom, met on the schematic: 0.61236 V (at most 0.65) at ss_cold_low
-row ctle_dark_current, missed on the schematic: -5.12536 % (at least -4, at most 4) at ss_cold_low
-row dcr_nominal_current, met on the schematic: 0.0380244 uA (at most 0.5) at ss_cold_low
-failed with exit code 1: he schematic: -5.12536 % (at least -4, at most 4) at ss_cold_low
-row dcr_nominal_current, met on the schematic: 0.0380244 uA (at most 0.5) at ss_cold_low
+tia_loop ss_cold_low: dcr_nominal_ua=0.033191, crossover_hz=8.1519e+07, loop_phase_deg=54.148, pm_deg=54.148, dark_out_v=0.61236, ctle_mean_ua=130.59, ctle_dark_pct=-5.1255
+row tia_phase_margin, met on the schematic: 54.1479 deg (at least 50) at ss_cold_low
+row tia_dark_headroom, met on the schematic: 0.612358 V (at most 0.65) at ss_cold_low
+row ctle_dark_current, missed on the schematic: -5.12548 % (at least -4, at most 4) at ss_cold_low
+row dcr_nominal_current, met on the schematic: 0.0331914 uA (at most 0.5) at ss_cold_low
+failed with exit code 1: he schematic: -5.12548 % (at least -4, at most 4) at ss_cold_low
+row dcr_nominal_current, met on the schematic: 0.0331914 uA (at most 0.5) at ss_cold_low
 Not a sign-off. Schematic of rx_bias, sky130_fd_sc_hd__buf_2, rx_inj, rx_ref, rx_dcr and 1 more; runs in build/signoff/crossings.sim.tia_loop/spec
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner ff_cold_high`
 
 ```
-tia_loop ff_cold_high: dcr_nominal_ua=0.060186, crossover_hz=8.2912e+07, loop_phase_deg=82.995, pm_deg=82.995, dark_out_v=0.58467, ctle_mean_ua=104.66, ctle_dark_pct=-0.24878
-row tia_phase_margin, met on the schematic: 82.995 deg (at least 50) at ff_cold_high
-row tia_dark_headroom, met on the schematic: 0.584669 V (at most 0.65) at ff_cold_high
-row ctle_dark_current, met on the schematic: -0.248784 % (at least -4, at most 4) at ff_cold_high
-row dcr_nominal_current, met on the schematic: 0.0601858 uA (at most 0.5) at ff_cold_high
+tia_loop ff_cold_high: dcr_nominal_ua=0.048181, crossover_hz=8.2914e+07, loop_phase_deg=83.016, pm_deg=83.016, dark_out_v=0.58467, ctle_mean_ua=104.66, ctle_dark_pct=-0.24904
+row tia_phase_margin, met on the schematic: 83.0156 deg (at least 50) at ff_cold_high
+row tia_dark_headroom, met on the schematic: 0.584668 V (at most 0.65) at ff_cold_high
+row ctle_dark_current, met on the schematic: -0.249044 % (at least -4, at most 4) at ff_cold_high
+row dcr_nominal_current, met on the schematic: 0.0481806 uA (at most 0.5) at ff_cold_high
 ```
 
 ## bias_start
@@ -81,7 +81,7 @@ row dcr_nominal_current, met on the schematic: 0.0601858 uA (at most 0.5) at ff_
 `signoff sim crossings/crossings.toml bias_start --corner ff_hot_low`
 
 ```
-bias_start ff_hot_low: ctle_live_ua=171.35, tia_live_ua=288.33, dcr_live_ua=77.139, fast_ramp_us=2.1578, slow_ramp_us=0
+bias_start ff_hot_low: ctle_live_ua=171.35, tia_live_ua=288.33, dcr_live_ua=81.117, fast_ramp_us=2.1578, slow_ramp_us=0
 row startup_fast_ramp, met on the schematic: 2.15784 us (at most 5) at ff_hot_low
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_hot_low
 ```
@@ -89,7 +89,7 @@ row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_hot_low
 `signoff sim crossings/crossings.toml bias_start --corner ff_hot_high`
 
 ```
-bias_start ff_hot_high: ctle_live_ua=126.54, tia_live_ua=227.21, dcr_live_ua=60.269, fast_ramp_us=2.803, slow_ramp_us=0
+bias_start ff_hot_high: ctle_live_ua=126.54, tia_live_ua=227.21, dcr_live_ua=63.321, fast_ramp_us=2.803, slow_ramp_us=0
 row startup_fast_ramp, met on the schematic: 2.80301 us (at most 5) at ff_hot_high
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_hot_high
 ```
@@ -97,32 +97,32 @@ row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_hot_high
 `signoff sim crossings/crossings.toml bias_start --corner tt_low`
 
 ```
-bias_start tt_low: ctle_live_ua=158.55, tia_live_ua=268.78, dcr_live_ua=71.32, fast_ramp_us=2.071, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.07099 us (at most 5) at tt_low
+bias_start tt_low: ctle_live_ua=158.55, tia_live_ua=268.78, dcr_live_ua=76.226, fast_ramp_us=2.0733, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.0733 us (at most 5) at tt_low
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml bias_start --corner tt_high`
 
 ```
-bias_start tt_high: ctle_live_ua=117.46, tia_live_ua=212.34, dcr_live_ua=55.753, fast_ramp_us=2.7479, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.74786 us (at most 5) at tt_high
+bias_start tt_high: ctle_live_ua=117.46, tia_live_ua=212.34, dcr_live_ua=59.432, fast_ramp_us=2.7498, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.74984 us (at most 5) at tt_high
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml bias_start --corner ss_cold_low`
 
 ```
-bias_start ss_cold_low: ctle_live_ua=130.03, tia_live_ua=185.8, dcr_live_ua=51.847, fast_ramp_us=2.2944, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.2944 us (at most 5) at ss_cold_low
+bias_start ss_cold_low: ctle_live_ua=130.03, tia_live_ua=185.8, dcr_live_ua=57.532, fast_ramp_us=2.2797, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.27968 us (at most 5) at ss_cold_low
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml bias_start --corner ff_cold_high`
 
 ```
-bias_start ff_cold_high: ctle_live_ua=104.5, tia_live_ua=238.97, dcr_live_ua=62.501, fast_ramp_us=2.6532, slow_ramp_us=0
-row startup_fast_ramp, met on the schematic: 2.65316 us (at most 5) at ff_cold_high
+bias_start ff_cold_high: ctle_live_ua=104.5, tia_live_ua=238.97, dcr_live_ua=66.713, fast_ramp_us=2.6507, slow_ramp_us=0
+row startup_fast_ramp, met on the schematic: 2.65068 us (at most 5) at ff_cold_high
 row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_cold_high
 ```
 
@@ -246,57 +246,57 @@ row slicer_errors, met on the schematic: 0 (at most 0) at ff_cold_high
 `signoff sim crossings/crossings.toml trim --corner ff_hot_low`
 
 ```
-trim ff_hot_low: code=5, bw_mhz=18.956, flat_db=0.3325
-row eq_bandwidth, met on the schematic: 18.9555 MHz (at least 10) at ff_hot_low
-row eq_flatness, met on the schematic: 0.3325 dB (at most 2) at ff_hot_low
+trim ff_hot_low: code=5, bw_mhz=18.961, flat_db=0.332
+row eq_bandwidth, met on the schematic: 18.9613 MHz (at least 10) at ff_hot_low
+row eq_flatness, met on the schematic: 0.332 dB (at most 2) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_hot_high`
 
 ```
-trim ff_hot_high: code=0, bw_mhz=12.237, flat_db=0.3089
-row eq_bandwidth, met on the schematic: 12.2369 MHz (at least 10) at ff_hot_high
-row eq_flatness, met on the schematic: 0.3089 dB (at most 2) at ff_hot_high
+trim ff_hot_high: code=0, bw_mhz=12.24, flat_db=0.3074
+row eq_bandwidth, met on the schematic: 12.2403 MHz (at least 10) at ff_hot_high
+row eq_flatness, met on the schematic: 0.3074 dB (at most 2) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner tt_low`
 
 ```
-trim tt_low: code=6, bw_mhz=24.021, flat_db=0.1391
-row eq_bandwidth, met on the schematic: 24.0215 MHz (at least 10) at tt_low
+trim tt_low: code=6, bw_mhz=24.022, flat_db=0.1391
+row eq_bandwidth, met on the schematic: 24.0218 MHz (at least 10) at tt_low
 row eq_flatness, met on the schematic: 0.1391 dB (at most 2) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner tt_high`
 
 ```
-trim tt_high: code=1, bw_mhz=16.103, flat_db=0.6098
-row eq_bandwidth, met on the schematic: 16.1031 MHz (at least 10) at tt_high
-row eq_flatness, met on the schematic: 0.6098 dB (at most 2) at tt_high
+trim tt_high: code=1, bw_mhz=16.104, flat_db=0.6093
+row eq_bandwidth, met on the schematic: 16.1038 MHz (at least 10) at tt_high
+row eq_flatness, met on the schematic: 0.6093 dB (at most 2) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ss_cold_low`
 
 ```
-trim ss_cold_low: code=7, bw_mhz=22.411, flat_db=0.5607
-row eq_bandwidth, met on the schematic: 22.4112 MHz (at least 10) at ss_cold_low
-row eq_flatness, met on the schematic: 0.5607 dB (at most 2) at ss_cold_low
+trim ss_cold_low: code=7, bw_mhz=22.416, flat_db=0.5598
+row eq_bandwidth, met on the schematic: 22.4165 MHz (at least 10) at ss_cold_low
+row eq_flatness, met on the schematic: 0.5598 dB (at most 2) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_cold_high`
 
 ```
-trim ff_cold_high: code=1, bw_mhz=15.752, flat_db=0.4816
-row eq_bandwidth, met on the schematic: 15.7516 MHz (at least 10) at ff_cold_high
-row eq_flatness, met on the schematic: 0.4816 dB (at most 2) at ff_cold_high
+trim ff_cold_high: code=1, bw_mhz=15.751, flat_db=0.4819
+row eq_bandwidth, met on the schematic: 15.7513 MHz (at least 10) at ff_cold_high
+row eq_flatness, met on the schematic: 0.4819 dB (at most 2) at ff_cold_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_hot_low --schematic`
 
 ```
-trim ff_hot_low: code=6, bw_mhz=21.154, flat_db=0.2803
-row eq_bandwidth, met on the schematic: 21.1541 MHz (at least 10) at ff_hot_low
-row eq_flatness, met on the schematic: 0.2803 dB (at most 2) at ff_hot_low
+trim ff_hot_low: code=6, bw_mhz=21.162, flat_db=0.2797
+row eq_bandwidth, met on the schematic: 21.1622 MHz (at least 10) at ff_hot_low
+row eq_flatness, met on the schematic: 0.2797 dB (at most 2) at ff_hot_low
 ```
 
 ## test_mode
@@ -304,43 +304,43 @@ row eq_flatness, met on the schematic: 0.2803 dB (at most 2) at ff_hot_low
 `signoff sim crossings/crossings.toml test_mode --corner ff_hot_low`
 
 ```
-test_mode ff_hot_low: ref_start_mv=-1.9276e-10, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9578e-06, inj_ua=19.76
+test_mode ff_hot_low: ref_start_mv=7.2691e-10, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9576e-06, inj_ua=19.76
 row test_errors, met on the schematic: 0 (at most 0) at ff_hot_low
 row test_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row injector_amplitude, met on the schematic: 19.76 uA (at least 17, at most 23) at ff_hot_low
+row injector_amplitude, met on the schematic: 19.7596 uA (at least 17, at most 23) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner ff_hot_high`
 
 ```
-test_mode ff_hot_high: ref_start_mv=-1.9298e-11, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9515e-06, inj_ua=19.747
+test_mode ff_hot_high: ref_start_mv=-1.3557e-11, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9515e-06, inj_ua=19.747
 row test_errors, met on the schematic: 0 (at most 0) at ff_hot_high
 row test_bits, met on the schematic: 127 (at least 127) at ff_hot_high
-row injector_amplitude, met on the schematic: 19.7474 uA (at least 17, at most 23) at ff_hot_high
+row injector_amplitude, met on the schematic: 19.7475 uA (at least 17, at most 23) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner tt_low`
 
 ```
-test_mode tt_low: ref_start_mv=7.0895e-10, start_ok=1, done_level=1.8, pass_level=1.8, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
+test_mode tt_low: ref_start_mv=-3.8312e-10, start_ok=1, done_level=1.8, pass_level=1.8, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
 row test_errors, met on the schematic: 0 (at most 0) at tt_low
 row test_bits, met on the schematic: 127 (at least 127) at tt_low
-row injector_amplitude, met on the schematic: 19.8631 uA (at least 17, at most 23) at tt_low
+row injector_amplitude, met on the schematic: 19.8632 uA (at least 17, at most 23) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner tt_high`
 
 ```
-test_mode tt_high: ref_start_mv=-4.3138e-10, start_ok=1, done_level=1.8, pass_level=1.8, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
+test_mode tt_high: ref_start_mv=7.3896e-12, start_ok=1, done_level=1.8, pass_level=1.8, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
 row test_errors, met on the schematic: 0 (at most 0) at tt_high
 row test_bits, met on the schematic: 127 (at least 127) at tt_high
-row injector_amplitude, met on the schematic: 19.8627 uA (at least 17, at most 23) at tt_high
+row injector_amplitude, met on the schematic: 19.8628 uA (at least 17, at most 23) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml test_mode --corner ss_cold_low`
 
 ```
-test_mode ss_cold_low: ref_start_mv=5.5456e-10, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9505e-06, inj_ua=19.746
+test_mode ss_cold_low: ref_start_mv=-4.7703e-10, start_ok=1, done_level=1.62, pass_level=1.62, count=0, finished=1, errors=0, bits=127, inj_mean=9.9505e-06, inj_ua=19.746
 row test_errors, met on the schematic: 0 (at most 0) at ss_cold_low
 row test_bits, met on the schematic: 127 (at least 127) at ss_cold_low
 row injector_amplitude, met on the schematic: 19.7456 uA (at least 17, at most 23) at ss_cold_low
@@ -349,7 +349,7 @@ row injector_amplitude, met on the schematic: 19.7456 uA (at least 17, at most 2
 `signoff sim crossings/crossings.toml test_mode --corner ff_cold_high`
 
 ```
-test_mode ff_cold_high: ref_start_mv=-3.3992e-11, start_ok=1, done_level=1.98, pass_level=1.98, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
+test_mode ff_cold_high: ref_start_mv=6.4517e-11, start_ok=1, done_level=1.98, pass_level=1.98, count=0, finished=1, errors=0, bits=127, inj_mean=1.001e-05, inj_ua=19.863
 row test_errors, met on the schematic: 0 (at most 0) at ff_cold_high
 row test_bits, met on the schematic: 127 (at least 127) at ff_cold_high
 row injector_amplitude, met on the schematic: 19.863 uA (at least 17, at most 23) at ff_cold_high
@@ -360,55 +360,55 @@ row injector_amplitude, met on the schematic: 19.863 uA (at least 17, at most 23
 `signoff sim crossings/crossings.toml model --corner ff_hot_low`
 
 ```
-model ff_hot_low: code=5, bw_mhz=19.365, chain_bw_mhz=18.956, bw_err_pct=2.1607, bw_error_signed_pct=2.1607, tia_rt_kohm=18.874, tia_f0_mhz=95.453, tia_q=0.6737, ref_pole_khz=12.816, ref_coupling_pct=0.3129, ctle_gain=0.2569, zero_khz=510.23, zero_err_pct=2.0463, pair_mhz=39.975, pair_q=0.4321, third_pole_mhz=243.02, peaking_db=33.074, noise_na=88.822, slicer_noise_mv=0.3978, input_noise_na=751.82, offset_ctle_ua_per_mv=0.05298, offset_slicer_ua_per_mv=0.20623, sens_uapp=7.5717, sens_ambient_uapp=22.253, input_noise_ambient_na=1272.7, shot_noise_na=1964.7, servo_noise_model_na=9.7476, servo_noise_sim_na=19.956
-row model_agreement, met on the schematic: 2.1607 % (at most 10) at ff_hot_low
-row model_sensitivity, missed on the schematic: 7.5717 uA (at most 3) at ff_hot_low
-row model_zero, met on the schematic: 2.0463 % (at most 10) at ff_hot_low
+model ff_hot_low: code=5, bw_mhz=19.372, chain_bw_mhz=18.961, bw_err_pct=2.1673, bw_error_signed_pct=2.1673, tia_rt_kohm=18.87, tia_f0_mhz=95.392, tia_q=0.673, ref_pole_khz=12.816, ref_coupling_pct=0.3129, ctle_gain=0.2569, zero_khz=510.25, zero_err_pct=2.0498, pair_mhz=39.976, pair_q=0.4322, third_pole_mhz=243.05, peaking_db=33.075, noise_na=88.906, slicer_noise_mv=0.3978, input_noise_na=752.73, offset_ctle_ua_per_mv=0.05299, offset_slicer_ua_per_mv=0.20626, sens_uapp=7.5809, sens_ambient_uapp=22.192, input_noise_ambient_na=1259.2, shot_noise_na=1965.7, servo_noise_model_na=9.7608, servo_noise_sim_na=19.985
+row model_agreement, met on the schematic: 2.1673 % (at most 10) at ff_hot_low
+row model_sensitivity, missed on the schematic: 7.5809 uA (at most 3) at ff_hot_low
+row model_zero, met on the schematic: 2.0498 % (at most 10) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml model --corner ff_hot_high`
 
 ```
-model ff_hot_high: code=0, bw_mhz=12.428, chain_bw_mhz=12.237, bw_err_pct=1.559, bw_error_signed_pct=1.559, tia_rt_kohm=24.817, tia_f0_mhz=74.245, tia_q=0.4211, ref_pole_khz=7.477, ref_coupling_pct=0.2872, ctle_gain=0.3936, zero_khz=479.05, zero_err_pct=4.1906, pair_mhz=26.492, pair_q=0.4045, third_pole_mhz=181.23, peaking_db=28.997, noise_na=55.931, slicer_noise_mv=0.3978, input_noise_na=281.37, offset_ctle_ua_per_mv=0.04029, offset_slicer_ua_per_mv=0.10239, sens_uapp=2.7702, sens_ambient_uapp=10.097, input_noise_ambient_na=525.69, shot_noise_na=922.92, servo_noise_model_na=9.0983, servo_noise_sim_na=17.052
-row model_agreement, met on the schematic: 1.559 % (at most 10) at ff_hot_high
-row model_sensitivity, met on the schematic: 2.7702 uA (at most 3) at ff_hot_high
-row model_zero, met on the schematic: 4.1906 % (at most 10) at ff_hot_high
+model ff_hot_high: code=0, bw_mhz=12.431, chain_bw_mhz=12.24, bw_err_pct=1.5612, bw_error_signed_pct=1.5612, tia_rt_kohm=24.823, tia_f0_mhz=74.274, tia_q=0.422, ref_pole_khz=7.4778, ref_coupling_pct=0.2872, ctle_gain=0.3937, zero_khz=479.21, zero_err_pct=4.1583, pair_mhz=26.495, pair_q=0.4046, third_pole_mhz=181.3, peaking_db=28.998, noise_na=56.041, slicer_noise_mv=0.3978, input_noise_na=282.08, offset_ctle_ua_per_mv=0.04028, offset_slicer_ua_per_mv=0.10232, sens_uapp=2.7772, sens_ambient_uapp=10.083, input_noise_ambient_na=520.57, shot_noise_na=924.12, servo_noise_model_na=9.1023, servo_noise_sim_na=17.042
+row model_agreement, met on the schematic: 1.5612 % (at most 10) at ff_hot_high
+row model_sensitivity, met on the schematic: 2.7772 uA (at most 3) at ff_hot_high
+row model_zero, met on the schematic: 4.1583 % (at most 10) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml model --corner tt_low`
 
 ```
-model tt_low: code=6, bw_mhz=24.627, chain_bw_mhz=24.021, bw_err_pct=2.5221, bw_error_signed_pct=2.5221, tia_rt_kohm=18.216, tia_f0_mhz=93.648, tia_q=0.824, ref_pole_khz=12.828, ref_coupling_pct=0.2991, ctle_gain=0.2501, zero_khz=495.98, zero_err_pct=0.805, pair_mhz=45.081, pair_q=0.4443, third_pole_mhz=225.65, peaking_db=34.867, noise_na=84.858, slicer_noise_mv=0.3642, input_noise_na=928.6, offset_ctle_ua_per_mv=0.0549, offset_slicer_ua_per_mv=0.21953, sens_uapp=9.5604, sens_ambient_uapp=28.622, input_noise_ambient_na=1542.1, shot_noise_na=2586.1, servo_noise_model_na=9.2936, servo_noise_sim_na=20.055
-row model_agreement, met on the schematic: 2.5221 % (at most 10) at tt_low
-row model_sensitivity, missed on the schematic: 9.5604 uA (at most 3) at tt_low
-row model_zero, met on the schematic: 0.805 % (at most 10) at tt_low
+model tt_low: code=6, bw_mhz=24.628, chain_bw_mhz=24.022, bw_err_pct=2.5215, bw_error_signed_pct=2.5215, tia_rt_kohm=18.216, tia_f0_mhz=93.646, tia_q=0.8241, ref_pole_khz=12.828, ref_coupling_pct=0.2991, ctle_gain=0.2501, zero_khz=495.98, zero_err_pct=0.8045, pair_mhz=45.082, pair_q=0.4443, third_pole_mhz=225.66, peaking_db=34.867, noise_na=84.871, slicer_noise_mv=0.3642, input_noise_na=928.74, offset_ctle_ua_per_mv=0.0549, offset_slicer_ua_per_mv=0.21952, sens_uapp=9.5617, sens_ambient_uapp=28.627, input_noise_ambient_na=1542.9, shot_noise_na=2586.2, servo_noise_model_na=9.3, servo_noise_sim_na=20.044
+row model_agreement, met on the schematic: 2.5215 % (at most 10) at tt_low
+row model_sensitivity, missed on the schematic: 9.5617 uA (at most 3) at tt_low
+row model_zero, met on the schematic: 0.8045 % (at most 10) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml model --corner tt_high`
 
 ```
-model tt_high: code=1, bw_mhz=16.334, chain_bw_mhz=16.103, bw_err_pct=1.4327, bw_error_signed_pct=1.4327, tia_rt_kohm=24.246, tia_f0_mhz=83.754, tia_q=0.6337, ref_pole_khz=7.4839, ref_coupling_pct=0.281, ctle_gain=0.381, zero_khz=461.43, zero_err_pct=7.7132, pair_mhz=30.168, pair_q=0.4197, third_pole_mhz=170.16, peaking_db=31.018, noise_na=53.849, slicer_noise_mv=0.3642, input_noise_na=367.16, offset_ctle_ua_per_mv=0.04124, offset_slicer_ua_per_mv=0.10825, sens_uapp=3.6728, sens_ambient_uapp=13.719, input_noise_ambient_na=672.36, shot_noise_na=1277, servo_noise_model_na=8.657, servo_noise_sim_na=17.078
-row model_agreement, met on the schematic: 1.4327 % (at most 10) at tt_high
-row model_sensitivity, missed on the schematic: 3.6728 uA (at most 3) at tt_high
-row model_zero, met on the schematic: 7.7132 % (at most 10) at tt_high
+model tt_high: code=1, bw_mhz=16.334, chain_bw_mhz=16.104, bw_err_pct=1.4328, bw_error_signed_pct=1.4328, tia_rt_kohm=24.247, tia_f0_mhz=83.724, tia_q=0.6339, ref_pole_khz=7.4843, ref_coupling_pct=0.281, ctle_gain=0.381, zero_khz=461.47, zero_err_pct=7.7068, pair_mhz=30.168, pair_q=0.4197, third_pole_mhz=170.17, peaking_db=31.018, noise_na=53.914, slicer_noise_mv=0.3642, input_noise_na=367.48, offset_ctle_ua_per_mv=0.04124, offset_slicer_ua_per_mv=0.10823, sens_uapp=3.6759, sens_ambient_uapp=13.723, input_noise_ambient_na=672.73, shot_noise_na=1277.3, servo_noise_model_na=8.66, servo_noise_sim_na=17.062
+row model_agreement, met on the schematic: 1.4328 % (at most 10) at tt_high
+row model_sensitivity, missed on the schematic: 3.6759 uA (at most 3) at tt_high
+row model_zero, met on the schematic: 7.7068 % (at most 10) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml model --corner ss_cold_low`
 
 ```
-model ss_cold_low: code=7, bw_mhz=23.183, chain_bw_mhz=22.411, bw_err_pct=3.4438, bw_error_signed_pct=3.4438, tia_rt_kohm=17.682, tia_f0_mhz=82.293, tia_q=1.0615, ref_pole_khz=12.833, ref_coupling_pct=0.3001, ctle_gain=0.2671, zero_khz=529.68, zero_err_pct=5.9367, pair_mhz=45.815, pair_q=0.4396, third_pole_mhz=200.65, peaking_db=34.239, noise_na=76.404, slicer_noise_mv=0.3344, input_noise_na=995.37, offset_ctle_ua_per_mv=0.05656, offset_slicer_ua_per_mv=0.21176, sens_uapp=10.347, sens_ambient_uapp=31.086, input_noise_ambient_na=1616.5, shot_noise_na=2842.7, servo_noise_model_na=8.8528, servo_noise_sim_na=19.86
-row model_agreement, met on the schematic: 3.4438 % (at most 10) at ss_cold_low
-row model_sensitivity, missed on the schematic: 10.3467 uA (at most 3) at ss_cold_low
-row model_zero, met on the schematic: 5.9367 % (at most 10) at ss_cold_low
+model ss_cold_low: code=7, bw_mhz=23.188, chain_bw_mhz=22.416, bw_err_pct=3.4432, bw_error_signed_pct=3.4432, tia_rt_kohm=17.681, tia_f0_mhz=82.294, tia_q=1.0614, ref_pole_khz=12.833, ref_coupling_pct=0.3001, ctle_gain=0.267, zero_khz=529.63, zero_err_pct=5.9252, pair_mhz=45.816, pair_q=0.4396, third_pole_mhz=200.65, peaking_db=34.24, noise_na=76.385, slicer_noise_mv=0.3344, input_noise_na=995.21, offset_ctle_ua_per_mv=0.05656, offset_slicer_ua_per_mv=0.21179, sens_uapp=10.345, sens_ambient_uapp=31.081, input_noise_ambient_na=1615.5, shot_noise_na=2842.7, servo_noise_model_na=8.8485, servo_noise_sim_na=19.84
+row model_agreement, met on the schematic: 3.4432 % (at most 10) at ss_cold_low
+row model_sensitivity, missed on the schematic: 10.3452 uA (at most 3) at ss_cold_low
+row model_zero, met on the schematic: 5.9252 % (at most 10) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml model --corner ff_cold_high`
 
 ```
-model ff_cold_high: code=1, bw_mhz=15.956, chain_bw_mhz=15.752, bw_err_pct=1.2966, bw_error_signed_pct=1.2966, tia_rt_kohm=24.227, tia_f0_mhz=98.107, tia_q=0.6101, ref_pole_khz=7.4811, ref_coupling_pct=0.2858, ctle_gain=0.3734, zero_khz=469.57, zero_err_pct=6.0852, pair_mhz=29.977, pair_q=0.4229, third_pole_mhz=203.13, peaking_db=30.933, noise_na=50.788, slicer_noise_mv=0.3344, input_noise_na=334.61, offset_ctle_ua_per_mv=0.04128, offset_slicer_ua_per_mv=0.11055, sens_uapp=3.3692, sens_ambient_uapp=13.701, input_noise_ambient_na=633.09, shot_noise_na=1294.8, servo_noise_model_na=8.2524, servo_noise_sim_na=16.714
-row model_agreement, met on the schematic: 1.2966 % (at most 10) at ff_cold_high
-row model_sensitivity, missed on the schematic: 3.3692 uA (at most 3) at ff_cold_high
-row model_zero, met on the schematic: 6.0852 % (at most 10) at ff_cold_high
+model ff_cold_high: code=1, bw_mhz=15.956, chain_bw_mhz=15.751, bw_err_pct=1.2969, bw_error_signed_pct=1.2969, tia_rt_kohm=24.226, tia_f0_mhz=98.141, tia_q=0.6099, ref_pole_khz=7.4808, ref_coupling_pct=0.2858, ctle_gain=0.3734, zero_khz=469.55, zero_err_pct=6.0891, pair_mhz=29.977, pair_q=0.4229, third_pole_mhz=203.11, peaking_db=30.933, noise_na=50.715, slicer_noise_mv=0.3344, input_noise_na=334.29, offset_ctle_ua_per_mv=0.04128, offset_slicer_ua_per_mv=0.11056, sens_uapp=3.3661, sens_ambient_uapp=13.698, input_noise_ambient_na=632.76, shot_noise_na=1294.6, servo_noise_model_na=8.2499, servo_noise_sim_na=16.682
+row model_agreement, met on the schematic: 1.2969 % (at most 10) at ff_cold_high
+row model_sensitivity, missed on the schematic: 3.3661 uA (at most 3) at ff_cold_high
+row model_zero, met on the schematic: 6.0891 % (at most 10) at ff_cold_high
 ```
 
 ## dcr_loop
@@ -416,55 +416,55 @@ row model_zero, met on the schematic: 6.0852 % (at most 10) at ff_cold_high
 `signoff sim crossings/crossings.toml dcr_loop --corner ff_hot_low`
 
 ```
-dcr_loop ff_hot_low: crossover_hz=2301.7..3219.1, crossover_phase=-102.69..-100.18, loop_120hz=25.811..28.921, crossover_khz=2.3017..3.2191, pm_deg=77.31..79.819, gain_120hz_db=25.811..28.921
-row dcr_crossover, met on the schematic: 3.21911 kHz (at most 5) at ff_hot_low; 2 values from 2.3017 to 3.2191
-row dcr_phase_margin, met on the schematic: 77.3103 deg (at least 60) at ff_hot_low; 2 values from 77.31 to 79.819
-row dcr_gain_120hz, met on the schematic: 25.8114 dB (at least 20) at ff_hot_low; 2 values from 25.811 to 28.921
+dcr_loop ff_hot_low: crossover_hz=2557.7..3521.8, crossover_phase=-104.99..-101.57, loop_120hz=26.757..29.726, crossover_khz=2.5577..3.5218, pm_deg=75.013..78.433, gain_120hz_db=26.757..29.726
+row dcr_crossover, met on the schematic: 3.52179 kHz (at most 5) at ff_hot_low; 2 values from 2.5577 to 3.5218
+row dcr_phase_margin, met on the schematic: 75.0132 deg (at least 60) at ff_hot_low; 2 values from 75.013 to 78.433
+row dcr_gain_120hz, met on the schematic: 26.757 dB (at least 20) at ff_hot_low; 2 values from 26.757 to 29.726
 ```
 
 `signoff sim crossings/crossings.toml dcr_loop --corner ff_hot_high`
 
 ```
-dcr_loop ff_hot_high: crossover_hz=2134.2..2681.6, crossover_phase=-106.61..-105.77, loop_120hz=25.371..27.702, crossover_khz=2.1342..2.6816, pm_deg=73.388..74.232, gain_120hz_db=25.371..27.702
-row dcr_crossover, met on the schematic: 2.68163 kHz (at most 5) at ff_hot_high; 2 values from 2.1342 to 2.6816
-row dcr_phase_margin, met on the schematic: 73.388 deg (at least 60) at ff_hot_high; 2 values from 73.388 to 74.232
-row dcr_gain_120hz, met on the schematic: 25.3706 dB (at least 20) at ff_hot_high; 2 values from 25.371 to 27.702
+dcr_loop ff_hot_high: crossover_hz=2390.5..2995.9, crossover_phase=-110.66..-107.99, loop_120hz=26.424..28.708, crossover_khz=2.3905..2.9959, pm_deg=69.335..72.007, gain_120hz_db=26.424..28.708
+row dcr_crossover, met on the schematic: 2.99589 kHz (at most 5) at ff_hot_high; 2 values from 2.3905 to 2.9959
+row dcr_phase_margin, met on the schematic: 69.3353 deg (at least 60) at ff_hot_high; 2 values from 69.335 to 72.007
+row dcr_gain_120hz, met on the schematic: 26.4243 dB (at least 20) at ff_hot_high; 2 values from 26.424 to 28.708
 ```
 
 `signoff sim crossings/crossings.toml dcr_loop --corner tt_low`
 
 ```
-dcr_loop tt_low: crossover_hz=2437.8..3453.8, crossover_phase=-105.35..-101.16, loop_120hz=26.314..29.508, crossover_khz=2.4378..3.4538, pm_deg=74.645..78.837, gain_120hz_db=26.314..29.508
-row dcr_crossover, met on the schematic: 3.45381 kHz (at most 5) at tt_low; 2 values from 2.4378 to 3.4538
-row dcr_phase_margin, met on the schematic: 74.6455 deg (at least 60) at tt_low; 2 values from 74.645 to 78.837
-row dcr_gain_120hz, met on the schematic: 26.3142 dB (at least 20) at tt_low; 2 values from 26.314 to 29.508
+dcr_loop tt_low: crossover_hz=2469.3..3470.8, crossover_phase=-105.47..-101.32, loop_120hz=26.433..29.554, crossover_khz=2.4693..3.4708, pm_deg=74.532..78.682, gain_120hz_db=26.433..29.554
+row dcr_crossover, met on the schematic: 3.47081 kHz (at most 5) at tt_low; 2 values from 2.4693 to 3.4708
+row dcr_phase_margin, met on the schematic: 74.5319 deg (at least 60) at tt_low; 2 values from 74.532 to 78.682
+row dcr_gain_120hz, met on the schematic: 26.433 dB (at least 20) at tt_low; 2 values from 26.433 to 29.554
 ```
 
 `signoff sim crossings/crossings.toml dcr_loop --corner tt_high`
 
 ```
-dcr_loop tt_high: crossover_hz=2346.3..3035.2, crossover_phase=-112.2..-107.87, loop_120hz=26.236..28.762, crossover_khz=2.3463..3.0352, pm_deg=67.803..72.129, gain_120hz_db=26.236..28.762
-row dcr_crossover, met on the schematic: 3.03517 kHz (at most 5) at tt_high; 2 values from 2.3463 to 3.0352
-row dcr_phase_margin, met on the schematic: 67.803 deg (at least 60) at tt_high; 2 values from 67.803 to 72.129
-row dcr_gain_120hz, met on the schematic: 26.2356 dB (at least 20) at tt_high; 2 values from 26.236 to 28.762
+dcr_loop tt_high: crossover_hz=2366.6..3048.7, crossover_phase=-112.34..-108.03, loop_120hz=26.316..28.803, crossover_khz=2.3666..3.0487, pm_deg=67.655..71.969, gain_120hz_db=26.316..28.803
+row dcr_crossover, met on the schematic: 3.04869 kHz (at most 5) at tt_high; 2 values from 2.3666 to 3.0487
+row dcr_phase_margin, met on the schematic: 67.6552 deg (at least 60) at tt_high; 2 values from 67.655 to 71.969
+row dcr_gain_120hz, met on the schematic: 26.3159 dB (at least 20) at tt_high; 2 values from 26.316 to 28.803
 ```
 
 `signoff sim crossings/crossings.toml dcr_loop --corner ss_cold_low`
 
 ```
-dcr_loop ss_cold_low: crossover_hz=1936..2729.1, crossover_phase=-102.47..-99, loop_120hz=24.255..27.339, crossover_khz=1.936..2.7291, pm_deg=77.534..81, gain_120hz_db=24.255..27.339
-row dcr_crossover, met on the schematic: 2.72914 kHz (at most 5) at ss_cold_low; 2 values from 1.936 to 2.7291
-row dcr_phase_margin, met on the schematic: 77.5337 deg (at least 60) at ss_cold_low; 2 values from 77.534 to 81
-row dcr_gain_120hz, met on the schematic: 24.2551 dB (at least 20) at ss_cold_low; 2 values from 24.255 to 27.339
+dcr_loop ss_cold_low: crossover_hz=1923.7..2726.5, crossover_phase=-102.45..-98.941, loop_120hz=24.197..27.33, crossover_khz=1.9237..2.7265, pm_deg=77.549..81.059, gain_120hz_db=24.197..27.33
+row dcr_crossover, met on the schematic: 2.72654 kHz (at most 5) at ss_cold_low; 2 values from 1.9237 to 2.7265
+row dcr_phase_margin, met on the schematic: 77.5495 deg (at least 60) at ss_cold_low; 2 values from 77.549 to 81.059
+row dcr_gain_120hz, met on the schematic: 24.1969 dB (at least 20) at ss_cold_low; 2 values from 24.197 to 27.33
 ```
 
 `signoff sim crossings/crossings.toml dcr_loop --corner ff_cold_high`
 
 ```
-dcr_loop ff_cold_high: crossover_hz=2834.9..3646.4, crossover_phase=-116.28..-111.19, loop_120hz=28.061..30.608, crossover_khz=2.8349..3.6464, pm_deg=63.719..68.808, gain_120hz_db=28.061..30.608
-row dcr_crossover, met on the schematic: 3.64643 kHz (at most 5) at ff_cold_high; 2 values from 2.8349 to 3.6464
-row dcr_phase_margin, met on the schematic: 63.7192 deg (at least 60) at ff_cold_high; 2 values from 63.719 to 68.808
-row dcr_gain_120hz, met on the schematic: 28.0605 dB (at least 20) at ff_cold_high; 2 values from 28.061 to 30.608
+dcr_loop ff_cold_high: crossover_hz=2819.4..3639.6, crossover_phase=-116.22..-111.08, loop_120hz=28.01..30.59, crossover_khz=2.8194..3.6396, pm_deg=63.78..68.919, gain_120hz_db=28.01..30.59
+row dcr_crossover, met on the schematic: 3.63961 kHz (at most 5) at ff_cold_high; 2 values from 2.8194 to 3.6396
+row dcr_phase_margin, met on the schematic: 63.7796 deg (at least 60) at ff_cold_high; 2 values from 63.78 to 68.919
+row dcr_gain_120hz, met on the schematic: 28.0096 dB (at least 20) at ff_cold_high; 2 values from 28.01 to 30.59
 ```
 
 ## noise
@@ -472,49 +472,49 @@ row dcr_gain_120hz, met on the schematic: 28.0605 dB (at least 20) at ff_cold_hi
 `signoff sim crossings/crossings.toml noise --corner ff_hot_low`
 
 ```
-noise ff_hot_low: passband_kohm=4.9528, out_rms_uv=421.85, in_rms_na=85.175, dcr_share_pct=0.3227, largest_contributor_na=22.711
-row noise, missed on the schematic: 85.17519 nA (at most 60) at ff_hot_low
-row dcr_noise_share, met on the schematic: 0.3227 % (at most 10) at ff_hot_low
+noise ff_hot_low: passband_kohm=4.9532, out_rms_uv=422.18, in_rms_na=85.235, dcr_share_pct=0.4794, largest_contributor_na=22.712
+row noise, missed on the schematic: 85.23454 nA (at most 60) at ff_hot_low
+row dcr_noise_share, met on the schematic: 0.4794 % (at most 10) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml noise --corner ff_hot_high`
 
 ```
-noise ff_hot_high: passband_kohm=9.7574, out_rms_uv=562.66, in_rms_na=57.665, dcr_share_pct=0.8262, largest_contributor_na=19.339
-row noise, met on the schematic: 57.66548 nA (at most 60) at ff_hot_high
-row dcr_noise_share, met on the schematic: 0.8262 % (at most 10) at ff_hot_high
+noise ff_hot_high: passband_kohm=9.7606, out_rms_uv=563.98, in_rms_na=57.781, dcr_share_pct=1.2505, largest_contributor_na=19.343
+row noise, met on the schematic: 57.7811 nA (at most 60) at ff_hot_high
+row dcr_noise_share, met on the schematic: 1.2505 % (at most 10) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml noise --corner tt_low`
 
 ```
-noise tt_low: passband_kohm=4.846, out_rms_uv=387.69, in_rms_na=80.002, dcr_share_pct=0.4286, largest_contributor_na=21.419
-row noise, missed on the schematic: 80.00204 nA (at most 60) at tt_low
-row dcr_noise_share, met on the schematic: 0.4286 % (at most 10) at tt_low
+noise tt_low: passband_kohm=4.846, out_rms_uv=387.74, in_rms_na=80.012, dcr_share_pct=0.462, largest_contributor_na=21.419
+row noise, missed on the schematic: 80.01223 nA (at most 60) at tt_low
+row dcr_noise_share, met on the schematic: 0.462 % (at most 10) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml noise --corner tt_high`
 
 ```
-noise tt_high: passband_kohm=9.6155, out_rms_uv=528.66, in_rms_na=54.98, dcr_share_pct=0.9861, largest_contributor_na=18.98
-row noise, met on the schematic: 54.98027 nA (at most 60) at tt_high
-row dcr_noise_share, met on the schematic: 0.9861 % (at most 10) at tt_high
+noise tt_high: passband_kohm=9.616, out_rms_uv=529.32, in_rms_na=55.046, dcr_share_pct=1.2344, largest_contributor_na=18.98
+row noise, met on the schematic: 55.04598 nA (at most 60) at tt_high
+row dcr_noise_share, met on the schematic: 1.2344 % (at most 10) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml noise --corner ss_cold_low`
 
 ```
-noise ss_cold_low: passband_kohm=4.8531, out_rms_uv=343.49, in_rms_na=70.777, dcr_share_pct=0.5022, largest_contributor_na=19.525
-row noise, missed on the schematic: 70.77723 nA (at most 60) at ss_cold_low
-row dcr_noise_share, met on the schematic: 0.5022 % (at most 10) at ss_cold_low
+noise ss_cold_low: passband_kohm=4.8529, out_rms_uv=343.37, in_rms_na=70.756, dcr_share_pct=0.4427, largest_contributor_na=19.525
+row noise, missed on the schematic: 70.75623 nA (at most 60) at ss_cold_low
+row dcr_noise_share, met on the schematic: 0.4427 % (at most 10) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml noise --corner ff_cold_high`
 
 ```
-noise ff_cold_high: passband_kohm=9.2655, out_rms_uv=481.32, in_rms_na=51.948, dcr_share_pct=1.5954, largest_contributor_na=17.424
-row noise, met on the schematic: 51.94764 nA (at most 60) at ff_cold_high
-row dcr_noise_share, met on the schematic: 1.5954 % (at most 10) at ff_cold_high
+noise ff_cold_high: passband_kohm=9.2652, out_rms_uv=480.58, in_rms_na=51.869, dcr_share_pct=1.3028, largest_contributor_na=17.424
+row noise, met on the schematic: 51.86943 nA (at most 60) at ff_cold_high
+row dcr_noise_share, met on the schematic: 1.3028 % (at most 10) at ff_cold_high
 ```
 
 ## link
@@ -522,111 +522,99 @@ row dcr_noise_share, met on the schematic: 1.5954 % (at most 10) at ff_cold_high
 `signoff sim crossings/crossings.toml link --corner ff_hot_low`
 
 ```
-link ff_hot_low: code=5, eye_mv=89.891, errors=0, bits=127, power_mw=0.9914, latency_bits=1, idle_eye_mv=89.858, ambient_eye_mv=32.482, ambient_errors=0, ambient_bits=127
+link ff_hot_low: code=5, eye_mv=89.911, errors=0, bits=127, power_mw=0.9978, latency_bits=1, idle_eye_mv=89.878, ambient_eye_mv=59.118, ambient_errors=0, ambient_bits=127
 row link_errors_tt, met on the schematic: 0 (at most 0) at ff_hot_low
 row link_errors, met on the schematic: 0 (at most 0) at ff_hot_low
 row link_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row eye_height, met on the schematic: 89.891 mV (at least 50) at ff_hot_low
-row power, met on the schematic: 0.9914 mW (at most 2.5) at ff_hot_low
+row eye_height, met on the schematic: 89.911 mV (at least 50) at ff_hot_low
+row power, met on the schematic: 0.9978 mW (at most 2.5) at ff_hot_low
 row ambient_errors, met on the schematic: 0 (at most 0) at ff_hot_low
 row ambient_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row ambient_eye, missed on the schematic: 32.482 mV (at least 50) at ff_hot_low
-failed with exit code 1: _low
-row ambient_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row ambient_eye, missed on the schematic: 32.482 mV (at least 50) at ff_hot_low
-Not a sign-off. Schematic of rx_bias, rx_ref, rx_dcr, rx_inj, sky130_fd_sc_hd__buf_2 and 1 more; runs in build/signoff/crossings.sim.link/spec
+row ambient_eye, met on the schematic: 59.118 mV (at least 50) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml link --corner ff_hot_high`
 
 ```
-link ff_hot_high: code=0, eye_mv=109.55, errors=0, bits=127, power_mw=0.7682, latency_bits=1, idle_eye_mv=111.16, ambient_eye_mv=26.452, ambient_errors=0, ambient_bits=127
+link ff_hot_high: code=0, eye_mv=110.16, errors=0, bits=127, power_mw=0.7732, latency_bits=1, idle_eye_mv=111.95, ambient_eye_mv=60.035, ambient_errors=0, ambient_bits=127
 row link_errors_tt, met on the schematic: 0 (at most 0) at ff_hot_high
 row link_errors, met on the schematic: 0 (at most 0) at ff_hot_high
 row link_bits, met on the schematic: 127 (at least 127) at ff_hot_high
-row eye_height, met on the schematic: 109.55 mV (at least 50) at ff_hot_high
-row power, met on the schematic: 0.7682 mW (at most 2.5) at ff_hot_high
+row eye_height, met on the schematic: 110.164 mV (at least 50) at ff_hot_high
+row power, met on the schematic: 0.7732 mW (at most 2.5) at ff_hot_high
 row ambient_errors, met on the schematic: 0 (at most 0) at ff_hot_high
 row ambient_bits, met on the schematic: 127 (at least 127) at ff_hot_high
-row ambient_eye, missed on the schematic: 26.452 mV (at least 50) at ff_hot_high
-failed with exit code 1: gh
-row ambient_bits, met on the schematic: 127 (at least 127) at ff_hot_high
-row ambient_eye, missed on the schematic: 26.452 mV (at least 50) at ff_hot_high
-Not a sign-off. Schematic of rx_bias, rx_ref, rx_dcr, rx_inj, sky130_fd_sc_hd__buf_2 and 1 more; runs in build/signoff/crossings.sim.link/spec
+row ambient_eye, met on the schematic: 60.035 mV (at least 50) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml link --corner tt_low`
 
 ```
-link tt_low: code=6, eye_mv=87.989, errors=0, bits=127, power_mw=1.0255, latency_bits=1, idle_eye_mv=87.875, ambient_eye_mv=82.082, ambient_errors=0, ambient_bits=127
+link tt_low: code=6, eye_mv=87.99, errors=0, bits=127, power_mw=1.0343, latency_bits=1, idle_eye_mv=87.876, ambient_eye_mv=83.914, ambient_errors=0, ambient_bits=127
 row link_errors_tt, met on the schematic: 0 (at most 0) at tt_low
 row link_errors, met on the schematic: 0 (at most 0) at tt_low
 row link_bits, met on the schematic: 127 (at least 127) at tt_low
-row eye_height, met on the schematic: 87.989 mV (at least 50) at tt_low
-row power, met on the schematic: 1.0255 mW (at most 2.5) at tt_low
+row eye_height, met on the schematic: 87.99 mV (at least 50) at tt_low
+row power, met on the schematic: 1.0343 mW (at most 2.5) at tt_low
 row ambient_errors, met on the schematic: 0 (at most 0) at tt_low
 row ambient_bits, met on the schematic: 127 (at least 127) at tt_low
-row ambient_eye, met on the schematic: 82.082 mV (at least 50) at tt_low
+row ambient_eye, met on the schematic: 83.914 mV (at least 50) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml link --corner tt_high`
 
 ```
-link tt_high: code=1, eye_mv=180.09, errors=0, bits=127, power_mw=0.7975, latency_bits=1, idle_eye_mv=179.84, ambient_eye_mv=133.66, ambient_errors=0, ambient_bits=127
+link tt_high: code=1, eye_mv=180.14, errors=0, bits=127, power_mw=0.8041, latency_bits=1, idle_eye_mv=179.89, ambient_eye_mv=159.28, ambient_errors=0, ambient_bits=127
 row link_errors_tt, met on the schematic: 0 (at most 0) at tt_high
 row link_errors, met on the schematic: 0 (at most 0) at tt_high
 row link_bits, met on the schematic: 127 (at least 127) at tt_high
-row eye_height, met on the schematic: 180.092 mV (at least 50) at tt_high
-row power, met on the schematic: 0.7975 mW (at most 2.5) at tt_high
+row eye_height, met on the schematic: 180.136 mV (at least 50) at tt_high
+row power, met on the schematic: 0.8041 mW (at most 2.5) at tt_high
 row ambient_errors, met on the schematic: 0 (at most 0) at tt_high
 row ambient_bits, met on the schematic: 127 (at least 127) at tt_high
-row ambient_eye, met on the schematic: 133.662 mV (at least 50) at tt_high
+row ambient_eye, met on the schematic: 159.279 mV (at least 50) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml link --corner ss_cold_low`
 
 ```
-link ss_cold_low: code=7, eye_mv=85.901, errors=0, bits=127, power_mw=0.685, latency_bits=1, idle_eye_mv=85.971, ambient_eye_mv=84.245, ambient_errors=0, ambient_bits=127
+link ss_cold_low: code=7, eye_mv=85.9, errors=0, bits=127, power_mw=0.6942, latency_bits=1, idle_eye_mv=85.97, ambient_eye_mv=83.913, ambient_errors=0, ambient_bits=127
 row link_errors_tt, met on the schematic: 0 (at most 0) at ss_cold_low
 row link_errors, met on the schematic: 0 (at most 0) at ss_cold_low
 row link_bits, met on the schematic: 127 (at least 127) at ss_cold_low
-row eye_height, met on the schematic: 85.901 mV (at least 50) at ss_cold_low
-row power, met on the schematic: 0.685 mW (at most 2.5) at ss_cold_low
+row eye_height, met on the schematic: 85.9 mV (at least 50) at ss_cold_low
+row power, met on the schematic: 0.6942 mW (at most 2.5) at ss_cold_low
 row ambient_errors, met on the schematic: 0 (at most 0) at ss_cold_low
 row ambient_bits, met on the schematic: 127 (at least 127) at ss_cold_low
-row ambient_eye, met on the schematic: 84.245 mV (at least 50) at ss_cold_low
+row ambient_eye, met on the schematic: 83.913 mV (at least 50) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml link --corner ff_cold_high`
 
 ```
-link ff_cold_high: code=1, eye_mv=178.07, errors=0, bits=127, power_mw=0.9244, latency_bits=1, idle_eye_mv=178.29, ambient_eye_mv=171.34, ambient_errors=0, ambient_bits=127
+link ff_cold_high: code=1, eye_mv=178.05, errors=0, bits=127, power_mw=0.9327, latency_bits=1, idle_eye_mv=178.27, ambient_eye_mv=168.19, ambient_errors=0, ambient_bits=127
 row link_errors_tt, met on the schematic: 0 (at most 0) at ff_cold_high
 row link_errors, met on the schematic: 0 (at most 0) at ff_cold_high
 row link_bits, met on the schematic: 127 (at least 127) at ff_cold_high
-row eye_height, met on the schematic: 178.071 mV (at least 50) at ff_cold_high
-row power, met on the schematic: 0.9244 mW (at most 2.5) at ff_cold_high
+row eye_height, met on the schematic: 178.05 mV (at least 50) at ff_cold_high
+row power, met on the schematic: 0.9327 mW (at most 2.5) at ff_cold_high
 row ambient_errors, met on the schematic: 0 (at most 0) at ff_cold_high
 row ambient_bits, met on the schematic: 127 (at least 127) at ff_cold_high
-row ambient_eye, met on the schematic: 171.335 mV (at least 50) at ff_cold_high
+row ambient_eye, met on the schematic: 168.189 mV (at least 50) at ff_cold_high
 ```
 
 `signoff sim crossings/crossings.toml link --corner ff_hot_low --schematic`
 
 ```
-link ff_hot_low: code=6, eye_mv=83.571, errors=0, bits=127, power_mw=0.9888, latency_bits=1, idle_eye_mv=83.637, ambient_eye_mv=30.974, ambient_errors=0, ambient_bits=127
+link ff_hot_low: code=6, eye_mv=83.59, errors=0, bits=127, power_mw=0.9952, latency_bits=1, idle_eye_mv=83.656, ambient_eye_mv=55.906, ambient_errors=0, ambient_bits=127
 row link_errors_tt, met on the schematic: 0 (at most 0) at ff_hot_low
 row link_errors, met on the schematic: 0 (at most 0) at ff_hot_low
 row link_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row eye_height, met on the schematic: 83.571 mV (at least 50) at ff_hot_low
-row power, met on the schematic: 0.9888 mW (at most 2.5) at ff_hot_low
+row eye_height, met on the schematic: 83.59 mV (at least 50) at ff_hot_low
+row power, met on the schematic: 0.9952 mW (at most 2.5) at ff_hot_low
 row ambient_errors, met on the schematic: 0 (at most 0) at ff_hot_low
 row ambient_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row ambient_eye, missed on the schematic: 30.974 mV (at least 50) at ff_hot_low
-failed with exit code 1: st 0) at ff_hot_low
-row ambient_bits, met on the schematic: 127 (at least 127) at ff_hot_low
-row ambient_eye, missed on the schematic: 30.974 mV (at least 50) at ff_hot_low
-Not a sign-off. Schematic of rx_bias, rx_tia, rx_ref, rx_dcr, rx_ctle and 4 more; runs in build/signoff/crossings.sim.link/spec
+row ambient_eye, met on the schematic: 55.906 mV (at least 50) at ff_hot_low
 ```
 
 ## offset
@@ -634,62 +622,59 @@ Not a sign-off. Schematic of rx_bias, rx_tia, rx_ref, rx_dcr, rx_ctle and 4 more
 `signoff sim crossings/crossings.toml offset --corner tt_low --samples 20 --at temp=27`
 
 ```
-offset tt_low temp=27.0 mismatch: code=6, bw_mhz=23.323..24.692(sigma 0.394), rt_kohm=17.745..18.239(sigma 0.135), offset_ua=-2.0002..1.9246(sigma 0.884)
-offset tt_low temp=27.0: code=6, bw_mhz=24.021, rt_kohm=18.073, offset_ua=-0.0208
-row offset_sigma, met on the schematic: 0.8838746 uA (at most 1.5) at tt_low temp=27.0, sigma of 20 samples
-row offset_systematic, met on the schematic: -0.0208 uA (at least -0.5, at most 0.5) at tt_low temp=27.0
+offset tt_low temp=27.0 mismatch: code=6, bw_mhz=23.216..24.645(sigma 0.377), rt_kohm=17.568..18.229(sigma 0.169), offset_ua=-1.4825..2.2072(sigma 1.02)
+offset tt_low temp=27.0: code=6, bw_mhz=24.022, rt_kohm=18.128, offset_ua=0.0587
+row offset_sigma, met on the schematic: 1.017219 uA (at most 1.5) at tt_low temp=27.0, sigma of 20 samples
+row offset_systematic, met on the schematic: 0.0587 uA (at least -0.5, at most 0.5) at tt_low temp=27.0
 ```
 
 `signoff sim crossings/crossings.toml offset --corner tt_high --samples 20 --at temp=27`
 
 ```
-offset tt_high temp=27.0 mismatch: code=0..1(sigma 0.224), bw_mhz=13.919..16.594(sigma 0.586), rt_kohm=19.947..24.193(sigma 0.921), offset_ua=-1.3251..1.416(sigma 0.554)
-offset tt_high temp=27.0: code=1, bw_mhz=16.103, rt_kohm=23.951, offset_ua=0.1031
-row offset_sigma, met on the schematic: 0.5540271 uA (at most 1.5) at tt_high temp=27.0, sigma of 20 samples
-row offset_systematic, met on the schematic: 0.1031 uA (at least -0.5, at most 0.5) at tt_high temp=27.0
+offset tt_high temp=27.0 mismatch: code=0..1(sigma 0.224), bw_mhz=13.649..16.614(sigma 0.632), rt_kohm=11.057..23.979(sigma 2.83), offset_ua=-0.9894..2.4807(sigma 0.743)
+offset tt_high temp=27.0: code=1, bw_mhz=16.104, rt_kohm=23.6, offset_ua=-0.0353
+row offset_sigma, met on the schematic: 0.7434064 uA (at most 1.5) at tt_high temp=27.0, sigma of 20 samples
+row offset_systematic, met on the schematic: -0.0353 uA (at least -0.5, at most 0.5) at tt_high temp=27.0
 ```
 
 `signoff sim crossings/crossings.toml offset --corner ff_hot_low --samples 0`
 
 ```
-offset ff_hot_low: code=5, bw_mhz=18.956, rt_kohm=18.545, offset_ua=0.692
-row offset_systematic, missed on the schematic: 0.692 uA (at least -0.5, at most 0.5) at ff_hot_low
-failed with exit code 1:  code=5, bw_mhz=18.956, rt_kohm=18.545, offset_ua=0.692
-row offset_systematic, missed on the schematic: 0.692 uA (at least -0.5, at most 0.5) at ff_hot_low
-Not a sign-off. Schematic of rx_bias, rx_ref, rx_dcr, rx_inj, sky130_fd_sc_hd__buf_2 and 1 more; runs in build/signoff/crossings.sim.offset/spec
+offset ff_hot_low: code=5, bw_mhz=18.961, rt_kohm=18.758, offset_ua=0.139
+row offset_systematic, met on the schematic: 0.139 uA (at least -0.5, at most 0.5) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml offset --corner ff_hot_high --samples 0`
 
 ```
-offset ff_hot_high: code=0, bw_mhz=12.237, rt_kohm=24.633, offset_ua=0.2253
-row offset_systematic, met on the schematic: 0.2253 uA (at least -0.5, at most 0.5) at ff_hot_high
+offset ff_hot_high: code=0, bw_mhz=12.24, rt_kohm=24.006, offset_ua=0.0476
+row offset_systematic, met on the schematic: 0.0476 uA (at least -0.5, at most 0.5) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml offset --corner tt_low --samples 0`
 
 ```
-offset tt_low: code=6, bw_mhz=24.021, rt_kohm=18.073, offset_ua=-0.0208
-row offset_systematic, met on the schematic: -0.0208 uA (at least -0.5, at most 0.5) at tt_low
+offset tt_low: code=6, bw_mhz=24.022, rt_kohm=18.128, offset_ua=0.0587
+row offset_systematic, met on the schematic: 0.0587 uA (at least -0.5, at most 0.5) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml offset --corner tt_high --samples 0`
 
 ```
-offset tt_high: code=1, bw_mhz=16.103, rt_kohm=23.951, offset_ua=0.1031
-row offset_systematic, met on the schematic: 0.1031 uA (at least -0.5, at most 0.5) at tt_high
+offset tt_high: code=1, bw_mhz=16.104, rt_kohm=23.6, offset_ua=-0.0353
+row offset_systematic, met on the schematic: -0.0353 uA (at least -0.5, at most 0.5) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml offset --corner ss_cold_low --samples 0`
 
 ```
-offset ss_cold_low: code=7, bw_mhz=22.411, rt_kohm=17.532, offset_ua=-0.0468
-row offset_systematic, met on the schematic: -0.0468 uA (at least -0.5, at most 0.5) at ss_cold_low
+offset ss_cold_low: code=7, bw_mhz=22.416, rt_kohm=17.59, offset_ua=0.0101
+row offset_systematic, met on the schematic: 0.0101 uA (at least -0.5, at most 0.5) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml offset --corner ff_cold_high --samples 0`
 
 ```
-offset ff_cold_high: code=1, bw_mhz=15.752, rt_kohm=23.417, offset_ua=0.2479
-row offset_systematic, met on the schematic: 0.2479 uA (at least -0.5, at most 0.5) at ff_cold_high
+offset ff_cold_high: code=1, bw_mhz=15.751, rt_kohm=23.817, offset_ua=-0.0007
+row offset_systematic, met on the schematic: -0.0007 uA (at least -0.5, at most 0.5) at ff_cold_high
 ```
