@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 was found in the CI run of that work. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``, and R33 and R35 belong to later steps. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``, and R33 and R35 belong to later steps. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - Stretch row ``model_sensitivity`` at tt in CI.
    * - R28
      - serious
-     - The receiver held its link only near the nominal light. DC light under the nominal signal used up the TIA's 0.45 V of linear range: 10 uA of it shrank the eye from 128 to 26 mV and 50 uA gave 68 errors (tt, extracted, outside CI, on the design before rx_dcr).
+     - The receiver held its link only near the nominal light. DC light under the nominal signal used up the TIA's 0.45 V of linear range: 10 uA of it shrank the eye from 128 to 26 mV and 50 uA gave 68 errors (the review's link runs at tt on the extracted front end of commit e409e11, outside CI).
      - rx_dcr, a slow servo that compares REF with the output of a quarter-scale TIA replica at a 13 uA mean and sinks the excess mean current from PD. With 200 uA of DC light the link has 0 errors and an eye of at least 82.0 mV at the four corners (ff_cold, extracted, CI run of commit 571af5d). The gain steps for a larger swing come later (R29 to R31).
      - Rows ``ambient_errors``, ``ambient_bits`` and ``ambient_eye`` (127 bits of PRBS7 with 200 uA of DC light, link bench) at every corner in CI.
    * - R32
@@ -179,6 +179,21 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - Row ``model_sensitivity`` (model bench) at tt in CI, the model's sensitivity at every corner in the same run, and the model at the crossings (``make crossings``).
    * - D1
      - minor
-     - The offset bench's figure without mismatch depends on the ramp's speed. At ff_cold it read 0.65 uA with the 6 uA/us ramp, over the 0.5 uA of offset_systematic, and 0.13 and 0.25 uA at 3 and 1.5 uA/us (extracted, outside CI).
+     - The offset bench's figure without mismatch depends on the ramp's speed. At ff_cold it read 0.65 uA with the 6 uA/us ramp in the CI run of commit f97f67d, over the 0.5 uA of offset_systematic, and 0.13 and 0.25 uA at 3 and 1.5 uA/us (`signoff sim` runs, extracted, outside CI).
      - The ramp is 3 uA/us, at twice the bench's time. The figure still moves by up to 0.35 uA with the ramp at ss_cold, and the cause is not found. It is on the pending list as offset_repeatability.
      - Row ``offset_systematic`` at every corner in CI, and the offset bench at the six crossings (``make crossings``).
+   * - D2
+     - serious
+     - With the servo's set-point current taken from VBT alone, which rises by a quarter from -20 to 85 C, the eye with 200 uA of DC light was 56 mV at ss_hot (link bench, extracted, commit 95882ca) and 26 and 32 mV at ff, 85 C, 1.62 V with high and low passives (``make crossings``, same commit), where the TIA has the least range.
+     - Part of the set-point current comes from an NMOS gate voltage over a res_high_po resistor, which falls with temperature. The eye with DC light is 135 mV at ss_hot (CI run of commit 571af5d) and 60 and 59 mV at those crossings (``make crossings`` on that commit), all extracted.
+     - Row ``ambient_eye`` at every corner in CI, and the link bench at the six crossings (``make crossings``).
+   * - D3
+     - minor
+     - The model's sensitivity left out the photocurrent's own shot noise, because ngspice's current sources are silent. With 200 uA of DC light that noise is 1772 nA at the input against 989 nA of circuit noise at tt.
+     - The sensitivity solves i = 2 Q sqrt(i_n^2 + g (i / 2 + I_dc)). The stretch row model_sensitivity reads 5.72 uA at tt instead of 5.35 uA, and with DC light the sensitivity is 19.3 uA at tt and 28.0 uA at ff_cold (model bench, CI run of commit 571af5d). It is a limitation in the datasheet.
+     - Stretch row ``model_sensitivity`` at tt in CI, and the model bench's ``sens_ambient_uapp`` at every corner in the same run, printed and not gated.
+   * - D4
+     - minor
+     - The sink's white-noise form gives about half of the sink noise that ``.noise`` finds (9.0 against 18.4 nA at tt), because the kit's model adds flicker noise and more channel noise.
+     - None in the circuit, because the sink adds little at the nominal light (at most 1.94% of the noise power). The model takes the sink's noise from the TIA run with DC light and prints the white estimate as a check.
+     - Row ``dcr_noise_share`` at every corner in CI, and the model bench's ``servo_noise_model_na`` and ``servo_noise_sim_na`` in the same run.

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from sorlux import chain, ngspice
+from sorlux.measure import MeasureError
 from sorlux.prbs import prbs7
 
 CASES = Path(__file__).parent / "cases"
@@ -132,3 +133,49 @@ def test_kit_pins_levels_and_clock():
     assert "vtest_en test_en_in 0 {1*vdd}" in lines
     assert "vclk clk_in 0 dc 0" in lines
     assert any(line.startswith("xbuf_clk ") and line.endswith("sky130_fd_sc_hd__clkbuf_4") for line in lines)
+
+
+def prbs_record(sent, lag, flip=None, unheld=None, vdd=1.8, start=100e-9, phase=10e-9):
+    """Clock, DOUT and slicer input of a receiver that returns sent[n - lag] at decision n."""
+    count = len(sent)
+    t = np.arange(0, start + (count + 2) * chain.BIT_TIME, 0.25e-9)
+    since = t - start - phase
+    slot = np.floor(since / chain.BIT_TIME).astype(int)
+    clk = np.where((since >= 0) & (since % chain.BIT_TIME < chain.BIT_TIME / 2), vdd, 0.0)
+    received = [sent[n - lag] if n >= lag else 0 for n in range(count)]
+    if flip is not None:
+        received[flip] ^= 1
+    bit = np.array([received[min(max(n, 0), count - 1)] for n in slot])
+    late = since % chain.BIT_TIME > chain.BIT_TIME - 5e-9
+    if unheld is not None:
+        bit = np.where((slot == unheld) & late, 1 - bit, bit)
+    dout = np.where(since >= 2e-9, bit * vdd, 0.0)
+    # the slicer input holds each bit from half a bit before its decision to half a bit after
+    centred = np.clip(np.floor((since + chain.BIT_TIME / 2) / chain.BIT_TIME).astype(int), 0, count - 1)
+    difference = np.where(np.array(received)[centred] == 1, 0.1, -0.1)
+    return {"time": t, "clk": clk, "dout": dout, "difference": difference}
+
+
+@pytest.mark.parametrize("lag", [1, 3])
+def test_score_known_answer(lag):
+    sent = prbs7(40)
+    found = chain.score(prbs_record(sent, lag), 1.8, 100e-9, sent, 12, 8)
+    assert (found["errors"], found["hold_errors"], found["lag"]) == (0, 0, lag)
+    assert found["eye"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_score_counts_errors_and_unheld_decisions():
+    sent = prbs7(40)
+    found = chain.score(prbs_record(sent, 1, flip=20), 1.8, 100e-9, sent, 12, 8)
+    assert (found["errors"], found["hold_errors"], found["lag"]) == (1, 0, 1)
+    assert found["eye"] == pytest.approx(0.0, abs=1e-9)
+    found = chain.score(prbs_record(sent, 1, unheld=25), 1.8, 100e-9, sent, 12, 8)
+    assert (found["errors"], found["hold_errors"]) == (0, 1)
+
+
+def test_score_missing_decisions_fail():
+    sent = prbs7(40)
+    record = prbs_record(sent, 1)
+    short = {key: value[record["time"] < 100e-9 + 30 * chain.BIT_TIME] for key, value in record.items()}
+    with pytest.raises(MeasureError, match="bit slots"):
+        chain.score(short, 1.8, 100e-9, sent, 12, 8)

@@ -118,9 +118,9 @@ The sensitivity and the noise rows are stretch rows, which are printed and gate 
 
 ## DC light
 
-rx_dcr keeps the TIA's mean output near where the nominal light puts it. It compares REF with a set-point and sinks the excess mean current from PD through a degenerated NMOS, so the TIA sees the signal around a mean near the set-point. The set-point is the output of a quarter-scale replica of the TIA fed a quarter of the set-point current, 13 uA at tt and 11 to 16 uA over the corners, so at the nominal 10 uA mean the servo sinks almost nothing and adds almost no noise. Part of that current comes from VBT and part from a gate voltage over a resistor, whose temperature coefficients largely cancel, because at 85 C the TIA has the least range for a mean above the nominal. A small path integrates the error with a crossover of a few kHz, well below the averager's corner, and rejects 120 Hz lamp ripple tenfold or more. A large path takes over past about 80 mV of error, so a step of DC light settles in well under a millisecond, and a clamp keeps the integrator from winding up while the TIA is saturated.
+rx_dcr keeps the TIA's mean output near where the nominal light puts it. It compares REF with a set-point and sinks the excess mean current from PD through a degenerated NMOS, so the TIA sees the signal around a mean near the set-point. The set-point is the output of a quarter-scale replica of the TIA fed a quarter of the set-point current, 13 uA at tt and 11 to 16 uA over the corners and crossings (scratch operating points, schematic), so at the nominal 10 uA mean the servo sinks almost nothing and adds almost no noise. Part of that current comes from VBT and part from a gate voltage over a resistor, whose temperature coefficients largely cancel, because at 85 C the TIA has the least range for a mean above the nominal. A small path integrates the error with a crossover of a few kHz, well below the averager's corner, and rejects 120 Hz lamp ripple tenfold or more. A large path takes over past about 80 mV of error, so a step of DC light settles in well under a millisecond, and a clamp keeps the integrator from winding up while the TIA is saturated.
 
-rx_dcr draws 66 uA at tt (bias_start bench), most of it in the replica, which carries a quarter of the TIA's core current. It raised the supply power at tt from 0.779 to 0.898 mW.
+rx_dcr draws 66 uA at tt (bias_start bench, extracted, CI run of commit 571af5d), most of it in the replica, which carries a quarter of the TIA's core current. It raised the supply power at tt from 0.779 mW (CI run of commit 730012c) to 0.898 mW (CI run of commit 571af5d), both extracted.
 
 With 200 uA of DC light the link keeps 0 errors and an eye of at least 82 mV at the four corners (link bench, extracted, CI run of commit 571af5d), and at least 59 mV at the six crossings (`make crossings` on the same commit). After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
 
@@ -222,12 +222,12 @@ The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 7% at
 
 - The slicer's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model takes it from the input pair's integration (0.36 mV rms at 27 C) and says so.
 - `.noise` leaves out the averager's res_xhigh_po resistor, which ngspice makes almost silent. By hand it adds about 0.7 nA over 10 kHz to 10 MHz.
-- With 200 uA of DC light the model's sensitivity is 19.3 uA peak-to-peak at tt and 28.0 uA at ff_cold, because the equalizer boosts the DC light's shot noise as it boosts the TIA's own. The nominal 20 uA signal then keeps a bit error ratio of 1e-6 only at tt, ss_cold and ss_hot. The link bench's runs with DC light carry no noise and do not show it.
-- The servo sink's white-noise estimate is about half the simulated figure, because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
+- With 200 uA of DC light the model's sensitivity is 19.3 uA peak-to-peak at tt and 28.0 uA at ff_cold (model bench, CI run of commit 571af5d), because the equalizer boosts the DC light's shot noise as it boosts the TIA's own. The nominal 20 uA signal then keeps a bit error ratio of 1e-6 only at tt, ss_cold and ss_hot. The link bench's runs with DC light carry no noise and do not show it.
+- The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit 571af5d), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
 - The noise over 10 kHz to 10 MHz misses the stretch row of 60 nA, and the model's sensitivity misses the stretch row of 3 uA, because the slicer also sees the CTLE's boosted noise above 10 MHz. Neither gates sign-off.
 - rx_bias, rx_ref, rx_dcr and rx_inj are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
 - Extraction is of capacitance only.
 - At one crossing outside the four corners, a project row misses: at ss, -20 C, 1.62 V with low passives the CTLE's dark current is 5.1% low (limit 4%). It is in `doc/crossings.md` and on the pending list.
-- The offset bench's figure without mismatch moves by up to 0.35 uA with the speed of its ramp, for a reason not found yet, so read the systematic offset as good to about that.
+- The offset bench's figure without mismatch moves by up to 0.35 uA with the speed of its ramp (`signoff sim` runs at ss_cold, extracted, design of commit 571af5d), for a reason not found yet, so read the systematic offset as good to about that.
 - err_count[7] is set by any odd number of errors as well as by a stuck DOUT. Read a part as good only from pass.
 - SETTLE_BITS must be at least the receiver's latency plus 7 (the receiver's latency is 1 bit), or stale bits enter the first checks after a restart.

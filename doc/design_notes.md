@@ -125,24 +125,24 @@ Each was met while drawing the three blocks with Magic's device generators.
 
 ## rx_dcr
 
-These cases were met in scratch decks and in `signoff sim` runs of the dcr_loop, tia_loop and recovery benches at one corner each, on the schematic.
+These cases were met in scratch decks, which simulate every block from its schematic, and in `signoff sim` runs and CI runs, which simulate rx_tia, rx_ctle and rx_slicer from their extracted layouts. Each figure names its run.
 
 ### Set-point off by a quarter
-The set-point source was first sized by its ratio to the TIA's sources for 3 uA (1.5/1 um), but in the quarter-scale replica it carried 3.87 uA at tt, which put the set-point at 15.5 uA of mean photocurrent. It was resized by simulation to 1.26/1 um, 3.25 uA at tt, so the servo started near 13 uA. That source was later split in two (next case).
+The set-point source was first sized by its ratio to the TIA's sources for 3 uA (1.5/1 um), but in the quarter-scale replica it carried 3.87 uA at tt (scratch operating point, schematic), which put the set-point at 15.5 uA of mean photocurrent. It was resized by simulation to 1.26/1 um, 3.25 uA at tt, so the servo started near 13 uA. That source was later split in two (next case).
 
 ### Eye shut under DC light at 85 C
-With the set-point current taken from VBT alone, the link with 200 uA of DC light gave an eye of 56 mV at ss_hot, and 32 and 26 mV at ff, 85 C, 1.62 V with low and with high passives (link bench, extracted, `make crossings`), against 160, 90 and 110 mV without it. VBT's current rises by about a quarter from -20 to 85 C, so the set-point moved from 10.3 uA at ss_cold to 13.2 uA at ss_hot and 17.6 uA at ff, 85 C with low passives (scratch operating points, schematic). At 85 C the TIA has the least range, and a mean that far above the nominal pushes the ones into its floor. Part of the set-point current now comes from an NMOS gate voltage over a res_high_po resistor, which falls with temperature. The set-point then lies 17 to 107 mV of TIA_OUT below the nominal mean over the four corners and six crossings, where it was 10 to 142 mV, and the sink still takes under 0.1 uA at the nominal light. The eye with DC light is 135 mV at ss_hot and 60 mV at ff, 85 C, 1.62 V with high passives (link bench, extracted).
+With the set-point current taken from VBT alone, the link with 200 uA of DC light gave an eye of 56 mV at ss_hot (`signoff sim` of the link bench, extracted, on commit 95882ca), and 32 and 26 mV at ff, 85 C, 1.62 V with low and with high passives (`make crossings`, extracted, same commit), against 160, 90 and 110 mV without it. VBT's current rises by about a quarter from -20 to 85 C, so the set-point moved from 10.3 uA at ss_cold to 13.2 uA at ss_hot and 17.6 uA at ff, 85 C with low passives (scratch operating points, schematic). At 85 C the TIA has the least range, and a mean that far above the nominal pushes the ones into its floor. Part of the set-point current now comes from an NMOS gate voltage over a res_high_po resistor, which falls with temperature. The set-point then lies 17 to 107 mV of TIA_OUT below the nominal mean over the four corners and six crossings, where it was 10 to 142 mV, and the sink still takes under 0.1 uA at the nominal light. The eye with DC light is 135 mV at ss_hot (link bench, extracted, CI run of commit 571af5d), and 59 and 60 mV at ff, 85 C, 1.62 V with low and high passives (`make crossings`, extracted, same commit).
 
 ### Loop crossover 7 kHz at ff_cold
-With the small path's tail at an eightieth of the large path's reference, the loop crossed over at 7 kHz at ff_cold with 200 uA of light, over the 5 kHz of the dcr_crossover row and close to the averager's corner. The tail is now a hundred-sixtieth, which gives 2.2 to 4.2 kHz over the four corners with at least 71 deg of phase margin (dcr_loop bench).
+With the small path's tail at an eightieth of the large path's reference, the loop crossed over at 7 kHz at ff_cold with 200 uA of light (scratch loop-gain deck, schematic), over the 5 kHz of the dcr_crossover row and close to the averager's corner. The tail is now a hundred-sixtieth, which gives 1.8 to 4.2 kHz over the four corners and both light levels with at least 71 deg of phase margin (dcr_loop bench, extracted, CI run of commit 571af5d).
 
 ### Bench edges rounded at milliseconds
-The first recovery run counted 7 errors in 48 bits after each step with an eye of -140 mV, although REF had settled. The bench's PWL drive and clock wrote times with five digits, which at 3 ms is a resolution of 0.1 us, so the data and the clock lost their phase. Times are now written with ten digits, and a unit test checks an edge 2 ns into a 3 ms run.
+The first recovery run (`signoff sim` at tt, extracted) counted 7 errors in 48 bits after each step with an eye of -140 mV, although REF had settled. The bench's PWL drive and clock wrote times with five digits, which at 3 ms is a resolution of 0.1 us, so the data and the clock lost their phase. Times are now written with ten digits, and a unit test checks an edge 2 ns into a 3 ms run.
 
 ## Offset bench
 
 ### Systematic offset read from too fast a ramp
-After rx_dcr and the photodiode's junction joined the chain, the CI run gave a systematic offset of 0.65 uA at ff_cold, over the 0.5 uA of offset_systematic, where it had read 0.44 uA. Neither part moves the DC trip point. Runs at ff_cold (`signoff sim`, extracted, no mismatch) read 0.65 uA with the 6 uA/us ramp, 0.13 uA at 3 uA/us, 0.25 uA at 1.5 uA/us, and 0.25 uA at 1.5 uA/us over a third of the swing, and the figure without rx_dcr moved by as much between ramps. The ramp is now 3 uA/us, which doubles the bench's time. At tt, ss_cold and ss_hot the slower ramp read -0.004, 0.31 and 0.10 uA, against 0.17, -0.04 and -0.06 uA before, so the figure still moves by up to 0.35 uA with the ramp. Its cause is not found yet, and it is on the pending list.
+After rx_dcr and the photodiode's junction joined the chain, the CI run of commit f97f67d gave a systematic offset of 0.65 uA at ff_cold (extracted), over the 0.5 uA of offset_systematic, where the CI run of commit e409e11 had read 0.44 uA. Neither part moves the DC trip point. Runs at ff_cold (`signoff sim`, extracted, no mismatch) read 0.65 uA with the 6 uA/us ramp, 0.13 uA at 3 uA/us, 0.25 uA at 1.5 uA/us, and 0.25 uA at 1.5 uA/us over a third of the swing, and the figure without rx_dcr moved by as much between ramps. The ramp is now 3 uA/us, which doubles the bench's time. At tt, ss_cold and ss_hot the slower ramp read -0.004, 0.31 and 0.10 uA, against 0.17, -0.04 and -0.06 uA before, so the figure still moves by up to 0.35 uA with the ramp. Its cause is not found yet, and it is on the pending list.
 
 ## Model
 
@@ -161,10 +161,10 @@ The row on the model's zero was first set at the plan's budget of 5%. It held at
 In the CI run of commit 730012c (extracted), the model's noise over 10 kHz to 10 MHz (65.7 nA at tt) matches the noise bench (65.3 nA), but the slicer sees its input to about 1 GHz. Of the 3.88 mV rms at the slicer input from 10 kHz to 1 GHz, 3.85 mV lies above 10 MHz, where the CTLE still boosts the TIA's input noise up to its 36 MHz pole pair. The sensitivity at Q = 4.753 is 5.3 uA at tt, over the 3 uA of the stretch row. A low pass between the CTLE and the slicer would cut that noise at the cost of the eq_bandwidth margin at ss_hot. The model, refitted to the block runs of the CI run of commit 730012c, predicts that one real pole at 30 MHz there gives 2.70 uA at tt (3.47 uA at ff_cold) and leaves 12.1 MHz of equalized bandwidth at ss_hot. The pole would have to follow the CTLE's outputs, where ctle_peaking is measured, and the trim and link benches would then measure at the slicer's inputs. It is not built.
 
 ### Shot noise left out of the sensitivity
-The sensitivity first counted only the noise of `.noise`, in which the bench's photocurrent sources are silent. With 200 uA of DC light the photocurrent's shot noise (8.2 pA/rtHz) reaches the input as 1772 nA against 988 nA of circuit noise, because the CTLE boosts a white input current up to its pole pair as it boosts the TIA's own noise. The sensitivity now solves i = 2 Q sqrt(n^2 + g (i / 2 + I_dc)), where g is the noise power that 1 A of mean photocurrent adds at the input, so the signal's own shot noise is counted at the sensitivity's mean. At tt this moved the sensitivity from 5.35 to 5.72 uA, and with 200 uA of DC light it is 19.3 uA (model bench at tt, extracted front end).
+The sensitivity first counted only the noise of `.noise`, in which the bench's photocurrent sources are silent. With 200 uA of DC light the photocurrent's shot noise (8.2 pA/rtHz) reaches the input as 1772 nA against 988 nA of circuit noise, because the CTLE boosts a white input current up to its pole pair as it boosts the TIA's own noise. The sensitivity now solves i = 2 Q sqrt(n^2 + g (i / 2 + I_dc)), where g is the noise power that 1 A of mean photocurrent adds at the input, so the signal's own shot noise is counted at the sensitivity's mean. At tt this moved the sensitivity from 5.35 uA (CI run of commit e409e11) to 5.72 uA, and with 200 uA of DC light it is 19.3 uA (model bench at tt, extracted front end, CI run of commit 571af5d).
 
 ### Sink noise twice the white estimate
-The sink's noise from its operating point, 4kT (gamma gm + g^2 Rs) / (1 + g Rs)^2 with gamma = 2/3 and g = gm + gmbs, gives 9.0 nA over 10 kHz to 10 MHz at tt, against 18.4 nA from the difference of the TIA's input noise with and without DC light. A scratch `.noise` run that listed the sink's parts gave about 14 nA of flicker noise, 7.6 nA of channel noise (the white form gives 4.5 nA) and 7.6 nA from the source resistor (7.8 nA by the form). The model's sensitivity therefore takes the sink's noise from the TIA run with DC light, and the bench prints the white estimate beside it as a check.
+The sink's noise from its operating point, 4kT (gamma gm + g^2 Rs) / (1 + g Rs)^2 with gamma = 2/3 and g = gm + gmbs, gives 9.0 nA over 10 kHz to 10 MHz at tt, against 18.4 nA from the difference of the TIA's input noise with and without DC light (model bench, extracted, CI run of commit 571af5d). A scratch `.noise` run on the same netlists that listed the sink's parts gave about 14 nA of flicker noise, 7.6 nA of channel noise (the white form gives 4.5 nA) and 7.6 nA from the source resistor (7.8 nA by the form). The model's sensitivity therefore takes the sink's noise from the TIA run with DC light, and the bench prints the white estimate beside it as a check.
 
 ## rx_bist
 
