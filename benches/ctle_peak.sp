@@ -3,6 +3,7 @@ CTLE peaking over the trim codes
 .include ../cells/rx_tia.sp
 .include ../cells/rx_ref.sp
 .include ../cells/rx_ctle.sp
+.include ../cells/rx_lpf.sp
 .include ../cells/rx_slicer.sp
 .param vdd=1.8
 
@@ -35,11 +36,12 @@ xbuftrim1 TRIM1_IN 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
 xbuftrim2 TRIM2_IN 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbuftest TEST_IN 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
 
-* equalizer through its supply probe, loaded by the slicer in reset and the top level's wire estimates
+* equalizer through its supply probe, loaded by the low pass, the slicer in reset and the top level's wire estimates
 vctle VDD CTLE_VDD dc 0
 xctle CTLE_VDD 0 INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
-xslicer VDD 0 OUTP OUTN CLK DOUT DOUTB rx_slicer
+xlpf VDD 0 OUTP OUTN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
+xslicer VDD 0 SLP SLN CLK DOUT DOUTB rx_slicer
 cwirep OUTP 0 15f $ top-level estimate of EQP
 cwiren OUTN 0 15f $ top-level estimate of EQN
 xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2

@@ -17,15 +17,18 @@ STEP_AT = 20e-9
 STEP_CHECK = (1.0e-6, 1.5e-6)
 SCAN_STEP = 0.5e-9
 AMBIENT = 200e-6
+
+# The weakest light is the model's sensitivity, at most 4 uA pp at every corner, with a margin of 1.5.
+LOW_LIGHT = 6e-6
 SUPPLY = {"supply": (["i(vip)"], "-i(vip)")}
 
 
-def prbs_run(setting, name, code, offset, sent, first, ambient="dc 0"):
+def prbs_run(setting, name, code, offset, sent, first, ambient="dc 0", light=1.0):
     """PRBS7 through the receiver with the clock at offset into each bit: errors, decisions not held through reset,
     latency, eye and mean power."""
     vdd = setting.vdd
     stop = START + (SENT + 1) * chain.BIT_TIME + offset
-    table = chain.transient(setting, name, f"link {name}", chain.prbs_drive(sent, START),
+    table = chain.transient(setting, name, f"link {name}", chain.prbs_drive(sent, START, light=light),
                             chain.clock_source(START + offset, vdd), code, stop, ambient, SUPPLY)
     result = chain.score(table, vdd, START, sent, first, MOST_LAG)
     result["power"] = measure.mean_power(table["time"], table["supply"], vdd, START, START + SENT * chain.BIT_TIME)
@@ -68,6 +71,12 @@ def main():
     print(f"link: with DC light, {ambient['errors']} errors in {COMPARED} bits, {ambient['hold_errors']} decisions not "
           f"held through reset, eye {ambient['eye'] * 1e3:.1f} mV", flush=True)
 
+    low = LOW_LIGHT / chain.PEAK_CURRENT
+    print(f"link: PRBS7 at {LOW_LIGHT * 1e6:g} uA peak-to-peak, the weakest light", flush=True)
+    weakest = prbs_run(setting, "weakest", code, offset, sent, first, light=low)
+    print(f"link: at the weakest light, {weakest['errors']} errors in {COMPARED} bits, {weakest['hold_errors']} "
+          f"decisions not held through reset, eye {weakest['eye'] * 1e3:.1f} mV", flush=True)
+
     print(f"code = {code}")
     print(f"eye_mv = {nominal['eye'] * 1e3:.3f}")
     print(f"errors = {nominal['errors'] + step_errors + nominal['hold_errors']}")
@@ -78,6 +87,9 @@ def main():
     print(f"ambient_eye_mv = {ambient['eye'] * 1e3:.3f}")
     print(f"ambient_errors = {ambient['errors'] + ambient['hold_errors']}")
     print(f"ambient_bits = {COMPARED}")
+    print(f"weakest_eye_mv = {weakest['eye'] * 1e3:.3f}")
+    print(f"weakest_errors = {weakest['errors'] + weakest['hold_errors']}")
+    print(f"weakest_bits = {COMPARED}")
 
 
 if __name__ == "__main__":

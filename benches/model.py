@@ -61,7 +61,8 @@ def tia_run(setting, ambient="dc 0", name="tia"):
 
 
 def ctle_circuit(levels):
-    """The CTLE from ideal sources at the TIA's and averager's levels, loaded by the slicer and the wires."""
+    """The CTLE from ideal sources at the TIA's and averager's levels, loaded by the low pass, the slicer and the
+    wires."""
     wires = chain.wire_loads()
     lines = ["* supplies", "vip vdd_ip 0 {vdd}", "vbench vdd_b 0 {vdd}", "",
              "* bias", "xbias vdd_ip 0 vbp vbt rx_bias", "",
@@ -71,7 +72,8 @@ def ctle_circuit(levels):
              "* static pins through kit cells"]
     lines += chain.kit_pins((("trim0", "trim_b0"), ("trim1", "trim_b1"), ("trim2", "trim_b2"), ("test_en", 0)), "dc 0")
     lines += ["", "xctle vdd_ip 0 inp inn eqp eqn vbp trim0 trim1 trim2 test_en rx_ctle",
-              "xslicer vdd_ip 0 eqp eqn clk dout doutb rx_slicer",
+              "xlpf vdd_ip 0 eqp eqn slp sln trim0 trim1 trim2 rx_lpf",
+              "xslicer vdd_ip 0 slp sln clk dout doutb rx_slicer",
               "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2", "",
               "* top-level wire estimates"]
     lines += [f"cw{net.lower()} {net.lower()} 0 {wires[net]:.4e}" for net in ("EQP", "EQN", "VBP", "VBT")]
@@ -79,28 +81,32 @@ def ctle_circuit(levels):
 
 
 def ctle_run(setting, levels):
-    """The CTLE's response and output noise at each trim code."""
+    """The CTLE's and the low pass's responses, and the output noise of both at the slicer input, at each trim code."""
     body = [ctle_circuit(levels), ".param trim_b0=0 trim_b1=0 trim_b2=0",
             ".control", "set wr_vecnames", "set wr_singlescale"]
     for code in chain.CODES:
         body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(chain.bits_of(code))]
         body += ["reset", f"ac {SWEEP}",
                  "let ctle_re = real(v(eqp) - v(eqn))", "let ctle_im = imag(v(eqp) - v(eqn))",
-                 f"wrdata ctle_ac{code}.txt ctle_re ctle_im",
-                 f"noise v(eqp, eqn) vinn {SWEEP}",
+                 "let lowpass = (v(slp) - v(sln)) / (v(eqp) - v(eqn))",
+                 "let pass_re = real(lowpass)", "let pass_im = imag(lowpass)",
+                 f"wrdata ctle_ac{code}.txt ctle_re ctle_im pass_re pass_im",
+                 f"noise v(slp, sln) vinn {SWEEP}",
                  "setplot noise1", "let ctle_output = onoise_spectrum", f"wrdata ctle_noise{code}.txt ctle_output",
                  "destroy all"]
     body += [".endc"]
-    ngspice.run(setting, "ctle_block", setting.deck("CTLE block over the trim codes", "\n".join(body)))
-    responses, densities = {}, {}
+    ngspice.run(setting, "ctle_block", setting.deck("CTLE and low pass over the trim codes", "\n".join(body)))
+    responses, passes, densities = {}, {}, {}
     for code in chain.CODES:
         response = ngspice.read_table(setting.folder / f"ctle_ac{code}.txt")
         density = ngspice.read_table(setting.folder / f"ctle_noise{code}.txt")
         if "frequency" not in response or "frequency" not in density or "ctle_output" not in density:
             raise ngspice.SimulationError(f"model: a CTLE table of code {code} lacks a column")
-        responses[code] = (np.array(response["frequency"]), ngspice.complex_column(response, "ctle"))
+        freq = np.array(response["frequency"])
+        responses[code] = (freq, ngspice.complex_column(response, "ctle"))
+        passes[code] = (freq, ngspice.complex_column(response, "pass"))
         densities[code] = (np.array(density["frequency"]), np.array(density["ctle_output"]))
-    return responses, densities
+    return responses, passes, densities
 
 
 def main():
@@ -116,10 +122,10 @@ def main():
     ambient_levels, _, _, _, ambient_freq, ambient_noise = tia_run(setting, f"dc {AMBIENT:g}", "tia_ambient")
     print(f"model: CTLE block at TIA_OUT {levels['tia_level_v']:.3f} V, REF {levels['ref_level_v']:.3f} V, eight codes",
           flush=True)
-    ctle_responses, ctle_noise = ctle_run(setting, levels)
+    ctle_responses, pass_responses, ctle_noise = ctle_run(setting, levels)
 
     # fit the model's parameters
-    blocks, misses = fit.fit_blocks(chain.LED_POLE, freq, tia_out, ref, ctle_responses)
+    blocks, misses = fit.fit_blocks(chain.LED_POLE, freq, tia_out, ref, ctle_responses, pass_responses)
     tia = blocks.tia
     print(f"model: TIA {tia.transimpedance / 1e3:.2f} kOhm, f0 {tia.natural / 1e6:.1f} MHz, Q {tia.quality:.3f}, "
           f"pole {tia.pole / 1e6:.0f} MHz, zero {tia.zero / 1e6:.0f} MHz (fit within {misses['tia']:.2f} dB)", flush=True)
@@ -128,7 +134,11 @@ def main():
     for code, stage in blocks.ctle.items():
         print(f"model: code {code} A0 {stage.gain:.3f}, zero {stage.zero / 1e3:.0f} kHz, pair {stage.natural / 1e6:.2f} MHz "
               f"with Q {stage.quality:.3f}, p3 {stage.third_pole / 1e6:.0f} MHz, P {20 * math.log10(stage.peaking):.1f} dB "
-              f"(fit within {misses[code]:.2f} dB)", flush=True)
+              f"(fit within {misses[code]:.2f} dB), low pass {blocks.low_pass[code] / 1e6:.2f} MHz "
+              f"(fit within {misses[('low_pass', code)]:.2f} dB)", flush=True)
+    rising = fit.rising_steps(blocks.low_pass, chain.CODES)
+    if rising:
+        print(f"model: the low pass's pole rises from code to code at {rising} step(s)", flush=True)
 
     # pick the code by the model
     grid, _ = chain.ac_sweep()
@@ -207,6 +217,9 @@ def main():
     per_mv_slicer = offsets.input_offset(0.0, 1e-3, stage.gain, tia.transimpedance)
 
     print(f"code = {code}")
+    print(f"low_pass_mhz = {blocks.low_pass[code] / 1e6:.4f}")
+    print(f"low_pass_rises = {rising}")
+    print(f"slicer_rms_mv = {wide * 1e3:.4f}")
     print(f"bw_mhz = {predicted / 1e6:.4f}")
     print(f"chain_bw_mhz = {simulated / 1e6:.4f}")
     print(f"bw_err_pct = {abs(error):.4f}")

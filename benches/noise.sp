@@ -13,9 +13,9 @@ vclk clk_in 0 0
 
 .control
 ac lin 1 1meg 1meg
-let passband_kohm = mag(v(xdut.eqp) - v(xdut.eqn)) / 20u / 1000
+let passband_kohm = mag(v(xdut.slp) - v(xdut.sln)) / 20u / 1000
 print passband_kohm
-noise v(xdut.eqp, xdut.eqn) vled dec 20 10k 10meg 1
+noise v(xdut.slp, xdut.sln) vled dec 20 10k 10meg 1
 setplot noise2
 let out_rms_uv = 1e6 * onoise_total
 print out_rms_uv

@@ -5,6 +5,7 @@ TIA loop gain with its real loads
 .include ../cells/rx_dcr.sp
 .include ../cells/rx_inj.sp
 .include ../cells/rx_ctle.sp
+.include ../cells/rx_lpf.sp
 .include ../cells/rx_slicer.sp
 .param vdd=1.8
 
@@ -40,7 +41,8 @@ xbuftrim2 0 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
 vctle VDD CTLE_VDD dc 0
 xctle CTLE_VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
-xslicer VDD 0 EQP EQN CLK DOUT DOUTB rx_slicer
+xlpf VDD 0 EQP EQN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
+xslicer VDD 0 SLP SLN CLK DOUT DOUTB rx_slicer
 xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2
 
 * AC drive of IN and OUT, open at DC so the loop sets its own operating point

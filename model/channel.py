@@ -47,13 +47,15 @@ class Blocks:
     """Every block's parameters at one corner; ctle maps each trim code to its Ctle.
 
     ref_coupling is the share of TIA_OUT that reaches REF above the averager pole, through
-    the CTLE's input capacitance."""
+    the CTLE's input capacitance. low_pass maps each trim code to the pole in Hz of the RC low
+    pass between the CTLE and the slicer, or is None for a chain without it."""
 
     led_pole: float
     tia: Tia
     ref_pole: float
     ref_coupling: float
     ctle: dict
+    low_pass: dict = None
 
 
 def pole(freq, corner):
@@ -87,14 +89,23 @@ def threshold_path(freq, ref_pole, coupling=0.0):
     return (1 - coupling) * (1j * freq / ref_pole) * pole(freq, ref_pole)
 
 
+def low_pass(freq, blocks, code):
+    """The RC low pass before the slicer at a trim code: 1 / (1 + s / wl), or 1 where the chain has none."""
+    if blocks.low_pass is None:
+        return np.ones(np.shape(freq), dtype=complex)
+    if code not in blocks.low_pass:
+        raise KeyError(f"no low-pass pole for trim code {code}")
+    return pole(freq, blocks.low_pass[code])
+
+
 def equalized(freq, blocks, code):
-    """Slicer input over peak photocurrent, in ohms: LED, TIA, threshold and CTLE in cascade."""
-    if code not in blocks.ctle:
-        raise KeyError(f"no CTLE parameters for trim code {code}")
-    return (pole(freq, blocks.led_pole) * tia(freq, blocks.tia) * threshold_path(freq, blocks.ref_pole, blocks.ref_coupling)
-            * ctle(freq, blocks.ctle[code]))
+    """Slicer input over peak photocurrent, in ohms: LED, TIA, threshold, CTLE and low pass in cascade."""
+    return pole(freq, blocks.led_pole) * front_end(freq, blocks, code)
 
 
 def front_end(freq, blocks, code):
     """Slicer input over photocurrent at the photodiode, in ohms, without the LED."""
-    return tia(freq, blocks.tia) * threshold_path(freq, blocks.ref_pole, blocks.ref_coupling) * ctle(freq, blocks.ctle[code])
+    if code not in blocks.ctle:
+        raise KeyError(f"no CTLE parameters for trim code {code}")
+    return (tia(freq, blocks.tia) * threshold_path(freq, blocks.ref_pole, blocks.ref_coupling) * ctle(freq, blocks.ctle[code])
+            * low_pass(freq, blocks, code))

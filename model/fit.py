@@ -15,6 +15,10 @@ MOST_RESIDUAL_DB = 0.5
 TIA_BAND = (10e3, 200e6)
 THRESHOLD_BAND = (1e3, 100e6)
 CTLE_BAND = (10e3, 100e6)
+LOW_PASS_BAND = (100e3, 100e6)
+
+# the low pass is a series resistor into gates, so its passband gain is 1
+LOW_PASS_GAIN_MISS = 0.01
 
 
 class FitError(ValueError):
@@ -110,13 +114,44 @@ def fit_ctle(freq, data, low, high):
     return channel.Ctle(*(float(value) for value in values)), worst
 
 
-def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses):
+def fit_low_pass(freq, data, low, high):
+    """One real pole: returns (pole in Hz, worst residual in dB)."""
+    freq, data = _response(freq, data, low, high, "low-pass fit")
+    corner = corner_of(freq, np.abs(data), np.abs(data[0]) / math.sqrt(2))
+
+    # A bypassed low pass keeps its corner above the band, so start the fit there
+    if corner is None:
+        corner = 10 * freq[-1]
+    (gain, corner), worst = _fit(freq, data, lambda f, p: p[0] * channel.pole(f, p[1]), [abs(data[0]), corner],
+                                 "low-pass fit")
+    if abs(gain - 1) > LOW_PASS_GAIN_MISS:
+        raise FitError(f"low-pass fit: the passband gain is {gain:.3f}, not 1")
+    return float(corner), worst
+
+
+def rising_steps(poles, codes):
+    """Steps from one code to the next at which a pole does not fall, as each added capacitance must make it."""
+    codes = list(codes)
+    if sorted(poles) != codes:
+        raise FitError(f"low-pass poles for codes {sorted(poles)}, not {codes}")
+    if not all(math.isfinite(poles[code]) and poles[code] > 0 for code in codes):
+        raise FitError("a low-pass pole is not a positive number")
+    return sum(poles[high] >= poles[low] for low, high in zip(codes, codes[1:]))
+
+
+def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses, low_pass_responses=None):
     """Every block's parameters from the block runs: TIA_OUT and REF over a small-signal photocurrent on one sweep,
-    and {code: (freq, CTLE response)}. Returns (Blocks, {"tia", "threshold" or code: worst residual in dB})."""
+    {code: (freq, CTLE response)}, and {code: (freq, slicer input over CTLE output)} where the chain has a low pass.
+    Returns (Blocks, {"tia", "threshold", code or ("low_pass", code): worst residual in dB})."""
     tia, tia_miss = fit_tia(freq, tia_out, *TIA_BAND)
     ref_pole, coupling, threshold_miss = fit_threshold(freq, tia_out, ref, *THRESHOLD_BAND)
     misses = {"tia": tia_miss, "threshold": threshold_miss}
     stages = {}
     for code, (ctle_freq, response) in ctle_responses.items():
         stages[code], misses[code] = fit_ctle(ctle_freq, response, *CTLE_BAND)
-    return channel.Blocks(led_pole, tia, ref_pole, coupling, stages), misses
+    poles = None
+    if low_pass_responses is not None:
+        poles = {}
+        for code, (pass_freq, response) in low_pass_responses.items():
+            poles[code], misses[("low_pass", code)] = fit_low_pass(pass_freq, response, *LOW_PASS_BAND)
+    return channel.Blocks(led_pole, tia, ref_pole, coupling, stages, poles), misses

@@ -93,12 +93,12 @@ def response(setting, codes=CODES):
 
     Returns {code: (freq, mag)} and {code: slicer input at the mean light in V}."""
     body = [circuit("dc 0.5 ac 1", "dc 0", code=None), ".param trim_b0=0 trim_b1=0 trim_b2=0", ".control",
-            "set wr_vecnames", "set wr_singlescale", "save v(xdut.eqp) v(xdut.eqn)"]
+            "set wr_vecnames", "set wr_singlescale", "save v(xdut.slp) v(xdut.sln)"]
     for code in codes:
         body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(bits_of(code))]
-        body += ["reset", "op", "let equalized_dc = v(xdut.eqp) - v(xdut.eqn)",
+        body += ["reset", "op", "let equalized_dc = v(xdut.slp) - v(xdut.sln)",
                  f'echo "equalized_dc_code{code} = $&equalized_dc"', f"ac {ac_sweep()[1]}",
-                 f"let h = (v(xdut.eqp) - v(xdut.eqn)) / {PEAK_CURRENT:.6e}",
+                 f"let h = (v(xdut.slp) - v(xdut.sln)) / {PEAK_CURRENT:.6e}",
                  "let magnitude = mag(h)", f"wrdata ac{code}.txt magnitude", "destroy all"]
     body += [".endc"]
     log = ngspice.run(setting, "trim_ac", setting.deck("chain AC over the trim codes", "\n".join(body)))
@@ -132,22 +132,26 @@ def search(setting):
     return measure.pick_code(measured), figures, levels
 
 
-def prbs_drive(bits, start, edge=2e-9):
-    """A PWL LED drive: the mean until start, then one level a bit, with real edges."""
-    points = [(0.0, 0.5), (start, 0.5)]
-    level = 0.5
+def prbs_drive(bits, start, edge=2e-9, light=1.0):
+    """A PWL LED drive: the mean until start, then one level a bit, with real edges.
+
+    light scales the whole drive, so 0.3 sends 30% of the nominal photocurrent, fully modulated."""
+    if not 0 < light <= 1:
+        raise ValueError(f"light {light} is not above 0 and at most 1")
+    points = [(0.0, 0.5 * light), (start, 0.5 * light)]
+    level = 0.5 * light
     for n, bit in enumerate(bits):
         when = start + n * BIT_TIME
-        if bit != level:
-            points += [(when, level), (when + edge, bit)]
-            level = bit
+        if bit * light != level:
+            points += [(when, level), (when + edge, bit * light)]
+            level = bit * light
     points.append((start + len(bits) * BIT_TIME, level))
     return "pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")"
 
 
 # saved vectors and the signals made of them, for a transient of the whole receiver
 SIGNALS = {"clk": (["v(clk)"], "v(clk)"), "dout": (["v(dout)"], "v(dout)"),
-           "difference": (["v(xdut.eqp)", "v(xdut.eqn)"], "v(xdut.eqp) - v(xdut.eqn)"),
+           "difference": (["v(xdut.slp)", "v(xdut.sln)"], "v(xdut.slp) - v(xdut.sln)"),
            "ref": (["v(xdut.ref)"], "v(xdut.ref)"), "tia_out": (["v(xdut.tia_out)"], "v(xdut.tia_out)")}
 REF_START_LIMIT = 5e-3
 
@@ -179,7 +183,7 @@ def score(table, vdd, start, sent, first, most_lag):
     """A clocked PRBS record against the pattern sent from start: errors, decisions not held through reset,
     latency in bits and eye height at the slicer input.
 
-    table holds time, clk, dout and difference (EQP - EQN). Every bit slot must hold exactly one decision."""
+    table holds time, clk, dout and difference (SLP - SLN, the slicer input). Every bit slot must hold exactly one decision."""
     instants, received = measure.decisions(table["time"], table["clk"], table["dout"], vdd, start)
     slots = np.floor((instants - start) / BIT_TIME).astype(int)
     count = len(sent)

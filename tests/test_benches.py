@@ -65,6 +65,17 @@ def test_prbs_drive_levels_and_edges():
 
 
 
+def test_prbs_drive_scaled_light():
+    numbers = [float(word) for word in chain.prbs_drive([1, 0], 100e-9, light=0.3)[4:-1].split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    assert points[0] == (0.0, 0.15)
+    assert (102e-9, 0.3) in points and (152e-9, 0.0) in points
+    assert max(level for _, level in points) == pytest.approx(0.3)
+    for light in (0.0, -0.3, 1.5):
+        with pytest.raises(ValueError):
+            chain.prbs_drive([1, 0], 100e-9, light=light)
+
+
 def test_drive_and_clock_keep_edges_late_in_a_run():
     start = 3.02e-3
     numbers = [float(word) for word in chain.prbs_drive([1, 0], start)[4:-1].split()]

@@ -276,3 +276,52 @@ def test_excess_in_both_orders():
         noise.excess(3e-9, 5e-9)
     with pytest.raises(noise.NoiseError, match="finite"):
         noise.excess(math.nan, 3e-9)
+
+
+# low pass before the slicer
+
+def test_low_pass_fit_recovers_pole():
+    data = channel.pole(FREQ, 20e6)
+    corner, worst = fit.fit_low_pass(FREQ, data, *fit.LOW_PASS_BAND)
+    assert corner == pytest.approx(20e6, rel=1e-3)
+    assert worst < 0.01
+
+
+def test_low_pass_fit_above_band():
+    corner, _ = fit.fit_low_pass(FREQ, channel.pole(FREQ, 600e6), *fit.LOW_PASS_BAND)
+    assert corner == pytest.approx(600e6, rel=0.02)
+
+
+def test_low_pass_fit_rejects_gain_and_garbage():
+    with pytest.raises(fit.FitError):
+        fit.fit_low_pass(FREQ, 0.5 * channel.pole(FREQ, 20e6), *fit.LOW_PASS_BAND)
+    garbled = channel.pole(FREQ, 20e6)
+    garbled[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_low_pass(FREQ, garbled, *fit.LOW_PASS_BAND)
+    with pytest.raises(fit.FitError):
+        fit.fit_low_pass(FREQ[:-1], channel.pole(FREQ, 20e6), *fit.LOW_PASS_BAND)
+
+
+def test_low_pass_in_chain():
+    stages = {0: ctle_at(500e3, natural=1e12, quality=0.5, third=1e15)}
+    plain = channel.Blocks(500e3, FLAT_TIA, 1.0, 0.0, stages)
+    filtered = channel.Blocks(500e3, FLAT_TIA, 1.0, 0.0, stages, {0: 12e6})
+    assert measure.bandwidth(FREQ, np.abs(channel.equalized(FREQ, filtered, 0))) == pytest.approx(12e6, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(FREQ, np.abs(channel.equalized(FREQ, plain, 0)))
+    with pytest.raises(KeyError):
+        channel.equalized(FREQ, channel.Blocks(500e3, FLAT_TIA, 1.0, 0.0, stages, {1: 12e6}), 0)
+
+
+def test_rising_steps():
+    falling = {code: 40e6 / (1 + 0.4 * code) for code in range(8)}
+    assert fit.rising_steps(falling, range(8)) == 0
+    swapped = dict(falling)
+    swapped[1], swapped[2] = falling[2], falling[1]
+    assert fit.rising_steps(swapped, range(8)) == 1
+    assert fit.rising_steps(dict(zip(range(8), sorted(falling.values()))), range(8)) == 7
+    with pytest.raises(fit.FitError):
+        fit.rising_steps({code: falling[code] for code in range(7)}, range(8))
+    with pytest.raises(fit.FitError):
+        fit.rising_steps({**falling, 3: math.nan}, range(8))
