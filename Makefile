@@ -35,12 +35,15 @@ pending:
 
 test: unit signoff
 
-# datasheet plots: equalized response, model against transistors, the eye at tt and ff_cold, the DC light recovery, and the layouts
+# datasheet plots: equalized response, model against transistors, noise at the slicer, the eye at tt and ff_cold, the DC light recovery, and the layouts
 plots: deps layout
 	signoff sim signoff/sorlux_rx.toml trim --corner tt
 	$(PYTHON) scripts/plot_response.py build/signoff/sorlux_rx.sim.trim/spec/trim/tt doc/equalized_response.png
+	signoff sim signoff/sorlux_rx.toml model --corner ff_cold
+	rm -rf build/plots/model_ff_cold && mkdir -p build/plots && cp -r build/signoff/sorlux_rx.sim.model/spec/model/ff_cold build/plots/model_ff_cold
 	signoff sim signoff/sorlux_rx.toml model --corner tt
 	$(PYTHON) scripts/plot_model.py build/signoff/sorlux_rx.sim.model/spec/model/tt doc/model_response.png "tt, extracted front end (model bench)"
+	$(PYTHON) scripts/plot_noise.py doc/slicer_noise.png tt build/signoff/sorlux_rx.sim.model/spec/model/tt ff_cold build/plots/model_ff_cold
 	mkdir -p build/plots
 	signoff sim signoff/sorlux_rx.toml link --corner ff_cold
 	rm -rf build/plots/link_ff_cold && cp -r build/signoff/sorlux_rx.sim.link/spec/link/ff_cold build/plots/link_ff_cold

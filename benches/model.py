@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs, the model, and the chain at the model's code"""
 
+import dataclasses
 import math
 import os
 import sys
@@ -81,7 +82,8 @@ def ctle_circuit(levels):
 
 
 def ctle_run(setting, levels):
-    """The CTLE's and the low pass's responses, and the output noise of both at the slicer input, at each trim code."""
+    """The CTLE's and the low pass's responses, and the noise at the slicer input and at the CTLE's outputs, at each trim
+    code."""
     body = [ctle_circuit(levels), ".param trim_b0=0 trim_b1=0 trim_b2=0",
             ".control", "set wr_vecnames", "set wr_singlescale"]
     for code in chain.CODES:
@@ -93,20 +95,25 @@ def ctle_run(setting, levels):
                  f"wrdata ctle_ac{code}.txt ctle_re ctle_im pass_re pass_im",
                  f"noise v(slp, sln) vinn {SWEEP}",
                  "setplot noise1", "let ctle_output = onoise_spectrum", f"wrdata ctle_noise{code}.txt ctle_output",
+                 f"noise v(eqp, eqn) vinn {SWEEP}",
+                 "setplot noise3", "let ctle_output = onoise_spectrum", f"wrdata ctle_noise_out{code}.txt ctle_output",
                  "destroy all"]
     body += [".endc"]
     ngspice.run(setting, "ctle_block", setting.deck("CTLE and low pass over the trim codes", "\n".join(body)))
-    responses, passes, densities = {}, {}, {}
+    responses, passes, densities, outputs = {}, {}, {}, {}
     for code in chain.CODES:
         response = ngspice.read_table(setting.folder / f"ctle_ac{code}.txt")
         density = ngspice.read_table(setting.folder / f"ctle_noise{code}.txt")
-        if "frequency" not in response or "frequency" not in density or "ctle_output" not in density:
+        output = ngspice.read_table(setting.folder / f"ctle_noise_out{code}.txt")
+        if "frequency" not in response or any(column not in table for table in (density, output)
+                                              for column in ("frequency", "ctle_output")):
             raise ngspice.SimulationError(f"model: a CTLE table of code {code} lacks a column")
         freq = np.array(response["frequency"])
         responses[code] = (freq, ngspice.complex_column(response, "ctle"))
         passes[code] = (freq, ngspice.complex_column(response, "pass"))
         densities[code] = (np.array(density["frequency"]), np.array(density["ctle_output"]))
-    return responses, passes, densities
+        outputs[code] = np.array(output["ctle_output"])
+    return responses, passes, densities, outputs
 
 
 def main():
@@ -122,7 +129,7 @@ def main():
     ambient_levels, _, _, _, ambient_freq, ambient_noise = tia_run(setting, f"dc {AMBIENT:g}", "tia_ambient")
     print(f"model: CTLE block at TIA_OUT {levels['tia_level_v']:.3f} V, REF {levels['ref_level_v']:.3f} V, eight codes",
           flush=True)
-    ctle_responses, pass_responses, ctle_noise = ctle_run(setting, levels)
+    ctle_responses, pass_responses, ctle_noise, ctle_output_noise = ctle_run(setting, levels)
 
     # fit the model's parameters
     blocks, misses = fit.fit_blocks(chain.LED_POLE, freq, tia_out, ref, ctle_responses, pass_responses)
@@ -172,6 +179,12 @@ def main():
     slicer = noise.slicer_estimate(temperature)
     wide = noise.integrate(noise_freq, density, *SLICER_BAND)
     input_noise = math.hypot(wide, slicer) / passband
+
+    # write the density with the low pass and at the CTLE's outputs before it
+    unfiltered = dataclasses.replace(blocks, low_pass=None)
+    before = noise.slicer_input(tia_noise, channel.front_end(noise_freq, unfiltered, code), ctle_output_noise[code])
+    np.savetxt(setting.folder / "slicer_noise.txt", np.column_stack([noise_freq, density, before]),
+               header="frequency with_low_pass without_low_pass", comments="")
 
     # the photocurrent's shot noise, as the power that 1 A of mean current adds at the input
     front = channel.front_end(noise_freq, blocks, code)
