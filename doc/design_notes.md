@@ -85,6 +85,22 @@ With the smaller Cs, p1 sits closer to p2, and the extracted CTLE gave 25.86 dB 
 ### Output wiring of the drawn CTLE
 The first drawing ran both outputs 95 um up to the loads on neighbouring metal2 trunks, which gave 18 fF between OUTP and OUTN and 23 fF from each to VSS, and lost 0.8 dB of peaking at tt. The loads now sit beside the cascode row, the two outputs never run side by side, and the strips are 1 um wide. About 0.5 dB is still lost, mostly in the long output strips across the sink row.
 
+## rx_lpf
+
+The cases below were met in scratch decks and in `signoff sim` runs on scratch copies of the working tree after commit cfa7308, with rx_tia, rx_ctle and rx_slicer extracted and rx_lpf simulated from its schematic.
+
+### Order and corner chosen in the model
+The model's fits at tt, ss_cold, ss_hot and ff_cold, with a low pass multiplied into the chain, gave the choice before any circuit was drawn. One real pole that left about 12.5 MHz of equalized bandwidth cut the sensitivity at tt from 5.72 to about 2.1 uA and with 200 uA of DC light from 19.3 to about 9 uA. Two real poles or a second order did better still, but one RC section after the CTLE, with the CTLE's own pole pair ahead of it, was enough for every sensitivity row. A fixed corner could not serve every corner: ss_hot trims to code 0 with its CTLE poles already low, while ff_cold trims to code 6 or 7 with them high. The corner therefore falls with the code, by more than the die's RC product raises it.
+
+### Low pass at the TIA output loads the TIA
+A series resistor from TIA_OUT into the CTLE's INN, with capacitance to VSS, would leave the CTLE's peaking alone. With 5, 10 and 20 kOhm and a 20 MHz corner, though, the TIA's own bandwidth at ss_hot fell from 37.3 MHz to 25.4, 29.2 and 32.0 MHz (tia_bandwidth bench of `signoff/rx_tia.toml` with that load), under the 35 MHz of its row, and the resistor's noise is boosted by the CTLE like Rf's. The low pass sits after the CTLE.
+
+### Corner 30% low from the CTLE's output resistance
+The first low pass, with 85 kOhm and switched capacitors sized from the slicer's estimated input capacitance, gave 9.5 MHz of equalized bandwidth at tt (trim bench). The slicer's input is about 50 fF with CLK low, not 28 fF, and the CTLE's output resistance adds to the series resistor. The capacitors were resized from a scratch AC run of rx_lpf alone (27.2 MHz at code 0 with 85 kOhm).
+
+### Peaking lost to the low pass's load
+The series resistor and the capacitance behind it load the CTLE's outputs most where the corner lies near the CTLE's peak. With 60 kOhm the least peaking fell from 26.81 to 26.35 dB at ff_cold and to 25.94 dB at ff, 85 C, 1.62 V with low passives on the CTLE alone (`signoff/rx_ctle.toml`), under the 26 dB of its row. Larger resistors load less but put the code-0 corner too low for ss_hot, and smaller ones load the outputs more (doc/attempts/ctle_peaking_margin_1.md to _3.md). Code 0, the code with the least peaking, now bypasses the resistors through 1/0.15 um NMOS switches driven by a NOR of the trim pins. A 4 um switch first lost 0.1 dB more through its junctions. The least peaking is 26.53 dB at ff_cold and 26.16 dB at that crossing. The dies that trim to code 0 have no low pass, and their sensitivity rests on their own CTLE poles.
+
 ## rx_bias
 
 ### Spread of gm Rb with short core devices
