@@ -184,36 +184,62 @@ def mean_power(t, current, vdd, start, stop):
     return average * vdd
 
 
-def offset_trip(instants, decisions, differences, transimpedance, turn):
-    """Input-referred offset current in A from a ramp up to turn and back down.
+def majority(bits):
+    """1 when most of an odd number of slicer decisions are 1, else 0."""
+    bits = [int(bit) for bit in bits]
+    if any(bit not in (0, 1) for bit in bits):
+        raise MeasureError("majority: a decision is neither 0 nor 1")
+    if len(bits) % 2 == 0:
+        raise MeasureError(f"majority: {len(bits)} decisions, where an odd number is needed")
+    return int(2 * sum(bits) > len(bits))
 
-    instants are the slicer's decision times, decisions its bits, and differences V(TIA_OUT) - V(REF) at
-    those instants. Light lowers TIA_OUT and gives a 1, so the up ramp goes from 0 to 1 and the down ramp back.
-    Where the decisions dither near the trip, the flip is the middle of that window: the mean of the differences
-    at the first new decision and at the last old one. Each trip voltage is divided by the transimpedance of the
-    run, and the two are averaged, which cancels the delay of the ramp."""
-    instants = np.asarray(instants, dtype=float)
-    decisions = np.asarray(decisions)
-    differences = np.asarray(differences, dtype=float)
-    if not instants.shape == decisions.shape == differences.shape or instants.ndim != 1:
-        raise MeasureError("offset: instants, decisions and differences differ in length")
-    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(differences))):
-        raise MeasureError("offset: a value is not a finite number")
+
+def bisection_trip(levels, decisions, differences, transimpedance, low, high):
+    """Input-referred offset current in A from a bisection of a static photocurrent step.
+
+    Trial k steps the photocurrent from the mean by levels[k], which must be the middle of the bracket that the
+    trials before it left, starting from low to high. decisions[k] are the slicer's bits at the trial's read
+    clocks and differences[k] V(TIA_OUT) - V(REF) at those clocks. Light lowers TIA_OUT and gives a 1, so a
+    majority of ones moves the top of the bracket down to the level, and a majority of zeros moves its bottom up.
+    The trip is the middle of the mean differences of the last trial of each kind, at the bracket's two ends,
+    divided by the transimpedance of the run, with its sign turned so that a positive offset needs more light.
+
+    Returns (offset, the bracket's bottom level, its top level)."""
+    if not len(levels) == len(decisions) == len(differences) or not len(levels):
+        raise MeasureError("bisection: levels, decisions and differences differ in length, or are empty")
     if not transimpedance > 0:
-        raise MeasureError("offset: the transimpedance must be positive")
-    if np.any(np.diff(instants) <= 0):
-        raise MeasureError("offset: the decision times do not rise")
-    trips = []
-    for leg, new, name in (((instants < turn), 1, "up"), ((instants >= turn), 0, "down")):
-        bits, values = decisions[leg], differences[leg]
-        if not bits.size or bits[-1] != new:
-            raise MeasureError(f"offset: the slicer does not end the {name} ramp on {new}")
-        old = np.nonzero(bits != new)[0]
-        if not old.size:
-            raise MeasureError(f"offset: the slicer never gave {1 - new} on the {name} ramp, so it never flipped")
-        first_new = np.nonzero(bits == new)[0][0]
-        trips.append((values[first_new] + values[old[-1]]) / 2)
-    return float(-(trips[0] + trips[1]) / 2 / transimpedance)
+        raise MeasureError("bisection: the transimpedance must be positive")
+    if not low < high:
+        raise MeasureError("bisection: the bracket's bottom must lie below its top")
+    kinds, means = [], []
+    for k, (bits, values) in enumerate(zip(decisions, differences)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or len(bits) != values.size:
+            raise MeasureError(f"bisection: trial {k} has {len(bits)} decisions and {values.size} differences")
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"bisection: a difference of trial {k} is not a finite number")
+        kinds.append(majority(bits))
+        means.append(float(values.mean()))
+    bottom, top = low, high
+    for k, (level, kind) in enumerate(zip(levels, kinds)):
+        middle = (bottom + top) / 2
+        if not (math.isfinite(level) and abs(level - middle) <= 1e-6 * (high - low)):
+            raise MeasureError(f"bisection: trial {k} stepped {level:g}, where the bracket {bottom:g} to {top:g} puts "
+                               f"it at {middle:g}")
+        if kind:
+            top = level
+        else:
+            bottom = level
+    if top == high:
+        raise MeasureError(f"bisection: the slicer gave no majority of ones up to a step of {high:g}")
+    if bottom == low:
+        raise MeasureError(f"bisection: the slicer gave no majority of zeros down to a step of {low:g}")
+    zero = max(k for k, kind in enumerate(kinds) if kind == 0)
+    one = max(k for k, kind in enumerate(kinds) if kind == 1)
+    if not means[one] < means[zero]:
+        raise MeasureError("bisection: the difference does not fall as the light rises, so a sign or a column is "
+                           "swapped")
+    return float(-(means[zero] + means[one]) / 2 / transimpedance), float(bottom), float(top)
 
 
 def noise_powers(values, total):

@@ -185,60 +185,98 @@ def test_power_wrong_sign_or_window_fails():
         measure.mean_power(t, np.full_like(t, 100e-6), 1.8, 0, 2e-6)
 
 
-# offset trip
+# offset by bisection
 
-def ramp_record(offset, transimpedance=18e3, delay=1):
-    """Decisions of an ideal slicer on a +-6 uA ramp up and back, deciding late by delay clocks."""
-    instants = np.arange(0, 4e-6, 50e-9)
-    current = np.where(instants < 2e-6, -6e-6 + 12e-6 * instants / 2e-6, 6e-6 - 12e-6 * (instants - 2e-6) / 2e-6)
-    difference = -transimpedance * current
-    decided = (current > offset).astype(int)
-    late = np.concatenate((decided[:delay], decided[:-delay])) if delay else decided
-    return instants, late, difference
+def bisection_record(offset, transimpedance=18e3, share=1.0, trials=10, low=-8e-6, high=8e-6, reads=3):
+    """Trials of an ideal slicer that flips where V(TIA_OUT) - V(REF) passes -offset times the transimpedance.
 
-
-@pytest.mark.parametrize("offset", [1.03e-6, -0.71e-6, 0.02e-6])
-def test_offset_trip_known(offset):
-    instants, decisions, difference = ramp_record(offset)
-    assert measure.offset_trip(instants, decisions, difference, 18e3, 2e-6) == pytest.approx(offset, abs=0.15e-6)
-
-
-def test_offset_trip_uses_transimpedance():
-    instants, decisions, difference = ramp_record(1.03e-6, transimpedance=9e3)
-    assert measure.offset_trip(instants, decisions, difference, 9e3, 2e-6) == pytest.approx(1.03e-6, abs=0.1e-6)
-    assert measure.offset_trip(instants, decisions, difference, 18e3, 2e-6) == pytest.approx(0.515e-6, abs=0.05e-6)
-
-
-def test_offset_trip_no_flip_fails():
-    instants, decisions, difference = ramp_record(7e-6)
-    with pytest.raises(MeasureError, match="does not end"):
-        measure.offset_trip(instants, decisions, difference, 18e3, 2e-6)
-    instants, decisions, difference = ramp_record(-7e-6)
-    with pytest.raises(MeasureError, match="never flipped"):
-        measure.offset_trip(instants, decisions, difference, 18e3, 2e-6)
+    Each trial steps the photocurrent by the middle of the bracket left so far; REF has taken 1 - share of the step,
+    and drifts by a further 1% of it over the read clocks."""
+    levels, decisions, differences = [], [], []
+    bottom, top = low, high
+    for _ in range(trials):
+        level = (bottom + top) / 2
+        values = -transimpedance * share * level * (1 - 0.01 * np.arange(reads) / max(reads - 1, 1))
+        bits = [int(-value / transimpedance > offset) for value in values]
+        levels.append(level)
+        decisions.append(bits)
+        differences.append(values)
+        if 2 * sum(bits) > reads:
+            top = level
+        else:
+            bottom = level
+    return levels, decisions, differences
 
 
-def test_offset_trip_dither_takes_window_centre():
-    instants, decisions, difference = ramp_record(1.03e-6)
-    clean = measure.offset_trip(instants, decisions, difference, 18e3, 2e-6)
-    up = int(np.nonzero(decisions == 1)[0][0])
-    down = int(np.nonzero((instants >= 2e-6) & (decisions == 0))[0][0])
-    dithered = decisions.copy()
-    dithered[[up - 3, up - 1, up + 2, down - 3, down - 1, down + 2]] ^= 1
-    assert measure.offset_trip(instants, dithered, difference, 18e3, 2e-6) == pytest.approx(clean, abs=0.05e-6)
-    one_sided = decisions.copy()
-    one_sided[[up - 4, up - 3, up - 2]] = 1
-    assert measure.offset_trip(instants, one_sided, difference, 18e3, 2e-6) < clean - 0.15e-6
+@pytest.mark.parametrize("offset", [1.03e-6, -0.71e-6, 0.02e-6, -5.3e-6])
+def test_bisection_trip_known(offset):
+    found, bottom, top = measure.bisection_trip(*bisection_record(offset), 18e3, -8e-6, 8e-6)
+    assert found == pytest.approx(offset, abs=0.02e-6)
+    assert top - bottom == pytest.approx(16e-6 / 2 ** 10)
+    assert (bottom + top) / 2 == pytest.approx(offset, abs=0.01e-6 + 0.01 * abs(offset))
 
 
-def test_offset_trip_bad_input_fails():
-    instants, decisions, difference = ramp_record(0.0)
-    with pytest.raises(MeasureError, match="positive"):
-        measure.offset_trip(instants, decisions, difference, -18e3, 2e-6)
+def test_bisection_trip_uses_transimpedance():
+    record = bisection_record(1.03e-6, transimpedance=9e3)
+    assert measure.bisection_trip(*record, 9e3, -8e-6, 8e-6)[0] == pytest.approx(1.03e-6, abs=0.02e-6)
+    assert measure.bisection_trip(*record, 18e3, -8e-6, 8e-6)[0] == pytest.approx(0.515e-6, abs=0.01e-6)
+
+
+def test_bisection_trip_reads_difference_not_step():
+    # REF took a fifth of the step, so the slicer needs a step of 1.25 uA for 1 uA of difference
+    found, bottom, top = measure.bisection_trip(*bisection_record(1e-6, share=0.8), 18e3, -8e-6, 8e-6)
+    assert found == pytest.approx(1e-6, abs=0.02e-6)
+    assert (bottom + top) / 2 == pytest.approx(1.25e-6, abs=0.02e-6)
+
+
+def test_bisection_trip_takes_majority():
+    levels, decisions, differences = bisection_record(0.4e-6)
+    kinds = [int(sum(bits) > 1) for bits in decisions]
+    dithered = [[kind, 1 - kind, kind] for kind in kinds]
+    assert measure.bisection_trip(levels, dithered, differences, 18e3, -8e-6, 8e-6)[0] == pytest.approx(0.4e-6,
+                                                                                                        abs=0.02e-6)
+    assert measure.majority([1, 0, 1]) == 1
+    assert measure.majority([0]) == 0
+    with pytest.raises(MeasureError, match="odd"):
+        measure.majority([1, 0])
+    with pytest.raises(MeasureError, match="neither"):
+        measure.majority([1, 2, 0])
+
+
+def test_bisection_trip_no_flip_fails():
+    with pytest.raises(MeasureError, match="no majority of ones"):
+        measure.bisection_trip(*bisection_record(9e-6), 18e3, -8e-6, 8e-6)
+    with pytest.raises(MeasureError, match="no majority of zeros"):
+        measure.bisection_trip(*bisection_record(-9e-6), 18e3, -8e-6, 8e-6)
+
+
+def test_bisection_trip_swapped_sign_or_decisions_fails():
+    levels, decisions, differences = bisection_record(1.03e-6)
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.bisection_trip(levels, decisions, [-values for values in differences], 18e3, -8e-6, 8e-6)
+    with pytest.raises(MeasureError, match="bracket"):
+        measure.bisection_trip(levels, [[1 - bit for bit in bits] for bits in decisions], differences, 18e3,
+                               -8e-6, 8e-6)
+    with pytest.raises(MeasureError, match="bracket"):
+        measure.bisection_trip([-level for level in levels], decisions, differences, 18e3, -8e-6, 8e-6)
+
+
+def test_bisection_trip_garbled_fails():
+    levels, decisions, differences = bisection_record(0.3e-6)
+    bad = [values.copy() for values in differences]
+    bad[4][1] = math.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.bisection_trip(levels, decisions, bad, 18e3, -8e-6, 8e-6)
     with pytest.raises(MeasureError, match="length"):
-        measure.offset_trip(instants[:-1], decisions, difference, 18e3, 2e-6)
-    with pytest.raises(MeasureError, match="does not end"):
-        measure.offset_trip(instants, 1 - decisions, difference, 18e3, 2e-6)
+        measure.bisection_trip(levels[:-1], decisions, differences, 18e3, -8e-6, 8e-6)
+    with pytest.raises(MeasureError, match="decisions"):
+        measure.bisection_trip(levels, decisions, [values[:2] for values in differences], 18e3, -8e-6, 8e-6)
+    with pytest.raises(MeasureError, match="stepped"):
+        measure.bisection_trip([levels[0], levels[2], *levels[2:]], decisions, differences, 18e3, -8e-6, 8e-6)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.bisection_trip(levels, decisions, differences, -18e3, -8e-6, 8e-6)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.bisection_trip([], [], [], 18e3, -8e-6, 8e-6)
 
 
 # decisions

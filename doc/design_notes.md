@@ -142,7 +142,14 @@ The first recovery run (`signoff sim` at tt, extracted) counted 7 errors in 48 b
 ## Offset bench
 
 ### Systematic offset read from too fast a ramp
-After rx_dcr and the photodiode's junction joined the chain, the CI run of commit f97f67d gave a systematic offset of 0.65 uA at ff_cold (extracted), over the 0.5 uA of offset_systematic, where the CI run of commit e409e11 had read 0.44 uA. Neither part moves the DC trip point. Runs at ff_cold (`signoff sim`, extracted, no mismatch) read 0.65 uA with the 6 uA/us ramp, 0.13 uA at 3 uA/us, 0.25 uA at 1.5 uA/us, and 0.25 uA at 1.5 uA/us over a third of the swing, and the figure without rx_dcr moved by as much between ramps. The ramp is now 3 uA/us, which doubles the bench's time. At tt, ss_cold and ss_hot the slower ramp read -0.004, 0.31 and 0.10 uA, against 0.17, -0.04 and -0.06 uA before, so the figure still moves by up to 0.35 uA with the ramp. Its cause is not found yet, and it is on the pending list.
+After rx_dcr and the photodiode's junction joined the chain, the CI run of commit f97f67d gave a systematic offset of 0.65 uA at ff_cold (extracted), over the 0.5 uA of offset_systematic, where the CI run of commit e409e11 had read 0.44 uA. Neither part moves the DC trip point. Runs at ff_cold (`signoff sim`, extracted, no mismatch) read 0.65 uA with the 6 uA/us ramp, 0.13 uA at 3 uA/us, 0.25 uA at 1.5 uA/us, and 0.25 uA at 1.5 uA/us over a third of the swing, and the figure without rx_dcr moved by as much between ramps. The ramp is now 3 uA/us, which doubles the bench's time. At tt, ss_cold and ss_hot the slower ramp read -0.004, 0.31 and 0.10 uA, against 0.17, -0.04 and -0.06 uA before, so the figure still moves by up to 0.35 uA with the ramp. The cause was found later, in the next entry.
+
+### Slicer decided by ngspice's time steps, not by its input
+The ramp's figure moved with its speed because ngspice's time step (at most 1 ns in the bench's `tran 1n`) does not follow the latch's regeneration, so within a few mV of balance the slicer decided by the integrator's error. At ff_cold (extracted, no mismatch, code 6, scratch copies of the bench's deck) the 3 uA/us ramp went 0, 1, 0, 1 on the way up, with 1 at -2.4 mV at the slicer input and 0 at -0.4 mV, and over both legs it flipped anywhere from -2.7 to +3.4 mV. The same ramp up to 2.4 us flipped 3, 8, 1, 1, 1 and 1 times with steps of at most 1, 0.5, 0.25, 0.2, 0.1 and 0.05 ns, and at 0.1 and 0.05 ns once, between -0.41 and +0.25 mV. With clean decisions (`.option trtol=1`) the whole ramp read 0.093, 0.049 and 0.081 uA at 6, 3 and 1.5 uA/us, and 0.053 uA at 3 uA/us with 0.1 ns steps, where the bench had read 0.65, 0.13 and 0.25 uA. At tt it read 0.22 and 0.063 uA at 6 and 3 uA/us; with default steps the 6 uA/us ramp flipped three times on the way down. The CTLE's zero adds about 1 uA at 3 uA/us, with opposite signs on the two legs, and the symmetric reading cancels it: the slicer input crossed zero at differences of +16.4 and -18.0 mV on the two legs at ff_cold, which gives 0.04 uA. The rest of the spread with clean decisions is the clock's step, 0.15 uA a decision at 3 uA/us, of which the window's middle can miss up to half on each leg.
+
+The bench now reads the offset without a ramp. Each trial starts from the operating point at the mean light, steps the photocurrent straight into PD (as DC light does, so the LED's pole does not slow it) at 40 ns, and reads the slicer at the three clocks from 175 ns; the CTLE had settled within 0.3% of the step already at 125 ns. The majority of the three moves one end of a bracket from -8 to +8 uA, and ten trials in one ngspice run (a `.control` loop that alters the step's source) leave it 16 nA wide. The figure is V(TIA_OUT) - V(REF) of the trials at the bracket's two ends over the DC transimpedance, as before; REF takes about 2% of the step by the last read. A bench-only PWL source, whose corners lie every 0.1 ns from just before each read edge to 8 ns after it, holds ngspice's steps there to 0.1 ns. Everywhere else the steps stay at up to 1 ns.
+
+The time steps decided the static trial as much as the ramp. With default steps the bisection read 0.77 uA at ff_cold, where steps of at most 0.1 and 0.05 ns throughout both left the bracket at 0.078 to 0.094 uA; `.option trtol=1` left it at 0.125 to 0.141 uA and `reltol=1e-4` at 0.063 to 0.078 uA. Fine steps for 3 ns after each read edge matched the 0.1 ns run at ff_cold and tt but read -0.055 uA at ss_cold against +0.055 uA, because the slicer regenerates slowest there; 6 ns matched. At ss_cold DOUT moved up to 6.7 ns after a read edge, in the trial 0.1 mV from the trip, and the latch takes longer still nearer balance, so the fine steps run to 8 ns, and the bench fails if DOUT moves later in a trial more than 50 nA from the trip, where a decision made with the coarse steps could move the figure by more than that. The bench's figure then held within 0.018 uA when its own choices changed: at ff_cold 0.095 uA as built, 0.109 uA with the reads 200 ns later, 0.097 uA over -6 to +6 uA and 0.103 uA with 0.05 ns fine steps; at tt 0.071, 0.070, 0.053 and 0.071 uA; at ss_cold 0.057 and 0.056 uA as built and with the later reads. Two mismatch samples at tt, 27 C, read 0.398 and -0.439 uA, the same as with 0.1 ns steps throughout, where the ramp had read 0.608 and -0.393 uA. offset_systematic now reads 0.071 uA at tt, 0.057 at ss_cold, 0.048 at ss_hot and 0.095 at ff_cold (`signoff sim`, extracted, one run at a time), against -0.004, 0.31, 0.10 and 0.13 uA with the ramp. A run takes 51 to 60 CPU-s with signoff's set-up (54 to 58 s at tt), against 52 s at tt (`doc/cpu_times.md`) and 69 s at ff_cold for the ramp.
 
 ## Model
 
