@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all sim deps unit test signoff pending plots flow crossings offset-breakdown clean
+.PHONY: all sim deps unit test signoff pending plots flow crossings offset-breakdown light-steps clean
 
 all: rtl layout
 
@@ -65,3 +65,7 @@ crossings: rtl layout deps
 # offset breakdown by device group, outside CI
 offset-breakdown: deps
 	$(PYTHON) scripts/offset_breakdown.py --corner tt_low --temp 27 --samples 10
+
+# error bursts after DC light steps during PRBS7, at tt outside CI
+light-steps: rtl layout deps
+	signoff sim crossings/crossings.toml light_step --corner tt

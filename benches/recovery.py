@@ -23,6 +23,16 @@ START = 100e-9
 SCAN_STEP = 0.5e-9
 SERVO = {"servo": (["v(xdut.xdcr.int)"], "v(xdut.xdcr.int)")}
 
+# ramps of DC light; a rate in A/s is the same number in uA/us
+RAMP_AT = 20e-6
+RAMP_SPAN = 180e-6
+RAMP_HOLD_MOST = 1e-3
+RAMP_FINAL_PART = 30e-6
+RATE_FIRST = 0.2
+RATE_LOW = 0.05
+RATE_HIGH = 3.2
+RATE_RUNS = 5
+
 
 def light_step(setting, name, code, offset, sent, before, after):
     """DC light stepped from before to after with the nominal light at its mean and the clock held, then PRBS7
@@ -50,6 +60,60 @@ def light_step(setting, name, code, offset, sent, before, after):
     return settle, result
 
 
+def light_ramp(setting, name, code, offset, sent, rate, rising):
+    """DC light ramped at rate, up to RAMP_SPAN or down to AMBIENT - RAMP_SPAN as the run ends, with the clock held
+    and the nominal light at its mean, then PRBS7 while the ramp goes on. The hold is what RAMP_SPAN leaves, at
+    most RAMP_HOLD_MOST. Returns whether the rate passes (REF still and no error) and the PRBS score."""
+    data = (len(sent) + 1) * chain.BIT_TIME + offset
+    hold = min(RAMP_HOLD_MOST, RAMP_SPAN / rate - data)
+    data_at = RAMP_AT + hold
+    stop = data_at + data
+    slope = rate if rising else -rate
+    end = RAMP_SPAN if rising else AMBIENT - RAMP_SPAN
+    begin = end - slope * (stop - RAMP_AT)
+    print(f"{name}: DC light from {begin * 1e6:.1f} to {end * 1e6:.1f} uA at {rate:.3g} uA/us, clock held for "
+          f"{hold * 1e6:.0f} us", flush=True)
+
+    # end the PWL past the run, because a breakpoint at its last instant gave time points that print as equal
+    beyond = stop + chain.BIT_TIME
+    ambient = f"pwl(0 {begin:.6e} {RAMP_AT:.10e} {begin:.6e} {beyond:.10e} {end + slope * chain.BIT_TIME:.6e})"
+    table = chain.transient(setting, name, f"recovery {name}", chain.prbs_drive(sent, data_at),
+                            chain.clock_source(data_at + offset, setting.vdd), code, stop, ambient, SERVO, LONGEST_STEP)
+
+    # score the rate; a REF still moving at the data means the servo has not caught the ramp
+    held = measure.ramp_hold(table["time"], table["ref"], table["difference"], RAMP_AT, data_at, RAMP_FINAL_PART)
+    levels = {key: float(measure.sample(table["time"], table[key], [data_at])[0]) for key in ("ref", "tia_out", "servo")}
+    result = chain.score(table, setting.vdd, data_at, sent, FIRST, MOST_LAG)
+    settled = abs(held["drift"]) <= TOLERANCE
+    passed = settled and result["errors"] + result["hold_errors"] == 0
+    print(f"{name}: threshold error at the slicer {held['peak'] * 1e3:.1f} mV at most while held, "
+          f"{held['threshold'] * 1e3:.1f} mV as the clock starts; REF {levels['ref']:.4f} V, moving "
+          f"{held['drift'] * 1e3:.1f} mV over the last {RAMP_FINAL_PART * 1e6:g} us, TIA_OUT {levels['tia_out']:.4f} V, "
+          f"servo {levels['servo']:.3f} V", flush=True)
+    print(f"{name}: {result['errors']} errors in {len(sent) - FIRST} bits, {result['hold_errors']} decisions not held "
+          f"through reset, eye {result['eye'] * 1e3:.1f} mV; {'passes' if passed else 'fails'}"
+          f"{'' if settled else ', REF not settled'}", flush=True)
+    return passed, result
+
+
+def ramp_search(setting, code, offset, sent, rising):
+    """Rate search of one direction. Returns the fastest passing rate, and the score at RATE_FIRST."""
+    direction = "up" if rising else "down"
+    scores = {}
+
+    def trial(rate):
+        passed, scores[rate] = light_ramp(setting, f"ramp_{direction}_{len(scores) + 1}", code, offset, sent, rate,
+                                          rising)
+        return passed
+
+    tried = measure.rate_search(trial, RATE_FIRST, RATE_LOW, RATE_HIGH, RATE_RUNS)
+    fastest = measure.fastest_passing(tried)
+    print(f"recovery: ramps {direction}, " + ", ".join(f"{rate:.3g} {'passes' if passed else 'fails'}"
+                                                       for rate, passed in tried)
+          + f"; fastest passing {fastest:.3g} uA/us", flush=True)
+    return fastest, scores[RATE_FIRST]
+
+
 def main():
     setting = ngspice.Setting()
     print(f"recovery: trim search at {setting.corner}", flush=True)
@@ -69,6 +133,10 @@ def main():
     print(f"recovery: DC light from {AMBIENT * 1e6:g} uA to 0, clock held for {HOLD * 1e3:g} ms", flush=True)
     settle_down, down = light_step(setting, "down", code, offset, sent, AMBIENT, 0.0)
 
+    print(f"recovery: DC light ramps, {RATE_RUNS} rates each way from {RATE_FIRST:g} uA/us", flush=True)
+    ramp_up, first_up = ramp_search(setting, code, offset, sent, True)
+    ramp_down, first_down = ramp_search(setting, code, offset, sent, False)
+
     print(f"code = {code}")
     print(f"settle_up_ms = {settle_up * 1e3:.4f}")
     print(f"settle_down_ms = {settle_down * 1e3:.4f}")
@@ -76,6 +144,12 @@ def main():
     print(f"bits = {SENT - FIRST}")
     print(f"eye_up_mv = {up['eye'] * 1e3:.3f}")
     print(f"eye_down_mv = {down['eye'] * 1e3:.3f}")
+    print(f"ramp_up_ua_per_us = {ramp_up:.4g}")
+    print(f"ramp_down_ua_per_us = {ramp_down:.4g}")
+    print(f"ramp_ua_per_us = {min(ramp_up, ramp_down):.4g}")
+    print(f"ramp_errors = {sum(run['errors'] + run['hold_errors'] for run in (first_up, first_down))}")
+    print(f"ramp_eye_up_mv = {first_up['eye'] * 1e3:.3f}")
+    print(f"ramp_eye_down_mv = {first_down['eye'] * 1e3:.3f}")
 
 
 if __name__ == "__main__":

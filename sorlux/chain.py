@@ -152,10 +152,11 @@ SIGNALS = {"clk": (["v(clk)"], "v(clk)"), "dout": (["v(dout)"], "v(dout)"),
 REF_START_LIMIT = 5e-3
 
 
-def transient(setting, name, title, drive, clock, code, stop, ambient="dc 0", extra=None, longest=None):
+def transient(setting, name, title, drive, clock, code, stop, ambient="dc 0", extra=None, longest=None, minutes=20):
     """One transient of the receiver, as a table of time, the SIGNALS and any extra ones given the same way.
 
-    longest caps ngspice's time step. REF must start within REF_START_LIMIT of TIA_OUT, as it does at the mean light."""
+    longest caps ngspice's time step, and minutes the run's time. REF must start within REF_START_LIMIT of TIA_OUT,
+    as it does at the mean light."""
     signals = {**SIGNALS, **(extra or {})}
     saved = dict.fromkeys(vector for vectors, _ in signals.values() for vector in vectors)
     tran = f"tran 0.5n {stop:.4e}" + (f" 0 {longest:.1e}" if longest else "")
@@ -163,7 +164,7 @@ def transient(setting, name, title, drive, clock, code, stop, ambient="dc 0", ex
             "save " + " ".join(saved), tran]
     body += [f"let {key} = {expression}" for key, (_, expression) in signals.items()]
     body += [f"wrdata {name}.txt {' '.join(signals)}", ".endc"]
-    ngspice.run(setting, name, setting.deck(title, "\n".join(body)))
+    ngspice.run(setting, name, setting.deck(title, "\n".join(body)), minutes)
     table = ngspice.read_table(setting.folder / f"{name}.txt")
     if missing := [column for column in ["time", *signals] if column not in table]:
         raise ngspice.SimulationError(f"{name}.txt lacks {', '.join(missing)}")
@@ -192,6 +193,27 @@ def score(table, vdd, start, sent, first, most_lag):
     values = measure.sample(table["time"], table["difference"], instants[first:count])
     expected = [sent[k - lag] for k in range(first, count)]
     return {"errors": errors, "hold_errors": hold_errors, "lag": lag, "eye": measure.eye_height(values, expected)}
+
+
+def burst(table, vdd, start, sent, step_bit, first, most_lag, clear):
+    """A clocked PRBS record with a disturbance at bit step_bit: errors before it, decisions not held through
+    reset, latency in bits, and the errors from step_bit on as (count, first, last) with the decision times of
+    the first and last wrong bits (None when there are none).
+
+    The latency is aligned on the bits before step_bit, and the last clear bits must be right."""
+    instants, received = measure.decisions(table["time"], table["clk"], table["dout"], vdd, start)
+    slots = np.floor((instants - start) / BIT_TIME).astype(int)
+    count = len(sent)
+    if len(received) < count or list(slots[:count]) != list(range(count)):
+        raise measure.MeasureError(f"burst: {len(received)} decisions do not fill the {count} bit slots one each")
+    instants, received = instants[:count], received[:count]
+    lag, before = measure.align(received[:step_bit], sent, first, most_lag)
+    late = measure.late_bits(table["time"], table["clk"], table["dout"], vdd, instants)
+    hold_errors = sum(early != held for early, held in zip(received, late))
+    errors, first_wrong, last_wrong = measure.error_burst(received, sent, lag, step_bit, clear)
+    times = (instants[first_wrong], instants[last_wrong]) if errors else (None, None)
+    return {"before": before, "hold_errors": hold_errors, "lag": lag, "errors": errors, "first": times[0],
+            "last": times[1]}
 
 
 def clock_source(phase, vdd):

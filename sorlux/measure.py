@@ -305,3 +305,84 @@ def settle_time(t, v, start, stop, tolerance, final_part):
         raise MeasureError(f"settle: v leaves the band {(leaves - settled_from) * 1e3:.3g} ms into its final part, "
                            "so it has not settled")
     return float(leaves - start), final
+
+
+def ramp_hold(t, ref, difference, start, stop, final_part):
+    """REF and the threshold error while the clock is held through a ramp of DC light that starts at start.
+
+    difference is the slicer input with the light at its mean, so it is the threshold error as the slicer sees
+    it. Returns REF's change across the last final_part before stop (read as settle_time reads its drift), the
+    mean threshold error over that part, and the threshold error of largest size from start to stop, each error
+    taken from its value at start."""
+    t, ref = _curve(t, ref, "ramp hold")
+    _, difference = _curve(t, difference, "ramp hold")
+    if not final_part > 0:
+        raise MeasureError("ramp hold: the final part must be positive")
+    if not t[0] <= start < stop - final_part < stop <= t[-1]:
+        raise MeasureError(f"ramp hold: the window {start:g} to {stop:g} s with a final part of {final_part:g} s "
+                           f"is not inside the record {t[0]:g} to {t[-1]:g} s")
+    settled_from = stop - final_part
+    middle = settled_from + final_part / 2
+    drift = 2 * (_average(t, ref, middle, stop) - _average(t, ref, settled_from, middle))
+    before = float(np.interp(start, t, difference))
+    threshold = _average(t, difference, settled_from, stop) - before
+
+    inside = (t > start) & (t < stop)
+    errors = np.concatenate(([start], t[inside], [stop]))
+    errors = np.interp(errors, t, difference) - before
+    peak = float(errors[np.argmax(np.abs(errors))])
+    return {"drift": float(drift), "threshold": threshold, "peak": peak}
+
+
+def error_burst(received, sent, lag, begin, clear):
+    """Errors of received[k] against sent[k - lag] from bit begin on: (count, first, last), with the first and
+    last wrong bit's index, both None when every bit is right.
+
+    The last clear bits must all be right, or the burst may run on past the record."""
+    received = [int(bit) for bit in received]
+    sent = [int(bit) for bit in sent]
+    if any(bit not in (0, 1) for bit in received + sent):
+        raise MeasureError("burst: a bit is neither 0 nor 1")
+    if len(sent) < len(received):
+        raise MeasureError("burst: fewer bits were sent than received")
+    if not (0 <= lag <= begin and clear > 0 and begin + clear <= len(received)):
+        raise MeasureError(f"burst: {len(received)} received bits leave none to check from bit {begin} at lag {lag} "
+                           f"with {clear} clear bits")
+    wrong = [k for k in range(begin, len(received)) if received[k] != sent[k - lag]]
+    if not wrong:
+        return 0, None, None
+    if wrong[-1] >= len(received) - clear:
+        raise MeasureError(f"burst: bit {wrong[-1]} of {len(received)} is wrong, inside the last {clear}, so the "
+                           "burst may not be over")
+    return len(wrong), wrong[0], wrong[-1]
+
+
+def rate_search(trial, first, low, high, runs):
+    """Try trial(rate), which is True when the rate passes, first at first and then at the geometric middle of
+    what is left of low to high, runs times in all. Returns [(rate, passed)] in the order tried."""
+    if not 0 < low < first < high:
+        raise MeasureError(f"rate search: the first rate {first:g} must lie between {low:g} and {high:g}, above 0")
+    if runs < 1:
+        raise MeasureError("rate search: at least one run")
+    tried = []
+    rate = first
+    for _ in range(runs):
+        passed = bool(trial(rate))
+        tried.append((rate, passed))
+        if passed:
+            low = rate
+        else:
+            high = rate
+        rate = math.sqrt(low * high)
+    return tried
+
+
+def fastest_passing(tried):
+    """The fastest rate that passed below every rate that failed, or 0 when none did."""
+    if not tried:
+        raise MeasureError("rate search: no rate was tried")
+    for rate, passed in tried:
+        if not (math.isfinite(rate) and rate > 0) or passed not in (True, False):
+            raise MeasureError(f"rate search: ({rate}, {passed}) is not a positive rate with a verdict")
+    failed = min((rate for rate, passed in tried if not passed), default=math.inf)
+    return max((rate for rate, passed in tried if passed and rate < failed), default=0.0)

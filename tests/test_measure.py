@@ -413,3 +413,161 @@ def test_settle_time_bad_records_fail():
         measure.settle_time(t, garbled, 1e-3, 4e-3, 0.01, 0.5e-3)
     with pytest.raises(MeasureError, match="still changes"):
         measure.settle_time(*step_record(1.2e-3), 1e-3, 4e-3, 0.01, 0.5e-3)
+
+
+# ramp hold
+
+def held_ramp(rising_first=True):
+    """REF settling to a level after a ramp starts at 1 ms, and a threshold error with a bump and a dip."""
+    t = np.linspace(0, 2e-3, 20001)
+    after = np.clip(t - 1e-3, 0, None)
+    ref = 0.3 + 0.05 * (1 - np.exp(-after / 50e-6))
+    sign = 1 if rising_first else -1
+    difference = (2e-3 + sign * 0.03 * np.exp(-((after - 50e-6) / 10e-6) ** 2)
+                  - sign * 0.05 * np.exp(-((after - 150e-6) / 10e-6) ** 2) + 0.01 * (1 - np.exp(-after / 20e-6)))
+    return t, ref, difference
+
+
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_ramp_hold_known_answer(rising_first):
+    t, ref, difference = held_ramp(rising_first)
+    found = measure.ramp_hold(t, ref, difference, 1e-3, 1.5e-3, 100e-6)
+    drift = 2 * 0.05 * (np.exp(-8) - 2 * np.exp(-9) + np.exp(-10))
+    assert found["drift"] == pytest.approx(drift, rel=1e-3)
+    assert found["threshold"] == pytest.approx(0.01, abs=1e-5)
+    assert found["peak"] == pytest.approx((-0.05 if rising_first else 0.05) + 0.01, abs=2e-4)
+
+
+def test_ramp_hold_picks_the_larger_of_bump_and_dip_in_both_orders():
+    t = np.linspace(0, 1e-3, 10001)
+    ref = np.full_like(t, 0.3)
+    bump = 0.04 * np.exp(-((t - 0.3e-3) / 10e-6) ** 2)
+    dip = -0.02 * np.exp(-((t - 0.6e-3) / 10e-6) ** 2)
+    assert measure.ramp_hold(t, ref, bump + dip, 0.1e-3, 0.9e-3, 50e-6)["peak"] == pytest.approx(0.04, abs=1e-5)
+    assert measure.ramp_hold(t, ref, -bump - dip, 0.1e-3, 0.9e-3, 50e-6)["peak"] == pytest.approx(-0.04, abs=1e-5)
+    later = 0.04 * np.exp(-((t - 0.6e-3) / 10e-6) ** 2) - 0.02 * np.exp(-((t - 0.3e-3) / 10e-6) ** 2)
+    assert measure.ramp_hold(t, ref, later, 0.1e-3, 0.9e-3, 50e-6)["peak"] == pytest.approx(0.04, abs=1e-5)
+
+
+def test_ramp_hold_drift_of_a_moving_ref():
+    t = np.linspace(0, 1e-3, 10001)
+    ref = 0.3 - 20.0 * t
+    found = measure.ramp_hold(t, ref, np.zeros_like(t), 0.1e-3, 0.9e-3, 40e-6)
+    assert found["drift"] == pytest.approx(-20.0 * 40e-6, rel=1e-3)
+    assert found["threshold"] == 0
+
+
+def test_ramp_hold_bad_records_fail():
+    t, ref, difference = held_ramp()
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.ramp_hold(t, ref, difference, 1e-3, 2.5e-3, 100e-6)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.ramp_hold(t, ref, difference, 1e-3, 1.05e-3, 100e-6)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.ramp_hold(t, ref, difference, 1e-3, 1.5e-3, 0)
+    with pytest.raises(MeasureError, match="length"):
+        measure.ramp_hold(t, ref, difference[:-1], 1e-3, 1.5e-3, 100e-6)
+    garbled = difference.copy()
+    garbled[12000] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.ramp_hold(t, ref, garbled, 1e-3, 1.5e-3, 100e-6)
+
+
+# error burst
+
+def test_error_burst_known_answer():
+    sent = prbs7(100)
+    received = [0, 0] + sent[:98]
+    for k in (40, 43, 47):
+        received[k] ^= 1
+    assert measure.error_burst(received, sent, 2, 30, 20) == (3, 40, 47)
+    assert measure.error_burst(received, sent, 2, 44, 20) == (1, 47, 47)
+    assert measure.error_burst(received, sent, 2, 48, 20) == (0, None, None)
+
+
+def test_error_burst_at_the_wrong_lag_counts_many():
+    sent = prbs7(100)
+    received = [0] + sent[:99]
+    count, first, last = measure.error_burst(received, sent, 1, 10, 20)
+    assert count == 0
+    with pytest.raises(MeasureError, match="not be over"):
+        measure.error_burst(received, sent, 2, 10, 20)
+
+
+def test_error_burst_not_over_or_bad_input_fails():
+    sent = prbs7(100)
+    received = list(sent)
+    received[90] ^= 1
+    with pytest.raises(MeasureError, match="not be over"):
+        measure.error_burst(received, sent, 0, 10, 20)
+    with pytest.raises(MeasureError, match="neither"):
+        measure.error_burst([2] + sent[1:], sent, 0, 10, 20)
+    with pytest.raises(MeasureError, match="fewer"):
+        measure.error_burst(sent, sent[:50], 0, 10, 20)
+    with pytest.raises(MeasureError, match="leave none"):
+        measure.error_burst(sent, sent, 0, 90, 20)
+    with pytest.raises(MeasureError, match="leave none"):
+        measure.error_burst(sent, sent, 5, 2, 20)
+
+
+# rate search
+
+def limit_trial(limit, tried=None):
+    def trial(rate):
+        if tried is not None:
+            tried.append(rate)
+        return rate <= limit
+    return trial
+
+
+@pytest.mark.parametrize("limit", [0.7, 0.33, 2.9])
+def test_rate_search_brackets_the_limit(limit):
+    tried = measure.rate_search(limit_trial(limit), 0.2, 0.05, 3.2, 5)
+    assert len(tried) == 5 and tried[0] == (0.2, True)
+    fastest = measure.fastest_passing(tried)
+    assert limit / (3.2 / 0.2) ** (1 / 16) < fastest <= limit
+
+
+def test_rate_search_below_the_first_rate():
+    tried = measure.rate_search(limit_trial(0.1), 0.2, 0.05, 3.2, 3)
+    assert [passed for _, passed in tried] == [False, True, False]
+    assert tried[1][0] == pytest.approx(0.1)
+    assert measure.fastest_passing(tried) == pytest.approx(0.1)
+
+
+def test_rate_search_bad_bracket_fails():
+    with pytest.raises(MeasureError, match="between"):
+        measure.rate_search(limit_trial(1), 5, 0.05, 3.2, 5)
+    with pytest.raises(MeasureError, match="between"):
+        measure.rate_search(limit_trial(1), 0.2, 0, 3.2, 5)
+    with pytest.raises(MeasureError, match="one run"):
+        measure.rate_search(limit_trial(1), 0.2, 0.05, 3.2, 0)
+
+
+def test_rate_search_passes_on_trial_errors():
+    def broken(rate):
+        raise MeasureError("no decisions")
+    with pytest.raises(MeasureError, match="no decisions"):
+        measure.rate_search(broken, 0.2, 0.05, 3.2, 5)
+
+
+@pytest.mark.parametrize("tried, fastest", [
+    ([(0.2, True), (0.8, False), (0.4, True)], 0.4),
+    ([(0.4, True), (0.8, False), (0.2, True)], 0.4),
+    ([(0.2, True), (0.4, False), (0.8, True)], 0.2),
+    ([(0.8, True), (0.4, False), (0.2, True)], 0.2),
+    ([(0.2, False), (0.1, False)], 0.0),
+])
+def test_fastest_passing_in_any_order(tried, fastest):
+    assert measure.fastest_passing(tried) == fastest
+
+
+def test_fastest_passing_bad_input_fails():
+    with pytest.raises(MeasureError, match="no rate"):
+        measure.fastest_passing([])
+    with pytest.raises(MeasureError, match="verdict"):
+        measure.fastest_passing([(0.2, "yes")])
+    with pytest.raises(MeasureError, match="verdict"):
+        measure.fastest_passing([(-0.2, True)])
+    with pytest.raises(MeasureError, match="verdict"):
+        measure.fastest_passing([(math.nan, True)])
