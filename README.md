@@ -64,10 +64,12 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | recovery_settle_down, tt only | at most 2 ms | not run | 0.471 |  | met |
 | recovery_errors, tt only | 0 | not run | 0 |  | met |
 | recovery_bits, tt only | at least 40 | not run | 48 |  | met |
+| ramp_rate, tt only | at least 0.2 uA/us | not run | 0.476 |  | met |
+| ramp_errors, tt only | 0 | not run | 0 |  | met |
 | noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 65.6 | 76.4 (ff_cold) | missed, gates nothing |
 | model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 5.72 |  | missed, gates nothing |
 
-The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero, and every row from ambient_errors to recovery_bits, are the project's own. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
+The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero, and every row from ambient_errors to ramp_errors, are the project's own. The rows ramp_rate and ramp_errors came later, and their figures are from one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit bc1d564. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
 
 Each drawn block also has its own configuration of kind analog, which checks DRC and LVS and holds one row on the extracted block alone.
 
@@ -96,6 +98,7 @@ make test    # installs missing Python packages, runs the unit tests, then signo
 |---|---|
 | `make layout` | Draws rx_tia, rx_ctle and rx_slicer from the kit's device generators into `build/gds/`. A Tcl error fails it. |
 | `make crossings` | Runs every bench of the receiver except recovery and the BIST's at every crossing, the offset bench also with 20 mismatch samples at tt with low and high passives, and rewrites `doc/crossings.md`. It took 23 minutes on 8 cores at commit 571af5d. |
+| `make light-steps` | Runs the light_step bench at tt, which counts the errors after steps of DC light during PRBS7. It is not part of CI. |
 | `make offset-breakdown` | Runs the offset bench with mismatch in one device group at a time, at tt with low passives. |
 | `make plots` | Redraws the datasheet's curves in `doc/`: the equalized response, the model against the transistors, the eye at tt and ff_cold, the recovery after DC light steps, and the layouts. |
 | `make flow` | Runs rx_bist through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners, as the bist_flow bench does. |
@@ -109,7 +112,7 @@ make test    # installs missing Python packages, runs the unit tests, then signo
 | `rtl/` | rx_bist, its bench-only d_cosim wrapper, and in `rtl/tb/` its self-checking testbench and reset test |
 | `flow/` | The OpenROAD flow's configuration and constraints of rx_bist |
 | `model/` | The numpy and scipy model of channel response, noise and offset |
-| `benches/` | ngspice decks, and the trim, link, offset, model, recovery, bist_sim and bist_flow command benches in Python |
+| `benches/` | ngspice decks, and the trim, link, offset, model, recovery, light_step, bist_sim and bist_flow command benches in Python |
 | `sorlux/` | Bench measurements and simulation helpers |
 | `signoff/` | The configurations, the copy of the locked limits, and the pending list |
 | `crossings/` | The configuration of the crossings, which adds their corners to the receiver's |

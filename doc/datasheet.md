@@ -61,7 +61,7 @@ The parameter SETTLE_BITS (2500 by default) is the number of bits that the gener
 | Temperature | -20 to 85 C |
 | Photodiode | 1.6 pF, 0.4 A/W, cathode at VDD |
 | Light | 20 uA peak-to-peak photocurrent with a 10 uA mean, on-off keyed at 20 Mb/s |
-| DC light | up to 200 uA of photocurrent under the signal, changing more slowly than 1 us |
+| DC light | up to 200 uA of photocurrent under the signal, ramping at up to 0.47 uA/us (see DC light) |
 | LED | single pole at 500 kHz |
 | Clock | 20 MHz, rising edge at the eye's centre |
 | Trim inputs, TEST_EN, INJ_DATA | driven from standard cells on the digital supply |
@@ -75,6 +75,7 @@ The source column says how each figure was made.
 - **Block, extracted:** the same CI run of the block's own configuration (`signoff/rx_tia.toml`, `rx_ctle.toml` or `rx_slicer.toml`), on that block alone.
 - **Model:** the model bench in the same CI run, with its parameters fitted to block runs on the extracted netlists.
 - **RTL and flow:** the bist_sim and bist_flow benches in the same CI run.
+- **Extracted, signoff sim:** one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit bc1d564, with the same blocks extracted, for the rows on ramps of DC light.
 
 | Parameter | Conditions | tt | Worst | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -100,6 +101,9 @@ The source column says how each figure was made.
 | DC light servo share of the noise power | 10 kHz to 10 MHz, nominal light | 0.75 | 1.94 (ss_hot) | at most 10 | % | extracted, noise bench |
 | Recovery after a DC light step | 0 to 200 uA and back, REF within 10 mV, clock held | 0.414, 0.471 | | at most 2 | ms | extracted, recovery bench |
 | Bit errors after the recovery | 48 bits after each step | 0 | | 0 | | extracted, recovery bench |
+| Fastest ramp of DC light | 180 uA up from 0 or down from 200 uA, REF still before 48 bits with no error, the slower of the two | 0.476 | | at least 0.2 | uA/us | extracted, signoff sim, recovery bench |
+| Bit errors on a ramp of DC light | 48 bits each way at 0.2 uA/us | 0 | | 0 | | extracted, signoff sim, recovery bench |
+| Eye height on a ramp of DC light | at 0.2 uA/us, up and down | 34.4, 138 | | | mV | extracted, signoff sim, recovery bench |
 | Slicer decision time | 1 mV, clock pin to DOUT | 2.13 | 4.69 (ss_cold) | at most 10 | ns | extracted, slicer bench |
 | Bias start-up | fast supply ramp, slow ramp, with the servo's current among the live currents | 2.42, 0 | 3.04 (ss_cold), 0 | at most 5 | us | extracted, bias_start bench |
 | Test mode errors | 127 bits counted by rx_bist in d_cosim | 0 | 0 | 0 | | extracted, test_mode bench |
