@@ -2,6 +2,7 @@
 """DC light steps during PRBS7"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -10,10 +11,10 @@ from sorlux import chain, measure, ngspice  # noqa: E402
 from sorlux.prbs import prbs7  # noqa: E402
 
 # step of DC light and the record kept after it
-STEPS = ((10e-6, 40e-6), (20e-6, 250e-6))
+STEPS = ((10e-6, 200e-6), (20e-6, 200e-6))
 EDGE = 2e-9
 STEP_AFTER = 3e-6
-CLEAR = 40
+CLEAR = 200
 FIRST = 12
 MOST_LAG = 8
 START = 100e-9
@@ -23,14 +24,18 @@ RUN_MINUTES = 60
 
 
 def step_run(setting, code, offset, level, record):
-    """PRBS7 with a step of DC light from 0 to level STEP_AFTER into it, and the burst of errors that follows."""
+    """PRBS7 with a step of DC light from 0 to level STEP_AFTER into it, and the burst of errors that follows.
+
+    Gear integration is used because the trapezoidal run of a 20 uA step stopped with a time step too small as the
+    servo took the light, 135 us after the step."""
     name = f"step_{level * 1e6:.0f}ua"
     sent = prbs7(round((STEP_AFTER + record) / chain.BIT_TIME))
     step_at = START + STEP_AFTER
     ambient = f"pwl(0 0 {step_at:.10e} 0 {step_at + EDGE:.10e} {level:.4e})"
     stop = START + (len(sent) + 1) * chain.BIT_TIME + offset
     table = chain.transient(setting, name, f"light step {name}", chain.prbs_drive(sent, START),
-                            chain.clock_source(START + offset, setting.vdd), code, stop, ambient, minutes=RUN_MINUTES)
+                            chain.clock_source(START + offset, setting.vdd), code, stop, ambient, minutes=RUN_MINUTES,
+                            method="gear")
     found = chain.burst(table, setting.vdd, START, sent, round(STEP_AFTER / chain.BIT_TIME), FIRST, MOST_LAG, CLEAR)
     span = found["last"] - step_at if found["errors"] else 0.0
     print(f"{name}: latency {found['lag']} bits, {found['before']} errors before the step, {found['hold_errors']} "
@@ -54,11 +59,13 @@ def main():
     print(f"light_step: widest idle eye {eye * 1e3:.1f} mV, {latency} bits late, clock {offset * 1e9:.1f} ns into "
           "each bit", flush=True)
 
-    results = {}
+    # run the steps side by side, one ngspice thread each
     for level, record in STEPS:
         print(f"light_step: DC light from 0 to {level * 1e6:g} uA with a {EDGE * 1e9:g} ns edge, {record * 1e6:g} us "
               "kept after it", flush=True)
-        results[level] = step_run(setting, code, offset, level, record)
+    with ThreadPoolExecutor(max_workers=len(STEPS)) as pool:
+        found = pool.map(lambda step: step_run(setting, code, offset, *step), STEPS)
+        results = dict(zip((level for level, _ in STEPS), found))
 
     print(f"code = {code}")
     for level, (found, span) in results.items():

@@ -352,8 +352,8 @@ def error_burst(received, sent, lag, begin, clear):
     if not wrong:
         return 0, None, None
     if wrong[-1] >= len(received) - clear:
-        raise MeasureError(f"burst: bit {wrong[-1]} of {len(received)} is wrong, inside the last {clear}, so the "
-                           "burst may not be over")
+        raise MeasureError(f"burst: {len(wrong)} errors from bit {wrong[0]}, and bit {wrong[-1]} of {len(received)} is "
+                           f"wrong, inside the last {clear}, so the burst may not be over")
     return len(wrong), wrong[0], wrong[-1]
 
 
