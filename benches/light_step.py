@@ -22,20 +22,21 @@ SCAN_STEP = 0.5e-9
 IDLE_BITS = 60
 RUN_MINUTES = 60
 
+# Move the clock off the LED's edges. A clock edge that ends where an LED edge does gives two breakpoints a
+# rounding error apart, which stopped ngspice with a time step too small 135 us into the run.
+CLOCK_SHIFT = 0.1e-9
+
 
 def step_run(setting, code, offset, level, record):
-    """PRBS7 with a step of DC light from 0 to level STEP_AFTER into it, and the burst of errors that follows.
-
-    Gear integration is used because the trapezoidal run of a 20 uA step stopped with a time step too small as the
-    servo took the light, 135 us after the step."""
+    """PRBS7 with a step of DC light from 0 to level STEP_AFTER into it, and the burst of errors that follows."""
     name = f"step_{level * 1e6:.0f}ua"
     sent = prbs7(round((STEP_AFTER + record) / chain.BIT_TIME))
     step_at = START + STEP_AFTER
     ambient = f"pwl(0 0 {step_at:.10e} 0 {step_at + EDGE:.10e} {level:.4e})"
     stop = START + (len(sent) + 1) * chain.BIT_TIME + offset
     table = chain.transient(setting, name, f"light step {name}", chain.prbs_drive(sent, START),
-                            chain.clock_source(START + offset, setting.vdd), code, stop, ambient, minutes=RUN_MINUTES,
-                            method="gear")
+                            chain.clock_source(START + offset + CLOCK_SHIFT, setting.vdd), code, stop, ambient,
+                            minutes=RUN_MINUTES)
     found = chain.burst(table, setting.vdd, START, sent, round(STEP_AFTER / chain.BIT_TIME), FIRST, MOST_LAG, CLEAR)
     span = found["last"] - step_at if found["errors"] else 0.0
     print(f"{name}: latency {found['lag']} bits, {found['before']} errors before the step, {found['hold_errors']} "

@@ -80,7 +80,7 @@ def light_ramp(setting, name, code, offset, sent, rate, rising):
     table = chain.transient(setting, name, f"recovery {name}", chain.prbs_drive(sent, data_at),
                             chain.clock_source(data_at + offset, setting.vdd), code, stop, ambient, SERVO, LONGEST_STEP)
 
-    # score the rate; a REF still moving at the data means the servo has not caught the ramp
+    # judge the rate, which fails while REF still moves, because the servo has not caught the ramp then
     held = measure.ramp_hold(table["time"], table["ref"], table["difference"], RAMP_AT, data_at, RAMP_FINAL_PART)
     levels = {key: float(measure.sample(table["time"], table[key], [data_at])[0]) for key in ("ref", "tia_out", "servo")}
     result = chain.score(table, setting.vdd, data_at, sent, FIRST, MOST_LAG)

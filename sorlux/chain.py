@@ -152,17 +152,15 @@ SIGNALS = {"clk": (["v(clk)"], "v(clk)"), "dout": (["v(dout)"], "v(dout)"),
 REF_START_LIMIT = 5e-3
 
 
-def transient(setting, name, title, drive, clock, code, stop, ambient="dc 0", extra=None, longest=None, minutes=20,
-              method=None):
+def transient(setting, name, title, drive, clock, code, stop, ambient="dc 0", extra=None, longest=None, minutes=20):
     """One transient of the receiver, as a table of time, the SIGNALS and any extra ones given the same way.
 
-    longest caps ngspice's time step, minutes the run's time, and method sets ngspice's integration method. REF must
-    start within REF_START_LIMIT of TIA_OUT, as it does at the mean light."""
+    longest caps ngspice's time step, and minutes the run's time. REF must start within REF_START_LIMIT of TIA_OUT,
+    as it does at the mean light."""
     signals = {**SIGNALS, **(extra or {})}
     saved = dict.fromkeys(vector for vectors, _ in signals.values() for vector in vectors)
     tran = f"tran 0.5n {stop:.4e}" + (f" 0 {longest:.1e}" if longest else "")
-    body = [circuit(drive, clock, code, ambient=ambient), *([f".options method={method}"] if method else []), ".control",
-            "set wr_vecnames", "set wr_singlescale",
+    body = [circuit(drive, clock, code, ambient=ambient), ".control", "set wr_vecnames", "set wr_singlescale",
             "save " + " ".join(saved), tran]
     body += [f"let {key} = {expression}" for key, (_, expression) in signals.items()]
     body += [f"wrdata {name}.txt {' '.join(signals)}", ".endc"]

@@ -485,11 +485,10 @@ def test_error_burst_known_answer():
     assert measure.error_burst(received, sent, 2, 48, 20) == (0, None, None)
 
 
-def test_error_burst_at_the_wrong_lag_counts_many():
+def test_error_burst_at_the_wrong_lag_runs_to_the_end():
     sent = prbs7(100)
     received = [0] + sent[:99]
-    count, first, last = measure.error_burst(received, sent, 1, 10, 20)
-    assert count == 0
+    assert measure.error_burst(received, sent, 1, 10, 20) == (0, None, None)
     with pytest.raises(MeasureError, match="not be over"):
         measure.error_burst(received, sent, 2, 10, 20)
 
