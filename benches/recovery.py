@@ -33,6 +33,10 @@ RATE_LOW = 0.05
 RATE_HIGH = 3.2
 RATE_RUNS = 5
 
+# Move the ramps' clock off the LED's edges. A clock edge that ends where an LED edge does gives two breakpoints a
+# rounding error apart, which stopped ngspice with a time step too small in a long run of the light_step bench.
+CLOCK_SHIFT = 0.1e-9
+
 
 def light_step(setting, name, code, offset, sent, before, after):
     """DC light stepped from before to after with the nominal light at its mean and the clock held, then PRBS7
@@ -78,7 +82,8 @@ def light_ramp(setting, name, code, offset, sent, rate, rising):
     beyond = stop + chain.BIT_TIME
     ambient = f"pwl(0 {begin:.6e} {RAMP_AT:.10e} {begin:.6e} {beyond:.10e} {end + slope * chain.BIT_TIME:.6e})"
     table = chain.transient(setting, name, f"recovery {name}", chain.prbs_drive(sent, data_at),
-                            chain.clock_source(data_at + offset, setting.vdd), code, stop, ambient, SERVO, LONGEST_STEP)
+                            chain.clock_source(data_at + offset + CLOCK_SHIFT, setting.vdd), code, stop, ambient, SERVO,
+                            LONGEST_STEP)
 
     # judge the rate, which fails while REF still moves, because the servo has not caught the ramp then
     held = measure.ramp_hold(table["time"], table["ref"], table["difference"], RAMP_AT, data_at, RAMP_FINAL_PART)
