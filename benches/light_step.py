@@ -41,8 +41,8 @@ def step_run(setting, code, offset, level, record):
     span = found["last"] - step_at if found["errors"] else 0.0
     print(f"{name}: latency {found['lag']} bits, {found['before']} errors before the step, {found['hold_errors']} "
           f"decisions not held through reset; {found['errors']} errors after the step"
-          + (f", from {(found['first'] - step_at) * 1e6:.2f} to {span * 1e6:.2f} us after it" if found["errors"] else ""),
-          flush=True)
+          + (f", from {(found['first'] - step_at) * 1e6:.2f} to {span * 1e6:.2f} us after it" if found["errors"] else "")
+          + ("" if found["over"] else f", and the burst is not over {CLEAR} bits before the record ends"), flush=True)
     return found, span
 
 
@@ -73,6 +73,7 @@ def main():
         print(f"step_{level * 1e6:.0f}ua_errors = {found['errors']}")
         print(f"step_{level * 1e6:.0f}ua_burst_us = {span * 1e6:.3f}")
         print(f"step_{level * 1e6:.0f}ua_other_errors = {found['before'] + found['hold_errors']}")
+        print(f"step_{level * 1e6:.0f}ua_over = {int(found['over'])}")
 
 
 if __name__ == "__main__":

@@ -197,10 +197,10 @@ def score(table, vdd, start, sent, first, most_lag):
 
 def burst(table, vdd, start, sent, step_bit, first, most_lag, clear):
     """A clocked PRBS record with a disturbance at bit step_bit: errors before it, decisions not held through
-    reset, latency in bits, and the errors from step_bit on as (count, first, last) with the decision times of
-    the first and last wrong bits (None when there are none).
+    reset, latency in bits, the errors from step_bit on with the decision times of the first and last wrong bits
+    (None when there are none), and whether the burst is over, which needs the last clear bits all right.
 
-    The latency is aligned on the bits before step_bit, and the last clear bits must be right."""
+    The latency is aligned on the bits before step_bit."""
     instants, received = measure.decisions(table["time"], table["clk"], table["dout"], vdd, start)
     slots = np.floor((instants - start) / BIT_TIME).astype(int)
     count = len(sent)
@@ -210,10 +210,12 @@ def burst(table, vdd, start, sent, step_bit, first, most_lag, clear):
     lag, before = measure.align(received[:step_bit], sent, first, most_lag)
     late = measure.late_bits(table["time"], table["clk"], table["dout"], vdd, instants)
     hold_errors = sum(early != held for early, held in zip(received, late))
-    errors, first_wrong, last_wrong = measure.error_burst(received, sent, lag, step_bit, clear)
+    if not 0 < clear <= count - step_bit:
+        raise measure.MeasureError(f"burst: {count - step_bit} bits after the step leave no room for {clear} clear ones")
+    errors, first_wrong, last_wrong = measure.error_burst(received, sent, lag, step_bit)
     times = (instants[first_wrong], instants[last_wrong]) if errors else (None, None)
     return {"before": before, "hold_errors": hold_errors, "lag": lag, "errors": errors, "first": times[0],
-            "last": times[1]}
+            "last": times[1], "over": not errors or last_wrong < count - clear}
 
 
 def clock_source(phase, vdd):

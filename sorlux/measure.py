@@ -334,26 +334,20 @@ def ramp_hold(t, ref, difference, start, stop, final_part):
     return {"drift": float(drift), "threshold": threshold, "peak": peak}
 
 
-def error_burst(received, sent, lag, begin, clear):
+def error_burst(received, sent, lag, begin):
     """Errors of received[k] against sent[k - lag] from bit begin on: (count, first, last), with the first and
-    last wrong bit's index, both None when every bit is right.
-
-    The last clear bits must all be right, or the burst may run on past the record."""
+    last wrong bit's index, both None when every bit is right."""
     received = [int(bit) for bit in received]
     sent = [int(bit) for bit in sent]
     if any(bit not in (0, 1) for bit in received + sent):
         raise MeasureError("burst: a bit is neither 0 nor 1")
     if len(sent) < len(received):
         raise MeasureError("burst: fewer bits were sent than received")
-    if not (0 <= lag <= begin and clear > 0 and begin + clear <= len(received)):
-        raise MeasureError(f"burst: {len(received)} received bits leave none to check from bit {begin} at lag {lag} "
-                           f"with {clear} clear bits")
+    if not 0 <= lag <= begin < len(received):
+        raise MeasureError(f"burst: {len(received)} received bits leave none to check from bit {begin} at lag {lag}")
     wrong = [k for k in range(begin, len(received)) if received[k] != sent[k - lag]]
     if not wrong:
         return 0, None, None
-    if wrong[-1] >= len(received) - clear:
-        raise MeasureError(f"burst: {len(wrong)} errors from bit {wrong[0]}, and bit {wrong[-1]} of {len(received)} is "
-                           f"wrong, inside the last {clear}, so the burst may not be over")
     return len(wrong), wrong[0], wrong[-1]
 
 

@@ -187,8 +187,9 @@ def test_burst_known_answer():
     found = chain.burst(record, 1.8, 100e-9, sent, 40, 12, 8, 20)
     assert (found["before"], found["hold_errors"], found["lag"], found["errors"]) == (0, 0, 1, 1)
     assert found["first"] == found["last"] == pytest.approx(100e-9 + 10e-9 + 50 * chain.BIT_TIME, abs=0.2e-9)
+    assert found["over"]
     clean = chain.burst(prbs_record(sent, 2), 1.8, 100e-9, sent, 40, 12, 8, 20)
-    assert (clean["errors"], clean["lag"], clean["first"], clean["last"]) == (0, 2, None, None)
+    assert (clean["errors"], clean["lag"], clean["first"], clean["last"], clean["over"]) == (0, 2, None, None, True)
 
 
 def test_burst_counts_errors_before_the_step_apart():
@@ -197,10 +198,12 @@ def test_burst_counts_errors_before_the_step_apart():
     assert (found["before"], found["errors"]) == (1, 0)
 
 
-def test_burst_not_over_or_missing_decisions_fail():
+def test_burst_not_over_and_missing_decisions():
     sent = prbs7(80)
-    with pytest.raises(MeasureError, match="not be over"):
-        chain.burst(prbs_record(sent, 1, flip=70), 1.8, 100e-9, sent, 40, 12, 8, 20)
+    late = chain.burst(prbs_record(sent, 1, flip=70), 1.8, 100e-9, sent, 40, 12, 8, 20)
+    assert (late["errors"], late["over"]) == (1, False)
+    with pytest.raises(MeasureError, match="no room"):
+        chain.burst(prbs_record(sent, 1), 1.8, 100e-9, sent, 40, 12, 8, 41)
     record = prbs_record(sent, 1)
     short = {key: value[record["time"] < 100e-9 + 60 * chain.BIT_TIME] for key, value in record.items()}
     with pytest.raises(MeasureError, match="bit slots"):

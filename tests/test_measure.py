@@ -480,33 +480,29 @@ def test_error_burst_known_answer():
     received = [0, 0] + sent[:98]
     for k in (40, 43, 47):
         received[k] ^= 1
-    assert measure.error_burst(received, sent, 2, 30, 20) == (3, 40, 47)
-    assert measure.error_burst(received, sent, 2, 44, 20) == (1, 47, 47)
-    assert measure.error_burst(received, sent, 2, 48, 20) == (0, None, None)
+    assert measure.error_burst(received, sent, 2, 30) == (3, 40, 47)
+    assert measure.error_burst(received, sent, 2, 44) == (1, 47, 47)
+    assert measure.error_burst(received, sent, 2, 48) == (0, None, None)
 
 
 def test_error_burst_at_the_wrong_lag_runs_to_the_end():
     sent = prbs7(100)
     received = [0] + sent[:99]
-    assert measure.error_burst(received, sent, 1, 10, 20) == (0, None, None)
-    with pytest.raises(MeasureError, match="not be over"):
-        measure.error_burst(received, sent, 2, 10, 20)
+    assert measure.error_burst(received, sent, 1, 10) == (0, None, None)
+    count, first, last = measure.error_burst(received, sent, 2, 10)
+    assert count > 20 and first < 20 and last > 80
 
 
-def test_error_burst_not_over_or_bad_input_fails():
+def test_error_burst_bad_input_fails():
     sent = prbs7(100)
-    received = list(sent)
-    received[90] ^= 1
-    with pytest.raises(MeasureError, match="not be over"):
-        measure.error_burst(received, sent, 0, 10, 20)
     with pytest.raises(MeasureError, match="neither"):
-        measure.error_burst([2] + sent[1:], sent, 0, 10, 20)
+        measure.error_burst([2] + sent[1:], sent, 0, 10)
     with pytest.raises(MeasureError, match="fewer"):
-        measure.error_burst(sent, sent[:50], 0, 10, 20)
+        measure.error_burst(sent, sent[:50], 0, 10)
     with pytest.raises(MeasureError, match="leave none"):
-        measure.error_burst(sent, sent, 0, 90, 20)
+        measure.error_burst(sent, sent, 0, 100)
     with pytest.raises(MeasureError, match="leave none"):
-        measure.error_burst(sent, sent, 5, 2, 20)
+        measure.error_burst(sent, sent, 5, 2)
 
 
 # rate search

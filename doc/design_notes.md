@@ -115,6 +115,9 @@ With a 0.5 ns step, and later once with 0.2 ns, the test_mode deck failed with "
 ### Ramp record with repeated time points
 The first ramp runs of the recovery bench failed in the measurement with "the sweep does not rise strictly". The DC light's PWL ended exactly at the run's stop time, and the breakpoint there made steps of about 10 fs that wrdata prints as equal times. The PWL now ends one bit after the run (`signoff sim` of the recovery bench at tt, extracted, before commit bc1d564).
 
+### Coinciding clock and LED edges in long runs
+The light_step bench's step runs of 200 us stopped with "Timestep too small" 135.452 us into the run, with trapezoidal and with Gear integration alike (`signoff sim` of the light_step bench at tt, extracted, commits bc1d564 and 73d0714). At the eye scan's phase of 1.5 ns, the clock's rising edge ends 2 ns into each bit, exactly where the LED drive's 2 ns edge ends, and at bit 2707 the two breakpoints came out a rounding error apart. The clock of the light_step runs and of the recovery bench's ramps is now 0.1 ns later. The link bench and the recovery bench's steps keep the coincidence, but their clocked records are a few microseconds long.
+
 ## Layout
 
 ### Generator traps
