@@ -69,7 +69,7 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 65.6 | 76.4 (ff_cold) | missed, gates nothing |
 | model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 5.72 |  | missed, gates nothing |
 
-The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero, and every row from ambient_errors to ramp_errors, are the project's own. The rows ramp_rate and ramp_errors came later, and their figures are from one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit bc1d564. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
+The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero, and every row from ambient_errors to ramp_errors, are the project's own. The rows ramp_rate and ramp_errors came later, and their figures are from one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit 4e74a13. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
 
 Each drawn block also has its own configuration of kind analog, which checks DRC and LVS and holds one row on the extracted block alone.
 
@@ -98,7 +98,7 @@ make test    # installs missing Python packages, runs the unit tests, then signo
 |---|---|
 | `make layout` | Draws rx_tia, rx_ctle and rx_slicer from the kit's device generators into `build/gds/`. A Tcl error fails it. |
 | `make crossings` | Runs every bench of the receiver except recovery and the BIST's at every crossing, the offset bench also with 20 mismatch samples at tt with low and high passives, and rewrites `doc/crossings.md`. It took 23 minutes on 8 cores at commit 571af5d. |
-| `make light-steps` | Runs the light_step bench at tt, which counts the errors after steps of DC light during PRBS7. It is not part of CI. |
+| `make light-steps` | Runs the light_step bench at tt, which counts the errors after steps of DC light during PRBS7. It is not part of CI, and takes about 21 minutes on two cores. |
 | `make offset-breakdown` | Runs the offset bench with mismatch in one device group at a time, at tt with low passives. |
 | `make plots` | Redraws the datasheet's curves in `doc/`: the equalized response, the model against the transistors, the eye at tt and ff_cold, the recovery after DC light steps, and the layouts. |
 | `make flow` | Runs rx_bist through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners, as the bist_flow bench does. |

@@ -15,8 +15,8 @@ Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` a
 | noise | 6 s | 4 | 0.4 min |
 | model | 14 s | 4, and 4 more for the planted fault cs_side_halved | 1.9 min |
 | dcr_loop | 2 s | 4 | 0.1 min |
-| recovery | 149 s | 1 | 2.5 min |
+| recovery | 156 s | 1 | 2.6 min |
 | bist_sim | 1 s | 1, and 1 more for the planted fault bist_prbs_tap | 0.1 min |
 | bist_flow | 98 s | 1 | 1.6 min |
 
-The rows add up to about 89 CPU-minutes. The whole `.ci/run` on a clean clone of commit 571af5d, with nothing else running, took 10.8 minutes of wall time on 8 cores and 74 minutes of user CPU, so it would take about 40 minutes on 2 cores, well inside the 200 CPU-minutes that CI allows. The offset row dominates, because each of its 64 runs has its own trim search and an 8 us transient of the whole extracted receiver. The link bench holds two PRBS7 runs, the nominal light and 200 uA of DC light, after one trim search. The recovery bench holds the clock low for 3 ms after each light step, so ngspice takes long steps until the 3 us of clocked data. It also runs ten ramps of DC light, five rates each way, each held for 0.2 to 0.9 ms with long steps before its 3 us of clocked data, at about 10 s a ramp. Its time was measured at commit bc1d564, with one other ngspice run beside it. The light_step bench of `make light-steps` is not part of CI. Its steps keep the clock running through hundreds of microseconds at 0.3 CPU-s a bit, so one run takes most of an hour.
+The rows add up to about 89 CPU-minutes. The whole `.ci/run` on a clean clone of commit 571af5d, with nothing else running, took 10.8 minutes of wall time on 8 cores and 74 minutes of user CPU, so it would take about 40 minutes on 2 cores, well inside the 200 CPU-minutes that CI allows. The offset row dominates, because each of its 64 runs has its own trim search and an 8 us transient of the whole extracted receiver. The link bench holds two PRBS7 runs, the nominal light and 200 uA of DC light, after one trim search. The recovery bench holds the clock low for 3 ms after each light step, so ngspice takes long steps until the 3 us of clocked data. It also runs ten ramps of DC light, five rates each way, each held for 0.2 to 0.9 ms with long steps before its 3 us of clocked data, at about 10 s a ramp. Its time was measured at commit 4e74a13, with no other run of this worktree beside it. The light_step bench of `make light-steps` is not part of CI. Its two steps keep the clock running for 203 us each, at about 0.3 CPU-s a bit, and run side by side on two cores. One run took 42 CPU-minutes and 21 minutes of wall time at commit 1214fa9.

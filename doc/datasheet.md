@@ -75,7 +75,7 @@ The source column says how each figure was made.
 - **Block, extracted:** the same CI run of the block's own configuration (`signoff/rx_tia.toml`, `rx_ctle.toml` or `rx_slicer.toml`), on that block alone.
 - **Model:** the model bench in the same CI run, with its parameters fitted to block runs on the extracted netlists.
 - **RTL and flow:** the bist_sim and bist_flow benches in the same CI run.
-- **Extracted, signoff sim:** one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit bc1d564, with the same blocks extracted, for the rows on ramps of DC light.
+- **Extracted, signoff sim:** one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit 4e74a13, with the same blocks extracted, for the rows on ramps of DC light.
 
 | Parameter | Conditions | tt | Worst | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -127,6 +127,17 @@ rx_dcr keeps the TIA's mean output near where the nominal light puts it. It comp
 rx_dcr draws 66 uA at tt (bias_start bench, extracted, CI run of commit 571af5d), most of it in the replica, which carries a quarter of the TIA's core current. It raised the supply power at tt from 0.779 mW (CI run of commit 730012c) to 0.898 mW (CI run of commit 571af5d), both extracted.
 
 With 200 uA of DC light the link keeps 0 errors and an eye of at least 82 mV at the four corners (link bench, extracted, CI run of commit 571af5d), and at least 59 mV at the six crossings (`make crossings` on the same commit). After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
+
+The servo follows a ramp of DC light of up to 0.47 uA/us, such as 180 uA up from darkness or down from 200 uA in 0.38 ms. Once it has caught the ramp, REF stays still and 48 bits give no error (recovery bench at tt, extracted, `signoff sim` on commit 4e74a13). At 0.57 uA/us REF still moves as the ramp reaches its end, so the servo has not caught it. While the servo follows a ramp, the TIA's mean lies about 135 mV away from its steady level, because the large path carries the ramp only past that error. On a rising ramp the ones then clip at the TIA's floor, and the eye at the slicer narrows to 34.4 mV at 0.2 uA/us and 21.5 mV at 0.47 uA/us, against 138 mV on a falling ramp, so a rising ramp leaves little margin for noise. A luminaire dimmed from off to full over 1 ms changes by 0.2 uA/us, and daylight changes over seconds. At the start of a ramp at 0.2 uA/us the threshold moves by up to 19 mV at the slicer before the servo has caught it.
+
+A step of DC light with a 2 ns edge during PRBS7 gives a burst of errors, because REF follows the TIA's mean over 16 us and the servo has to start from its clamp (light_step bench at tt, extracted, `signoff sim` on commit 1214fa9).
+
+| Step from darkness | Errors | From the step to the last error | Record after the step |
+|---|---|---|---|
+| 10 uA | 63, of which 41 in the first 20 us | 194 us, and not over | 200 us |
+| 20 uA | 590 | 103 us, then none for 97 us | 200 us |
+
+After a 10 uA step the mean lies about 7 uA above the servo's set-point, where only the small path works, so the eye stays narrow and sparse errors go on until the servo has taken the light. The small path's slew puts that near 1 ms, an estimate that was not simulated, inside the 2 ms wait above. A larger step drives the large path and clears sooner.
 
 ## Trim
 

@@ -146,10 +146,10 @@ With the small path's tail at an eightieth of the large path's reference, the lo
 The first recovery run (`signoff sim` at tt, extracted) counted 7 errors in 48 bits after each step with an eye of -140 mV, although REF had settled. The bench's PWL drive and clock wrote times with five digits, which at 3 ms is a resolution of 0.1 us, so the data and the clock lost their phase. Times are now written with ten digits, and a unit test checks an edge 2 ns into a 3 ms run.
 
 ### Ramp rates from a hand estimate
-The ramp search of the recovery bench was placed from a hand estimate. A type-1 loop lags a ramp of r by r / (2 pi fc) of current, so the small path alone, with 3.7 uA of error before the large path starts (80 mV over the 21.7 kOhm of Rf) and a crossover of 1.8 to 4.2 kHz, holds ramps up to 0.04 to 0.1 uA/us. Past that the large path carries the ramp. INT slews at up to 3.3 mV/us and the sink takes about 0.7 mS from INT, so the sink can follow about 2.3 uA/us, but from darkness INT must first rise about 0.4 V from its clamp before the sink conducts, which takes about 120 us (the step from 0 to 200 uA of the recovery bench, `signoff sim` at tt, extracted, commit cfa7308). Where the servo does not follow, REF lags the TIA's mean by r times 16 us of input current. Half of the idle eye is about 10 uA at tt (68 mV at the slicer, and A0 Rt is 6.7 mV/uA), which gives about 0.6 uA/us. A ramp over 180 uA has to leave room for the 120 us start and the catch-up, so about 0.7 uA/us at most. The search therefore starts at 0.2 uA/us and bisects between 0.05 and 3.2 uA/us. It found 0.476 uA/us each way, and at 0.566 uA/us REF still moved by 27 mV (up) and 13 mV (down) over the last 30 us of the hold (`signoff sim` of the recovery bench at tt, extracted, commit bc1d564).
+The ramp search of the recovery bench was placed from a hand estimate. A type-1 loop lags a ramp of r by r / (2 pi fc) of current, so the small path alone, with 3.7 uA of error before the large path starts (80 mV over the 21.7 kOhm of Rf) and a crossover of 1.8 to 4.2 kHz, holds ramps up to 0.04 to 0.1 uA/us. Past that the large path carries the ramp. INT slews at up to 3.3 mV/us and the sink takes about 0.7 mS from INT, so the sink can follow about 2.3 uA/us, but from darkness INT must first rise about 0.4 V from its clamp before the sink conducts, which takes about 120 us (the step from 0 to 200 uA of the recovery bench, `signoff sim` at tt, extracted, commit cfa7308). Where the servo does not follow, REF lags the TIA's mean by r times 16 us of input current. Half of the idle eye is about 10 uA at tt (68 mV at the slicer, and A0 Rt is 6.7 mV/uA), which gives about 0.6 uA/us. A ramp over 180 uA has to leave room for the 120 us start and the catch-up, so about 0.7 uA/us at most. The search therefore starts at 0.2 uA/us and bisects between 0.05 and 3.2 uA/us. It found 0.476 uA/us each way, and at 0.566 uA/us REF still moved by 27 mV (up) and 13 mV (down) over the last 30 us of the hold (`signoff sim` of the recovery bench at tt, extracted, commit 4e74a13).
 
 ### Narrow eye on a rising ramp of DC light
-At 0.2 uA/us up from 0, the link keeps 0 errors but its eye is 34.4 mV, and 23.9 and 21.5 mV at 0.4 and 0.476 uA/us, against 138 mV on the falling ramps and the 50 mV that the link rows ask for (same run). The servo follows a ramp only once REF lies far enough from SET that the large path carries the integrator's current. REF sat at 0.139 V, against 0.274 V with a steady 200 uA, so the mean of TIA_OUT lay about 135 mV (6 uA) low and the ones clipped at the TIA's floor. A falling ramp moves the mean up by as much, toward the dark level, where the TIA and the CTLE still have room. A fix needs more integrator current just past the small path's range without a higher crossover, for example a large path that starts nearer 40 mV. It is not built, and ramp_eye is on the pending list.
+At 0.2 uA/us up from 0, the link keeps 0 errors but its eye is 34.4 mV, and 23.9 and 21.5 mV at 0.4 and 0.476 uA/us, against 138 mV on the falling ramps and the 50 mV that the link rows ask for (same run). The servo follows a ramp only once REF lies far enough from SET that the large path carries the integrator's current. REF sat at 0.139 V, against 0.274 V with a steady 200 uA, so the mean of TIA_OUT lay about 135 mV (6 uA) low and the ones clipped at the TIA's floor. A falling ramp moves the mean up by as much, toward the dark level, where the TIA and the CTLE still have room. The same cause draws out the burst after a 10 uA step from darkness, whose mean lies 7 uA above the set-point. It gave 63 errors, the last 194 us after the step and still not over at the end of the 200 us record, where a 20 uA step, which drives the large path, gave its last error after 103 us (`signoff sim` of the light_step bench at tt, extracted, commit 1214fa9). A fix needs more integrator current just past the small path's range without a higher crossover, for example a large path that starts nearer 40 mV. It is not built, and ramp_eye is on the pending list.
 
 ## Offset bench
 
