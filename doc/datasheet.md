@@ -61,7 +61,7 @@ The parameter SETTLE_BITS (2500 by default) is the number of bits that the gener
 | Temperature | -20 to 85 C |
 | Photodiode | 1.6 pF, 0.4 A/W, cathode at VDD |
 | Light | 20 uA peak-to-peak photocurrent with a 10 uA mean, on-off keyed at 20 Mb/s |
-| DC light | up to 200 uA of photocurrent under the signal, changing more slowly than 1 us |
+| DC light | up to 200 uA of photocurrent under the signal, ramping at up to 0.47 uA/us (see DC light) |
 | LED | single pole at 500 kHz |
 | Clock | 20 MHz, rising edge at the eye's centre |
 | Trim inputs, TEST_EN, INJ_DATA | driven from standard cells on the digital supply |
@@ -75,6 +75,7 @@ The source column says how each figure was made.
 - **Block, extracted:** the same CI run of the block's own configuration (`signoff/rx_tia.toml`, `rx_ctle.toml` or `rx_slicer.toml`), on that block alone.
 - **Model:** the model bench in the same CI run, with its parameters fitted to block runs on the extracted netlists.
 - **RTL and flow:** the bist_sim and bist_flow benches in the same CI run.
+- **Extracted, signoff sim:** one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit 4e74a13, with the same blocks extracted, for the rows on ramps of DC light.
 
 | Parameter | Conditions | tt | Worst | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -100,6 +101,9 @@ The source column says how each figure was made.
 | DC light servo share of the noise power | 10 kHz to 10 MHz, nominal light | 0.75 | 1.94 (ss_hot) | at most 10 | % | extracted, noise bench |
 | Recovery after a DC light step | 0 to 200 uA and back, REF within 10 mV, clock held | 0.414, 0.471 | | at most 2 | ms | extracted, recovery bench |
 | Bit errors after the recovery | 48 bits after each step | 0 | | 0 | | extracted, recovery bench |
+| Fastest ramp of DC light | 180 uA up from 0 or down from 200 uA, REF still before 48 bits with no error, the slower of the two | 0.476 | | at least 0.2 | uA/us | extracted, signoff sim, recovery bench |
+| Bit errors on a ramp of DC light | 48 bits each way at 0.2 uA/us | 0 | | 0 | | extracted, signoff sim, recovery bench |
+| Eye height on a ramp of DC light | at 0.2 uA/us, up and down | 34.4, 138 | | | mV | extracted, signoff sim, recovery bench |
 | Slicer decision time | 1 mV, clock pin to DOUT | 2.13 | 4.69 (ss_cold) | at most 10 | ns | extracted, slicer bench |
 | Bias start-up | fast supply ramp, slow ramp, with the servo's current among the live currents | 2.42, 0 | 3.04 (ss_cold), 0 | at most 5 | us | extracted, bias_start bench |
 | Test mode errors | 127 bits counted by rx_bist in d_cosim | 0 | 0 | 0 | | extracted, test_mode bench |
@@ -123,6 +127,17 @@ rx_dcr keeps the TIA's mean output near where the nominal light puts it. It comp
 rx_dcr draws 66 uA at tt (bias_start bench, extracted, CI run of commit 571af5d), most of it in the replica, which carries a quarter of the TIA's core current. It raised the supply power at tt from 0.779 mW (CI run of commit 730012c) to 0.898 mW (CI run of commit 571af5d), both extracted.
 
 With 200 uA of DC light the link keeps 0 errors and an eye of at least 82 mV at the four corners (link bench, extracted, CI run of commit 571af5d), and at least 59 mV at the six crossings (`make crossings` on the same commit). After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
+
+The servo follows a ramp of DC light of up to 0.47 uA/us, such as 180 uA up from darkness or down from 200 uA in 0.38 ms. Once it has caught the ramp, REF stays still and 48 bits give no error (recovery bench at tt, extracted, `signoff sim` on commit 4e74a13). At 0.57 uA/us REF still moves as the ramp reaches its end, so the servo has not caught it. While the servo follows a ramp, the TIA's mean lies about 135 mV away from its steady level, because the large path carries the ramp only past that error. On a rising ramp the ones then clip at the TIA's floor, and the eye at the slicer narrows to 34.4 mV at 0.2 uA/us and 21.5 mV at 0.47 uA/us, against 138 mV on a falling ramp, so a rising ramp leaves little margin for noise. A luminaire dimmed from off to full over 1 ms changes by 0.2 uA/us, and daylight changes over seconds. At the start of a ramp at 0.2 uA/us the threshold moves by up to 19 mV at the slicer before the servo has caught it.
+
+A step of DC light with a 2 ns edge during PRBS7 gives a burst of errors, because REF follows the TIA's mean over 16 us and the servo has to start from its clamp (light_step bench at tt, extracted, `signoff sim` on commit 1214fa9).
+
+| Step from darkness | Errors | From the step to the last error | Record after the step |
+|---|---|---|---|
+| 10 uA | 63, of which 41 in the first 20 us | 194 us, and not over | 200 us |
+| 20 uA | 590 | 103 us, then none for 97 us | 200 us |
+
+After a 10 uA step the mean lies about 7 uA above the servo's set-point, where only the small path works, so the eye stays narrow and sparse errors go on until the servo has taken the light. The small path's slew puts that near 1 ms, an estimate that was not simulated, inside the 2 ms wait above. A larger step drives the large path and clears sooner.
 
 ## Trim
 
