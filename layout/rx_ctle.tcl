@@ -1,22 +1,22 @@
 # rx_ctle layout
 
 # device sizes, as in the schematic
-set tail_w 300
+set tail_w 450
 set tail_l 3
-set tail_nf 8
-set pair_w 352
+set tail_nf 12
+set pair_w 448
 set pair_l 0.18
-set pair_nf 22
+set pair_nf 28
 set cascode_w 192
 set cascode_l 0.18
 set cascode_nf 12
 set mirror_w 75
 set mirror_l 3
 set mirror_nf 2
-set sink_w 20
+set sink_w 15
 set sink_l 4
 set sink_nf 5
-set reference_w 8
+set reference_w 6
 set reference_l 4
 set reference_nf 2
 set trim_switch_w 8
@@ -26,15 +26,15 @@ set test_switch_w 128
 set test_switch_l 0.15
 set test_switch_nf 8
 set load_w 1.41
-set load_l 76.5
+set load_l 32
 set rs_w 0.69
-set rsa_l 73.47
-set rs0_l 22.81
-set rs1_l 44.05
-set rs2_l 86.54
-set rsb_l 73.47
-set cs_w 26.78
-set cs_units 2
+set rsa_l 39.67
+set rs0_l 12.32
+set rs1_l 23.79
+set rs2_l 46.73
+set rsb_l 39.67
+set cs_w 25.55
+set cs_units 4
 
 # The arrangement is fixed: the pair, the cascodes and the tails are split
 # in halves in ABBA rows, and each load, rsa, rs2 and rsb is drawn as two
@@ -477,7 +477,7 @@ foreach name {rs0 rs1 rs2} {
 }
 set switch_x [expr {$x + [um $ring_gap]}]
 place switch_test $switch_x [expr {$band_y + [um $ring_gap]}]
-set switch_row_y [expr {[lindex [ring rs0] 3] + [um $ring_gap]}]
+set switch_row_y [expr {max([lindex [ring rs0] 3] + [um $ring_gap], [lindex [ring switch_test] 3] + [um $well_gap])}]
 set x $switch_x
 foreach name {switch_0 switch_1 switch_2} {
     place $name $x $switch_row_y
