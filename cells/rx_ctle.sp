@@ -36,10 +36,10 @@ xsw1 tap2 TRIM1 tap3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32
 xsw2 tap3 TRIM2 tap4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.2 kOhm on
 
 * degeneration capacitor and its test switch
-xcs0 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.55 l=25.55 $ four units stacked
-xcs1 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.55 l=25.55 $ zero at 530 kHz on the schematic, for the drawn plates and source-node wiring
-xcs2 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.55 l=25.55
-xcs3 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.55 l=25.55
+xcs0 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ four units stacked
+xcs1 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ zero at 535 kHz on the schematic, for the drawn plates and source-node wiring
+xcs2 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
+xcs3 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 xsw capnode TEST_EN sourceb VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64 $ Ron 56 Ohm at ss_cold
 
 * loads

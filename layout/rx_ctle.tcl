@@ -33,7 +33,7 @@ set rs0_l 12.32
 set rs1_l 23.79
 set rs2_l 46.73
 set rsb_l 39.67
-set cs_w 25.55
+set cs_w 25.2
 set cs_units 4
 
 # The arrangement is fixed: the pair, the cascodes and the tails are split
