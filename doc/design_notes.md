@@ -85,6 +85,28 @@ With the smaller Cs, p1 sits closer to p2, and the extracted CTLE gave 25.86 dB 
 ### Output wiring of the drawn CTLE
 The first drawing ran both outputs 95 um up to the loads on neighbouring metal2 trunks, which gave 18 fF between OUTP and OUTN and 23 fF from each to VSS, and lost 0.8 dB of peaking at tt. The loads now sit beside the cascode row, the two outputs never run side by side, and the strips are 1 um wide. About 0.5 dB is still lost, mostly in the long output strips across the sink row.
 
+### Noise below 10 MHz
+The noise row read 78.8 nA at ff_cold with 60 uA tails (noise bench, schematic, commit cfa7308). Rf gave 27.4 nA of it, and the CTLE 70.4 nA, almost all from the bleed sinks (35.2 nA a side) and the tails (32.9 nA a side). Both are current sources on nodes whose noise reaches the outputs unattenuated up to p1, so they are referred to the input through G = A0 / RD = gm / P, close to 2 / Rs. The pair's own noise was only 5.3 nA a side.
+
+Rs alone cannot fall, because the peaking is already at the maximum that gm over the output capacitance allows. With 60 uA tails, Rs at 0.65 of its old value, a 1.54 times larger Cs and RD at 0.56 gave 55.2 nA at ff_cold but only 25.6 dB of least peaking at ss_cold (noise attempt 1). The tails now carry 90 uA each, which raises gm, and Rs is at 0.54 with four Cs units and 7.4 kOhm loads. The lower RD takes more of each tail at the same output common mode, so the bleed sinks keep their 37.5 uA, on 3/4 um fingers that have less gm for the current and less drain capacitance than the 4/4 um ones. The extracted noise is 55.8 nA at ff_cold (noise bench, commit 93bafb4).
+
+| Contributor at ff_cold, schematic | 60 uA tails (cfa7308) | 90 uA tails (93bafb4) |
+|---|---|---|
+| Rf, both segments | 27.4 nA | 27.4 nA |
+| CTLE tails, both | 46.5 nA | 30.6 nA |
+| CTLE bleed sinks, both | 49.8 nA | 16.9 nA |
+| CTLE loads, both | 14.0 nA | 12.4 nA |
+| Whole CTLE | 70.4 nA | 44.4 nA |
+| Total | 78.8 nA | 56.6 nA |
+
+The wider pair (448 um) keeps the pair's Vsg, and so the tails' Vds at ss_cold, close to its value at 60 uA. Its gate capacitance at ff_cold is 23% higher (0.36 against 0.30 pF, operating point of the ctle_peak deck).
+
+### Offset doubled with a 0.165 um pair
+A pair of 448/0.165 um left the tails 20 mV more Vds at ss, -20 C, 1.62 V with low passives than 448/0.18 um, but the offset bench at tt gave a sigma of 1.46 uA at 85 C, against 0.75 uA with 448/0.18 um (20 samples, schematic). The 0.165 um run also had degenerated bleed sinks, which should have lowered the sink share. The pair stays at L = 0.18 um.
+
+### Trim switch row on the test switch
+With the shorter Rs, rs0 ends below the top of the TEST_EN switch, and the trim switch row, placed 1.2 um above rs0, overlapped it (licon.1 to licon.3 and met2.2, then nwell.2a). The row now sits above whichever is higher, with the n-well gap above the test switch.
+
 ## rx_bias
 
 ### Spread of gm Rb with short core devices
