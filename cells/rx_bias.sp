@@ -1,6 +1,6 @@
 * rx_bias
 .subckt rx_bias VDD VSS VBP VBT
-* VBP is the gate of a pfet_01v8 diode at VDD, W 75 um, L 3 um, 7.5 uA
+* VBP is the gate of a pfet_01v8 diode at VDD, W 37.5 um, L 3 um, 7.5 uA
 * VBT is the gate of a pfet_01v8 diode at VDD, W 10 um, L 1 um, 20 uA
 
 * constant-gm core, K = 4
@@ -19,7 +19,7 @@ xms3 pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 
 * VBP output
 xmn4 VBP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 7.5 uA
-xmpb VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=3 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ one CTLE tail finger
+xmpb VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=37.5 l=3 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ one CTLE tail finger
 
 * VBT output
 xmn3 VBT ngate VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 20 uA

@@ -1,10 +1,10 @@
 * rx_ctle
 .subckt rx_ctle VDD VSS INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN
-* VBP is the gate of a pfet_01v8 diode at VDD, W 75 um, L 3 um, 7.5 uA
+* VBP is the gate of a pfet_01v8 diode at VDD, W 37.5 um, L 3 um, 7.5 uA
 
 * split tails, 12 fingers of the VBP diode each
-xmta sourcea VBP VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=3 nf=12 ad=261 as=261 pd=1806.96 ps=1806.96 $ 90 uA, Vds 0.15 V left with no light at ss, -20 C, 1.62 V, low passives
-xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=3 nf=12 ad=261 as=261 pd=1806.96 ps=1806.96 $ 90 uA
+xmta sourcea VBP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=3 nf=12 ad=130.5 as=130.5 pd=906.96 ps=906.96 $ 90 uA, same Vdsat as at 300/3
+xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=3 nf=12 ad=130.5 as=130.5 pd=906.96 ps=906.96 $ 90 uA
 
 * input pair, drains crossed for a non-inverting output
 * The pair is 27% wider than at 60 uA, which keeps its Vsg and so the tails'
@@ -51,7 +51,7 @@ xrdn OUTN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32 $ 7.4 kOhm, DC gain 0.24
 * stays at 0.45 V at ss_hot, where the tail current is highest. The sinks and
 * the tails are the largest noise sources, so the sinks carry no more current
 * than the common mode needs.
-xmbr bleed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=3 nf=2 ad=43.5 as=43.5 pd=301.16 ps=301.16 $ 15 uA
+xmbr bleed VBP VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=3 nf=2 ad=21.75 as=21.75 pd=151.16 ps=151.16 $ 15 uA
 xmbd bleed bleed VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 xmbp OUTP bleed VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 37.5 uA, 3/4 um fingers for less gm and drain capacitance, Vds 0.32 V at ss_cold against Vdsat 0.19 V
 xmbn OUTN bleed VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ 37.5 uA

@@ -1,7 +1,7 @@
 # rx_ctle layout
 
 # device sizes, as in the schematic
-set tail_w 900
+set tail_w 450
 set tail_l 3
 set tail_nf 12
 set pair_w 448
@@ -10,7 +10,7 @@ set pair_nf 28
 set cascode_w 192
 set cascode_l 0.18
 set cascode_nf 12
-set mirror_w 150
+set mirror_w 75
 set mirror_l 3
 set mirror_nf 2
 set sink_w 15
