@@ -7,11 +7,11 @@ xmta sourcea VBP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=3 nf=12 ad=130.5 as=130
 xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=3 nf=12 ad=130.5 as=130.5 pd=906.96 ps=906.96 $ 90 uA
 
 * input pair, drains crossed for a non-inverting output
-* The pair is 27% wider than at 60 uA, which keeps its Vsg and so the tails'
-* Vds at ss_cold. Its gate capacitance grows by about 23%. L stays at 0.18 um
-* because at 0.165 um the offset sigma doubled.
+* The pair is 27% wider than at 60 uA, which limits the rise of its Vsg and
+* so the loss of the tails' Vds at ss_cold. Its gate capacitance grows by
+* about 23%. A 448/0.165 um pair gave twice the offset sigma.
 xmpa draina INP sourcea sourcea sky130_fd_pr__pfet_01v8 w=448 l=0.18 nf=28 ad=129.9 as=129.9 pd=912.24 ps=912.24 $ Vsd 0.21 V at ss_hot
-xmpb drainb INN sourceb sourceb sky130_fd_pr__pfet_01v8 w=448 l=0.18 nf=28 ad=129.9 as=129.9 pd=912.24 ps=912.24 $ tail Vds 0.33 V at ss_cold
+xmpb drainb INN sourceb sourceb sky130_fd_pr__pfet_01v8 w=448 l=0.18 nf=28 ad=129.9 as=129.9 pd=912.24 ps=912.24 $ tail Vds 0.37 V at ss_cold
 
 * cascodes, gates at VSS
 * The short pair has gm/gds near 8, so without cascodes its output
@@ -37,7 +37,7 @@ xsw2 tap3 TRIM2 tap4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32
 
 * degeneration capacitor and its test switch
 xcs0 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ four units stacked
-xcs1 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ zero at 535 kHz on the schematic, for the drawn plates and source-node wiring
+xcs1 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ zero at 534 kHz on the schematic, for the drawn plates and source-node wiring
 xcs2 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 xcs3 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 xsw capnode TEST_EN sourceb VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64 $ Ron 56 Ohm at ss_cold

@@ -88,7 +88,7 @@ The first drawing ran both outputs 95 um up to the loads on neighbouring metal2 
 ### Noise below 10 MHz
 The noise row read 78.8 nA at ff_cold with 60 uA tails (noise bench, schematic, commit cfa7308). Rf gave 27.4 nA of it, and the CTLE 70.4 nA, almost all from the bleed sinks (35.2 nA a side) and the tails (32.9 nA a side). Both are current sources on nodes whose noise reaches the outputs unattenuated up to p1, so they are referred to the input through G = A0 / RD = gm / P, close to 2 / Rs. The pair's own noise was only 5.3 nA a side.
 
-Rs alone cannot fall, because the peaking is already at the maximum that gm over the output capacitance allows. With 60 uA tails, Rs at 0.65 of its old value, a 1.54 times larger Cs and RD at 0.56 gave 55.2 nA at ff_cold but only 25.6 dB of least peaking at ss_cold (noise attempt 1). The tails now carry 90 uA each, which raises gm, and Rs is at 0.54 with four Cs units and 7.4 kOhm loads. The lower RD takes more of each tail at the same output common mode, so the bleed sinks keep their 37.5 uA, on 3/4 um fingers that have less gm for the current and less drain capacitance than the 4/4 um ones. The extracted noise is 55.8 nA at ff_cold (noise bench, commit 93bafb4).
+Rs alone cannot fall, because the peaking is already at the maximum that gm over the output capacitance allows. With 60 uA tails, Rs at 0.65 of its old value, a 1.54 times larger Cs and RD at 0.56 gave 55.2 nA at ff_cold but only 25.6 dB of least peaking at ss_cold (noise attempt 1). The tails now carry 90 uA each, which raises gm, and Rs is at 0.54 with four Cs units and 7.4 kOhm loads. The lower RD takes more of each tail at the same output common mode, so the bleed sinks keep their 37.5 uA, on 3/4 um fingers that have less gm for the current and less drain capacitance than the 4/4 um ones. The extracted noise is 55.8 nA at ff_cold and 50.2 nA at tt (noise bench, commit 93bafb4).
 
 | Contributor at ff_cold, schematic | 60 uA tails (cfa7308) | 90 uA tails (93bafb4) |
 |---|---|---|
@@ -100,6 +100,9 @@ Rs alone cannot fall, because the peaking is already at the maximum that gm over
 | Total | 78.8 nA | 56.6 nA |
 
 The wider pair (448 um) keeps the pair's Vsg, and so the tails' Vds at ss_cold, close to its value at 60 uA. Its gate capacitance at ff_cold is 23% higher (0.36 against 0.30 pF, operating point of the ctle_peak deck).
+
+### TIA phase margin lost to wider tails
+Tail fingers of 75/3 um with a matching VBP diode brought the CTLE's supply current with no light at ss, -20 C, 1.62 V with low passives from -6.72% to -3.95% of its value at the mean light, but the TIA's phase margin there fell from 50.6 to 49.0 deg (tia_loop of the crossings configuration, extracted, commits 93bafb4 and 8ce3c5e). The tails' drain capacitance holds the pair's sources still at the TIA's crossover, so TIA_OUT sees more of the pair's gate capacitance. The 90 uA tails and the wider pair had already taken the margin at ss_cold from 63.7 to 60.4 deg. The tails stay at 37.5/3 um fingers, and the dark current at that crossing is still open.
 
 ### Offset doubled with a 0.165 um pair
 A pair of 448/0.165 um left the tails 20 mV more Vds at ss, -20 C, 1.62 V with low passives than 448/0.18 um, but the offset bench at tt gave a sigma of 1.46 uA at 85 C, against 0.75 uA with 448/0.18 um (20 samples, schematic). The 0.165 um run also had degenerated bleed sinks, which should have lowered the sink share. The pair stays at L = 0.18 um.
