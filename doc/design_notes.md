@@ -90,14 +90,16 @@ The noise row read 78.8 nA at ff_cold with 60 uA tails (noise bench, schematic, 
 
 Rs alone cannot fall, because the peaking is already at the maximum that gm over the output capacitance allows. With 60 uA tails, Rs at 0.65 of its old value, a 1.54 times larger Cs and RD at 0.56 gave 55.2 nA at ff_cold but only 25.6 dB of least peaking at ss_cold (noise attempt 1). The tails now carry 90 uA each, which raises gm, and Rs is at 0.54 with four Cs units and 7.4 kOhm loads. The lower RD takes more of each tail at the same output common mode, so the bleed sinks keep their 37.5 uA, on 3/4 um fingers that have less gm for the current and less drain capacitance than the 4/4 um ones. The extracted noise is 55.8 nA at ff_cold and 50.2 nA at tt (noise bench, commit 93bafb4).
 
-| Contributor at ff_cold, schematic | 60 uA tails (cfa7308) | 90 uA tails (93bafb4) |
-|---|---|---|
-| Rf, both segments | 27.4 nA | 27.4 nA |
-| CTLE tails, both | 46.5 nA | 30.6 nA |
-| CTLE bleed sinks, both | 49.8 nA | 16.9 nA |
-| CTLE loads, both | 14.0 nA | 12.4 nA |
-| Whole CTLE | 70.4 nA | 44.4 nA |
-| Total | 78.8 nA | 56.6 nA |
+| Contributor at ff_cold, schematic | 60 uA tails (cfa7308) | Noise attempt 1 | 90 uA tails (b52701c) |
+|---|---|---|---|
+| Rf, both segments | 27.4 nA | not kept | 27.0 nA |
+| CTLE tails, both | 46.5 nA | 30.5 nA | 32.5 nA |
+| CTLE bleed sinks, both | 49.8 nA | 25.7 nA | 26.7 nA |
+| CTLE loads, both | 14.0 nA | 12.4 nA | 12.3 nA |
+| Whole CTLE | 70.4 nA | 43.0 nA | 44.7 nA |
+| Total | 78.8 nA | 55.2 nA | 56.7 nA |
+
+The figures are the noise bench's own records of each device, with its noise sources summed in power.
 
 The wider pair (448 um) keeps the pair's Vsg, and so the tails' Vds at ss_cold, close to its value at 60 uA. Its gate capacitance at ff_cold is 23% higher (0.36 against 0.30 pF, operating point of the ctle_peak deck).
 
