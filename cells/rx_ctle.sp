@@ -9,7 +9,7 @@ xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=3 nf=12 ad=130.5 as=130
 * input pair, drains crossed for a non-inverting output
 * The pair is 27% wider than at 60 uA, which limits the rise of its Vsg and
 * so the loss of the tails' Vds at ss_cold. Its gate capacitance grows by
-* about 23%. A 448/0.165 um pair gave twice the offset sigma.
+* about 29%. A 448/0.165 um pair gave twice the offset sigma.
 xmpa draina INP sourcea sourcea sky130_fd_pr__pfet_01v8 w=448 l=0.18 nf=28 ad=129.9 as=129.9 pd=912.24 ps=912.24 $ Vsd 0.21 V at ss_hot
 xmpb drainb INN sourceb sourceb sky130_fd_pr__pfet_01v8 w=448 l=0.18 nf=28 ad=129.9 as=129.9 pd=912.24 ps=912.24 $ tail Vds 0.37 V at ss_cold
 

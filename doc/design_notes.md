@@ -101,7 +101,7 @@ Rs alone cannot fall, because the peaking is already at the maximum that gm over
 
 The figures are the noise bench's own records of each device, with its noise sources summed in power.
 
-The wider pair (448 um) keeps the pair's Vsg, and so the tails' Vds at ss_cold, close to its value at 60 uA. Its gate capacitance at ff_cold is 23% higher (0.36 against 0.30 pF, operating point of the ctle_peak deck).
+The wider pair (448 um) limits the rise of its Vsg, and so the loss of the tails' Vds at ss_cold. Its gate capacitance at ff_cold is 29% higher (0.38 against 0.30 pF, operating point of the ctle_peak deck, schematic, commits e5bb1c4 and cfa7308).
 
 ### TIA phase margin lost to wider tails
 Tail fingers of 75/3 um with a matching VBP diode brought the CTLE's supply current with no light at ss, -20 C, 1.62 V with low passives from -6.72% to -3.95% of its value at the mean light, but the TIA's phase margin there fell from 50.6 to 49.0 deg (tia_loop of the crossings configuration, extracted, commits 93bafb4 and 8ce3c5e). The tails' drain capacitance holds the pair's sources still at the TIA's crossover, so TIA_OUT sees more of the pair's gate capacitance. The 90 uA tails and the wider pair had already taken the margin at ss_cold from 63.7 to 60.4 deg. The tails stay at 37.5/3 um fingers, and the dark current at that crossing is still open.
