@@ -21,3 +21,5 @@ This is the design that was adopted. The tails carry 90 uA each on 12 fingers of
 Runs: `signoff sim signoff/sorlux_rx.toml BENCH --corner CORNER` of the noise, ctle_peak, trim, link, tia_loop and model benches at the four corners, and `signoff sim crossings/crossings.toml ctle_peak --corner ff_hot_low`, extracted front end, commit 93bafb4. The noise row is met at every corner. The eyes are smaller because A0 is lower (0.18 to 0.35 over the codes and corners, against 0.22 to 0.46). Two figures moved the wrong way. The stretch row model_sensitivity rose from 5.72 to 7.08 uA at tt (11.1 uA at ff_cold), because the lower RD moves the CTLE's output poles up and the slicer sees more of the boosted noise above 10 MHz. At ss, -20 C, 1.62 V with low passives the CTLE's supply current with no light fell to -6.72% of its value at the mean light (tia_loop of the crossings configuration, extracted, on a copy of commit 93bafb4), against -5.1% before, and the TIA's phase margin there is 50.6 deg.
 
 The drawn CTLE passes DRC and LVS, and its own row ctle_peaking_alone reads 27.09 dB at its worst corner (`signoff run signoff/rx_ctle.toml`, commit 65773be). It covers 19898 um2, against 12222 um2 before, mostly for the four Cs units and the wider tails. The fault cs_side_halved, rebuilt for the four 25.2 um units, is caught by model_zero at 82.5% (model bench at ff_cold, extracted, on a patched copy of commit 93bafb4).
+
+The offset sigma at tt is 0.80 uA at -20 C and 0.86 uA at 27 C, 20 samples each (offset bench, extracted, commit 1c885f6). The 85 C samples, the systematic offset and the offset bench at ff_cold are still to be run on the drawn block.
