@@ -40,7 +40,7 @@ xbuftest TEST_IN 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
 vctle VDD CTLE_VDD dc 0
 xctle CTLE_VDD 0 INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
-xlpf VDD 0 OUTP OUTN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
+xlpf 0 OUTP OUTN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
 xslicer VDD 0 SLP SLN CLK DOUT DOUTB rx_slicer
 cwirep OUTP 0 15f $ top-level estimate of EQP
 cwiren OUTN 0 15f $ top-level estimate of EQN

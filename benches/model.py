@@ -73,7 +73,7 @@ def ctle_circuit(levels):
              "* static pins through kit cells"]
     lines += chain.kit_pins((("trim0", "trim_b0"), ("trim1", "trim_b1"), ("trim2", "trim_b2"), ("test_en", 0)), "dc 0")
     lines += ["", "xctle vdd_ip 0 inp inn eqp eqn vbp trim0 trim1 trim2 test_en rx_ctle",
-              "xlpf vdd_ip 0 eqp eqn slp sln trim0 trim1 trim2 rx_lpf",
+              "xlpf 0 eqp eqn slp sln trim0 trim1 trim2 rx_lpf",
               "xslicer vdd_ip 0 slp sln clk dout doutb rx_slicer",
               "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2", "",
               "* top-level wire estimates"]

@@ -41,7 +41,7 @@ xbuftrim2 0 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
 vctle VDD CTLE_VDD dc 0
 xctle CTLE_VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
-xlpf VDD 0 EQP EQN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
+xlpf 0 EQP EQN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
 xslicer VDD 0 SLP SLN CLK DOUT DOUTB rx_slicer
 xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2
 

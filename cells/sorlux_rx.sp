@@ -15,7 +15,7 @@ xdcr VDD VSS PD REF VBT rx_dcr
 xctle VDD VSS REF TIA_OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
 
 * noise bandwidth, trimmed with the equalizer
-xlpf VDD VSS EQP EQN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
+xlpf VSS EQP EQN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
 
 * decision
 xslicer VDD VSS SLP SLN CLK DOUT DOUTB rx_slicer

@@ -10,11 +10,12 @@ from . import channel
 # a fit that leaves more than this is not the block's shape
 MOST_RESIDUAL_DB = 0.5
 
-# Fit each block over the band where its form holds. Above 100 MHz the
-# CTLE shows a further pole that its form leaves out.
+# Fit each block over the band where its form holds. Above 60 MHz the low
+# pass's load on the CTLE's outputs adds a shape that the CTLE's form leaves
+# out, and the low pass has taken the response down by then.
 TIA_BAND = (10e3, 200e6)
 THRESHOLD_BAND = (1e3, 100e6)
-CTLE_BAND = (10e3, 100e6)
+CTLE_BAND = (10e3, 60e6)
 LOW_PASS_BAND = (100e3, 100e6)
 
 # the low pass is a series resistor into gates, so its passband gain is 1

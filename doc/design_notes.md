@@ -126,7 +126,7 @@ A series resistor from TIA_OUT into the CTLE's INN, with capacitance to VSS, wou
 The first low pass, with 85 kOhm and switched capacitors sized from the slicer's estimated input capacitance, gave 9.5 MHz of equalized bandwidth at tt (trim bench). The slicer's input is about 50 fF with CLK low, not 28 fF, and the CTLE's output resistance adds to the series resistor. The capacitors were resized from a scratch AC run of rx_lpf alone (27.2 MHz at code 0 with 85 kOhm).
 
 ### Peaking lost to the low pass's load
-The series resistor and the capacitance behind it load the CTLE's outputs most where the corner lies near the CTLE's peak. With 60 kOhm the least peaking fell from 26.81 to 26.35 dB at ff_cold and to 25.94 dB at ff, 85 C, 1.62 V with low passives on the CTLE alone (`signoff/rx_ctle.toml`), under the 26 dB of its row. Larger resistors load less but put the code-0 corner too low for ss_hot, and smaller ones load the outputs more (doc/attempts/ctle_peaking_margin_1.md to _3.md). Code 0, the code with the least peaking, now bypasses the resistors through 1/0.15 um NMOS switches driven by a NOR of the trim pins. A 4 um switch first lost 0.1 dB more through its junctions. The least peaking is 26.53 dB at ff_cold and 26.16 dB at that crossing. The dies that trim to code 0 have no low pass, and their sensitivity rests on their own CTLE poles.
+The series resistor and the capacitance behind it load the CTLE's outputs most where the corner lies near the CTLE's peak. With the 17.8 kOhm loads of the first CTLE and 60 kOhm resistors, the least peaking fell from 26.81 to 26.35 dB at ff_cold and to 25.94 dB at ff, 85 C, 1.62 V with low passives on the CTLE alone (`signoff/rx_ctle.toml`), under the 26 dB of its row. Larger resistors loaded less but put the code-0 corner too low for ss_hot (ctle_peaking_margin attempts 1 to 3). A bypass of the resistors at code 0, decoded by a NOR of the trim pins, held the peaking, but with the CTLE of the next case it left a die at ss_hot, which trims to code 0, at 4.21 uA of sensitivity and 13.2 uA with DC light (model bench). The CTLE redesigned for the noise row has 7.4 kOhm loads and about 0.4 dB more peaking, and it drives 30 kOhm resistors with a fixed 15 fF a side and no bypass. A fixed 30 fF gave 26.43 dB at ss_cold (attempt 4).
 
 ## rx_bias
 

@@ -1,12 +1,12 @@
 # ctle_peaking_margin, attempt 4
 
-Code 0 is the code with the least peaking, and the dies that trim to it (high passives, ss_hot) already have the lowest CTLE poles, so the low pass gains least there. rx_lpf now decodes code 0 with a NOR of the trim pins and bypasses its series resistors with 1/0.15 um NMOS switches, so at code 0 the CTLE sees nearly the load it had before the low pass. The other codes keep 60 kOhm and the switched capacitors of attempt 3, and their larger peaking covers the loading. A 4 um bypass switch first lost 0.1 dB more through its junctions.
+The CTLE was redesigned for the noise row in the same work (90 uA tails, 7.4 kOhm loads, Rs at 0.54 of its old value), which raised its least peaking to about 27.2 dB and lowered its output resistance. Its outputs then drive the low pass's resistors with less loss, and the low pass was resized for it: 30 kOhm series resistors, a fixed 15 fF a side, and switched capacitors of 40, 80 and 160 fF. The 30 fF fixed capacitor of a first try gave 26.43 dB at ss_cold, and a bypass of the resistors at code 0 left a die at ss_hot with 4.21 uA of sensitivity.
 
 | Figure | Corner | Value |
 |---|---|---|
-| Least peaking | ff_cold | 26.53 dB |
-| Least peaking | ss_cold | 26.67 dB |
-| Least peaking, rx_ctle alone | ff, 85 C, 1.62 V, low passives | 26.16 dB |
-| Equalized bandwidth | ss_hot | 13.44 MHz |
+| Least peaking | ss_cold | 26.60 dB |
+| Least peaking | ff_cold | 26.97 dB |
+| Sensitivity, and with 200 uA of DC light | ss_hot | 2.80 and 10.35 uA pp |
+| Sensitivity, and with 200 uA of DC light | ff_cold | 2.74 and 11.10 uA pp |
 
-Runs: `signoff sim` of ctle_peak and trim in `signoff/sorlux_rx.toml`, and of ctle_peak in `signoff/rx_ctle.toml`, on scratch copies of the working tree after commit cfa7308, rx_tia, rx_ctle and rx_slicer extracted, rx_lpf schematic. The row is met at the corners of these runs. The cost is that a die at code 0 has no low pass, so its sensitivity rests on its own CTLE poles (3.33 uA, and 11.69 uA with 200 uA of DC light, at ss_hot in the model bench).
+Runs: `signoff sim signoff/sorlux_rx.toml` of ctle_peak and model at each corner named, on scratch copies of the working tree after the merge of the new CTLE, rx_tia, rx_ctle and rx_slicer extracted, rx_lpf schematic. The row is met.
