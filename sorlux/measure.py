@@ -295,6 +295,16 @@ def _average(t, v, start, stop):
     return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
+def _final_drift(t, v, start, stop, final_part, what):
+    """Start of the final part before stop, and v's change across it: twice the difference of its halves' means."""
+    if not t[0] <= start < stop - final_part < stop <= t[-1]:
+        raise MeasureError(f"{what}: the window {start:g} to {stop:g} s with a final part of {final_part:g} s "
+                           f"is not inside the record {t[0]:g} to {t[-1]:g} s")
+    settled_from = stop - final_part
+    middle = settled_from + final_part / 2
+    return settled_from, 2 * (_average(t, v, middle, stop) - _average(t, v, settled_from, middle))
+
+
 def settle_time(t, v, start, stop, tolerance, final_part):
     """Time from start until v stays within tolerance of its final value, and that final value.
 
@@ -304,13 +314,8 @@ def settle_time(t, v, start, stop, tolerance, final_part):
     t, v = _curve(t, v, "settle")
     if not tolerance > 0:
         raise MeasureError("settle: the tolerance must be positive")
-    if not t[0] <= start < stop - final_part < stop <= t[-1]:
-        raise MeasureError(f"settle: the window {start:g} to {stop:g} s with a final part of {final_part:g} s "
-                           f"is not inside the record {t[0]:g} to {t[-1]:g} s")
-    settled_from = stop - final_part
+    settled_from, drift = _final_drift(t, v, start, stop, final_part, "settle")
     final = _average(t, v, settled_from, stop)
-    middle = settled_from + final_part / 2
-    drift = 2 * (_average(t, v, middle, stop) - _average(t, v, settled_from, middle))
     if abs(drift) > tolerance / 4:
         raise MeasureError(f"settle: v still changes by {drift:.3g} across its final part, against a tolerance of "
                            f"{tolerance:g}, so it has not settled")
@@ -344,12 +349,7 @@ def ramp_hold(t, ref, difference, start, stop, final_part):
     _, difference = _curve(t, difference, "ramp hold")
     if not final_part > 0:
         raise MeasureError("ramp hold: the final part must be positive")
-    if not t[0] <= start < stop - final_part < stop <= t[-1]:
-        raise MeasureError(f"ramp hold: the window {start:g} to {stop:g} s with a final part of {final_part:g} s "
-                           f"is not inside the record {t[0]:g} to {t[-1]:g} s")
-    settled_from = stop - final_part
-    middle = settled_from + final_part / 2
-    drift = 2 * (_average(t, ref, middle, stop) - _average(t, ref, settled_from, middle))
+    settled_from, drift = _final_drift(t, ref, start, stop, final_part, "ramp hold")
     before = float(np.interp(start, t, difference))
     threshold = _average(t, difference, settled_from, stop) - before
 
