@@ -132,7 +132,11 @@ def main():
     ctle_responses, pass_responses, ctle_noise, ctle_output_noise = ctle_run(setting, levels)
 
     # fit the model's parameters
-    blocks, misses = fit.fit_blocks(chain.LED_POLE, freq, tia_out, ref, ctle_responses, pass_responses)
+    blocks, misses = fit.fit_blocks(chain.LED_POLE, freq, tia_out, ref, ctle_responses, pass_responses,
+                                    leave_out_misfits=True)
+    left_out = sorted(key[1] for key in misses if isinstance(key, tuple) and key[0] == "left_out")
+    for code in left_out:
+        print(f"model: code {code} left out, {misses[('left_out', code)]}", flush=True)
     tia = blocks.tia
     print(f"model: TIA {tia.transimpedance / 1e3:.2f} kOhm, f0 {tia.natural / 1e6:.1f} MHz, Q {tia.quality:.3f}, "
           f"pole {tia.pole / 1e6:.0f} MHz, zero {tia.zero / 1e6:.0f} MHz (fit within {misses['tia']:.2f} dB)", flush=True)
@@ -150,7 +154,7 @@ def main():
     # pick the code by the model
     grid, _ = chain.ac_sweep()
     results = {}
-    for code in chain.CODES:
+    for code in blocks.ctle:
         magnitude = np.abs(channel.equalized(grid, blocks, code))
         try:
             results[code] = (measure.bandwidth(grid, magnitude), measure.flatness(grid, magnitude))
@@ -232,6 +236,7 @@ def main():
     print(f"code = {code}")
     print(f"low_pass_mhz = {blocks.low_pass[code] / 1e6:.4f}")
     print(f"low_pass_rises = {rising}")
+    print(f"codes_left_out = {len(left_out)}")
     print(f"slicer_rms_mv = {wide * 1e3:.4f}")
     print(f"bw_mhz = {predicted / 1e6:.4f}")
     print(f"chain_bw_mhz = {simulated / 1e6:.4f}")

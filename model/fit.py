@@ -140,16 +140,26 @@ def rising_steps(poles, codes):
     return sum(poles[high] >= poles[low] for low, high in zip(codes, codes[1:]))
 
 
-def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses, low_pass_responses=None):
+def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses, low_pass_responses=None, leave_out_misfits=False):
     """Every block's parameters from the block runs: TIA_OUT and REF over a small-signal photocurrent on one sweep,
     {code: (freq, CTLE response)}, and {code: (freq, slicer input over CTLE output)} where the chain has a low pass.
-    Returns (Blocks, {"tia", "threshold", code or ("low_pass", code): worst residual in dB})."""
+    Returns (Blocks, {"tia", "threshold", code or ("low_pass", code): worst residual in dB}).
+
+    With leave_out_misfits, a code whose CTLE response the form cannot represent is left out of Blocks.ctle and
+    its error is kept in misses under ("left_out", code); a fit with no CTLE code left fails."""
     tia, tia_miss = fit_tia(freq, tia_out, *TIA_BAND)
     ref_pole, coupling, threshold_miss = fit_threshold(freq, tia_out, ref, *THRESHOLD_BAND)
     misses = {"tia": tia_miss, "threshold": threshold_miss}
     stages = {}
     for code, (ctle_freq, response) in ctle_responses.items():
-        stages[code], misses[code] = fit_ctle(ctle_freq, response, *CTLE_BAND)
+        try:
+            stages[code], misses[code] = fit_ctle(ctle_freq, response, *CTLE_BAND)
+        except FitError as error:
+            if not leave_out_misfits:
+                raise
+            misses[("left_out", code)] = str(error)
+    if not stages:
+        raise FitError("CTLE fit: no trim code's response fits the form")
     poles = None
     if low_pass_responses is not None:
         poles = {}

@@ -325,3 +325,19 @@ def test_rising_steps():
         fit.rising_steps({code: falling[code] for code in range(7)}, range(8))
     with pytest.raises(fit.FitError):
         fit.rising_steps({**falling, 3: math.nan}, range(8))
+
+
+def test_fit_blocks_leaves_out_a_misfit_code():
+    freq = np.logspace(2, 9, 281)
+    tia = channel.tia(freq, channel.Tia(20e3, 80e6, 0.7, 150e6, 300e6))
+    ref = tia * channel.pole(freq, 10e3)
+    good = channel.ctle(freq, ctle_at(500e3))
+    notched = good * (1 + 0.5 * np.exp(-np.log(freq / 20e6) ** 2 / 0.02))
+    responses = {0: (freq, good), 1: (freq, notched)}
+    with pytest.raises(fit.FitError):
+        fit.fit_blocks(500e3, freq, tia, ref, responses)
+    blocks, misses = fit.fit_blocks(500e3, freq, tia, ref, responses, leave_out_misfits=True)
+    assert sorted(blocks.ctle) == [0]
+    assert ("left_out", 1) in misses and ("left_out", 0) not in misses
+    with pytest.raises(fit.FitError):
+        fit.fit_blocks(500e3, freq, tia, ref, {1: (freq, notched)}, leave_out_misfits=True)
