@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``, and R33 and R35 belong to later steps. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R37 comes from a review of the remaining steps after DC light, and D5 to D9 were found while the sensitivity work was built. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``, and R35 belongs to the RGB trim range, which comes later. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts, and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -172,16 +172,26 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - With the servo's set-point at the nominal mean, the spread of rx_bias turns it on at the nominal light, where it adds noise.
      - The set-point sits at a 13 uA mean at tt, and part of its current comes from a gate voltage over a resistor, so it moves little with temperature. The sink takes at most 0.089 uA at the nominal light and rx_dcr adds at most 1.94% of the noise power, both at ss_hot (extracted, CI run of commit 571af5d).
      - Rows ``dcr_nominal_current`` (tia_loop bench) and ``dcr_noise_share`` (noise bench) at every corner in CI, and the planted fault dcr_inputs_swapped, which that first row catches.
+   * - R33
+     - serious
+     - A low pass before the slicer acts above 10 MHz, so it cannot bring the noise row (10 kHz to 10 MHz) from 76 to 60 nA at ff_cold. Rf's 29 nA is fixed, so the CTLE's own noise must fall by half its power.
+     - The CTLE's tails carry 90 uA, Rs is 0.54 of its old value with four Cs units at the same zero, and the loads are 7.4 kOhm, so the tails' and bleed sinks' noise is referred through a larger gm / P. The bleed sinks are 3/4 um fingers. The noise is 51.1 nA at tt and 58.9 nA at ff_cold with the low pass in place (noise bench, extracted, CI run of commit 2b2ab96), and the power at tt is 1.005 mW. Attempts 1 to 4 are in ``doc/attempts/noise_*.md``.
+     - Stretch row ``noise`` at every corner in CI, and the noise bench's contributor list.
    * - R36
      - minor
      - A noiseless link at a weak light passes below the model's noise-limited sensitivity, so alone it overstates the weakest light.
-     - The datasheet gives the weakest light as the model's sensitivity, and with 200 uA of DC light adds the photocurrent's shot noise to it. The noiseless link at a weak light is not built yet and is listed in ``signoff/pending``.
-     - Row ``model_sensitivity`` (model bench) at tt in CI, the model's sensitivity at every corner in the same run, and the model at the crossings (``make crossings``).
+     - The datasheet gives the weakest light as the model's sensitivity, with the photocurrent's shot noise. The link bench adds a run at 6 uA peak-to-peak, one and a half times the 4 uA that the model's sensitivity may reach at any corner. It has 0 errors and an eye of at least 19.0 mV (ff_cold), and the model's sensitivity is at most 2.80 uA (ss_hot), both extracted, CI run of commit 2b2ab96.
+     - Rows ``weakest_errors`` and ``weakest_bits`` (link bench) and ``model_sensitivity_every_corner`` (model bench) at every corner in CI.
+   * - R37
+     - serious
+     - One pole that sets 14 MHz of equalized bandwidth cuts the boosted white noise far less than a brick wall, so with 200 uA of DC light the shot noise alone would cost over 10 uA pp at ff_cold.
+     - The model took a low pass's transfer function first and chose one RC section after the CTLE, with the CTLE's own pole pair ahead of it, and a corner that falls with the trim code by more than the die's RC product raises it. rx_lpf has 30 kOhm series resistors, a fixed 15 fF and switched 40, 80 and 160 fF a side. The bandwidth is 11.9 to 12.6 MHz, the sensitivity 2.50 to 2.80 uA and with 200 uA of DC light 10.4 to 11.1 uA over the four corners (model and trim benches, extracted, CI run of commit 2b2ab96). A low pass at the TIA's output was rejected, because it loaded the TIA (D5).
+     - Rows ``eq_bandwidth_most``, ``model_sensitivity_every_corner``, ``model_sensitivity_ambient`` and ``low_pass_steps`` at every corner in CI, and the planted fault low_pass_bits_swapped, which the last catches at every corner. `make crossings` was not run on this design.
    * - D1
      - minor
-     - The offset bench's figure without mismatch depends on the ramp's speed. At ff_cold it read 0.65 uA with the 6 uA/us ramp in the CI run of commit f97f67d, over the 0.5 uA of offset_systematic, and 0.13 and 0.25 uA at 3 and 1.5 uA/us (`signoff sim` runs, extracted, outside CI).
-     - The ramp is 3 uA/us, at twice the bench's time. The figure still moves by up to 0.35 uA with the ramp at ss_cold, and the cause is not found. It is on the pending list as offset_repeatability.
-     - Row ``offset_systematic`` at every corner in CI, and the offset bench at the six crossings (``make crossings``).
+     - The offset bench's figure without mismatch depended on the ramp's speed. At ff_cold it read 0.65 uA with the 6 uA/us ramp in the CI run of commit f97f67d, over the 0.5 uA of offset_systematic, and 0.13 and 0.25 uA at 3 and 1.5 uA/us (`signoff sim` runs, extracted, outside CI).
+     - The cause was ngspice's time step, not the ramp. With steps of up to 1 ns the slicer's latch near balance was decided by integration error, and runs at 0.1 and 0.05 ns steps flipped once. The bench now bisects a static photocurrent step over ten trials with fine steps around each decision. Its figure holds within 0.018 uA against later reads, a narrower range and 0.05 ns steps (`signoff sim`, extracted, outside CI), and reads 0.057 to 0.118 uA over the four corners (CI run of commit 2b2ab96).
+     - Row ``offset_systematic`` at every corner in CI, and the unit tests of the bisection and its records.
    * - D2
      - serious
      - With the servo's set-point current taken from VBT alone, which rises by a quarter from -20 to 85 C, the eye with 200 uA of DC light was 56 mV at ss_hot (link bench, extracted, commit 95882ca) and 26 and 32 mV at ff, 85 C, 1.62 V with high and low passives (``make crossings``, same commit), where the TIA has the least range.
@@ -197,3 +207,29 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - The sink's white-noise form gives about half of the sink noise that ``.noise`` finds (9.0 against 18.4 nA at tt), because the kit's model adds flicker noise and more channel noise.
      - None in the circuit, because the sink adds little at the nominal light (at most 1.94% of the noise power). The model takes the sink's noise from the TIA run with DC light and prints the white estimate as a check.
      - Row ``dcr_noise_share`` at every corner in CI, and the model bench's ``servo_noise_model_na`` and ``servo_noise_sim_na`` in the same run.
+   * - D5
+     - serious
+     - A low pass at the TIA's output (a series resistor into the CTLE's INN and capacitance to VSS) loads the TIA. With 5 to 20 kOhm and a 20 MHz corner the TIA's own bandwidth at ss_hot fell from 37.3 to 25.4 to 32.0 MHz (tia_bandwidth bench with that load, outside CI).
+     - The low pass sits after the CTLE, between its outputs and the slicer.
+     - Row ``tia_bandwidth`` of ``signoff/rx_tia.toml`` and ``tia_phase_margin`` at every corner in CI.
+   * - D6
+     - serious
+     - The low pass's resistors and capacitance load the CTLE's outputs near its peak. With the first CTLE and 60 kOhm the least peaking was 26.35 dB at ff_cold and 25.94 dB at ff, 85 C, 1.62 V with low passives on the CTLE alone (outside CI).
+     - The CTLE redesigned for R33 has 7.4 kOhm loads and more peaking, and drives 30 kOhm resistors. The least peaking is 26.60 dB at ss_cold (CI run of commit 2b2ab96) and 26.58 dB at that crossing on the CTLE alone (same run). Attempts are in ``doc/attempts/ctle_peaking_margin_*.md``.
+     - Rows ``ctle_peaking`` and ``ctle_peaking_margin`` at every corner, and ``ctle_peaking_alone`` at that crossing, in CI.
+   * - D7
+     - minor
+     - With the low pass as its load, the CTLE's response no longer fits the model's form to 100 MHz within 0.5 dB (0.52 dB at ss_hot), and under the planted fault cs_side_halved the model bench stopped instead of reading the zero.
+     - The CTLE is fitted up to 60 MHz, and a code that still misses the form is left out of the model's choice and counted. The worst fit is 0.27 dB over the four corners (CI run of commit 2b2ab96), and the fault reads 112.6% on model_zero at ff_cold.
+     - Rows ``model_agreement`` and ``model_codes_left_out`` at every corner in CI, and the fault cs_side_halved.
+   * - D8
+     - minor
+     - On a rising ramp of DC light the servo holds the TIA's mean about 135 mV off its steady level, so the ones clip and the eye at 0.2 uA/us is 16.9 mV against 103 mV on a falling ramp (recovery bench at tt, extracted, CI run of commit 2b2ab96).
+     - None yet. A large path that starts nearer 40 mV is not tried, and the item ramp_eye is on the pending list. The rows bound the rate and the errors, not the eye.
+     - Rows ``ramp_rate`` and ``ramp_errors`` at tt in CI.
+   * - D9
+     - minor
+     - The 90 uA tails and the wider pair took the TIA's phase margin at ss_cold from 63.7 to 60.4 deg, and wider tail fingers that would mend the dark current at ss, -20 C, 1.62 V with low passives took it to 49.0 deg at that crossing (`signoff sim`, extracted, outside CI).
+     - The tail fingers stay at 37.5/3 um. The dark current at that crossing is 6.7% low and stays on the pending list.
+     - Rows ``tia_phase_margin`` and ``ctle_dark_current`` at every corner in CI.
+

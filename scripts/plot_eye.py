@@ -50,7 +50,7 @@ def main(output, runs):
         panel.set_title(label, fontsize=9)
         panel.set_xlabel("Time from the clock edge (ns)")
         panel.grid(True, linewidth=0.3)
-    axes[0][0].set_ylabel("EQP - EQN (mV)")
+    axes[0][0].set_ylabel("SLP - SLN (mV)")
     figure.tight_layout()
     figure.savefig(output)
     print(f"plot: wrote {output} from {len(runs)} link runs")

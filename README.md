@@ -1,52 +1,52 @@
 # sorlux-rx
 
-sorlux-rx is the visible-light receiver front end of a SKY130 smart-building sensor chip. It takes commands and firmware from LED luminaires at 20 Mb/s on-off keying, through a phosphor white LED whose own bandwidth is only 500 kHz. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean as the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration puts its zero on the LED pole and restores a channel of more than 10 MHz. A clocked StrongARM slicer decides each bit. For production test, TEST_EN opens the degeneration capacitor's switch and a current injector drives a PRBS7 pattern from the BIST logic into the TIA input.
+sorlux-rx is the visible-light receiver front end of a SKY130 smart-building sensor chip. It takes commands and firmware from LED luminaires at 20 Mb/s on-off keying, through a phosphor white LED whose own bandwidth is only 500 kHz. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean as the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration puts its zero on the LED pole and restores a channel of more than 10 MHz. An RC low pass whose corner follows the same trim code limits the band of boosted noise that reaches the slicer, and a clocked StrongARM slicer decides each bit. For production test, TEST_EN opens the degeneration capacitor's switch and a current injector drives a PRBS7 pattern from the BIST logic into the TIA input.
 
-Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthesisable SystemVerilog. The TIA, the CTLE and the slicer are drawn by short Magic scripts from the kit's device generators.
+Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthesisable SystemVerilog. The TIA, the CTLE and the slicer are drawn by short Magic scripts from the kit's device generators. The low pass rx_lpf is not drawn yet.
 
 ```
  bench                         sorlux_rx                                                          logic
- LED model --> PD model --PD--> rx_tia --TIA_OUT-------------------> INN             OUTP --> INP
- 500 kHz      1.6 pF, 0.4 A/W    ^       |                                rx_ctle          rx_slicer --DOUT--> rx_bist
-                                 |       +--> rx_ref --REF----+----> INP             OUTN --> INN   ^  NOR SR     |
-                                 +--< rx_dcr <----------------+                                     |             |
- tester 5 uA --IINJ--> rx_inj ---+                          TRIM[2:0] TEST_EN VBP <-- rx_bias      CLK (bench)    |
-                         ^ DATA <-------------------------------------------------------------------- INJ_DATA ---+
+ LED model --> PD model --PD--> rx_tia --TIA_OUT-------------------> INN             OUTP --> rx_lpf --> INP
+ 500 kHz      1.6 pF, 0.4 A/W    ^       |                                rx_ctle                          rx_slicer --DOUT--> rx_bist
+                                 |       +--> rx_ref --REF----+----> INP             OUTN --> rx_lpf --> INN   ^  NOR SR     |
+                                 +--< rx_dcr <----------------+                                                 |             |
+ tester 5 uA --IINJ--> rx_inj ---+                          TRIM[2:0] TEST_EN VBP <-- rx_bias   TRIM[2:0]      CLK (bench)    |
+                         ^ DATA <-------------------------------------------------------------------------------- INJ_DATA ---+
 ```
 
 ## Results
 
 The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions, electrical characteristics with the run behind each figure, the trim and test-mode procedures, the areas and the main curves. This section keeps the short table.
 
-rx_tia, rx_ctle and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref, rx_dcr and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
+rx_tia, rx_ctle and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref, rx_dcr, rx_inj and the low pass rx_lpf stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
-The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit 571af5d. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr joined the receiver, so rows added since have none. The worst corner is given.
+The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit 2b2ab96. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr, the low pass and the 90 uA CTLE joined the receiver, so rows added since have none, and the others describe that older design. The worst corner is given.
 
 | Row | Limit | Schematic, worst (730012c) | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
-| eq_bandwidth | at least 10 MHz | 15.9 (ss_hot) | 19.2 | 13.7 (ss_hot) | met |
-| eq_flatness, 100 kHz to 5 MHz | at most 2 dB | 0.4706 (ss_hot) | 0.3336 | 0.3336 (tt) | met |
-| ctle_peaking, least of eight codes | at least 26 dB | 27.4 (ff_cold) | 27.3 | 26.8 (ff_cold) | met |
+| eq_bandwidth | at least 10 MHz | 15.9 (ss_hot) | 12.4 | 11.9 (ss_cold) | met |
+| eq_flatness, 100 kHz to 5 MHz | at most 2 dB | 0.4706 (ss_hot) | 0.3317 | 0.624 (ss_cold) | met |
+| ctle_peaking, least of eight codes | at least 26 dB | 27.4 (ff_cold) | 27.1 | 26.6 (ss_cold) | met |
 | link_errors, PRBS7 at 20 Mb/s | 0 | 0 | 0 | 0 | met |
 | link_bits | at least 127 | 127 | 127 | 127 | met |
-| eye_height | at least 50 mV | 78.7 (ff_cold) | 132 | 84.5 (ff_cold) | met |
-| power, tt only | at most 2.5 mW | 0.7767 | 0.8977 |  | met |
-| offset_sigma, 20 samples at -20, 27, 85 C | at most 1.5 uA | 0.7765 (85 C) | 0.7238 | 0.7629 (-20 C) | met |
+| eye_height | at least 50 mV | 78.7 (ff_cold) | 101 | 62.6 (ff_cold) | met |
+| power, tt only | at most 2.5 mW | 0.7767 | 1.005 |  | met |
+| offset_sigma, 20 samples at -20, 27, 85 C | at most 1.5 uA | 0.7765 (85 C) | 0.718 to 0.780 | 0.780 (85 C) | met |
 | test_errors | 0 | 0 | 0 | 0 | met |
 | test_bits | at least 127 | 127 | 127 | 127 | met |
 | injector_amplitude | 17 to 23 uA | 19.7 (ss_cold) | 19.9 | 19.7 (ss_cold) | met |
-| tia_phase_margin | at least 50 deg | 62.4 (ss_cold) | 73.9 | 63.7 (ss_cold) | met |
-| startup_fast_ramp | at most 5 us | 2.864 (ss_cold) | 2.416 | 3.036 (ss_cold) | met |
+| tia_phase_margin | at least 50 deg | 62.4 (ss_cold) | 70.1 | 60.4 (ss_cold) | met |
+| startup_fast_ramp | at most 5 us | 2.864 (ss_cold) | 2.424 | 3.037 (ss_cold) | met |
 | startup_slow_ramp | at most 5 us | 0 | 0 | 0 | met |
 | tia_dark_headroom | at most 0.65 V | 0.5972 (ss_cold) | 0.5552 | 0.5979 (ss_cold) | met |
 | slicer_decision, 1 mV | at most 10 ns | 3.002 (ss_cold) | 2.127 | 4.692 (ss_cold) | met |
 | slicer_errors | 0 | 0 | 0 | 0 | met |
-| ctle_dark_current | -4 to 4 % | -2.136 (ss_cold) | -0.2707 | -2.172 (ss_cold) | met |
-| offset_systematic | -0.5 to 0.5 uA | 0.2207 (ss_cold) | -0.0038 | 0.3126 (ss_cold) | met |
-| ctle_dc_gain_least | at least 0.15 | 0.2234 (ff_cold) | 0.2337 | 0.2246 (ff_cold) | met |
-| ctle_dc_gain_most | at most 0.6 | 0.454 (ss_cold) | 0.4292 | 0.4557 (ss_cold) | met |
-| model_agreement, equalized bandwidth | at most 10 % | 2.76 (ff_cold) | 1.95 | 2.28 (ss_cold) | met |
-| model_zero | at most 10 % | 6.25 (ss_hot) | 3.88 | 3.88 (tt) | met |
+| ctle_dark_current | -4 to 4 % | -2.136 (ss_cold) | -0.2877 | -2.710 (ss_cold) | met |
+| offset_systematic | -0.5 to 0.5 uA | 0.2207 (ss_cold) | 0.0704 | 0.1179 (ff_cold) | met |
+| ctle_dc_gain_least | at least 0.15 | 0.2234 (ff_cold) | 0.1861 | 0.1794 (ff_cold) | met |
+| ctle_dc_gain_most | at most 0.6 | 0.454 (ss_cold) | 0.3298 | 0.3530 (ss_cold) | met |
+| model_agreement, equalized bandwidth | at most 10 % | 2.76 (ff_cold) | 0.88 | 3.91 (ff_cold) | met |
+| model_zero | at most 10 % | 6.25 (ss_hot) | 1.90 | 4.28 (ss_hot) | met |
 | bist_failures, with the reset test | 0 | RTL | 0 |  | met |
 | bist_unknown | 0 | RTL | 0 |  | met |
 | flow_violations | 0 | flow | 0 |  | met |
@@ -54,29 +54,37 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | flow_hold_slack, slow and fast, 5% derate | at least 0 ns | flow | 0.241 |  | met |
 | ambient_errors, 200 uA of DC light | 0 | not run | 0 | 0 | met |
 | ambient_bits | at least 127 | not run | 127 | 127 | met |
-| ambient_eye | at least 50 mV | not run | 124 | 82.0 (ff_cold) | met |
+| ambient_eye | at least 50 mV | not run | 92.8 | 60.9 (ff_cold) | met |
 | dcr_nominal_current | at most 0.5 uA | not run | 0.0415 | 0.0895 (ss_hot) | met |
 | dcr_crossover, 50 and 200 uA of DC light | at most 5 kHz | not run | 3.25 | 4.15 (ff_cold) | met |
 | dcr_phase_margin | at least 60 deg | not run | 71.1 | 71.1 (tt) | met |
 | dcr_gain_120hz | at least 20 dB | not run | 26.4 | 23.9 (ss_hot) | met |
-| dcr_noise_share | at most 10 % | not run | 0.75 | 1.94 (ss_hot) | met |
+| dcr_noise_share | at most 10 % | not run | 1.06 | 2.54 (ss_hot) | met |
 | recovery_settle_up, tt only | at most 2 ms | not run | 0.414 |  | met |
 | recovery_settle_down, tt only | at most 2 ms | not run | 0.471 |  | met |
 | recovery_errors, tt only | 0 | not run | 0 |  | met |
 | recovery_bits, tt only | at least 40 | not run | 48 |  | met |
-| ramp_rate, tt only | at least 0.2 uA/us | not run | 0.476 |  | met |
+| ramp_rate, tt only | at least 0.2 uA/us | not run | 0.283 |  | met |
 | ramp_errors, tt only | 0 | not run | 0 |  | met |
-| noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 65.6 | 76.4 (ff_cold) | missed, gates nothing |
-| model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 5.72 |  | missed, gates nothing |
+| eq_bandwidth_most | at most 16 MHz | not run | 12.4 | 12.6 (ff_cold) | met |
+| ctle_peaking_margin | at least 26.5 dB | not run | 27.1 | 26.6 (ss_cold) | met |
+| model_sensitivity_every_corner | at most 4 uA | not run | 2.53 | 2.80 (ss_hot) | met |
+| model_sensitivity_ambient, 200 uA of DC light | at most 12 uA | not run | 10.4 | 11.1 (ff_cold) | met |
+| model_codes_left_out | 0 | not run | 0 | 0 | met |
+| low_pass_steps | 0 | not run | 0 | 0 | met |
+| weakest_errors, 6 uA pp | 0 | not run | 0 | 0 | met |
+| weakest_bits | at least 127 | not run | 127 | 127 | met |
+| noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 51.1 | 58.9 (ff_cold) | met, gates nothing |
+| model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 2.53 |  | met, gates nothing |
 
-The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero, and every row from ambient_errors to ramp_errors, are the project's own. The rows ramp_rate and ramp_errors came later, and their figures are from one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit 4e74a13. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
+The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero, and every row from ambient_errors to weakest_bits, are the project's own. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
 
 Each drawn block also has its own configuration of kind analog, which checks DRC and LVS and holds one row on the extracted block alone.
 
 | Block | Configuration | Row on the block alone | Extracted, worst corner | Area |
 |---|---|---|---|---|
 | rx_tia | `signoff/rx_tia.toml` | tia_bandwidth, at least 35 MHz with 1.9 pF at IN | 37.3 MHz (ss_hot) | 2440 um2 |
-| rx_ctle | `signoff/rx_ctle.toml` | ctle_peaking_alone, at least 26 dB, also at ff, 85 C, 1.62 V with low passives | 26.4 dB (that crossing) | 12222 um2 |
+| rx_ctle | `signoff/rx_ctle.toml` | ctle_peaking_alone, at least 26 dB, also at ff, 85 C, 1.62 V with low passives | 26.6 dB (that crossing) | 19898 um2 |
 | rx_slicer | `signoff/rx_slicer.toml` | slicer_decision, at most 10 ns, with the planted layout fault slicer_latch_via | 4.69 ns (ss_cold) | 483 um2 |
 
 The crossings that the specification's ranges allow beyond the four corners (ff at 85 C and 1.62 V with low and high passives, tt with low and high passives, ss at -20 C with low passives, ff at -20 C with high passives) are run outside CI by `make crossings`. Every figure is recorded in `doc/crossings.md`.

@@ -33,7 +33,7 @@ sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A
 | PD | analog input | Photodiode anode. The cathode is at VDD, so light drives current into PD. |
 | CLK | digital input | 20 MHz sampling clock. The slicer decides on the rising edge. |
 | DOUT | digital output | 1 when light is on. Valid from 10 ns after the rising edge of CLK until the next rising edge. |
-| TRIM0, TRIM1, TRIM2 | digital inputs | CTLE degeneration trim code, TRIM0 the least significant bit. A higher code gives more Rs, which lowers the zero and raises the peaking. |
+| TRIM0, TRIM1, TRIM2 | digital inputs | CTLE degeneration trim code, TRIM0 the least significant bit. A higher code gives more Rs, which lowers the zero and raises the peaking, and more capacitance in the low pass before the slicer, which lowers its corner. |
 | TEST_EN | digital input | High for production test. Opens the degeneration capacitor's switch and enables the injector. |
 | IINJ | analog | In test mode the tester draws 5 uA out of this pin, and the injector mirrors it 1:4. |
 | INJ_DATA | digital input | Injector data. High steers 20 uA into PD. |
@@ -61,7 +61,7 @@ The parameter SETTLE_BITS (2500 by default) is the number of bits that the gener
 | Temperature | -20 to 85 C |
 | Photodiode | 1.6 pF, 0.4 A/W, cathode at VDD |
 | Light | 20 uA peak-to-peak photocurrent with a 10 uA mean, on-off keyed at 20 Mb/s |
-| DC light | up to 200 uA of photocurrent under the signal, ramping at up to 0.47 uA/us (see DC light) |
+| DC light | up to 200 uA of photocurrent under the signal, ramping at up to 0.28 uA/us (see DC light) |
 | LED | single pole at 500 kHz |
 | Clock | 20 MHz, rising edge at the eye's centre |
 | Trim inputs, TEST_EN, INJ_DATA | driven from standard cells on the digital supply |
@@ -71,64 +71,66 @@ The parameter SETTLE_BITS (2500 by default) is the number of bits that the gener
 Unless a row says otherwise, each figure is over the four corners of the specification's limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low), with the trim code that each bench searches for itself. Worst is the least or the greatest over those corners, whichever the limit bounds, with the corner in brackets.
 
 The source column says how each figure was made.
-- **Extracted:** the CI run of `signoff run signoff/sorlux_rx.toml` on commit 571af5d, in a clean clone, with rx_tia, rx_ctle and rx_slicer simulated from their extracted layouts (capacitance only) and the other blocks as schematics.
+- **Extracted:** the CI run of `signoff run signoff/sorlux_rx.toml` on commit 2b2ab96, in a clean clone, with rx_tia, rx_ctle and rx_slicer simulated from their extracted layouts (capacitance only) and the other blocks, the low pass rx_lpf among them, as schematics.
 - **Block, extracted:** the same CI run of the block's own configuration (`signoff/rx_tia.toml`, `rx_ctle.toml` or `rx_slicer.toml`), on that block alone.
 - **Model:** the model bench in the same CI run, with its parameters fitted to block runs on the extracted netlists.
 - **RTL and flow:** the bist_sim and bist_flow benches in the same CI run.
-- **Extracted, signoff sim:** one `signoff sim signoff/sorlux_rx.toml recovery --corner tt` on commit 4e74a13, with the same blocks extracted, for the rows on ramps of DC light.
 
 | Parameter | Conditions | tt | Worst | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| Equalized bandwidth | LED drive to slicer input, -3 dB from 100 kHz | 19.2 | 13.7 (ss_hot) | at least 10 | MHz | extracted, trim bench |
-| Flatness | 100 kHz to 5 MHz | 0.33 | 0.33 (tt) | at most 2 | dB | extracted, trim bench |
-| CTLE peaking | least of the eight codes | 27.3 | 26.8 (ff_cold) | at least 26 | dB | extracted, ctle_peak bench |
-| CTLE DC gain | over the eight codes | 0.234 to 0.429 | 0.225 (ff_cold) to 0.456 (ss_cold) | 0.15 to 0.6 | | extracted, ctle_peak bench |
+| Equalized bandwidth | LED drive to slicer input, -3 dB from 100 kHz | 12.4 | 11.9 (ss_cold), 12.6 (ff_cold) | 10 to 16 | MHz | extracted, trim bench |
+| Flatness | 100 kHz to 5 MHz | 0.33 | 0.62 (ss_cold) | at most 2 | dB | extracted, trim bench |
+| CTLE peaking | least of the eight codes, with the low pass as load | 27.1 | 26.6 (ss_cold) | at least 26.5 | dB | extracted, ctle_peak bench |
+| CTLE DC gain | over the eight codes | 0.186 to 0.330 | 0.179 (ff_cold) to 0.353 (ss_cold) | 0.15 to 0.6 | | extracted, ctle_peak bench |
 | Bit errors | 127 bits of PRBS7 at 20 Mb/s and 20 uA peak-to-peak, after a DC light step | 0 | 0 | 0 | | extracted, link bench |
-| Eye height | at the slicer input, at the link bench's clock phase | 132 | 84.5 (ff_cold) | at least 50 | mV | extracted, link bench |
+| Eye height | at the slicer input, at the link bench's clock phase | 101 | 62.6 (ff_cold) | at least 50 | mV | extracted, link bench |
 | Bit errors with DC light | as above, with 200 uA of DC light added | 0 | 0 | 0 | | extracted, link bench |
-| Eye height with DC light | 200 uA of DC light added | 124 | 82.0 (ff_cold) | at least 50 | mV | extracted, link bench |
-| Supply power | tt only, IP supply, during PRBS7 | 0.898 | | at most 2.5 | mW | extracted, link bench |
-| Input offset, one sigma | 20 fixed-seed mismatch samples at tt, at -20, 27 and 85 C | 0.724 (27 C) | 0.763 (-20 C) | at most 1.5 | uA | extracted, offset bench |
-| Input offset without mismatch | at the searched code | -0.004 | 0.313 (ss_cold) | -0.5 to 0.5 | uA | extracted, offset bench |
+| Eye height with DC light | 200 uA of DC light added | 92.8 | 60.9 (ff_cold) | at least 50 | mV | extracted, link bench |
+| Bit errors at the weakest light | 127 bits at 6 uA peak-to-peak, one and a half times the sensitivity row's 4 uA | 0 | 0 | 0 | | extracted, link bench |
+| Eye height at the weakest light | 6 uA peak-to-peak | 31.0 | 19.0 (ff_cold) | | mV | extracted, link bench |
+| Supply power | tt only, IP supply, during PRBS7 | 1.005 | | at most 2.5 | mW | extracted, link bench |
+| Input offset, one sigma | 20 fixed-seed mismatch samples at tt, at -20, 27 and 85 C | 0.718 to 0.780 | 0.780 (85 C) | at most 1.5 | uA | extracted, offset bench |
+| Input offset without mismatch | at the searched code | 0.070 | 0.118 (ff_cold) | -0.5 to 0.5 | uA | extracted, offset bench |
 | TIA output with no light | | 0.555 | 0.598 (ss_cold) | at most 0.65 | V | extracted, tia_loop bench |
-| TIA loop phase margin | | 73.9 | 63.7 (ss_cold) | at least 50 | deg | extracted, tia_loop bench |
+| TIA loop phase margin | | 70.1 | 60.4 (ss_cold) | at least 50 | deg | extracted, tia_loop bench |
 | TIA bandwidth alone | 1.9 pF at IN | 53.6 | 37.3 (ss_hot) | at least 35 | MHz | block, extracted |
-| CTLE supply current with no light | against the mean light | -0.27 | -2.17 (ss_cold) | -4 to 4 | % | extracted, tia_loop bench |
+| CTLE supply current with no light | against the mean light | -0.29 | -2.71 (ss_cold) | -4 to 4 | % | extracted, tia_loop bench |
 | DC light servo current at the nominal light | 10 uA mean | 0.041 | 0.089 (ss_hot) | at most 0.5 | uA | extracted, tia_loop bench |
 | DC light servo loop crossover | 50 and 200 uA of DC light | 3.25 | 4.15 (ff_cold) | at most 5 | kHz | extracted, dcr_loop bench |
 | DC light servo phase margin | 50 and 200 uA of DC light | 71.1 | 71.1 (tt) | at least 60 | deg | extracted, dcr_loop bench |
 | DC light servo loop gain at 120 Hz | 50 and 200 uA of DC light | 26.4 | 23.9 (ss_hot) | at least 20 | dB | extracted, dcr_loop bench |
-| DC light servo share of the noise power | 10 kHz to 10 MHz, nominal light | 0.75 | 1.94 (ss_hot) | at most 10 | % | extracted, noise bench |
+| DC light servo share of the noise power | 10 kHz to 10 MHz, nominal light | 1.06 | 2.54 (ss_hot) | at most 10 | % | extracted, noise bench |
 | Recovery after a DC light step | 0 to 200 uA and back, REF within 10 mV, clock held | 0.414, 0.471 | | at most 2 | ms | extracted, recovery bench |
 | Bit errors after the recovery | 48 bits after each step | 0 | | 0 | | extracted, recovery bench |
-| Fastest ramp of DC light | 180 uA up from 0 or down from 200 uA, REF still before 48 bits with no error, the slower of the two | 0.476 | | at least 0.2 | uA/us | extracted, signoff sim, recovery bench |
-| Bit errors on a ramp of DC light | 48 bits each way at 0.2 uA/us | 0 | | 0 | | extracted, signoff sim, recovery bench |
-| Eye height on a ramp of DC light | at 0.2 uA/us, up and down | 34.4, 138 | | | mV | extracted, signoff sim, recovery bench |
+| Fastest ramp of DC light | 180 uA up from 0 or down from 200 uA, REF still before 48 bits with no error, the slower of the two | 0.283 | | at least 0.2 | uA/us | extracted, recovery bench |
+| Bit errors on a ramp of DC light | 48 bits each way at 0.2 uA/us | 0 | | 0 | | extracted, recovery bench |
+| Eye height on a ramp of DC light | at 0.2 uA/us, up and down | 16.9, 103 | | | mV | extracted, recovery bench |
 | Slicer decision time | 1 mV, clock pin to DOUT | 2.13 | 4.69 (ss_cold) | at most 10 | ns | extracted, slicer bench |
 | Bias start-up | fast supply ramp, slow ramp, with the servo's current among the live currents | 2.42, 0 | 3.04 (ss_cold), 0 | at most 5 | us | extracted, bias_start bench |
 | Test mode errors | 127 bits counted by rx_bist in d_cosim | 0 | 0 | 0 | | extracted, test_mode bench |
 | Injector amplitude | 5 uA drawn from IINJ | 19.9 | 19.7 (ss_cold) | 17 to 23 | uA | extracted, test_mode bench |
-| Noise at the slicer input | 10 kHz to 10 MHz, referred to the input through the passband transimpedance (.noise estimate) | 65.6 | 76.4 (ff_cold) | at most 60 (stretch) | nA | extracted, noise bench |
-| Model against transistors | equalized bandwidth at the model's code | 1.9 | 2.3 (ss_cold) | at most 10 | % | model |
-| CTLE zero against the LED pole | at the model's code | 3.9 | 3.9 (tt) | at most 10 | % | model |
-| Sensitivity | Q = 4.753 (bit error ratio 1e-6), slicer noise estimated, the signal's own shot noise counted | 5.72 | | at most 3 (stretch, tt) | uA peak-to-peak | model |
-| Sensitivity with DC light | as above, with 200 uA of DC light and its shot noise | 19.3 | 28.0 (ff_cold) | | uA peak-to-peak | model |
+| Noise at the slicer input | 10 kHz to 10 MHz, referred to the input through the passband transimpedance (.noise estimate) | 51.1 | 58.9 (ff_cold) | at most 60 (stretch) | nA | extracted, noise bench |
+| Model against transistors | equalized bandwidth at the model's code | 0.9 | 3.9 (ff_cold) | at most 10 | % | model |
+| CTLE zero against the LED pole | at the model's code | 1.9 | 4.3 (ss_hot) | at most 10 | % | model |
+| Sensitivity | Q = 4.753 (bit error ratio 1e-6), slicer noise estimated, the signal's own shot noise counted | 2.53 | 2.80 (ss_hot) | at most 3 (stretch, tt), at most 4 | uA peak-to-peak | model |
+| Sensitivity with DC light | as above, with 200 uA of DC light and its shot noise | 10.4 | 11.1 (ff_cold) | at most 12 | uA peak-to-peak | model |
+| Low pass pole at the searched code | fitted to the low pass's block run | 26.0 | 19.1 (ff_cold, code 7) to 56.4 (ss_hot, code 0) | falls at every code step | MHz | model |
 | BIST testbench failures | 15 cases at three settle counts, and the reset test | 0 | | 0 | | RTL |
 | BIST outputs unknown after reset | | 0 | | 0 | | RTL |
 | BIST routing violations | detailed-route DRC, antenna, slew, capacitance, fanout | 0 | | 0 | | flow |
 | BIST setup and hold slack | slow and fast corners, 5% derate, 20 MHz | 13.8, 0.241 | | at least 0 | ns | flow |
 
-The sensitivity and the noise rows are stretch rows, which are printed and gate nothing. Both miss, for the reasons given under Limitations.
+The noise row and the sensitivity at tt against 3 uA are stretch rows, which are printed and gate nothing. Both are met. The bounds of 10 to 16 MHz on the bandwidth, 26.5 dB on the peaking, 4 uA on the sensitivity at every corner and 12 uA with DC light are the project's own, and gate like the specification's.
 
 ## DC light
 
 rx_dcr keeps the TIA's mean output near where the nominal light puts it. It compares REF with a set-point and sinks the excess mean current from PD through a degenerated NMOS, so the TIA sees the signal around a mean near the set-point. The set-point is the output of a quarter-scale replica of the TIA fed a quarter of the set-point current, 13 uA at tt and 11 to 16 uA over the corners and crossings (scratch operating points, schematic), so at the nominal 10 uA mean the servo sinks almost nothing and adds almost no noise. Part of that current comes from VBT and part from a gate voltage over a resistor, whose temperature coefficients largely cancel, because at 85 C the TIA has the least range for a mean above the nominal. A small path integrates the error with a crossover of a few kHz, well below the averager's corner, and rejects 120 Hz lamp ripple tenfold or more. A large path takes over past about 80 mV of error, so a step of DC light settles in well under a millisecond, and a clamp keeps the integrator from winding up while the TIA is saturated.
 
-rx_dcr draws 66 uA at tt (bias_start bench, extracted, CI run of commit 571af5d), most of it in the replica, which carries a quarter of the TIA's core current. It raised the supply power at tt from 0.779 mW (CI run of commit 730012c) to 0.898 mW (CI run of commit 571af5d), both extracted.
+rx_dcr draws 66 uA at tt (bias_start bench, extracted, CI run of commit 571af5d, before the CTLE's change), most of it in the replica, which carries a quarter of the TIA's core current. The supply power at tt is 1.005 mW with the 90 uA CTLE tails (link bench, extracted, CI run of commit 2b2ab96).
 
-With 200 uA of DC light the link keeps 0 errors and an eye of at least 82 mV at the four corners (link bench, extracted, CI run of commit 571af5d), and at least 59 mV at the six crossings (`make crossings` on the same commit). After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
+With 200 uA of DC light the link keeps 0 errors and an eye of at least 60.9 mV at the four corners (link bench, extracted, CI run of commit 2b2ab96). After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
 
-The servo follows a ramp of DC light of up to 0.47 uA/us, such as 180 uA up from darkness or down from 200 uA in 0.38 ms. Once it has caught the ramp, REF stays still and 48 bits give no error (recovery bench at tt, extracted, `signoff sim` on commit 4e74a13). At 0.57 uA/us REF still moves as the ramp reaches its end, so the servo has not caught it. While the servo follows a ramp, the TIA's mean lies about 135 mV away from its steady level, because the large path carries the ramp only past that error. On a rising ramp the ones then clip at the TIA's floor, and the eye at the slicer narrows to 34.4 mV at 0.2 uA/us and 21.5 mV at 0.47 uA/us, against 138 mV on a falling ramp, so a rising ramp leaves little margin for noise. A luminaire dimmed from off to full over 1 ms changes by 0.2 uA/us, and daylight changes over seconds. At the start of a ramp at 0.2 uA/us the threshold moves by up to 19 mV at the slicer before the servo has caught it.
+The servo follows a ramp of DC light of up to 0.28 uA/us rising and 0.48 uA/us falling, such as 180 uA up from darkness in 0.64 ms. Once it has caught the ramp, REF stays still and 48 bits give no error (recovery bench at tt, extracted, CI run of commit 2b2ab96). While the servo follows a ramp, the TIA's mean lies about 135 mV away from its steady level, because the large path carries the ramp only past that error. On a rising ramp the ones then clip at the TIA's floor, and the eye at the slicer narrows to 16.9 mV at 0.2 uA/us, against 103 mV on a falling ramp, so a rising ramp leaves little margin for noise. A luminaire dimmed from off to full over 1 ms changes by 0.2 uA/us, and daylight changes over seconds.
 
 A step of DC light with a 2 ns edge during PRBS7 gives a burst of errors, because REF follows the TIA's mean over 16 us and the servo has to start from its clamp (light_step bench at tt, extracted, `signoff sim` on commit 1214fa9).
 
@@ -156,8 +158,9 @@ Dropping TEST_EN or asserting rst_n during the window clears the count and resta
 
 | Block | Area | Source |
 |---|---|---|
-| rx_tia | 2440 um2 | drawn, from the CI run of `signoff/rx_tia.toml` on commit 571af5d |
-| rx_ctle | 12222 um2 | drawn, from the CI run of `signoff/rx_ctle.toml` |
+| rx_tia | 2440 um2 | drawn, from the CI run of `signoff/rx_tia.toml` on commit 2b2ab96 |
+| rx_ctle | 19898 um2 | drawn, from the CI run of `signoff/rx_ctle.toml` |
+| rx_lpf | about 1500 um2 | estimate: two 0.69 x 63 um resistors and eight MIM plates of 6 to 78 um2 with their switches, times the drawn TIA's ratio |
 | rx_slicer | 483 um2 | drawn, from the CI run of `signoff/rx_slicer.toml` |
 | rx_ref | about 6000 um2 | estimate: six MIM units of 29 um at the generator's pitch and the resistor |
 | rx_dcr | about 6000 um2 | estimate: the integrator's 3600 um2 of gate as one array, and 440 um2 of other devices times the drawn TIA's ratio |
@@ -180,7 +183,11 @@ The model's prediction at its own trim code against the chain's AC run at that c
 
 ![Eye at the slicer input](eye.png)
 
-The slicer input EQP - EQN during 127 bits of PRBS7 at 20 uA peak-to-peak, folded about each rising clock edge, at tt and at ff_cold, where the eye is least (link bench on the extracted front end, `make plots`). The small steps 25 ns from the edge are the slicer's reset.
+The slicer input SLP - SLN during 127 bits of PRBS7 at 20 uA peak-to-peak, folded about each rising clock edge, at tt and at ff_cold, where the eye is least (link bench on the extracted front end, `make plots`). The small steps 25 ns from the edge are the slicer's reset.
+
+![Noise density at the slicer input](slicer_noise.png)
+
+The differential noise density at the slicer input with the low pass, and at the CTLE's outputs before it, at tt (code 3) and ff_cold (code 7), from the model bench's fits and `.noise` runs on the extracted front end (model, `make plots` on the circuits of commit 2b2ab96). The TIA's input noise, boosted by the CTLE above the LED pole, dominates above 10 MHz, and the low pass takes most of it away before the slicer.
 
 ![Recovery after DC light steps, tt](recovery.png)
 
@@ -201,48 +208,48 @@ The drawn blocks, from the GDS that `make layout` builds (`scripts/plot_layout.p
 | LED | 1 / (1 + s / wl), wl at 500 kHz | the bench's LED model |
 | TIA | Rt (1 + s / wz) / ((1 + s / (Q w0) + s^2 / w0^2) (1 + s / wp)) | AC of the TIA with the photodiode, the injector and its real loads, from a small-signal photocurrent |
 | Threshold | (1 - k) (s / wr) / (1 + s / wr), TIA_OUT less REF | the same run, REF over TIA_OUT |
-| CTLE | A0 (1 + s / wz) / ((1 + s / (Q wp) + s^2 / wp^2) (1 + s / wp3)) at each code | AC of the CTLE from ideal sources at the TIA's levels, loaded by the slicer and the wire estimates |
-| Noise | the TIA's input noise through the front end, plus the CTLE's output noise | `.noise` of the same two runs |
+| CTLE | A0 (1 + s / wz) / ((1 + s / (Q wp) + s^2 / wp^2) (1 + s / wp3)) at each code, fitted from 10 kHz to 60 MHz | AC of the CTLE from ideal sources at the TIA's levels, loaded by the low pass, the slicer and the wire estimates |
+| Low pass | 1 / (1 + s / wl) at each code | the same run, slicer input over CTLE output |
+| Noise | the TIA's input noise through the front end, plus the noise of the CTLE and the low pass at the slicer input | `.noise` of the same two runs |
 | Slicer noise | sqrt(8 k T gamma / (gm T)) | an estimate, with gm of 0.5 mS and T of 0.5 ns for the input pair |
 | Shot noise | sqrt(2 q I) at the TIA input, with I the mean photocurrent | the signal's mean at the sensitivity, and the DC light |
 | Servo sink | 4 k T (gamma gm + g^2 Rs) / (1 + g Rs)^2 with g = gm + gmbs, printed as a check | the sink's operating point in the TIA run with 200 uA of DC light |
 
-It picks the flattest code by the same rule as the trim bench, predicts the equalized bandwidth there, and the bench then runs the chain's AC at that code. The sensitivity is 2 Q i_n at Q = 4.753 for a bit error ratio of 1e-6 (FSO receiver thesis, Section 3.3, equation 3.3 and Table 3.2), where i_n is the noise at the slicer input from 10 kHz to 1 GHz, with the slicer's own estimate added, referred to the input through the transimpedance at 1 MHz. The photocurrent's shot noise adds g I to the noise power, where g is what 1 A of mean photocurrent adds at the input and I is half the peak-to-peak plus the DC light, so the sensitivity solves i = 2 Q sqrt(i_n^2 + g (i / 2 + I_dc)). With DC light the TIA run is repeated with 200 uA added, so i_n holds the servo sink's own noise at that operating point. The offset referral gives the photocurrent of 1 mV at the CTLE input (1 / Rt) and at the slicer input (1 / (A0 Rt)).
+A code whose CTLE response the form misses by more than 0.5 dB is left out and counted (row model_codes_left_out). It picks the flattest code by the same rule as the trim bench, predicts the equalized bandwidth there, and the bench then runs the chain's AC at that code. The sensitivity is 2 Q i_n at Q = 4.753 for a bit error ratio of 1e-6 (FSO receiver thesis, Section 3.3, equation 3.3 and Table 3.2), where i_n is the noise at the slicer input from 10 kHz to 1 GHz, with the slicer's own estimate added, referred to the input through the transimpedance at 1 MHz. The photocurrent's shot noise adds g I to the noise power, where g is what 1 A of mean photocurrent adds at the input and I is half the peak-to-peak plus the DC light, so the sensitivity solves i = 2 Q sqrt(i_n^2 + g (i / 2 + I_dc)). With DC light the TIA run is repeated with 200 uA added, so i_n holds the servo sink's own noise at that operating point. The offset referral gives the photocurrent of 1 mV at the CTLE input (1 / Rt) and at the slicer input (1 / (A0 Rt)).
 
 The model's parameters at each corner, from the same CI run:
 
 | Quantity | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Trim code picked by the model (and by the trim bench) | 3 | 1 | 0 | 6 |
+| Trim code picked by the model (and by the trim bench) | 3 | 1 | 0 | 7 |
 | TIA Rt | 21.3 kOhm | 23.6 kOhm | 24.4 kOhm | 18.2 kOhm |
-| TIA pole pair, f0 and Q | 85.8 MHz, 0.72 | 64.7 MHz, 0.82 | 78.6 MHz, 0.62 | 103.5 MHz, 0.78 |
-| Averager pole, TIA_OUT coupled to REF | 9.65 kHz, 0.29% | 7.49 kHz, 0.29% | 7.49 kHz, 0.28% | 12.8 kHz, 0.30% |
-| CTLE A0, zero | 0.316, 481 kHz | 0.405, 495 kHz | 0.416, 490 kHz | 0.240, 496 kHz |
-| CTLE pole pair and Q, third pole | 36.3 MHz, 0.43, 193 MHz | 31.1 MHz, 0.42, 152 MHz | 29.4 MHz, 0.41, 147 MHz | 44.5 MHz, 0.45, 267 MHz |
-| Ideal peaking p1 / z | 32.8 dB | 30.5 dB | 29.9 dB | 34.8 dB |
-| Equalized bandwidth, model and chain | 19.59, 19.22 MHz | 15.77, 15.42 MHz | 13.92, 13.71 MHz | 24.20, 23.67 MHz |
-| Passband transimpedance at 1 MHz | 6.93 kOhm | 9.60 kOhm | 10.29 kOhm | 4.38 kOhm |
-| Noise, 10 kHz to 10 MHz, at the input | 65.9 nA | 49.7 nA | 56.7 nA | 81.2 nA |
-| Slicer input noise to 1 GHz, and the slicer's estimate | 3.90, 0.36 mV | 3.94, 0.33 mV | 3.77, 0.40 mV | 3.63, 0.33 mV |
-| The signal's own shot noise at the sensitivity, at the input | 207 nA | 143 nA | 107 nA | 366 nA |
-| Sensitivity at Q = 4.753 | 5.72 uA | 4.15 uA | 3.64 uA | 8.64 uA |
-| With 200 uA of DC light: circuit noise and shot noise at the input | 989, 1772 nA | 723, 1433 nA | 648, 1137 nA | 1426, 2579 nA |
-| Sensitivity at Q = 4.753 with 200 uA of DC light | 19.3 uA | 15.3 uA | 12.4 uA | 28.0 uA |
+| TIA pole pair, f0 and Q | 78.8 MHz, 0.72 | 60.0 MHz, 0.85 | 71.4 MHz, 0.60 | 95.7 MHz, 0.80 |
+| Averager pole, TIA_OUT coupled to REF | 9.63 kHz, 0.40% | 7.47 kHz, 0.40% | 7.47 kHz, 0.37% | 12.79 kHz, 0.42% |
+| CTLE A0, zero | 0.249, 490 kHz | 0.317, 499 kHz | 0.315, 479 kHz | 0.180, 483 kHz |
+| CTLE pole pair and Q, third pole | 125.1 MHz, 0.12, 141 MHz | 35.1 MHz, 0.33, 5840 MHz | 33.5 MHz, 0.33, 1239 MHz | 85.9 MHz, 0.21, 386 MHz |
+| Ideal peaking p1 / z | 29.9 dB | 28.5 dB | 28.4 dB | 32.0 dB |
+| Low pass pole | 26.1 MHz | 36.8 MHz | 56.4 MHz | 19.1 MHz |
+| Equalized bandwidth, model and chain | 12.51, 12.40 MHz | 11.99, 11.90 MHz | 12.34, 12.22 MHz | 13.13, 12.63 MHz |
+| Passband transimpedance at 1 MHz | 5.36 kOhm | 7.42 kOhm | 7.90 kOhm | 3.33 kOhm |
+| Noise, 10 kHz to 10 MHz, at the input | 51.2 nA | 40.8 nA | 47.0 nA | 60.9 nA |
+| Slicer input noise to 1 GHz, and the slicer's estimate | 1.32, 0.36 mV | 1.83, 0.33 mV | 2.21, 0.40 mV | 0.86, 0.33 mV |
+| The signal's own shot noise at the sensitivity, at the input | 76 nA | 78 nA | 78 nA | 84 nA |
+| Sensitivity at Q = 4.753 | 2.53 uA | 2.50 uA | 2.80 uA | 2.74 uA |
+| With 200 uA of DC light: circuit noise and shot noise at the input | 522, 960 nA | 491, 996 nA | 532, 950 nA | 561, 1024 nA |
+| Sensitivity at Q = 4.753 with 200 uA of DC light | 10.4 uA | 10.6 uA | 10.4 uA | 11.1 uA |
 | Servo sink noise, 10 kHz to 10 MHz, white estimate and simulated | 9.0, 18.4 nA | 8.2, 16.8 nA | 9.1, 17.2 nA | 8.9, 19.7 nA |
-| Input current of 1 mV at the CTLE input, at the slicer input | 0.047, 0.148 uA | 0.042, 0.105 uA | 0.041, 0.098 uA | 0.055, 0.229 uA |
+| Input current of 1 mV at the CTLE input, at the slicer input | 0.047, 0.188 uA | 0.042, 0.134 uA | 0.041, 0.130 uA | 0.055, 0.306 uA |
 
-The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 7% at every corner (0.5% at tt, 6.2% at ff_cold). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.52 uA at tt. `make crossings` also runs the model at the six crossings, where its agreement is 1.3 to 3.4% (`doc/crossings.md`).
+The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 4% at every corner (0.3% at tt, 3.4% at ff_cold). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.66 uA at tt. The CTLE is fitted only up to 60 MHz, where the low pass has taken the response down, so its third pole is poorly set at ss_cold and ss_hot. `make crossings` was not run on this design.
 
 ## Limitations
 
 - The slicer's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model takes it from the input pair's integration (0.36 mV rms at 27 C) and says so.
 - `.noise` leaves out the averager's res_xhigh_po resistor, which ngspice makes almost silent. By hand it adds about 0.7 nA over 10 kHz to 10 MHz.
-- With 200 uA of DC light the model's sensitivity is 19.3 uA peak-to-peak at tt and 28.0 uA at ff_cold (model bench, CI run of commit 571af5d), because the equalizer boosts the DC light's shot noise as it boosts the TIA's own. The nominal 20 uA signal then keeps a bit error ratio of 1e-6 only at tt, ss_cold and ss_hot. The link bench's runs with DC light carry no noise and do not show it.
+- The link bench's runs carry no noise, so the sensitivity with and without DC light is the model's. The nominal 20 uA signal keeps a bit error ratio of 1e-6 under 200 uA of DC light at every corner, with the sensitivity at 10.4 to 11.1 uA (model bench, CI run of commit 2b2ab96).
 - The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit 571af5d), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
-- The noise over 10 kHz to 10 MHz misses the stretch row of 60 nA, and the model's sensitivity misses the stretch row of 3 uA, because the slicer also sees the CTLE's boosted noise above 10 MHz. Neither gates sign-off.
-- rx_bias, rx_ref, rx_dcr and rx_inj are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
+- rx_bias, rx_ref, rx_dcr, rx_inj and the low pass rx_lpf are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
 - Extraction is of capacitance only.
-- At one crossing outside the four corners, a project row misses: at ss, -20 C, 1.62 V with low passives the CTLE's dark current is 5.1% low (limit 4%). It is in `doc/crossings.md` and on the pending list.
-- The offset bench's figure without mismatch moves by up to 0.35 uA with the speed of its ramp (`signoff sim` runs at ss_cold, extracted, design of commit 571af5d), for a reason not found yet, so read the systematic offset as good to about that.
+- At one crossing outside the four corners, a project row misses: at ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%, `signoff sim` of tia_loop in `crossings/crossings.toml`, extracted, CTLE of commit 93bafb4). It is on the pending list. `make crossings` was not run on the current design.
 - err_count[7] is set by any odd number of errors as well as by a stuck DOUT. Read a part as good only from pass.
 - SETTLE_BITS must be at least the receiver's latency plus 7 (the receiver's latency is 1 bit), or stale bits enter the first checks after a restart.
