@@ -186,7 +186,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - serious
      - One pole that sets 14 MHz of equalized bandwidth cuts the boosted white noise far less than a brick wall, so with 200 uA of DC light the shot noise alone would cost over 10 uA pp at ff_cold.
      - The model took a low pass's transfer function first and chose one RC section after the CTLE, with the CTLE's own pole pair ahead of it, and a corner that falls with the trim code by more than the die's RC product raises it. rx_lpf has 30 kOhm series resistors, a fixed 15 fF and switched 40, 80 and 160 fF a side. The bandwidth is 11.9 to 12.6 MHz, the sensitivity 2.50 to 2.80 uA and with 200 uA of DC light 10.4 to 11.1 uA over the four corners (model and trim benches, extracted, CI run of commit 2b2ab96). A low pass at the TIA's output was rejected, because it loaded the TIA (D5).
-     - Rows ``eq_bandwidth_most``, ``model_sensitivity_every_corner``, ``model_sensitivity_ambient`` and ``low_pass_steps`` at every corner in CI, and the planted fault low_pass_bits_swapped, which the last catches at every corner. `make crossings` was not run on this design.
+     - Rows ``eq_bandwidth_most``, ``model_sensitivity_every_corner``, ``model_sensitivity_ambient`` and ``low_pass_steps`` at every corner in CI, and the planted fault low_pass_bits_swapped, which the last catches at every corner. At the six crossings the bandwidth is 10.3 to 12.7 MHz, the sensitivity at most 3.18 uA and with DC light at most 11.9 uA (``make crossings`` with the short benches on commit 91b807b).
    * - D1
      - minor
      - The offset bench's figure without mismatch depended on the ramp's speed. At ff_cold it read 0.65 uA with the 6 uA/us ramp in the CI run of commit f97f67d, over the 0.5 uA of offset_systematic, and 0.13 and 0.25 uA at 3 and 1.5 uA/us (`signoff sim` runs, extracted, outside CI).
@@ -215,7 +215,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - D6
      - serious
      - The low pass's resistors and capacitance load the CTLE's outputs near its peak. With the first CTLE and 60 kOhm the least peaking was 26.35 dB at ff_cold and 25.94 dB at ff, 85 C, 1.62 V with low passives on the CTLE alone (outside CI).
-     - The CTLE redesigned for R33 has 7.4 kOhm loads and more peaking, and drives 30 kOhm resistors. The least peaking is 26.60 dB at ss_cold (CI run of commit 2b2ab96) and 26.58 dB at that crossing on the CTLE alone (same run). Attempts are in ``doc/attempts/ctle_peaking_margin_*.md``.
+     - The CTLE redesigned for R33 has 7.4 kOhm loads and more peaking, and drives 30 kOhm resistors. The least peaking is 26.60 dB at ss_cold (CI run of commit 2b2ab96) and 26.58 dB at that crossing on the CTLE alone (same run). In the whole receiver it is 26.09 dB at ss, -20 C, 1.62 V and 26.49 dB at ff, 85 C, 1.62 V, both with low passives (``make crossings`` on commit 91b807b), under the project's 26.5 dB, which is on the pending list. Attempts are in ``doc/attempts/ctle_peaking_margin_*.md``.
      - Rows ``ctle_peaking`` and ``ctle_peaking_margin`` at every corner, and ``ctle_peaking_alone`` at that crossing, in CI.
    * - D7
      - minor
@@ -232,4 +232,9 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - The 90 uA tails and the wider pair took the TIA's phase margin at ss_cold from 63.7 to 60.4 deg, and wider tail fingers that would mend the dark current at ss, -20 C, 1.62 V with low passives took it to 49.0 deg at that crossing (`signoff sim`, extracted, outside CI).
      - The tail fingers stay at 37.5/3 um. The dark current at that crossing is 6.7% low and stays on the pending list.
      - Rows ``tia_phase_margin`` and ``ctle_dark_current`` at every corner in CI.
+   * - D10
+     - serious
+     - With the 90 uA CTLE, whose A0 is lower, the link with 200 uA of DC light at ff, 85 C, 1.62 V keeps 0 errors but its eye is 38.2 mV with low passives and 39.3 mV with high passives, against 59 and 60 mV before (``signoff sim`` of the link bench in ``crossings/crossings.toml``, extracted, commit 91b807b, outside CI).
+     - None yet. The four corners keep at least 60.9 mV. The servo's set-point at 85 C sits too high for the lower swing, which R41's fix (a set-point that follows RANGE, with a narrower spread at 85 C) addresses. The item crossing_ambient_eye is on the pending list.
+     - Row ``ambient_eye`` at every corner in CI, and the link bench at the crossings.
 

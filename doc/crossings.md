@@ -16,63 +16,63 @@ This file is written by `scripts/crossings.py` (`make crossings`), and is not ed
 `signoff sim crossings/crossings.toml tia_loop --corner ff_hot_low`
 
 ```
-tia_loop ff_hot_low: dcr_nominal_ua=0.046766, crossover_hz=7.4375e+07, loop_phase_deg=79.013, pm_deg=79.013, dark_out_v=0.50926, ctle_mean_ua=171.73, ctle_dark_pct=-0.23551
-row tia_phase_margin, met on the schematic: 79.0126 deg (at least 50) at ff_hot_low
+tia_loop ff_hot_low: dcr_nominal_ua=0.046766, crossover_hz=7.0715e+07, loop_phase_deg=74.805, pm_deg=74.805, dark_out_v=0.50926, ctle_mean_ua=247.99, ctle_dark_pct=-0.25187
+row tia_phase_margin, met on the schematic: 74.8052 deg (at least 50) at ff_hot_low
 row tia_dark_headroom, met on the schematic: 0.509264 V (at most 0.65) at ff_hot_low
-row ctle_dark_current, met on the schematic: -0.235513 % (at least -4, at most 4) at ff_hot_low
+row ctle_dark_current, met on the schematic: -0.25187 % (at least -4, at most 4) at ff_hot_low
 row dcr_nominal_current, met on the schematic: 0.0467661 uA (at most 0.5) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner ff_hot_high`
 
 ```
-tia_loop ff_hot_high: dcr_nominal_ua=0.058504, crossover_hz=5.4261e+07, loop_phase_deg=97.277, pm_deg=97.277, dark_out_v=0.49486, ctle_mean_ua=126.9, ctle_dark_pct=-0.27456
-row tia_phase_margin, met on the schematic: 97.2772 deg (at least 50) at ff_hot_high
+tia_loop ff_hot_high: dcr_nominal_ua=0.058504, crossover_hz=5.2317e+07, loop_phase_deg=93.533, pm_deg=93.533, dark_out_v=0.49486, ctle_mean_ua=183.26, ctle_dark_pct=-0.29165
+row tia_phase_margin, met on the schematic: 93.5331 deg (at least 50) at ff_hot_high
 row tia_dark_headroom, met on the schematic: 0.494857 V (at most 0.65) at ff_hot_high
-row ctle_dark_current, met on the schematic: -0.274563 % (at least -4, at most 4) at ff_hot_high
+row ctle_dark_current, met on the schematic: -0.291646 % (at least -4, at most 4) at ff_hot_high
 row dcr_nominal_current, met on the schematic: 0.0585039 uA (at most 0.5) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner tt_low`
 
 ```
-tia_loop tt_low: dcr_nominal_ua=0.040301, crossover_hz=8.6469e+07, loop_phase_deg=67.681, pm_deg=67.681, dark_out_v=0.56227, ctle_mean_ua=158.79, ctle_dark_pct=-0.24863
-row tia_phase_margin, met on the schematic: 67.6811 deg (at least 50) at tt_low
+tia_loop tt_low: dcr_nominal_ua=0.040301, crossover_hz=8.1393e+07, loop_phase_deg=63.796, pm_deg=63.796, dark_out_v=0.56227, ctle_mean_ua=229.3, ctle_dark_pct=-0.26518
+row tia_phase_margin, met on the schematic: 63.7962 deg (at least 50) at tt_low
 row tia_dark_headroom, met on the schematic: 0.562268 V (at most 0.65) at tt_low
-row ctle_dark_current, met on the schematic: -0.248632 % (at least -4, at most 4) at tt_low
+row ctle_dark_current, met on the schematic: -0.26518 % (at least -4, at most 4) at tt_low
 row dcr_nominal_current, met on the schematic: 0.0403014 uA (at most 0.5) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner tt_high`
 
 ```
-tia_loop tt_high: dcr_nominal_ua=0.049115, crossover_hz=7.1903e+07, loop_phase_deg=80.272, pm_deg=80.272, dark_out_v=0.54958, ctle_mean_ua=117.72, ctle_dark_pct=-0.29208
-row tia_phase_margin, met on the schematic: 80.2716 deg (at least 50) at tt_high
+tia_loop tt_high: dcr_nominal_ua=0.049115, crossover_hz=6.7669e+07, loop_phase_deg=76.563, pm_deg=76.563, dark_out_v=0.54958, ctle_mean_ua=170, ctle_dark_pct=-0.30967
+row tia_phase_margin, met on the schematic: 76.5628 deg (at least 50) at tt_high
 row tia_dark_headroom, met on the schematic: 0.54958 V (at most 0.65) at tt_high
-row ctle_dark_current, met on the schematic: -0.292083 % (at least -4, at most 4) at tt_high
+row ctle_dark_current, met on the schematic: -0.309675 % (at least -4, at most 4) at tt_high
 row dcr_nominal_current, met on the schematic: 0.0491153 uA (at most 0.5) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner ss_cold_low`
 
 ```
-tia_loop ss_cold_low: dcr_nominal_ua=0.033191, crossover_hz=8.1519e+07, loop_phase_deg=54.148, pm_deg=54.148, dark_out_v=0.61236, ctle_mean_ua=130.59, ctle_dark_pct=-5.1255
-row tia_phase_margin, met on the schematic: 54.1479 deg (at least 50) at ss_cold_low
+tia_loop ss_cold_low: dcr_nominal_ua=0.033191, crossover_hz=7.6507e+07, loop_phase_deg=50.643, pm_deg=50.643, dark_out_v=0.61236, ctle_mean_ua=188.46, ctle_dark_pct=-6.7246
+row tia_phase_margin, met on the schematic: 50.6428 deg (at least 50) at ss_cold_low
 row tia_dark_headroom, met on the schematic: 0.612358 V (at most 0.65) at ss_cold_low
-row ctle_dark_current, missed on the schematic: -5.12548 % (at least -4, at most 4) at ss_cold_low
+row ctle_dark_current, missed on the schematic: -6.72462 % (at least -4, at most 4) at ss_cold_low
 row dcr_nominal_current, met on the schematic: 0.0331914 uA (at most 0.5) at ss_cold_low
-failed with exit code 1: he schematic: -5.12548 % (at least -4, at most 4) at ss_cold_low
+failed with exit code 1: he schematic: -6.72462 % (at least -4, at most 4) at ss_cold_low
 row dcr_nominal_current, met on the schematic: 0.0331914 uA (at most 0.5) at ss_cold_low
-Not a sign-off. Schematic of rx_bias, sky130_fd_sc_hd__buf_2, rx_inj, rx_ref, rx_dcr and 1 more; runs in build/signoff/crossings.sim.tia_loop/spec
+Not a sign-off. Schematic of rx_bias, sky130_fd_sc_hd__buf_2, rx_inj, rx_ref, rx_dcr and 2 more; runs in build/signoff/crossings.sim.tia_loop/spec
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner ff_cold_high`
 
 ```
-tia_loop ff_cold_high: dcr_nominal_ua=0.048181, crossover_hz=8.2914e+07, loop_phase_deg=83.016, pm_deg=83.016, dark_out_v=0.58467, ctle_mean_ua=104.66, ctle_dark_pct=-0.24904
-row tia_phase_margin, met on the schematic: 83.0156 deg (at least 50) at ff_cold_high
+tia_loop ff_cold_high: dcr_nominal_ua=0.048181, crossover_hz=7.7083e+07, loop_phase_deg=78.972, pm_deg=78.972, dark_out_v=0.58467, ctle_mean_ua=151.14, ctle_dark_pct=-0.26193
+row tia_phase_margin, met on the schematic: 78.9722 deg (at least 50) at ff_cold_high
 row tia_dark_headroom, met on the schematic: 0.584668 V (at most 0.65) at ff_cold_high
-row ctle_dark_current, met on the schematic: -0.249044 % (at least -4, at most 4) at ff_cold_high
+row ctle_dark_current, met on the schematic: -0.261932 % (at least -4, at most 4) at ff_cold_high
 row dcr_nominal_current, met on the schematic: 0.0481806 uA (at most 0.5) at ff_cold_high
 ```
 
@@ -131,64 +131,77 @@ row startup_slow_ramp, met on the schematic: 0 us (at most 5) at ff_cold_high
 `signoff sim crossings/crossings.toml ctle_peak --corner ff_hot_low`
 
 ```
-ctle_peak ff_hot_low: input_cm_v=0.31898, supply_ua=171.73, out_cm_v=0.47096, pair_vsd_v=0.26492, cascode_vsd_v=0.17138, dc_gain_code0=0.40578, dc_gain_code1=0.36475, dc_gain_code2=0.32992, dc_gain_code3=0.30268, zero_hz=6.1667e+05, mid_zero_khz=616.67, dc_gain_code4=0.27588, dc_gain_code5=0.25688, dc_gain_code6=0.23964, dc_gain_code7=0.22538, peaking_db=26.306, dc_gain_least=0.22538, dc_gain_most=0.40578
-row ctle_peaking, met on the schematic: 26.3059 dB (at least 26) at ff_hot_low
-row ctle_dc_gain_least, met on the schematic: 0.225383 (at least 0.15) at ff_hot_low
-row ctle_dc_gain_most, met on the schematic: 0.405778 (at most 0.6) at ff_hot_low
+ctle_peak ff_hot_low: input_cm_v=0.31898, supply_ua=247.99, out_cm_v=0.47481, pair_vsd_v=0.25042, cascode_vsd_v=0.19557, dc_gain_code0=0.31002, dc_gain_code1=0.28229, dc_gain_code2=0.25715, dc_gain_code3=0.238, zero_hz=6.2555e+05, mid_zero_khz=625.55, dc_gain_code4=0.21611, dc_gain_code5=0.20261, dc_gain_code6=0.18966, dc_gain_code7=0.1793, peaking_db=26.494, dc_gain_least=0.1793, dc_gain_most=0.31002
+row ctle_peaking, met on the schematic: 26.494 dB (at least 26) at ff_hot_low
+row ctle_dc_gain_least, met on the schematic: 0.179302 (at least 0.15) at ff_hot_low
+row ctle_dc_gain_most, met on the schematic: 0.310024 (at most 0.6) at ff_hot_low
+row ctle_peaking_margin, missed on the schematic: 26.494 dB (at least 26.5) at ff_hot_low
+failed with exit code 1: on the schematic: 0.310024 (at most 0.6) at ff_hot_low
+row ctle_peaking_margin, missed on the schematic: 26.494 dB (at least 26.5) at ff_hot_low
+Not a sign-off. Schematic of rx_bias, rx_ref, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, rx_lpf; runs in build/signoff/crossings.sim.ctle_peak/spec
 ```
 
 `signoff sim crossings/crossings.toml ctle_peak --corner ff_hot_high`
 
 ```
-ctle_peak ff_hot_high: input_cm_v=0.24162, supply_ua=126.9, out_cm_v=0.4638, pair_vsd_v=0.19278, cascode_vsd_v=0.15744, dc_gain_code0=0.39325, dc_gain_code1=0.35662, dc_gain_code2=0.32333, dc_gain_code3=0.29846, zero_hz=3.6707e+05, mid_zero_khz=367.07, dc_gain_code4=0.27096, dc_gain_code5=0.25351, dc_gain_code6=0.23667, dc_gain_code7=0.22342, peaking_db=26.768, dc_gain_least=0.22342, dc_gain_most=0.39325
-row ctle_peaking, met on the schematic: 26.7685 dB (at least 26) at ff_hot_high
-row ctle_dc_gain_least, met on the schematic: 0.223418 (at least 0.15) at ff_hot_high
-row ctle_dc_gain_most, met on the schematic: 0.393249 (at most 0.6) at ff_hot_high
+ctle_peak ff_hot_high: input_cm_v=0.24162, supply_ua=183.26, out_cm_v=0.4671, pair_vsd_v=0.17871, cascode_vsd_v=0.18187, dc_gain_code0=0.29804, dc_gain_code1=0.2741, dc_gain_code2=0.2506, dc_gain_code3=0.23362, zero_hz=3.7013e+05, mid_zero_khz=370.13, dc_gain_code4=0.21135, dc_gain_code5=0.19928, dc_gain_code6=0.18683, dc_gain_code7=0.17743, peaking_db=26.682, dc_gain_least=0.17743, dc_gain_most=0.29804
+row ctle_peaking, met on the schematic: 26.6822 dB (at least 26) at ff_hot_high
+row ctle_dc_gain_least, met on the schematic: 0.177432 (at least 0.15) at ff_hot_high
+row ctle_dc_gain_most, met on the schematic: 0.298042 (at most 0.6) at ff_hot_high
+row ctle_peaking_margin, met on the schematic: 26.6822 dB (at least 26.5) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml ctle_peak --corner tt_low`
 
 ```
-ctle_peak tt_low: input_cm_v=0.37958, supply_ua=158.8, out_cm_v=0.41889, pair_vsd_v=0.34324, cascode_vsd_v=0.37745, dc_gain_code0=0.43143, dc_gain_code1=0.38483, dc_gain_code2=0.34724, dc_gain_code3=0.31683, zero_hz=6.4601e+05, mid_zero_khz=646.01, dc_gain_code4=0.28946, dc_gain_code5=0.26833, dc_gain_code6=0.25004, dc_gain_code7=0.23434, peaking_db=27.005, dc_gain_least=0.23434, dc_gain_most=0.43143
-row ctle_peaking, met on the schematic: 27.0053 dB (at least 26) at tt_low
-row ctle_dc_gain_least, met on the schematic: 0.234338 (at least 0.15) at tt_low
-row ctle_dc_gain_most, met on the schematic: 0.431434 (at most 0.6) at tt_low
+ctle_peak tt_low: input_cm_v=0.37958, supply_ua=229.3, out_cm_v=0.42221, pair_vsd_v=0.32977, cascode_vsd_v=0.39875, dc_gain_code0=0.33207, dc_gain_code1=0.29954, dc_gain_code2=0.27195, dc_gain_code3=0.24999, zero_hz=6.5762e+05, mid_zero_khz=657.62, dc_gain_code4=0.22761, dc_gain_code5=0.21222, dc_gain_code6=0.19833, dc_gain_code7=0.18667, peaking_db=27.011, dc_gain_least=0.18667, dc_gain_most=0.33207
+row ctle_peaking, met on the schematic: 27.0111 dB (at least 26) at tt_low
+row ctle_dc_gain_least, met on the schematic: 0.186673 (at least 0.15) at tt_low
+row ctle_dc_gain_most, met on the schematic: 0.332067 (at most 0.6) at tt_low
+row ctle_peaking_margin, met on the schematic: 27.0111 dB (at least 26.5) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml ctle_peak --corner tt_high`
 
 ```
-ctle_peak tt_high: input_cm_v=0.30595, supply_ua=117.72, out_cm_v=0.41424, pair_vsd_v=0.27294, cascode_vsd_v=0.36396, dc_gain_code0=0.42526, dc_gain_code1=0.38089, dc_gain_code2=0.34391, dc_gain_code3=0.31466, zero_hz=3.8665e+05, mid_zero_khz=386.65, dc_gain_code4=0.2868, dc_gain_code5=0.26643, dc_gain_code6=0.24826, dc_gain_code7=0.23304, peaking_db=27.521, dc_gain_least=0.23304, dc_gain_most=0.42526
-row ctle_peaking, met on the schematic: 27.5215 dB (at least 26) at tt_high
-row ctle_dc_gain_least, met on the schematic: 0.233042 (at least 0.15) at tt_high
-row ctle_dc_gain_most, met on the schematic: 0.425258 (at most 0.6) at tt_high
+ctle_peak tt_high: input_cm_v=0.30595, supply_ua=170, out_cm_v=0.41691, pair_vsd_v=0.25976, cascode_vsd_v=0.38569, dc_gain_code0=0.32598, dc_gain_code1=0.29554, dc_gain_code2=0.26865, dc_gain_code3=0.24784, zero_hz=3.9182e+05, mid_zero_khz=391.82, dc_gain_code4=0.2251, dc_gain_code5=0.21046, dc_gain_code6=0.19675, dc_gain_code7=0.18559, peaking_db=27.228, dc_gain_least=0.18559, dc_gain_most=0.32598
+row ctle_peaking, met on the schematic: 27.2279 dB (at least 26) at tt_high
+row ctle_dc_gain_least, met on the schematic: 0.185586 (at least 0.15) at tt_high
+row ctle_dc_gain_most, met on the schematic: 0.325975 (at most 0.6) at tt_high
+row ctle_peaking_margin, met on the schematic: 27.2279 dB (at least 26.5) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml ctle_peak --corner ss_cold_low`
 
 ```
-ctle_peak ss_cold_low: input_cm_v=0.4349, supply_ua=130.59, out_cm_v=0.33456, pair_vsd_v=0.40919, cascode_vsd_v=0.58869, dc_gain_code0=0.47397, dc_gain_code1=0.42338, dc_gain_code2=0.38437, dc_gain_code3=0.35182, zero_hz=7.2046e+05, mid_zero_khz=720.47, dc_gain_code4=0.32476, dc_gain_code5=0.30219, dc_gain_code6=0.28345, dc_gain_code7=0.26682, peaking_db=26.165, dc_gain_least=0.26682, dc_gain_most=0.47397
-row ctle_peaking, met on the schematic: 26.1649 dB (at least 26) at ss_cold_low
-row ctle_dc_gain_least, met on the schematic: 0.266815 (at least 0.15) at ss_cold_low
-row ctle_dc_gain_most, met on the schematic: 0.473974 (at most 0.6) at ss_cold_low
+ctle_peak ss_cold_low: input_cm_v=0.4349, supply_ua=188.47, out_cm_v=0.3372, pair_vsd_v=0.39716, cascode_vsd_v=0.60737, dc_gain_code0=0.3676, dc_gain_code1=0.33104, dc_gain_code2=0.30193, dc_gain_code3=0.27774, zero_hz=7.3381e+05, mid_zero_khz=733.81, dc_gain_code4=0.25568, dc_gain_code5=0.2388, dc_gain_code6=0.22441, dc_gain_code7=0.21177, peaking_db=26.085, dc_gain_least=0.21177, dc_gain_most=0.3676
+row ctle_peaking, met on the schematic: 26.0854 dB (at least 26) at ss_cold_low
+row ctle_dc_gain_least, met on the schematic: 0.211771 (at least 0.15) at ss_cold_low
+row ctle_dc_gain_most, met on the schematic: 0.367597 (at most 0.6) at ss_cold_low
+row ctle_peaking_margin, missed on the schematic: 26.0854 dB (at least 26.5) at ss_cold_low
+failed with exit code 1: the schematic: 0.367597 (at most 0.6) at ss_cold_low
+row ctle_peaking_margin, missed on the schematic: 26.0854 dB (at least 26.5) at ss_cold_low
+Not a sign-off. Schematic of rx_bias, rx_ref, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4, rx_lpf; runs in build/signoff/crossings.sim.ctle_peak/spec
 ```
 
 `signoff sim crossings/crossings.toml ctle_peak --corner ff_cold_high`
 
 ```
-ctle_peak ff_cold_high: input_cm_v=0.34196, supply_ua=104.66, out_cm_v=0.36511, pair_vsd_v=0.32053, cascode_vsd_v=0.45572, dc_gain_code0=0.42079, dc_gain_code1=0.37326, dc_gain_code2=0.33607, dc_gain_code3=0.30536, zero_hz=3.8946e+05, mid_zero_khz=389.46, dc_gain_code4=0.27918, dc_gain_code5=0.25788, dc_gain_code6=0.23995, dc_gain_code7=0.22421, peaking_db=27.334, dc_gain_least=0.22421, dc_gain_most=0.42079
-row ctle_peaking, met on the schematic: 27.3344 dB (at least 26) at ff_cold_high
-row ctle_dc_gain_least, met on the schematic: 0.224212 (at least 0.15) at ff_cold_high
-row ctle_dc_gain_most, met on the schematic: 0.420795 (at most 0.6) at ff_cold_high
+ctle_peak ff_cold_high: input_cm_v=0.34196, supply_ua=151.14, out_cm_v=0.36666, pair_vsd_v=0.31004, cascode_vsd_v=0.47439, dc_gain_code0=0.32635, dc_gain_code1=0.29223, dc_gain_code2=0.26453, dc_gain_code3=0.24185, zero_hz=3.9613e+05, mid_zero_khz=396.13, dc_gain_code4=0.2205, dc_gain_code5=0.20465, dc_gain_code6=0.19091, dc_gain_code7=0.17902, peaking_db=27.192, dc_gain_least=0.17902, dc_gain_most=0.32635
+row ctle_peaking, met on the schematic: 27.1915 dB (at least 26) at ff_cold_high
+row ctle_dc_gain_least, met on the schematic: 0.17902 (at least 0.15) at ff_cold_high
+row ctle_dc_gain_most, met on the schematic: 0.326349 (at most 0.6) at ff_cold_high
+row ctle_peaking_margin, met on the schematic: 27.1915 dB (at least 26.5) at ff_cold_high
 ```
 
 `signoff sim crossings/crossings.toml ctle_peak --corner ff_hot_low --schematic`
 
 ```
-ctle_peak ff_hot_low: input_cm_v=0.31955, supply_ua=171.64, out_cm_v=0.46507, pair_vsd_v=0.26599, cascode_vsd_v=0.17703, dc_gain_code0=0.40448, dc_gain_code1=0.36307, dc_gain_code2=0.32801, dc_gain_code3=0.30065, zero_hz=6.6081e+05, mid_zero_khz=660.81, dc_gain_code4=0.27493, dc_gain_code5=0.25575, dc_gain_code6=0.23837, dc_gain_code7=0.22403, peaking_db=26.908, dc_gain_least=0.22403, dc_gain_most=0.40448
-row ctle_peaking, met on the schematic: 26.9083 dB (at least 26) at ff_hot_low
-row ctle_dc_gain_least, met on the schematic: 0.224032 (at least 0.15) at ff_hot_low
-row ctle_dc_gain_most, met on the schematic: 0.404479 (at most 0.6) at ff_hot_low
+ctle_peak ff_hot_low: input_cm_v=0.31955, supply_ua=247.86, out_cm_v=0.45947, pair_vsd_v=0.25225, cascode_vsd_v=0.20985, dc_gain_code0=0.30523, dc_gain_code1=0.27733, dc_gain_code2=0.25214, dc_gain_code3=0.23302, zero_hz=6.7398e+05, mid_zero_khz=673.98, dc_gain_code4=0.21283, dc_gain_code5=0.19923, dc_gain_code6=0.18621, dc_gain_code7=0.17583, peaking_db=26.605, dc_gain_least=0.17583, dc_gain_most=0.30523
+row ctle_peaking, met on the schematic: 26.6052 dB (at least 26) at ff_hot_low
+row ctle_dc_gain_least, met on the schematic: 0.175835 (at least 0.15) at ff_hot_low
+row ctle_dc_gain_most, met on the schematic: 0.30523 (at most 0.6) at ff_hot_low
+row ctle_peaking_margin, met on the schematic: 26.6052 dB (at least 26.5) at ff_hot_low
 ```
 
 ## slicer
@@ -246,57 +259,64 @@ row slicer_errors, met on the schematic: 0 (at most 0) at ff_cold_high
 `signoff sim crossings/crossings.toml trim --corner ff_hot_low`
 
 ```
-trim ff_hot_low: code=5, bw_mhz=18.961, flat_db=0.332
-row eq_bandwidth, met on the schematic: 18.9613 MHz (at least 10) at ff_hot_low
-row eq_flatness, met on the schematic: 0.332 dB (at most 2) at ff_hot_low
+trim ff_hot_low: code=6, bw_mhz=11.895, flat_db=0.4003
+row eq_bandwidth, met on the schematic: 11.8953 MHz (at least 10) at ff_hot_low
+row eq_flatness, met on the schematic: 0.4003 dB (at most 2) at ff_hot_low
+row eq_bandwidth_most, met on the schematic: 11.8953 MHz (at most 16) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_hot_high`
 
 ```
-trim ff_hot_high: code=0, bw_mhz=12.24, flat_db=0.3074
-row eq_bandwidth, met on the schematic: 12.2403 MHz (at least 10) at ff_hot_high
-row eq_flatness, met on the schematic: 0.3074 dB (at most 2) at ff_hot_high
+trim ff_hot_high: code=0, bw_mhz=11.359, flat_db=0.433
+row eq_bandwidth, met on the schematic: 11.3589 MHz (at least 10) at ff_hot_high
+row eq_flatness, met on the schematic: 0.433 dB (at most 2) at ff_hot_high
+row eq_bandwidth_most, met on the schematic: 11.3589 MHz (at most 16) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner tt_low`
 
 ```
-trim tt_low: code=6, bw_mhz=24.022, flat_db=0.1391
-row eq_bandwidth, met on the schematic: 24.0218 MHz (at least 10) at tt_low
-row eq_flatness, met on the schematic: 0.1391 dB (at most 2) at tt_low
+trim tt_low: code=7, bw_mhz=12.511, flat_db=0.3339
+row eq_bandwidth, met on the schematic: 12.5111 MHz (at least 10) at tt_low
+row eq_flatness, met on the schematic: 0.3339 dB (at most 2) at tt_low
+row eq_bandwidth_most, met on the schematic: 12.5111 MHz (at most 16) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner tt_high`
 
 ```
-trim tt_high: code=1, bw_mhz=16.104, flat_db=0.6093
-row eq_bandwidth, met on the schematic: 16.1038 MHz (at least 10) at tt_high
-row eq_flatness, met on the schematic: 0.6093 dB (at most 2) at tt_high
+trim tt_high: code=1, bw_mhz=12.725, flat_db=0.5527
+row eq_bandwidth, met on the schematic: 12.7249 MHz (at least 10) at tt_high
+row eq_flatness, met on the schematic: 0.5527 dB (at most 2) at tt_high
+row eq_bandwidth_most, met on the schematic: 12.7249 MHz (at most 16) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ss_cold_low`
 
 ```
-trim ss_cold_low: code=7, bw_mhz=22.416, flat_db=0.5598
-row eq_bandwidth, met on the schematic: 22.4165 MHz (at least 10) at ss_cold_low
-row eq_flatness, met on the schematic: 0.5598 dB (at most 2) at ss_cold_low
+trim ss_cold_low: code=7, bw_mhz=10.314, flat_db=1.2723
+row eq_bandwidth, met on the schematic: 10.3139 MHz (at least 10) at ss_cold_low
+row eq_flatness, met on the schematic: 1.2723 dB (at most 2) at ss_cold_low
+row eq_bandwidth_most, met on the schematic: 10.3139 MHz (at most 16) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_cold_high`
 
 ```
-trim ff_cold_high: code=1, bw_mhz=15.751, flat_db=0.4819
-row eq_bandwidth, met on the schematic: 15.7513 MHz (at least 10) at ff_cold_high
-row eq_flatness, met on the schematic: 0.4819 dB (at most 2) at ff_cold_high
+trim ff_cold_high: code=1, bw_mhz=12.527, flat_db=0.3779
+row eq_bandwidth, met on the schematic: 12.5268 MHz (at least 10) at ff_cold_high
+row eq_flatness, met on the schematic: 0.3779 dB (at most 2) at ff_cold_high
+row eq_bandwidth_most, met on the schematic: 12.5268 MHz (at most 16) at ff_cold_high
 ```
 
 `signoff sim crossings/crossings.toml trim --corner ff_hot_low --schematic`
 
 ```
-trim ff_hot_low: code=6, bw_mhz=21.162, flat_db=0.2797
-row eq_bandwidth, met on the schematic: 21.1622 MHz (at least 10) at ff_hot_low
-row eq_flatness, met on the schematic: 0.2797 dB (at most 2) at ff_hot_low
+trim ff_hot_low: code=7, bw_mhz=11.342, flat_db=0.5924
+row eq_bandwidth, met on the schematic: 11.342 MHz (at least 10) at ff_hot_low
+row eq_flatness, met on the schematic: 0.5924 dB (at most 2) at ff_hot_low
+row eq_bandwidth_most, met on the schematic: 11.342 MHz (at most 16) at ff_hot_low
 ```
 
 ## test_mode
@@ -360,55 +380,79 @@ row injector_amplitude, met on the schematic: 19.863 uA (at least 17, at most 23
 `signoff sim crossings/crossings.toml model --corner ff_hot_low`
 
 ```
-model ff_hot_low: code=5, bw_mhz=19.372, chain_bw_mhz=18.961, bw_err_pct=2.1673, bw_error_signed_pct=2.1673, tia_rt_kohm=18.87, tia_f0_mhz=95.392, tia_q=0.673, ref_pole_khz=12.816, ref_coupling_pct=0.3129, ctle_gain=0.2569, zero_khz=510.25, zero_err_pct=2.0498, pair_mhz=39.976, pair_q=0.4322, third_pole_mhz=243.05, peaking_db=33.075, noise_na=88.906, slicer_noise_mv=0.3978, input_noise_na=752.73, offset_ctle_ua_per_mv=0.05299, offset_slicer_ua_per_mv=0.20626, sens_uapp=7.5809, sens_ambient_uapp=22.192, input_noise_ambient_na=1259.2, shot_noise_na=1965.7, servo_noise_model_na=9.7608, servo_noise_sim_na=19.985
-row model_agreement, met on the schematic: 2.1673 % (at most 10) at ff_hot_low
-row model_sensitivity, missed on the schematic: 7.5809 uA (at most 3) at ff_hot_low
-row model_zero, met on the schematic: 2.0498 % (at most 10) at ff_hot_low
+model ff_hot_low: code=6, low_pass_mhz=20.739, low_pass_rises=0, codes_left_out=0, slicer_rms_mv=0.9724, bw_mhz=12.219, chain_bw_mhz=11.895, bw_err_pct=2.7213, bw_error_signed_pct=2.7213, tia_rt_kohm=18.864, tia_f0_mhz=87.077, tia_q=0.6888, ref_pole_khz=12.779, ref_coupling_pct=0.4242, ctle_gain=0.1897, zero_khz=490.09, zero_err_pct=1.9826, pair_mhz=71.935, pair_q=0.2196, third_pole_mhz=310.87, peaking_db=30.621, noise_na=67.56, slicer_noise_mv=0.3978, input_noise_na=290.96, offset_ctle_ua_per_mv=0.05301, offset_slicer_ua_per_mv=0.27938, sens_uapp=2.8587, sens_ambient_uapp=10.196, input_noise_ambient_na=566.71, shot_noise_na=910.61 and 2 more
+row model_agreement, met on the schematic: 2.7213 % (at most 10) at ff_hot_low
+row model_sensitivity, met on the schematic: 2.8587 uA (at most 3) at ff_hot_low
+row model_zero, met on the schematic: 1.9826 % (at most 10) at ff_hot_low
+row model_sensitivity_every_corner, met on the schematic: 2.8587 uA (at most 4) at ff_hot_low
+row model_sensitivity_ambient, met on the schematic: 10.1957 uA (at most 12) at ff_hot_low
+row model_codes_left_out, met on the schematic: 0 (at most 0) at ff_hot_low
+row low_pass_steps, met on the schematic: 0 (at most 0) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml model --corner ff_hot_high`
 
 ```
-model ff_hot_high: code=0, bw_mhz=12.431, chain_bw_mhz=12.24, bw_err_pct=1.5612, bw_error_signed_pct=1.5612, tia_rt_kohm=24.823, tia_f0_mhz=74.274, tia_q=0.422, ref_pole_khz=7.4778, ref_coupling_pct=0.2872, ctle_gain=0.3937, zero_khz=479.21, zero_err_pct=4.1583, pair_mhz=26.495, pair_q=0.4046, third_pole_mhz=181.3, peaking_db=28.998, noise_na=56.041, slicer_noise_mv=0.3978, input_noise_na=282.08, offset_ctle_ua_per_mv=0.04028, offset_slicer_ua_per_mv=0.10232, sens_uapp=2.7772, sens_ambient_uapp=10.083, input_noise_ambient_na=520.57, shot_noise_na=924.12, servo_noise_model_na=9.1023, servo_noise_sim_na=17.042
-row model_agreement, met on the schematic: 1.5612 % (at most 10) at ff_hot_high
-row model_sensitivity, met on the schematic: 2.7772 uA (at most 3) at ff_hot_high
-row model_zero, met on the schematic: 4.1583 % (at most 10) at ff_hot_high
+model ff_hot_high: code=0, low_pass_mhz=53.704, low_pass_rises=0, codes_left_out=0, slicer_rms_mv=1.6868, bw_mhz=11.474, chain_bw_mhz=11.359, bw_err_pct=1.0148, bw_error_signed_pct=1.0148, tia_rt_kohm=24.819, tia_f0_mhz=72.412, tia_q=0.4474, ref_pole_khz=7.4587, ref_coupling_pct=0.3858, ctle_gain=0.2984, zero_khz=469.3, zero_err_pct=6.1397, pair_mhz=31.466, pair_q=0.3267, third_pole_mhz=1783.6, peaking_db=27.936, noise_na=46.142, slicer_noise_mv=0.3978, input_noise_na=224.1, offset_ctle_ua_per_mv=0.04029, offset_slicer_ua_per_mv=0.13502, sens_uapp=2.2024, sens_ambient_uapp=8.7019, input_noise_ambient_na=442.77, shot_noise_na=801.21 and 2 more
+row model_agreement, met on the schematic: 1.0148 % (at most 10) at ff_hot_high
+row model_sensitivity, met on the schematic: 2.2024 uA (at most 3) at ff_hot_high
+row model_zero, met on the schematic: 6.1397 % (at most 10) at ff_hot_high
+row model_sensitivity_every_corner, met on the schematic: 2.2024 uA (at most 4) at ff_hot_high
+row model_sensitivity_ambient, met on the schematic: 8.7019 uA (at most 12) at ff_hot_high
+row model_codes_left_out, met on the schematic: 0 (at most 0) at ff_hot_high
+row low_pass_steps, met on the schematic: 0 (at most 0) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml model --corner tt_low`
 
 ```
-model tt_low: code=6, bw_mhz=24.628, chain_bw_mhz=24.022, bw_err_pct=2.5215, bw_error_signed_pct=2.5215, tia_rt_kohm=18.216, tia_f0_mhz=93.646, tia_q=0.8241, ref_pole_khz=12.828, ref_coupling_pct=0.2991, ctle_gain=0.2501, zero_khz=495.98, zero_err_pct=0.8045, pair_mhz=45.082, pair_q=0.4443, third_pole_mhz=225.66, peaking_db=34.867, noise_na=84.871, slicer_noise_mv=0.3642, input_noise_na=928.74, offset_ctle_ua_per_mv=0.0549, offset_slicer_ua_per_mv=0.21952, sens_uapp=9.5617, sens_ambient_uapp=28.627, input_noise_ambient_na=1542.9, shot_noise_na=2586.2, servo_noise_model_na=9.3, servo_noise_sim_na=20.044
-row model_agreement, met on the schematic: 2.5215 % (at most 10) at tt_low
-row model_sensitivity, missed on the schematic: 9.5617 uA (at most 3) at tt_low
-row model_zero, met on the schematic: 0.8045 % (at most 10) at tt_low
+model tt_low: code=7, low_pass_mhz=19.291, low_pass_rises=0, codes_left_out=0, slicer_rms_mv=0.9846, bw_mhz=13.007, chain_bw_mhz=12.511, bw_err_pct=3.9635, bw_error_signed_pct=3.9635, tia_rt_kohm=18.208, tia_f0_mhz=87.32, tia_q=0.8396, ref_pole_khz=12.794, ref_coupling_pct=0.4118, ctle_gain=0.1868, zero_khz=483.82, zero_err_pct=3.2367, pair_mhz=82.575, pair_q=0.2149, third_pole_mhz=365.6, peaking_db=31.72, noise_na=63.91, slicer_noise_mv=0.3642, input_noise_na=302.63, offset_ctle_ua_per_mv=0.05492, offset_slicer_ua_per_mv=0.29396, sens_uapp=2.9925, sens_ambient_uapp=11.193, input_noise_ambient_na=594.52, shot_noise_na=1016.4 and 2 more
+row model_agreement, met on the schematic: 3.9635 % (at most 10) at tt_low
+row model_sensitivity, met on the schematic: 2.9925 uA (at most 3) at tt_low
+row model_zero, met on the schematic: 3.2367 % (at most 10) at tt_low
+row model_sensitivity_every_corner, met on the schematic: 2.9925 uA (at most 4) at tt_low
+row model_sensitivity_ambient, met on the schematic: 11.1934 uA (at most 12) at tt_low
+row model_codes_left_out, met on the schematic: 0 (at most 0) at tt_low
+row low_pass_steps, met on the schematic: 0 (at most 0) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml model --corner tt_high`
 
 ```
-model tt_high: code=1, bw_mhz=16.334, chain_bw_mhz=16.104, bw_err_pct=1.4328, bw_error_signed_pct=1.4328, tia_rt_kohm=24.247, tia_f0_mhz=83.724, tia_q=0.6339, ref_pole_khz=7.4843, ref_coupling_pct=0.281, ctle_gain=0.381, zero_khz=461.47, zero_err_pct=7.7068, pair_mhz=30.168, pair_q=0.4197, third_pole_mhz=170.17, peaking_db=31.018, noise_na=53.914, slicer_noise_mv=0.3642, input_noise_na=367.48, offset_ctle_ua_per_mv=0.04124, offset_slicer_ua_per_mv=0.10823, sens_uapp=3.6759, sens_ambient_uapp=13.723, input_noise_ambient_na=672.73, shot_noise_na=1277.3, servo_noise_model_na=8.66, servo_noise_sim_na=17.062
-row model_agreement, met on the schematic: 1.4328 % (at most 10) at tt_high
-row model_sensitivity, missed on the schematic: 3.6759 uA (at most 3) at tt_high
-row model_zero, met on the schematic: 7.7068 % (at most 10) at tt_high
+model tt_high: code=1, low_pass_mhz=35.203, low_pass_rises=0, codes_left_out=0, slicer_rms_mv=1.6278, bw_mhz=12.755, chain_bw_mhz=12.725, bw_err_pct=0.2404, bw_error_signed_pct=0.2404, tia_rt_kohm=24.241, tia_f0_mhz=75.377, tia_q=0.626, ref_pole_khz=7.4675, ref_coupling_pct=0.3834, ctle_gain=0.2956, zero_khz=461.57, zero_err_pct=7.6852, pair_mhz=34.831, pair_q=0.3274, third_pole_mhz=17338, peaking_db=28.986, noise_na=43.596, slicer_noise_mv=0.3642, input_noise_na=219.77, offset_ctle_ua_per_mv=0.04125, offset_slicer_ua_per_mv=0.13956, sens_uapp=2.1774, sens_ambient_uapp=9.4676, input_noise_ambient_na=455.61, shot_noise_na=885.65 and 2 more
+row model_agreement, met on the schematic: 0.2404 % (at most 10) at tt_high
+row model_sensitivity, met on the schematic: 2.1774 uA (at most 3) at tt_high
+row model_zero, met on the schematic: 7.6852 % (at most 10) at tt_high
+row model_sensitivity_every_corner, met on the schematic: 2.1774 uA (at most 4) at tt_high
+row model_sensitivity_ambient, met on the schematic: 9.4676 uA (at most 12) at tt_high
+row model_codes_left_out, met on the schematic: 0 (at most 0) at tt_high
+row low_pass_steps, met on the schematic: 0 (at most 0) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml model --corner ss_cold_low`
 
 ```
-model ss_cold_low: code=7, bw_mhz=23.188, chain_bw_mhz=22.416, bw_err_pct=3.4432, bw_error_signed_pct=3.4432, tia_rt_kohm=17.681, tia_f0_mhz=82.294, tia_q=1.0614, ref_pole_khz=12.833, ref_coupling_pct=0.3001, ctle_gain=0.267, zero_khz=529.63, zero_err_pct=5.9252, pair_mhz=45.816, pair_q=0.4396, third_pole_mhz=200.65, peaking_db=34.24, noise_na=76.385, slicer_noise_mv=0.3344, input_noise_na=995.21, offset_ctle_ua_per_mv=0.05656, offset_slicer_ua_per_mv=0.21179, sens_uapp=10.345, sens_ambient_uapp=31.081, input_noise_ambient_na=1615.5, shot_noise_na=2842.7, servo_noise_model_na=8.8485, servo_noise_sim_na=19.84
-row model_agreement, met on the schematic: 3.4432 % (at most 10) at ss_cold_low
-row model_sensitivity, missed on the schematic: 10.3452 uA (at most 3) at ss_cold_low
-row model_zero, met on the schematic: 5.9252 % (at most 10) at ss_cold_low
+model ss_cold_low: code=7, low_pass_mhz=20.099, low_pass_rises=0, codes_left_out=0, slicer_rms_mv=1.0567, bw_mhz=10.729, chain_bw_mhz=10.314, bw_err_pct=4.0203, bw_error_signed_pct=4.0203, tia_rt_kohm=17.67, tia_f0_mhz=77.154, tia_q=1.0963, ref_pole_khz=12.8, ref_coupling_pct=0.4158, ctle_gain=0.2121, zero_khz=549.89, zero_err_pct=9.9788, pair_mhz=80.659, pair_q=0.2186, third_pole_mhz=350.48, peaking_db=30.567, noise_na=57.731, slicer_noise_mv=0.3344, input_noise_na=320.84, offset_ctle_ua_per_mv=0.05659, offset_slicer_ua_per_mv=0.26684, sens_uapp=3.184, sens_ambient_uapp=11.912, input_noise_ambient_na=610.87, shot_noise_na=1094.1 and 2 more
+row model_agreement, met on the schematic: 4.0203 % (at most 10) at ss_cold_low
+row model_sensitivity, missed on the schematic: 3.184 uA (at most 3) at ss_cold_low
+row model_zero, met on the schematic: 9.9788 % (at most 10) at ss_cold_low
+row model_sensitivity_every_corner, met on the schematic: 3.184 uA (at most 4) at ss_cold_low
+row model_sensitivity_ambient, met on the schematic: 11.9121 uA (at most 12) at ss_cold_low
+row model_codes_left_out, met on the schematic: 0 (at most 0) at ss_cold_low
+row low_pass_steps, met on the schematic: 0 (at most 0) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml model --corner ff_cold_high`
 
 ```
-model ff_cold_high: code=1, bw_mhz=15.956, chain_bw_mhz=15.751, bw_err_pct=1.2969, bw_error_signed_pct=1.2969, tia_rt_kohm=24.226, tia_f0_mhz=98.141, tia_q=0.6099, ref_pole_khz=7.4808, ref_coupling_pct=0.2858, ctle_gain=0.3734, zero_khz=469.55, zero_err_pct=6.0891, pair_mhz=29.977, pair_q=0.4229, third_pole_mhz=203.11, peaking_db=30.933, noise_na=50.715, slicer_noise_mv=0.3344, input_noise_na=334.29, offset_ctle_ua_per_mv=0.04128, offset_slicer_ua_per_mv=0.11056, sens_uapp=3.3661, sens_ambient_uapp=13.698, input_noise_ambient_na=632.76, shot_noise_na=1294.6, servo_noise_model_na=8.2499, servo_noise_sim_na=16.682
-row model_agreement, met on the schematic: 1.2969 % (at most 10) at ff_cold_high
-row model_sensitivity, missed on the schematic: 3.3661 uA (at most 3) at ff_cold_high
-row model_zero, met on the schematic: 6.0891 % (at most 10) at ff_cold_high
+model ff_cold_high: code=1, low_pass_mhz=34.374, low_pass_rises=0, codes_left_out=0, slicer_rms_mv=1.4331, bw_mhz=12.538, chain_bw_mhz=12.527, bw_err_pct=0.0888, bw_error_signed_pct=0.0888, tia_rt_kohm=24.22, tia_f0_mhz=88.172, tia_q=0.5985, ref_pole_khz=7.4633, ref_coupling_pct=0.3905, ctle_gain=0.2922, zero_khz=473.14, zero_err_pct=5.3715, pair_mhz=36.198, pair_q=0.3263, third_pole_mhz=7.6516e+15, peaking_db=29.069, noise_na=40.912, slicer_noise_mv=0.3344, input_noise_na=200.32, offset_ctle_ua_per_mv=0.04129, offset_slicer_ua_per_mv=0.1413, sens_uapp=1.9961, sens_ambient_uapp=9.5102, input_noise_ambient_na=432.44, shot_noise_na=902.16 and 2 more
+row model_agreement, met on the schematic: 0.0888 % (at most 10) at ff_cold_high
+row model_sensitivity, met on the schematic: 1.9961 uA (at most 3) at ff_cold_high
+row model_zero, met on the schematic: 5.3715 % (at most 10) at ff_cold_high
+row model_sensitivity_every_corner, met on the schematic: 1.9961 uA (at most 4) at ff_cold_high
+row model_sensitivity_ambient, met on the schematic: 9.5102 uA (at most 12) at ff_cold_high
+row model_codes_left_out, met on the schematic: 0 (at most 0) at ff_cold_high
+row low_pass_steps, met on the schematic: 0 (at most 0) at ff_cold_high
 ```
 
 ## dcr_loop
@@ -472,49 +516,49 @@ row dcr_gain_120hz, met on the schematic: 28.0096 dB (at least 20) at ff_cold_hi
 `signoff sim crossings/crossings.toml noise --corner ff_hot_low`
 
 ```
-noise ff_hot_low: passband_kohm=4.9532, out_rms_uv=422.18, in_rms_na=85.235, dcr_share_pct=0.4794, largest_contributor_na=22.712
-row noise, missed on the schematic: 85.23454 nA (at most 60) at ff_hot_low
-row dcr_noise_share, met on the schematic: 0.4794 % (at most 10) at ff_hot_low
+noise ff_hot_low: passband_kohm=3.8276, out_rms_uv=253.22, in_rms_na=66.156, dcr_share_pct=0.7163, largest_contributor_na=21.549
+row noise, missed on the schematic: 66.15557 nA (at most 60) at ff_hot_low
+row dcr_noise_share, met on the schematic: 0.7163 % (at most 10) at ff_hot_low
 ```
 
 `signoff sim crossings/crossings.toml noise --corner ff_hot_high`
 
 ```
-noise ff_hot_high: passband_kohm=9.7606, out_rms_uv=563.98, in_rms_na=57.781, dcr_share_pct=1.2505, largest_contributor_na=19.343
-row noise, met on the schematic: 57.7811 nA (at most 60) at ff_hot_high
-row dcr_noise_share, met on the schematic: 1.2505 % (at most 10) at ff_hot_high
+noise ff_hot_high: passband_kohm=7.5247, out_rms_uv=334.02, in_rms_na=44.389, dcr_share_pct=1.6733, largest_contributor_na=17.188
+row noise, met on the schematic: 44.38923 nA (at most 60) at ff_hot_high
+row dcr_noise_share, met on the schematic: 1.6733 % (at most 10) at ff_hot_high
 ```
 
 `signoff sim crossings/crossings.toml noise --corner tt_low`
 
 ```
-noise tt_low: passband_kohm=4.846, out_rms_uv=387.74, in_rms_na=80.012, dcr_share_pct=0.462, largest_contributor_na=21.419
-row noise, missed on the schematic: 80.01223 nA (at most 60) at tt_low
-row dcr_noise_share, met on the schematic: 0.462 % (at most 10) at tt_low
+noise tt_low: passband_kohm=3.7484, out_rms_uv=232.58, in_rms_na=62.048, dcr_share_pct=0.6927, largest_contributor_na=20.338
+row noise, missed on the schematic: 62.04825 nA (at most 60) at tt_low
+row dcr_noise_share, met on the schematic: 0.6927 % (at most 10) at tt_low
 ```
 
 `signoff sim crossings/crossings.toml noise --corner tt_high`
 
 ```
-noise tt_high: passband_kohm=9.616, out_rms_uv=529.32, in_rms_na=55.046, dcr_share_pct=1.2344, largest_contributor_na=18.98
-row noise, met on the schematic: 55.04598 nA (at most 60) at tt_high
-row dcr_noise_share, met on the schematic: 1.2344 % (at most 10) at tt_high
+noise tt_high: passband_kohm=7.4257, out_rms_uv=316.3, in_rms_na=42.596, dcr_share_pct=1.6409, largest_contributor_na=16.933
+row noise, met on the schematic: 42.59598 nA (at most 60) at tt_high
+row dcr_noise_share, met on the schematic: 1.6409 % (at most 10) at tt_high
 ```
 
 `signoff sim crossings/crossings.toml noise --corner ss_cold_low`
 
 ```
-noise ss_cold_low: passband_kohm=4.8529, out_rms_uv=343.37, in_rms_na=70.756, dcr_share_pct=0.4427, largest_contributor_na=19.525
-row noise, missed on the schematic: 70.75623 nA (at most 60) at ss_cold_low
-row dcr_noise_share, met on the schematic: 0.4427 % (at most 10) at ss_cold_low
+noise ss_cold_low: passband_kohm=3.7566, out_rms_uv=208.83, in_rms_na=55.59, dcr_share_pct=0.648, largest_contributor_na=18.558
+row noise, met on the schematic: 55.59003 nA (at most 60) at ss_cold_low
+row dcr_noise_share, met on the schematic: 0.648 % (at most 10) at ss_cold_low
 ```
 
 `signoff sim crossings/crossings.toml noise --corner ff_cold_high`
 
 ```
-noise ff_cold_high: passband_kohm=9.2652, out_rms_uv=480.58, in_rms_na=51.869, dcr_share_pct=1.3028, largest_contributor_na=17.424
-row noise, met on the schematic: 51.86943 nA (at most 60) at ff_cold_high
-row dcr_noise_share, met on the schematic: 1.3028 % (at most 10) at ff_cold_high
+noise ff_cold_high: passband_kohm=7.1726, out_rms_uv=287.46, in_rms_na=40.077, dcr_share_pct=1.7523, largest_contributor_na=15.613
+row noise, met on the schematic: 40.07744 nA (at most 60) at ff_cold_high
+row dcr_noise_share, met on the schematic: 1.7523 % (at most 10) at ff_cold_high
 ```
 
 ## link

@@ -240,16 +240,16 @@ The model's parameters at each corner, from the same CI run:
 | Servo sink noise, 10 kHz to 10 MHz, white estimate and simulated | 9.0, 18.4 nA | 8.2, 16.8 nA | 9.1, 17.2 nA | 8.9, 19.7 nA |
 | Input current of 1 mV at the CTLE input, at the slicer input | 0.047, 0.188 uA | 0.042, 0.134 uA | 0.041, 0.130 uA | 0.055, 0.306 uA |
 
-The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 4% at every corner (0.3% at tt, 3.4% at ff_cold). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.66 uA at tt. The CTLE is fitted only up to 60 MHz, where the low pass has taken the response down, so its third pole is poorly set at ss_cold and ss_hot. `make crossings` was not run on this design.
+The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 4% at every corner (0.3% at tt, 3.4% at ff_cold). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.66 uA at tt. The CTLE is fitted only up to 60 MHz, where the low pass has taken the response down, so its third pole is poorly set at ss_cold and ss_hot. At the six crossings the model's agreement is 0.1 to 4.0%, its sensitivity at most 3.18 uA and with 200 uA of DC light at most 11.9 uA, both at ss, -20 C, 1.62 V with low passives (`make crossings` with the short benches on commit 91b807b, `doc/crossings.md`).
 
 ## Limitations
 
 - The slicer's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model takes it from the input pair's integration (0.36 mV rms at 27 C) and says so.
 - `.noise` leaves out the averager's res_xhigh_po resistor, which ngspice makes almost silent. By hand it adds about 0.7 nA over 10 kHz to 10 MHz.
 - The link bench's runs carry no noise, so the sensitivity with and without DC light is the model's. The nominal 20 uA signal keeps a bit error ratio of 1e-6 under 200 uA of DC light at every corner, with the sensitivity at 10.4 to 11.1 uA (model bench, CI run of commit 2b2ab96).
-- The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit 571af5d), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
+- The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit 2b2ab96), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
 - rx_bias, rx_ref, rx_dcr, rx_inj and the low pass rx_lpf are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
 - Extraction is of capacitance only.
-- At one crossing outside the four corners, a project row misses: at ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%, `signoff sim` of tia_loop in `crossings/crossings.toml`, extracted, CTLE of commit 93bafb4). It is on the pending list. `make crossings` was not run on the current design.
+- At the crossings outside the four corners three project rows miss (`make crossings` with the short benches on commit 91b807b, `doc/crossings.md`, extracted). At ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%), and the least CTLE peaking is 26.09 dB there and 26.49 dB at ff, 85 C, 1.62 V with low passives (limit 26.5 dB, the specification's 26 dB holds). At those two crossings the noise over 10 kHz to 10 MHz is 55.6 and 66.2 nA, and 62.0 nA at tt with low passives, against the stretch row's 60 nA. Each is on the pending list. With 200 uA of DC light the link keeps 0 errors at ff, 85 C, 1.62 V, but its eye is 38.2 mV with low passives and 39.3 mV with high passives, under the project's 50 mV (link bench in `crossings/crossings.toml`, `signoff sim` on commit 91b807b, extracted), because the lower A0 of the 90 uA CTLE leaves less swing above the servo's set-point at 85 C.
 - err_count[7] is set by any odd number of errors as well as by a stuck DOUT. Read a part as good only from pass.
 - SETTLE_BITS must be at least the receiver's latency plus 7 (the receiver's latency is 1 bit), or stale bits enter the first checks after a restart.
