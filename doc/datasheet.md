@@ -173,6 +173,8 @@ The blocks add up to about 38600 um2, so the receiver takes about 0.05 mm2 with 
 
 ## Curves
 
+The curves are from `make plots` on the circuits of commit 2b2ab96, with rx_tia, rx_ctle and rx_slicer extracted, unless a caption says otherwise.
+
 ![Equalized response at each trim code, tt](equalized_response.png)
 
 The transimpedance from the LED drive, scaled to peak photocurrent, to the slicer input at each trim code, at tt on the extracted front end (trim bench, `make plots`).

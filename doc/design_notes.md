@@ -128,6 +128,9 @@ The first low pass, with 85 kOhm and switched capacitors sized from the slicer's
 ### Peaking lost to the low pass's load
 The series resistor and the capacitance behind it load the CTLE's outputs most where the corner lies near the CTLE's peak. With the 17.8 kOhm loads of the first CTLE and 60 kOhm resistors, the least peaking fell from 26.81 to 26.35 dB at ff_cold and to 25.94 dB at ff, 85 C, 1.62 V with low passives on the CTLE alone (`signoff/rx_ctle.toml`), under the 26 dB of its row. Larger resistors loaded less but put the code-0 corner too low for ss_hot (ctle_peaking_margin attempts 1 to 3). A bypass of the resistors at code 0, decoded by a NOR of the trim pins, held the peaking, but with the CTLE of the next case it left a die at ss_hot, which trims to code 0, at 4.21 uA of sensitivity and 13.2 uA with DC light (model bench). The CTLE redesigned for the noise row has 7.4 kOhm loads and about 0.4 dB more peaking, and it drives 30 kOhm resistors with a fixed 15 fF a side and no bypass. A fixed 30 fF gave 26.43 dB at ss_cold (attempt 4).
 
+### Eye with DC light at 85 C after the CTLE's change
+The 90 uA CTLE has a lower A0, and with 200 uA of DC light the link at ff, 85 C, 1.62 V keeps 0 errors but its eye is 38.2 mV with low passives and 39.3 mV with high passives, against 59 and 60 mV before (`signoff sim` of the link bench in `crossings/crossings.toml`, extracted, commit 91b807b). The servo's set-point at 85 C leaves too little swing above it. It is not mended yet; a set-point with a narrower spread at 85 C is the planned fix, and the case is on the pending list.
+
 ## rx_bias
 
 ### Spread of gm Rb with short core devices
@@ -227,6 +230,9 @@ The sensitivity first counted only the noise of `.noise`, in which the bench's p
 
 ### Sink noise twice the white estimate
 The sink's noise from its operating point, 4kT (gamma gm + g^2 Rs) / (1 + g Rs)^2 with gamma = 2/3 and g = gm + gmbs, gives 9.0 nA over 10 kHz to 10 MHz at tt, against 18.4 nA from the difference of the TIA's input noise with and without DC light (model bench, extracted, CI run of commit 571af5d). A scratch `.noise` run on the same netlists that listed the sink's parts gave about 14 nA of flicker noise, 7.6 nA of channel noise (the white form gives 4.5 nA) and 7.6 nA from the source resistor (7.8 nA by the form). The model's sensitivity therefore takes the sink's noise from the TIA run with DC light, and the bench prints the white estimate beside it as a check.
+
+### CTLE form missed under the low pass's load
+With the low pass loading the CTLE's outputs, the CTLE's response no longer fitted the form to 100 MHz within 0.5 dB (0.52 dB at ss_hot with 45 kOhm resistors, `signoff sim` of the model bench, extracted), and under the planted fault cs_side_halved the high codes missed by up to 0.58 dB, so the bench stopped instead of reading the zero (first CI run, commit 08898e0). The CTLE is now fitted up to 60 MHz, where the low pass has taken the response down, and a code that still misses is left out of the model's choice and counted by the row model_codes_left_out. The worst fit is 0.27 dB at the four corners (CI run of commit 2b2ab96).
 
 ## rx_bist
 
