@@ -24,7 +24,7 @@ xbuftest CONTROL_IN 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
 * fast ramp: bias, CTLE, dark TIA with its averager and servo, each through its supply probe
 xbiasfast VDDFAST 0 VBPFAST VBTFAST rx_bias
 vctlefast VDDFAST CTLEFAST dc 0
-xctlefast CTLEFAST 0 INP INN OUTPFAST OUTNFAST VBPFAST TRIM TRIM TRIM TEST_EN rx_ctle
+xctlefast CTLEFAST 0 INP INN OUTPFAST OUTNFAST VBPFAST TRIM TRIM TRIM TEST_EN TEST_EN rx_ctle
 vtiafast VDDFAST TIAFAST dc 0
 xtiafast TIAFAST 0 PDFAST TIAOUTFAST VBTFAST rx_tia
 cpdfast VDDFAST PDFAST 1.6p
@@ -35,7 +35,7 @@ xdcrfast DCRFAST 0 PDFAST REFFAST VBTFAST rx_dcr
 * slow ramp: the same
 xbiasslow VDDSLOW 0 VBPSLOW VBTSLOW rx_bias
 vctleslow VDDSLOW CTLESLOW dc 0
-xctleslow CTLESLOW 0 INP INN OUTPSLOW OUTNSLOW VBPSLOW TRIM TRIM TRIM TEST_EN rx_ctle
+xctleslow CTLESLOW 0 INP INN OUTPSLOW OUTNSLOW VBPSLOW TRIM TRIM TRIM TEST_EN TEST_EN rx_ctle
 vtiaslow VDDSLOW TIASLOW dc 0
 xtiaslow TIASLOW 0 PDSLOW TIAOUTSLOW VBTSLOW rx_tia
 cpdslow VDDSLOW PDSLOW 1.6p

@@ -5,7 +5,7 @@ CTLE peaking over the trim codes
 .include ../cells/rx_ctle.sp
 .include ../cells/rx_lpf.sp
 .include ../cells/rx_slicer.sp
-.param vdd=1.8
+.param vdd=1.8 range=0
 
 * supplies
 vdd VDD 0 {vdd}
@@ -31,14 +31,16 @@ vtrim0 TRIM0_IN 0 dc 0
 vtrim1 TRIM1_IN 0 dc 0
 vtrim2 TRIM2_IN 0 dc 0
 vtest TEST_IN 0 dc 0
+vrange RANGE_IN 0 dc {range*vdd}
 xbuftrim0 TRIM0_IN 0 0 VBENCH VBENCH TRIM0 sky130_fd_sc_hd__buf_2
 xbuftrim1 TRIM1_IN 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
 xbuftrim2 TRIM2_IN 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbuftest TEST_IN 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
+xbufrange RANGE_IN 0 0 VBENCH VBENCH RANGE sky130_fd_sc_hd__buf_2
 
 * equalizer through its supply probe, loaded by the low pass, the slicer in reset and the top level's wire estimates
 vctle VDD CTLE_VDD dc 0
-xctle CTLE_VDD 0 INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
+xctle CTLE_VDD 0 INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN RANGE rx_ctle
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
 xlpf 0 OUTP OUTN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
 xslicer VDD 0 SLP SLN CLK DOUT DOUTB rx_slicer

@@ -71,11 +71,14 @@ def main():
     print(f"link: with DC light, {ambient['errors']} errors in {COMPARED} bits, {ambient['hold_errors']} decisions not "
           f"held through reset, eye {ambient['eye'] * 1e3:.1f} mV", flush=True)
 
-    low = LOW_LIGHT / chain.PEAK_CURRENT
-    print(f"link: PRBS7 at {LOW_LIGHT * 1e6:g} uA peak-to-peak, the weakest light", flush=True)
-    weakest = prbs_run(setting, "weakest", code, offset, sent, first, light=low)
-    print(f"link: at the weakest light, {weakest['errors']} errors in {COMPARED} bits, {weakest['hold_errors']} "
-          f"decisions not held through reset, eye {weakest['eye'] * 1e3:.1f} mV", flush=True)
+    # The weakest light is a row of the white range only.
+    weakest = None
+    if not setting.rgb:
+        low = LOW_LIGHT / chain.PEAK_CURRENT
+        print(f"link: PRBS7 at {LOW_LIGHT * 1e6:g} uA peak-to-peak, the weakest light", flush=True)
+        weakest = prbs_run(setting, "weakest", code, offset, sent, first, light=low)
+        print(f"link: at the weakest light, {weakest['errors']} errors in {COMPARED} bits, {weakest['hold_errors']} "
+              f"decisions not held through reset, eye {weakest['eye'] * 1e3:.1f} mV", flush=True)
 
     print(f"code = {code}")
     print(f"eye_mv = {nominal['eye'] * 1e3:.3f}")
@@ -87,9 +90,10 @@ def main():
     print(f"ambient_eye_mv = {ambient['eye'] * 1e3:.3f}")
     print(f"ambient_errors = {ambient['errors'] + ambient['hold_errors']}")
     print(f"ambient_bits = {COMPARED}")
-    print(f"weakest_eye_mv = {weakest['eye'] * 1e3:.3f}")
-    print(f"weakest_errors = {weakest['errors'] + weakest['hold_errors']}")
-    print(f"weakest_bits = {COMPARED}")
+    if weakest:
+        print(f"weakest_eye_mv = {weakest['eye'] * 1e3:.3f}")
+        print(f"weakest_errors = {weakest['errors'] + weakest['hold_errors']}")
+        print(f"weakest_bits = {COMPARED}")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,9 @@ def tia_run(setting, ambient="dc 0", name="tia"):
     """The TIA at the mean light, with its photodiode, the injector and its real loads, from a small-signal
     photocurrent: transimpedance, averager, input noise, and the operating point of the DC-light sink."""
     sink = "@m.xdut.xdcr.xms.msky130_fd_pr__nfet_01v8"
-    body = [chain.circuit("dc 0.5", "dc 0", code=TIA_CODE, ambient=ambient),
+
+    # Run in the bench's range, because RANGE switches Cs and so the CTLE's input capacitance on TIA_OUT
+    body = [chain.circuit("dc 0.5", "dc 0", code=TIA_CODE, ambient=ambient, rgb=setting.rgb),
             "",
             "* small-signal photocurrent",
             "iac vdd_pd pd dc 0 ac 1",
@@ -61,7 +63,7 @@ def tia_run(setting, ambient="dc 0", name="tia"):
     return levels, freq, tia_out, ref, np.array(density["frequency"]), np.array(density["tia_input"])
 
 
-def ctle_circuit(levels):
+def ctle_circuit(levels, rgb):
     """The CTLE from ideal sources at the TIA's and averager's levels, loaded by the low pass, the slicer and the
     wires."""
     wires = chain.wire_loads()
@@ -71,8 +73,9 @@ def ctle_circuit(levels):
              f"vinp inp 0 dc {levels['ref_level_v']:.6f}",
              f"vinn inn 0 dc {levels['tia_level_v']:.6f} ac 1", "",
              "* static pins through kit cells"]
-    lines += chain.kit_pins((("trim0", "trim_b0"), ("trim1", "trim_b1"), ("trim2", "trim_b2"), ("test_en", 0)), "dc 0")
-    lines += ["", "xctle vdd_ip 0 inp inn eqp eqn vbp trim0 trim1 trim2 test_en rx_ctle",
+    lines += chain.kit_pins((("trim0", "trim_b0"), ("trim1", "trim_b1"), ("trim2", "trim_b2"), ("test_en", 0),
+                             ("range", int(rgb))), "dc 0")
+    lines += ["", "xctle vdd_ip 0 inp inn eqp eqn vbp trim0 trim1 trim2 test_en range rx_ctle",
               "xlpf 0 eqp eqn slp sln trim0 trim1 trim2 rx_lpf",
               "xslicer vdd_ip 0 slp sln clk dout doutb rx_slicer",
               "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2", "",
@@ -84,7 +87,7 @@ def ctle_circuit(levels):
 def ctle_run(setting, levels):
     """The CTLE's and the low pass's responses, and the noise at the slicer input and at the CTLE's outputs, at each trim
     code."""
-    body = [ctle_circuit(levels), ".param trim_b0=0 trim_b1=0 trim_b2=0",
+    body = [ctle_circuit(levels, setting.rgb), ".param trim_b0=0 trim_b1=0 trim_b2=0",
             ".control", "set wr_vecnames", "set wr_singlescale"]
     for code in chain.CODES:
         body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(chain.bits_of(code))]
@@ -132,7 +135,7 @@ def main():
     ctle_responses, pass_responses, ctle_noise, ctle_output_noise = ctle_run(setting, levels)
 
     # fit the model's parameters
-    blocks, misses = fit.fit_blocks(chain.LED_POLE, freq, tia_out, ref, ctle_responses, pass_responses,
+    blocks, misses = fit.fit_blocks(chain.led_pole(setting.rgb), freq, tia_out, ref, ctle_responses, pass_responses,
                                     leave_out_misfits=True)
     left_out = sorted(key[1] for key in misses if isinstance(key, tuple) and key[0] == "left_out")
     for code in left_out:
@@ -145,6 +148,7 @@ def main():
     for code, stage in blocks.ctle.items():
         print(f"model: code {code} A0 {stage.gain:.3f}, zero {stage.zero / 1e3:.0f} kHz, pair {stage.natural / 1e6:.2f} MHz "
               f"with Q {stage.quality:.3f}, p3 {stage.third_pole / 1e6:.0f} MHz, P {20 * math.log10(stage.peaking):.1f} dB "
+              f"with the low pass's load share {stage.load_share:.3f} "
               f"(fit within {misses[code]:.2f} dB), low pass {blocks.low_pass[code] / 1e6:.2f} MHz "
               f"(fit within {misses[('low_pass', code)]:.2f} dB)", flush=True)
     rising = fit.rising_steps(blocks.low_pass, chain.CODES)
@@ -254,6 +258,7 @@ def main():
     print(f"pair_q = {stage.quality:.4f}")
     print(f"third_pole_mhz = {stage.third_pole / 1e6:.4f}")
     print(f"peaking_db = {20 * math.log10(stage.peaking):.4f}")
+    print(f"load_share = {stage.load_share:.4f}")
     print(f"noise_na = {band_noise * 1e9:.4f}")
     print(f"slicer_noise_mv = {slicer * 1e3:.4f}")
     print(f"input_noise_na = {input_noise * 1e9:.4f}")

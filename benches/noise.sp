@@ -1,11 +1,11 @@
 noise at the slicer input
 .include receiver.sp
-.param vdd=1.8
+.param vdd=1.8 range=0
 
-* LED, 20 uA of photocurrent a volt of drive, mean light
+* LED, 20 uA of photocurrent a volt of drive, mean light, its pole at 500 kHz or at 5 MHz in the RGB range
 vled led_in 0 dc 0.5 ac 1
 rled led_in led 1k
-cled led 0 318.31p
+cled led 0 {318.31p / (1 + 9 * range)}
 gpd vdd_pd pd led 0 20u
 
 * clock held low

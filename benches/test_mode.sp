@@ -1,6 +1,6 @@
 test mode with the BIST driving the injector
 .include ../cells/sorlux_rx.sp
-.param vdd=1.8
+.param vdd=1.8 range=0
 
 * supplies
 vip vdd_ip 0 {vdd}
@@ -23,7 +23,7 @@ xbuf_clk clk_in 0 0 vdd_b vdd_b clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_in 0 pwl(0 0 130n 0 130.5n {vdd})
 vstart start_in 0 pwl(0 0 180n 0 180.5n {vdd})
 
-* static pins through kit cells, mid trim code 3, test mode on
+* static pins through kit cells, mid trim code 3, test mode on, RANGE from the run
 vtrim0 trim0_in 0 {vdd}
 xbuf_trim0 trim0_in 0 0 vdd_b vdd_b trim0 sky130_fd_sc_hd__buf_2
 vtrim1 trim1_in 0 {vdd}
@@ -32,12 +32,14 @@ vtrim2 trim2_in 0 0
 xbuf_trim2 trim2_in 0 0 vdd_b vdd_b trim2 sky130_fd_sc_hd__buf_2
 vtest_en test_en_in 0 {vdd}
 xbuf_test_en test_en_in 0 0 vdd_b vdd_b test_en sky130_fd_sc_hd__buf_2
+vrange range_in 0 {range*vdd}
+xbuf_range range_in 0 0 vdd_b vdd_b range sky130_fd_sc_hd__buf_2
 
 * The BIST output is unknown until reset has seen a clock edge, so a kit AND
 * gate holds INJ_DATA low through the operating point.
 xgate_data inj_logic start_in 0 0 vdd_b vdd_b inj_data sky130_fd_sc_hd__and2_1
 
-xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en iinj inj_data sorlux_rx
+xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en range iinj inj_data sorlux_rx
 xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2
 
 * BIST in Icarus; the bridges switch at half supply with no unknown band,

@@ -20,7 +20,7 @@ xbias VDD 0 VBP VBT rx_bias
 ipd VDD IN dc 10u
 cpd IN VDD 1.6p
 
-* injector with TEST_EN low, tester not connected
+* injector with TEST_EN low, tester not connected; RANGE low with it
 xbufen 0 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
 xbufdata 0 0 0 VBENCH VBENCH DATA sky130_fd_sc_hd__buf_2
 itester IINJ 0 0
@@ -40,7 +40,7 @@ xbuftrim1 VBENCH 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
 xbuftrim2 0 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
 vctle VDD CTLE_VDD dc 0
-xctle CTLE_VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
+xctle CTLE_VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN TEST_EN rx_ctle
 xlpf 0 EQP EQN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
 xslicer VDD 0 SLP SLN CLK DOUT DOUTB rx_slicer
 xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2

@@ -1,5 +1,5 @@
 * rx_ctle
-.subckt rx_ctle VDD VSS INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN
+.subckt rx_ctle VDD VSS INP INN OUTP OUTN VBP TRIM0 TRIM1 TRIM2 TEST_EN RANGE
 * VBP is the gate of a pfet_01v8 diode at VDD, W 37.5 um, L 3 um, 7.5 uA
 
 * split tails, 12 fingers of the VBP diode each
@@ -35,12 +35,25 @@ xsw0 tap1 TRIM0 tap2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32
 xsw1 tap2 TRIM1 tap3 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.2 kOhm on
 xsw2 tap3 TRIM2 tap4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 1.2 kOhm on
 
-* degeneration capacitor and its test switch
-xcs0 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ four units stacked
-xcs1 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ zero at 534 kHz on the schematic, for the drawn plates and source-node wiring
-xcs2 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
-xcs3 sourcea capnode sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
-xsw capnode TEST_EN sourceb VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64 $ Ron 56 Ohm at ss_cold
+* degeneration capacitor, each part on its own switch
+* The large part sets the zero on the white LED's 500 kHz pole, with the small
+* part beside it. The small part alone puts the zero near 5 MHz for the RGB LED,
+* with the source nodes' own junctions and wiring, a larger share of it.
+xcs0 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ four units stacked
+xcs1 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ zero at 534 kHz on the schematic with the small part, for the drawn plates and source-node wiring
+xcs2 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcs3 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcss sourcea smallnode sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ about a tenth, flattest at code 3 behind the RGB LED at tt, extracted
+xswb bignode BIGOFF sourceb VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=34.8 as=34.8 pd=244.35 ps=244.35 $ Ron 60 Ohm at ss_cold
+xsws smallnode TEST_EN sourceb VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Ron 0.5 kOhm, pole near 700 MHz
+
+* large part off in test mode or in the RGB range, a NOR and an inverter
+xnorp1 NORMID TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorp2 NOR RANGE NORMID VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorn1 NOR TEST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnorn2 NOR RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp BIGOFF NOR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn BIGOFF NOR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loads
 xrdp OUTP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32 $ 7.4 kOhm, DC gain 0.24 at the mid code

@@ -10,8 +10,11 @@ xrp INP OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=63.3 $ 30 kOhm at tt
 xrn INN OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=63.3 $ 30 kOhm
 
 * fixed capacitance, with the slicer's input (about 50 fF with CLK low) and the wiring
-xcfp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ 15 fF
-xcfn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+* The drawn plates of the switched capacitors leave about 8 fF a side on the
+* outputs with their switches open, so the fixed part is the generator's smallest.
+* At 15 fF the CTLE's least peaking at ss_cold fell 0.14 dB when drawn.
+xcfp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF
+xcfn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * capacitance switched by the trim code
 * A high code marks a die with a low RC product, whose CTLE poles sit high, so
@@ -28,8 +31,4 @@ xs1p bottom1p TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xs1n bottom1n TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2p bottom2p TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2n bottom2n TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wiring of the resistors and plates
-cwp OUTP VSS 4f
-cwn OUTN VSS 4f
 .ends rx_lpf

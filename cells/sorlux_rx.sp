@@ -1,5 +1,5 @@
 * sorlux_rx top level
-.subckt sorlux_rx VDD VSS PD CLK DOUT TRIM0 TRIM1 TRIM2 TEST_EN IINJ INJ_DATA
+.subckt sorlux_rx VDD VSS PD CLK DOUT TRIM0 TRIM1 TRIM2 TEST_EN RANGE IINJ INJ_DATA
 
 * bias
 xbias VDD VSS VBP VBT rx_bias
@@ -12,7 +12,7 @@ xref VSS TIA_OUT REF rx_ref
 xdcr VDD VSS PD REF VBT rx_dcr
 
 * equalizer, polarity so that light gives DOUT = 1
-xctle VDD VSS REF TIA_OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN rx_ctle
+xctle VDD VSS REF TIA_OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN RANGE rx_ctle
 
 * noise bandwidth, trimmed with the equalizer
 xlpf VSS EQP EQN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf

@@ -2,7 +2,7 @@
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := rx_tia rx_ctle rx_slicer
+DRAWN := rx_tia rx_ctle rx_slicer rx_lpf
 LAYOUT_GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: layout

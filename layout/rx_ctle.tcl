@@ -22,9 +22,15 @@ set reference_nf 2
 set trim_switch_w 8
 set trim_switch_l 0.15
 set trim_switch_nf 2
-set test_switch_w 128
-set test_switch_l 0.15
-set test_switch_nf 8
+set large_switch_w 120
+set large_switch_l 0.15
+set large_switch_nf 8
+set small_switch_w 16
+set small_switch_l 0.15
+set small_switch_nf 2
+set logic_p_w 1
+set logic_n_w 0.42
+set logic_l 0.15
 set load_w 1.41
 set load_l 32
 set rs_w 0.69
@@ -33,8 +39,9 @@ set rs0_l 12.32
 set rs1_l 23.79
 set rs2_l 46.73
 set rsb_l 39.67
-set cs_w 25.2
-set cs_units 4
+set cs_large_w 24
+set cs_large_units 4
+set cs_small_w 13.3
 
 # The arrangement is fixed: the pair, the cascodes and the tails are split
 # in halves in ABBA rows, and each load, rsa, rs2 and rsb is drawn as two
@@ -342,7 +349,8 @@ set mirror_finger [expr {double($mirror_w) / $mirror_nf}]
 set sink_finger [expr {double($sink_w) / $sink_nf}]
 set reference_finger [expr {double($reference_w) / $reference_nf}]
 set trim_switch_finger [expr {double($trim_switch_w) / $trim_switch_nf}]
-set test_switch_finger [expr {double($test_switch_w) / $test_switch_nf}]
+set large_switch_finger [expr {double($large_switch_w) / $large_switch_nf}]
+set small_switch_finger [expr {double($small_switch_w) / $small_switch_nf}]
 if {[llength [lsearch -all $sink_slots A]] != $sink_nf || [llength [lsearch -all $sink_slots B]] != $sink_nf} {
     error "sink slots do not hold $sink_nf fingers of each sink"
 }
@@ -394,7 +402,18 @@ for {set i 0} {$i < [llength $sink_slots]} {incr i} {
 foreach name {switch_0 switch_1 switch_2} {
     mos $name $pfet $trim_switch_finger $trim_switch_l $trim_switch_nf viagl 0 viagr 0 viagt 100
 }
-mos switch_test $pfet $test_switch_finger $test_switch_l $test_switch_nf viagl 0 viagr 0 viagt 100
+mos switch_large $pfet $large_switch_finger $large_switch_l $large_switch_nf viagl 0 viagr 0 viagt 100
+mos switch_small $pfet $small_switch_finger $small_switch_l $small_switch_nf viagl 0 viagr 0 viagt 100
+
+# gate logic for the large switch, a NOR and an inverter
+set logic_p_row {nor_p_test nor_p_range inverter_p}
+set logic_n_row {nor_n_test nor_n_range inverter_n}
+foreach name $logic_p_row {
+    mos $name $pfet $logic_p_w $logic_l 1 botc 0
+}
+foreach name $logic_n_row {
+    mos $name $nfet $logic_n_w $logic_l 1 topc 0
+}
 
 # resistors, one generated cell a resistor with its segments side by side,
 # and both loads in one cell
@@ -408,8 +427,10 @@ foreach {name segments} {rsa 2 rs0 1 rs1 1 rs2 2 rsb 2} {
     resistor_cell $name $rs_w [set ${name}_l] $segments ${high_po}_0p69
 }
 
-# degeneration capacitor, its units stacked
-device cs sky130_fd_pr__cap_mim_m3_1 [dict create w $cs_w l $cs_w ny $cs_units] w $cs_w l $cs_w ny $cs_units
+# degeneration capacitor, the large part's units stacked
+set mim sky130_fd_pr__cap_mim_m3_1
+device cs_large $mim [dict create w $cs_large_w l $cs_large_w ny $cs_large_units] w $cs_large_w l $cs_large_w ny $cs_large_units
+device cs_small $mim [dict create w $cs_small_w l $cs_small_w ny 1] w $cs_small_w l $cs_small_w ny 1
 
 # Place a row of devices left to right, centred on x = 0, sharing the guard
 # ring within a group and leaving a gap between groups.
@@ -459,11 +480,17 @@ foreach net {sourcea sourceb tap1 tap4} {
 }
 set band_y [expr {$track_y + $half_bus + $margin}]
 
-# middle band: Rs and Cs symmetric about x = 0, the trim segments and
-# switches on the right
-lassign [bbox_of [instance list celldef cs]] cx1 cy1 cx2 cy2
-set cs_width [expr {$cx2 - $cx1}]
-place cs [expr {-$cs_width / 2}] $band_y bbox
+# middle band: Rs and Cs symmetric about x = 0, the small part of Cs under
+# the large one, the trim segments and switches on the right
+set cs_width 0
+foreach name {cs_large cs_small} {
+    lassign [bbox_of [instance list celldef $name]] cx1 cy1 cx2 cy2
+    set cs_size($name) [list [expr {$cx2 - $cx1}] [expr {$cy2 - $cy1}]]
+    set cs_width [expr {max($cs_width, $cx2 - $cx1)}]
+}
+place cs_small [expr {-[lindex $cs_size(cs_small) 0] / 2}] $band_y bbox
+set cs_large_y [expr {$band_y + [lindex $cs_size(cs_small) 1] + [um $mim_gap]}]
+place cs_large [expr {-[lindex $cs_size(cs_large) 0] / 2}] $cs_large_y bbox
 set cs_left [expr {-$cs_width / 2}]
 set cs_right [expr {$cs_width / 2}]
 place rsa [expr {$cs_left - [um $mim_gap] - [width_of [instance list celldef rsa]]}] $band_y
@@ -475,16 +502,62 @@ foreach name {rs0 rs1 rs2} {
     place $name $x $band_y
     incr x [width_of [instance list celldef $name]]
 }
+
+# Place a Cs switch at y or higher, so that the band of its plate net, the
+# lower of its two, faces a bottom plate strip of its part of Cs.
+proc land {name cap x y} {
+    place $name $x $y
+    set strips [dict get [transistor $name] strips]
+    set low [tcl::mathfunc::max {*}[lmap strip $strips {lindex $strip 1}]]
+    set high [tcl::mathfunc::min {*}[lmap strip $strips {lindex $strip 3}]]
+    set band [expr {$low + ($high - $low) / 4}]
+    set margin [um 0.6]
+    foreach strip [lsort -integer -index 1 [shift $cap [layer_rects [instance list celldef $cap] via3]]] {
+        lassign $strip x1 y1 x2 y2
+        if {$band + $margin <= $y2 - $margin} {
+            place $name $x [expr {$y + max(0, $y1 + $margin - ($band - $margin))}]
+            return
+        }
+    }
+    error "$name: no bottom plate strip of $cap at or above its band"
+}
+
+# Each switch sits beside its own part of Cs, so that the bottom plate
+# reaches it in a straight metal4 run: the small one low, the trim row
+# above it, and the large one above the trim row's gate labels.
 set switch_x [expr {$x + [um $ring_gap]}]
-place switch_test $switch_x [expr {$band_y + [um $ring_gap]}]
-set switch_row_y [expr {max([lindex [ring rs0] 3] + [um $ring_gap], [lindex [ring switch_test] 3] + [um $well_gap])}]
+land switch_small cs_small $switch_x [expr {$band_y + [um $ring_gap]}]
+set switch_row_y [expr {max([lindex [ring rs0] 3] + [um $ring_gap], [lindex [ring switch_small] 3] + [um $well_gap])}]
 set x $switch_x
 foreach name {switch_0 switch_1 switch_2} {
     place $name $x $switch_row_y
     incr x [width_of [instance list celldef $name]]
 }
-set band_top [expr {$band_y + $cy2 - $cy1}]
-foreach name {rsa rsb rs0 rs1 rs2 switch_0} {
+set switch_top [lindex [ring switch_0] 3]
+land switch_large cs_large $switch_x [expr {$switch_top + [um $label_reach] + [um $well_gap]}]
+
+# The logic rows sit above the large switch and right of every switch, so
+# that TEST_EN can rise past the switches in metal3 beside them.
+set logic_x $switch_x
+foreach name {switch_small switch_large switch_2} {
+    set logic_x [expr {max($logic_x, [lindex [ring $name] 2] + [um $trunk_clearance])}]
+}
+set logic_y [expr {[lindex [ring switch_large] 3] + [um $well_gap]}]
+set x $logic_x
+foreach name $logic_p_row {
+    place $name $x $logic_y
+    incr x [width_of [instance list celldef $name]]
+}
+set logic_n_y [expr {[lindex [ring nor_p_test] 3] + [um $well_gap]}]
+set x $logic_x
+foreach name $logic_n_row {
+    place $name $x $logic_n_y
+    incr x [width_of [instance list celldef $name]]
+}
+set logic_top [expr {[lindex [ring nor_n_test] 3] + [um $label_reach]}]
+
+set band_top [expr {max($logic_top, $cs_large_y + [lindex $cs_size(cs_large) 1])}]
+foreach name {rsa rsb rs0 rs1 rs2 switch_0 switch_large} {
     set band_top [expr {max($band_top, [lindex [ring $name] 3])}]
 }
 
@@ -557,7 +630,8 @@ foreach kind $sink_slots {
 nets switch_0 tap1 tap2 TRIM0 VDD
 nets switch_1 tap3 tap2 TRIM1 VDD
 nets switch_2 tap3 tap4 TRIM2 VDD
-nets switch_test sourceb capnode TEST_EN VDD
+nets switch_large sourceb bignode BIGOFF VDD
+nets switch_small sourceb smallnode TEST_EN VDD
 
 # Pair each strip with its net. Strips count from the outer end of the row,
 # so the right half of a row mirrors the left.
@@ -861,36 +935,168 @@ via_at via1 $a2 $y2 h all
 lassign [reach VDD [expr {$y2 - [um 0.2]}] [expr {$y2 + [um 0.2]}] $a2 $a2] left right
 horizontal metal2 $y2 $a2 $right
 
-# test switch and the capacitor's bottom plate
-set test_bands [bands switch_test {capnode sourceb}]
-set gate_x(switch_test) [column switch_test [expr {$bus(INP) + [um $bus_pitch] / 2}]]
-lassign [ring switch_test] x1 y1 x2 y2
-via_at via1 $x2 $y2 h all
-lassign [reach VDD [expr {$y2 - [um 0.2]}] [expr {$y2 + [um 0.2]}] $x2 $x2] left right
-horizontal metal2 $y2 $x2 $right
-lassign [dict get $test_bands capnode] y1 y2
-set cap_y [expr {($y1 + $y2) / 2}]
-set cap_x [expr {([lindex [ring switch_test] 2] + $gate_x(switch_test)) / 2}]
-via_at via2 $cap_x $cap_y h all
-via_at via3 $cap_x $cap_y all all
-vertical metal3 $cap_x [expr {$cap_y - [um 0.4]}] [expr {$cap_y + [um 0.4]}] 0.5
-set plate [shift cs [layer_rects [instance list celldef cs] via3]]
-set strip_x [expr {([tcl::mathfunc::min {*}[lmap r $plate {lindex $r 0}]] + [tcl::mathfunc::max {*}[lmap r $plate {lindex $r 2}]]) / 2}]
-horizontal metal4 $cap_y $strip_x $cap_x 1.0
-
-# capacitor's top plate to the sourcea trunk, from its upper unit
-set contacts [shift cs [layer_rects [instance list celldef cs] mimcapcontact]]
-set cs_middle [expr {$band_y + ($cy2 - $cy1) / 2}]
-set upper {}
-foreach r $contacts {
-    if {[lindex $r 1] > $cs_middle} {
-        lappend upper $r
+# Tie a Cs switch's ring to VDD, and take the bottom plate of its part of Cs
+# to the switch in metal4, at the height of the plate's band. The plate's via
+# stack goes between the gate column and the ring, or right of the ring where
+# a narrow switch leaves no room inside.
+proc plate_switch {name cap plate_net where} {
+    global gate_x
+    lassign [ring $name] x1 y1 x2 y2
+    if {$where eq "inside"} {
+        set cap_x [expr {($x2 + $gate_x($name)) / 2}]
+    } else {
+        set cap_x [expr {$x2 + [um 0.7]}]
     }
+    set switch_bands [bands $name [list $plate_net sourceb] [dict create $plate_net $cap_x]]
+    via_at via1 $x2 $y2 h all
+    lassign [reach VDD [expr {$y2 - [um 0.2]}] [expr {$y2 + [um 0.2]}] $x2 $x2] left right
+    horizontal metal2 $y2 $x2 $right
+    lassign [dict get $switch_bands $plate_net] y1 y2
+    set cap_y [expr {($y1 + $y2) / 2}]
+    via_at via2 $cap_x $cap_y h all
+    via_at via3 $cap_x $cap_y all all
+    vertical metal3 $cap_x [expr {$cap_y - [um 0.4]}] [expr {$cap_y + [um 0.4]}] 0.5
+    set strips [shift $cap [layer_rects [instance list celldef $cap] via3]]
+    set landed 0
+    foreach strip $strips {
+        if {$cap_y - [um 0.6] >= [lindex $strip 1] && $cap_y + [um 0.6] <= [lindex $strip 3]} {
+            set landed 1
+        }
+    }
+    if {!$landed} {
+        error "$name: the $plate_net band misses the bottom plate strips of $cap"
+    }
+    set strip_x [expr {([tcl::mathfunc::min {*}[lmap r $strips {lindex $r 0}]] + [tcl::mathfunc::max {*}[lmap r $strips {lindex $r 2}]]) / 2}]
+    horizontal metal4 $cap_y $strip_x $cap_x 1.0
 }
-set plate_x [tcl::mathfunc::min {*}[lmap r $upper {lindex $r 0}]]
-set plate_y [expr {([tcl::mathfunc::min {*}[lmap r $upper {lindex $r 1}]] + [tcl::mathfunc::max {*}[lmap r $upper {lindex $r 3}]]) / 2}]
-lassign [reach sourcea [expr {$plate_y - [um 0.8]}] [expr {$plate_y + [um 0.8]}] $plate_x $plate_x via3] left right
-horizontal metal4 $plate_y $left [expr {$plate_x + [um 2]}] 2.0
+
+# small switch, its gate column down to the TEST_EN label below the band
+set gate_x(switch_small) [column switch_small [expr {$bus(INP) + [um $bus_pitch] / 2}]]
+plate_switch switch_small cs_small smallnode outside
+
+# large switch, its gate column up past the ring to the BIGOFF jog
+lassign [ring switch_large] x1 y1 x2 y2
+set jog_y [expr {$y2 + [um 0.75]}]
+set gate_x(switch_large) [column switch_large $jog_y]
+plate_switch switch_large cs_large bignode inside
+
+# Describe a logic transistor: its two strips and the centre of its gate
+# contact above (pfet) or below (nfet) the diffusion.
+proc logic_device {name side} {
+    set info [transistor $name]
+    lassign [dict get $info strips] left right
+    set pad [lindex [dict get $info $side] 0]
+    return [list $left $right [centre_x $pad] [centre_y $pad] [centre_y $left]]
+}
+
+# Take a strip up to metal2. Both metals grow along the strip, because
+# pads grown across it would break the spacing between the two strips.
+proc strip_via {strip} {
+    via via1 [expr {[centre_x $strip] - [um 0.13]}] [expr {[centre_y $strip] - [um 0.13]}] \
+        [expr {[centre_x $strip] + [um 0.13]}] [expr {[centre_y $strip] + [um 0.13]}] v v
+    return [centre_x $strip]
+}
+
+# Join a strip to the ring side next to it in metal1.
+proc strip_to_ring {strip x} {
+    set y [centre_y $strip]
+    rect metal1 [centre_x $strip] [expr {$y - [um 0.13]}] $x [expr {$y + [um 0.13]}]
+}
+
+proc gate_to {x y channel} {
+    via_at via1 $x $y h h
+    horizontal metal2 $y $channel $x 0.26
+    via_at via2 $channel $y h all
+}
+
+proc drain_to {x y channel} {
+    horizontal metal2 $y $x $channel 0.26
+    via_at via2 $channel $y h all
+}
+
+# logic channels: the ring sides between the logic columns, and one more
+# right of the rows
+set channel {}
+foreach name $logic_p_row {
+    lappend channel [lindex [ring $name] 0]
+}
+lappend channel [lindex [ring inverter_p] 2]
+lassign $channel test_x range_x nor_x side_x
+set bigoff_x [expr {$side_x + [um 0.8]}]
+
+# NOR pull-up: VDD, TEST_EN device, NORMID, RANGE device, NOR
+lassign [logic_device nor_p_test top] left right gx gy py
+set p_gate_y $gy
+set p_y $py
+strip_to_ring $left $test_x
+gate_to $gx $gy $test_x
+set normid_x [strip_via $right]
+lassign [logic_device nor_p_range top] left right gx gy
+horizontal metal2 $py $normid_x [strip_via $left] 0.26
+gate_to $gx $gy $range_x
+drain_to [strip_via $right] $py $nor_x
+
+# inverter pull-up
+lassign [logic_device inverter_p top] left right gx gy
+strip_to_ring $left $nor_x
+gate_to $gx $gy $nor_x
+drain_to [strip_via $right] $py $bigoff_x
+
+# NOR pull-down: both drains in the middle, sources on the outer ring sides
+lassign [logic_device nor_n_test bottom] left right gx gy ny
+set n_gate_y $gy
+set n_y $ny
+strip_to_ring $left $test_x
+gate_to $gx $gy $test_x
+set nor_left [strip_via $right]
+lassign [logic_device nor_n_range bottom] left right gx gy
+strip_via $left
+strip_to_ring $right $nor_x
+gate_to $gx $gy $range_x
+drain_to $nor_left $ny $nor_x
+
+# inverter pull-down
+lassign [logic_device inverter_n bottom] left right gx gy
+strip_to_ring $left $nor_x
+gate_to $gx $gy $nor_x
+drain_to [strip_via $right] $ny $bigoff_x
+
+# gate columns: TEST_EN from the small switch, RANGE up to its label, NOR,
+# and BIGOFF down to the large switch
+lassign [bar switch_small bottom] x test_low
+horizontal metal2 $test_low $gate_x(switch_small) $test_x 0.3
+via_at via2 $test_x $test_low h all
+vertical metal3 $test_x $test_low $n_gate_y
+set range_top [expr {[lindex [ring nor_n_range] 3] + [um $label_reach]}]
+vertical metal3 $range_x $p_gate_y $range_top
+vertical metal3 $nor_x $p_y $n_y
+via_at via2 $gate_x(switch_large) $jog_y h all
+horizontal metal2 $jog_y $gate_x(switch_large) $bigoff_x 0.3
+via_at via2 $bigoff_x $jog_y h all
+vertical metal3 $bigoff_x $jog_y $n_y
+
+# logic rings: the pull-up ring to the VDD trunk, the pull-down ring to the
+# right VSS trunk alone, since a VSS run to the left trunk would cross the
+# large switch's bands
+set y [expr {$p_y + [um 1.0]}]
+via_at via1 $side_x $y v h
+lassign [reach VDD [expr {$y - [um 0.15]}] [expr {$y + [um 0.15]}] $side_x $side_x] left right
+horizontal metal2 $y $side_x $right 0.3
+set logic_vss_y [expr {$n_y + [um 0.5]}]
+via_at via1 $side_x $logic_vss_y v h
+set logic_vss_x [lindex $trunk_x(VSS) end]
+horizontal metal2 $logic_vss_y $side_x [expr {$logic_vss_x + [um $trunk_width]}] 0.3
+
+# Cs top plates to the sourcea trunk: the large part from its upper unit,
+# the small part from its only one
+foreach cap {cs_large cs_small} {
+    set contacts [shift $cap [layer_rects [instance list celldef $cap] mimcapcontact]]
+    set plate [lindex [lsort -integer -index 1 $contacts] end]
+    set plate_x [lindex $plate 0]
+    set plate_y [centre_y $plate]
+    lassign [reach sourcea [expr {$plate_y - [um 0.8]}] [expr {$plate_y + [um 0.8]}] $plate_x $plate_x via3] left right
+    horizontal metal4 $plate_y $left [expr {$plate_x + [um 2]}] 2.0
+}
 
 # channel tracks and buses
 foreach net {sourcea sourceb tap1 tap4} {
@@ -921,7 +1127,12 @@ foreach net [array names trunk_taps] {
         }
     }
     set trunk_mid($net) [expr {($low + $high) / 2}]
+    set trunk_high($net) $high
 }
+
+# right VSS trunk up to the logic's pull-down ring
+vertical metal3 $logic_vss_x $trunk_high(VSS) [expr {$logic_vss_y + [um 0.3]}] $trunk_width
+via_at via2 $logic_vss_x $logic_vss_y h all
 
 # port labels
 proc pin {name layer x y} {
@@ -937,7 +1148,8 @@ foreach net {INP INN VBP} {
 foreach {name net} {switch_0 TRIM0 switch_1 TRIM1 switch_2 TRIM2} {
     pin $net metal3 $gate_x($name) [expr {$switch_top + [um $label_reach] / 2}]
 }
-pin TEST_EN metal3 $gate_x(switch_test) [expr {$bus(INP) + [um $bus_pitch] / 2 + [um 0.2]}]
+pin TEST_EN metal3 $gate_x(switch_small) [expr {$bus(INP) + [um $bus_pitch] / 2 + [um 0.2]}]
+pin RANGE metal3 $range_x [expr {$range_top - [um $label_reach] / 2}]
 
 # write the GDS
 load rx_ctle

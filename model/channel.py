@@ -1,5 +1,6 @@
 """Channel response"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -19,16 +20,22 @@ class Tia:
 
 @dataclass(frozen=True)
 class Ctle:
-    """Source-degenerated CTLE at one trim code: a zero, a pole pair and a third pole.
+    """Source-degenerated CTLE at one trim code: a zero, a pole pair and a third pole, and the
+    low pass's load on the outputs.
 
     The pair holds p1 of the degeneration and the output pole, which are real when Q is
-    0.5 or less. The third pole stands for the cascode and source nodes."""
+    0.5 or less. The third pole stands for the cascode and source nodes. The low pass's
+    series resistor R and capacitance C load RD above its corner 1 / RC, which adds a zero
+    there and a pole at 1 / (R + RD) C. load_share is RD / R, and a share of 0 leaves the
+    load out."""
 
     gain: float
     zero: float
     natural: float
     quality: float
     third_pole: float
+    load_share: float = 0.0
+    load_corner: float = math.inf
 
     @property
     def pair(self):
@@ -76,11 +83,17 @@ def tia(freq, stage):
             * (1 + 1j * freq / stage.zero))
 
 
+def output_load(freq, corner, share):
+    """(1 + s / wl) / (1 + (1 + RD / R) s / wl), the low pass's R and C across the CTLE's RD"""
+    x = 1j * np.asarray(freq, dtype=float) / corner
+    return (1 + x) / (1 + (1 + share) * x)
+
+
 def ctle(freq, stage):
-    """A0 (1 + s / wz) / ((1 + s / (Q wp) + s^2 / wp^2) (1 + s / wp3))"""
+    """A0 (1 + s / wz) / ((1 + s / (Q wp) + s^2 / wp^2) (1 + s / wp3)), times the low pass's load"""
     freq = np.asarray(freq, dtype=float)
     return (stage.gain * (1 + 1j * freq / stage.zero) * second_order(freq, stage.natural, stage.quality)
-            * pole(freq, stage.third_pole))
+            * pole(freq, stage.third_pole) * output_load(freq, stage.load_corner, stage.load_share))
 
 
 def threshold_path(freq, ref_pole, coupling=0.0):

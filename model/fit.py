@@ -10,9 +10,9 @@ from . import channel
 # a fit that leaves more than this is not the block's shape
 MOST_RESIDUAL_DB = 0.5
 
-# Fit each block over the band where its form holds. Above 60 MHz the low
-# pass's load on the CTLE's outputs adds a shape that the CTLE's form leaves
-# out, and the low pass has taken the response down by then.
+# Fit each block over the band where its form holds. Above 60 MHz the CTLE's
+# response takes a shape that its form leaves out, and the low pass has taken
+# the response down by then.
 TIA_BAND = (10e3, 200e6)
 THRESHOLD_BAND = (1e3, 100e6)
 CTLE_BAND = (10e3, 60e6)
@@ -20,6 +20,9 @@ LOW_PASS_BAND = (100e3, 100e6)
 
 # the low pass is a series resistor into gates, so its passband gain is 1
 LOW_PASS_GAIN_MISS = 0.01
+
+# the low pass's series resistors are about four times the CTLE's loads
+LOAD_SHARE_GUESS = 0.25
 
 
 class FitError(ValueError):
@@ -101,8 +104,9 @@ def fit_tia(freq, data, low, high):
     return channel.Tia(*(float(value) for value in values)), worst
 
 
-def fit_ctle(freq, data, low, high):
-    """A zero, a pole pair and a third pole: returns (Ctle, worst residual in dB)."""
+def fit_ctle(freq, data, low, high, load_corner=None):
+    """A zero, a pole pair and a third pole, and with load_corner (the low pass's pole in Hz) the low pass's load
+    share as well: returns (Ctle, worst residual in dB)."""
     freq, data = _response(freq, data, low, high, "CTLE fit")
     magnitude = np.abs(data)
     gain = magnitude[0]
@@ -110,9 +114,29 @@ def fit_ctle(freq, data, low, high):
     if zero is None:
         raise FitError("CTLE fit: the response never rises 3 dB above its DC gain")
     natural = freq[np.argmax(magnitude)]
-    values, worst = _fit(freq, data, lambda f, p: channel.ctle(f, channel.Ctle(*p)),
-                         [gain, zero, natural, 0.5, 4 * natural], "CTLE fit")
-    return channel.Ctle(*(float(value) for value in values)), worst
+    guess = [gain, zero, natural, 0.5, 4 * natural]
+    if load_corner is None:
+        values, worst = _fit(freq, data, lambda f, p: channel.ctle(f, channel.Ctle(*p)), guess, "CTLE fit")
+        return channel.Ctle(*(float(value) for value in values)), worst
+
+    if not (math.isfinite(load_corner) and load_corner > 0):
+        raise FitError(f"CTLE fit: the low pass's corner {load_corner} is not a positive number")
+    values, worst = _fit(freq, data, lambda f, p: channel.ctle(f, channel.Ctle(*p, load_corner)),
+                         guess + [LOAD_SHARE_GUESS], "CTLE fit with the low pass's load")
+    return channel.Ctle(*(float(value) for value in values), float(load_corner)), worst
+
+
+def _fit_codes(ctle_responses, corners):
+    """Each code's CTLE fit, with the low pass's load where corners maps codes to its poles:
+    returns ({code: Ctle}, {code: worst dB}, {code: error})."""
+    stages, worst, errors = {}, {}, {}
+    for code, (ctle_freq, response) in ctle_responses.items():
+        corner = None if corners is None else corners[code]
+        try:
+            stages[code], worst[code] = fit_ctle(ctle_freq, response, *CTLE_BAND, load_corner=corner)
+        except FitError as error:
+            errors[code] = error
+    return stages, worst, errors
 
 
 def fit_low_pass(freq, data, low, high):
@@ -145,24 +169,33 @@ def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses, low_pass_responses=
     {code: (freq, CTLE response)}, and {code: (freq, slicer input over CTLE output)} where the chain has a low pass.
     Returns (Blocks, {"tia", "threshold", code or ("low_pass", code): worst residual in dB}).
 
-    With leave_out_misfits, a code whose CTLE response the form cannot represent is left out of Blocks.ctle and
-    its error is kept in misses under ("left_out", code); a fit with no CTLE code left fails."""
+    Where the chain has a low pass and a code's CTLE response misses the form without its load, every code is fitted
+    with the load. With leave_out_misfits, a code whose CTLE response the form cannot represent is left out of
+    Blocks.ctle and its error is kept in misses under ("left_out", code); a fit with no CTLE code left fails."""
     tia, tia_miss = fit_tia(freq, tia_out, *TIA_BAND)
     ref_pole, coupling, threshold_miss = fit_threshold(freq, tia_out, ref, *THRESHOLD_BAND)
     misses = {"tia": tia_miss, "threshold": threshold_miss}
-    stages = {}
-    for code, (ctle_freq, response) in ctle_responses.items():
-        try:
-            stages[code], misses[code] = fit_ctle(ctle_freq, response, *CTLE_BAND)
-        except FitError as error:
-            if not leave_out_misfits:
-                raise
-            misses[("left_out", code)] = str(error)
-    if not stages:
-        raise FitError("CTLE fit: no trim code's response fits the form")
+
+    # low pass
     poles = None
     if low_pass_responses is not None:
+        if sorted(low_pass_responses) != sorted(ctle_responses):
+            raise FitError(f"low-pass responses for codes {sorted(low_pass_responses)}, CTLE responses for "
+                           f"{sorted(ctle_responses)}")
         poles = {}
         for code, (pass_freq, response) in low_pass_responses.items():
             poles[code], misses[("low_pass", code)] = fit_low_pass(pass_freq, response, *LOW_PASS_BAND)
+
+    # CTLE, with the low pass's load once a code needs it
+    # The load's doublet lies on the degeneration pole where the zero is low, and there the
+    # response does not fix its share, so the form without it is tried first.
+    stages, worst, errors = _fit_codes(ctle_responses, None)
+    if errors and poles is not None:
+        stages, worst, errors = _fit_codes(ctle_responses, poles)
+    if errors and not leave_out_misfits:
+        raise next(iter(errors.values()))
+    misses.update(worst)
+    misses.update({("left_out", code): str(error) for code, error in errors.items()})
+    if not stages:
+        raise FitError("CTLE fit: no trim code's response fits the form")
     return channel.Blocks(led_pole, tia, ref_pole, coupling, stages, poles), misses

@@ -17,6 +17,7 @@ RUNS = [(bench, corner, []) for bench in ("tia_loop", "bias_start", "ctle_peak",
 RUNS += [("offset", corner, ["--samples", "20", "--at", "temp=27"]) for corner in ("tt_low", "tt_high")]
 RUNS += [("offset", corner, ["--samples", "0"]) for corner in CROSSINGS]
 RUNS += [(bench, "ff_hot_low", ["--schematic"]) for bench in ("ctle_peak", "trim", "link")]
+RUNS += [(bench, corner, ["--at", "range=1"]) for bench in ("trim", "ctle_peak", "model", "link") for corner in CROSSINGS]
 
 
 def run_bench(bench, runs):

@@ -31,4 +31,4 @@ def main(cells):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["rx_tia", "rx_ctle", "rx_slicer"])
+    main(sys.argv[1:] or ["rx_tia", "rx_ctle", "rx_slicer", "rx_lpf"])

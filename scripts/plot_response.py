@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sorlux import ngspice  # noqa: E402
 
 
-def main(folder, output):
+def main(folder, output, title="LED drive to slicer input, tt, extracted front end (trim bench)"):
     folder = Path(folder)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for code in range(8):
@@ -27,7 +27,7 @@ def main(folder, output):
     axes.set_ylim(-10, 25)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Transimpedance (dB re 1 kOhm)")
-    axes.set_title("LED drive to slicer input, tt, extracted front end (trim bench)")
+    axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -36,6 +36,6 @@ def main(folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_response.py TRIM_RUN_FOLDER OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_response.py TRIM_RUN_FOLDER OUTPUT.png [TITLE]")
+    main(*sys.argv[1:])

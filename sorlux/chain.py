@@ -9,6 +9,7 @@ import numpy as np
 from . import measure, ngspice
 
 LED_POLE = 500e3
+RGB_LED_POLE = 5e6
 PHOTODIODE_CAP = 1.6e-12
 RESPONSIVITY = 0.4
 PEAK_POWER = 50e-6
@@ -28,14 +29,20 @@ def bits_of(code):
     return [(code >> k) & 1 for k in range(3)]
 
 
-def circuit(drive, clock, code=0, test_en=0, tester=0.0, ambient="dc 0"):
+def led_pole(rgb):
+    """The LED model's pole: the white LED's phosphor, or the phosphor-free RGB LED."""
+    return RGB_LED_POLE if rgb else LED_POLE
+
+
+def circuit(drive, clock, code=0, test_en=0, tester=0.0, ambient="dc 0", rgb=False):
     """The receiver with its bench around it: supplies, LED and photodiode models, and kit cells on every pin.
 
     drive is the LED drive source's value (0 dark, 1 full light, so 0.5 is the mean), clock the clock source's.
     code is a trim code, or None for the parameters trim_b0 to trim_b2 that an AC search alters. ambient is the
-    source value of the DC light's photocurrent in A, such as "dc 200u" or a pwl."""
+    source value of the DC light's photocurrent in A, such as "dc 200u" or a pwl. rgb selects the RGB LED model and
+    sets RANGE."""
     trim = [f"trim_b{k}" for k in range(3)] if code is None else bits_of(code)
-    led_cap = 1 / (2 * math.pi * 1e3 * LED_POLE)
+    led_cap = 1 / (2 * math.pi * 1e3 * led_pole(rgb))
     lines = [
         "* supplies, the IP's apart from the bench's",
         "vip vdd_ip 0 {vdd}",
@@ -56,14 +63,15 @@ def circuit(drive, clock, code=0, test_en=0, tester=0.0, ambient="dc 0"):
         "",
         "* static pins through kit cells",
     ]
-    lines += kit_pins((("trim0", trim[0]), ("trim1", trim[1]), ("trim2", trim[2]), ("test_en", test_en), ("inj_data", 0)),
+    lines += kit_pins((("trim0", trim[0]), ("trim1", trim[1]), ("trim2", trim[2]), ("test_en", test_en), ("range", int(rgb)),
+                       ("inj_data", 0)),
                       clock)
     lines += [
         "",
         "* tester current out of IINJ",
         f"itester iinj 0 {tester:.6e}",
         "",
-        "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en iinj inj_data sorlux_rx",
+        "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en range iinj inj_data sorlux_rx",
         "",
         "* DOUT into a kit cell",
         "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2",
@@ -92,7 +100,7 @@ def response(setting, codes=CODES):
     """Transimpedance from the LED drive, scaled to peak photocurrent, to the slicer input.
 
     Returns {code: (freq, mag)} and {code: slicer input at the mean light in V}."""
-    body = [circuit("dc 0.5 ac 1", "dc 0", code=None), ".param trim_b0=0 trim_b1=0 trim_b2=0", ".control",
+    body = [circuit("dc 0.5 ac 1", "dc 0", code=None, rgb=setting.rgb), ".param trim_b0=0 trim_b1=0 trim_b2=0", ".control",
             "set wr_vecnames", "set wr_singlescale", "save v(xdut.slp) v(xdut.sln)"]
     for code in codes:
         body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(bits_of(code))]
@@ -164,7 +172,7 @@ def transient(setting, name, title, drive, clock, code, stop, ambient="dc 0", ex
     signals = {**SIGNALS, **(extra or {})}
     saved = dict.fromkeys(vector for vectors, _ in signals.values() for vector in vectors)
     tran = f"tran 0.5n {stop:.4e}" + (f" 0 {longest:.1e}" if longest else "")
-    body = [circuit(drive, clock, code, ambient=ambient), ".control", "set wr_vecnames", "set wr_singlescale",
+    body = [circuit(drive, clock, code, ambient=ambient, rgb=setting.rgb), ".control", "set wr_vecnames", "set wr_singlescale",
             "save " + " ".join(saved), tran]
     body += [f"let {key} = {expression}" for key, (_, expression) in signals.items()]
     body += [f"wrdata {name}.txt {' '.join(signals)}", ".endc"]

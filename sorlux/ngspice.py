@@ -30,12 +30,24 @@ class Setting:
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.corner = environ["SIGNOFF_CORNER"]
+        self.rgb = trim_range(environ.get("SIGNOFF_RANGE", "0"))
         self.root = Path.cwd()
 
     def deck(self, title, body):
         """A whole deck: the run's models and cells, the top-level wiring, then body."""
         return "\n".join([f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
                           f'.include "{self.root / "cells" / "sorlux_rx.sp"}"', body, ".end", ""])
+
+
+def trim_range(text):
+    """The RANGE pin's level from a run's parameter: 0 for the white LED, 1 for the phosphor-free RGB LED."""
+    try:
+        level = float(text)
+    except ValueError:
+        raise SimulationError(f"range '{text[:20]}' is not a number") from None
+    if level not in (0.0, 1.0):
+        raise SimulationError(f"range {level:g} is not 0 (white LED) or 1 (RGB LED)")
+    return level == 1.0
 
 
 def run(setting, name, text, minutes=20):

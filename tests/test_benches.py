@@ -90,7 +90,7 @@ def test_circuit_polarity_and_pins():
     text = chain.circuit("dc 0.5", "dc 0", code=5)
     assert "gpd vdd_pd pd led 0" in text
     assert "vtrim0 trim0_in 0 {1*vdd}" in text and "vtrim1 trim1_in 0 {0*vdd}" in text and "vtrim2 trim2_in 0 {1*vdd}" in text
-    assert "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en iinj inj_data sorlux_rx" in text
+    assert "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en range iinj inj_data sorlux_rx" in text
 
 
 def test_echoed_takes_last_value():

@@ -89,6 +89,46 @@ def test_fit_ctle_recovers_zero_and_pair():
     assert found.gain == pytest.approx(0.3, rel=1e-3)
 
 
+def rgb_ctle_at(corner, share=0.26):
+    return channel.Ctle(0.245, 4.7e6, 236e6, 0.82, 113e6, share, corner)
+
+
+def test_output_load_known():
+    assert np.allclose(channel.output_load(FREQ, math.inf, 0.25), 1.0)
+    assert np.allclose(channel.output_load(FREQ, 20e6, 0.0), 1.0)
+    assert channel.output_load(20e6, 20e6, 0.25) == pytest.approx((1 + 1j) / (1 + 1.25j), rel=1e-12)
+    assert abs(channel.output_load(1e3, 20e6, 0.25)) == pytest.approx(1.0, abs=1e-6)
+    assert abs(channel.output_load(1e12, 20e6, 0.25)) == pytest.approx(0.8, rel=1e-4)
+    assert np.angle(channel.output_load(18e6, 20e6, 0.25)) < 0
+
+
+def test_ctle_holds_its_load():
+    stage = rgb_ctle_at(15e6)
+    bare = channel.Ctle(0.245, 4.7e6, 236e6, 0.82, 113e6)
+    ratio = channel.ctle(FREQ, stage) / channel.ctle(FREQ, bare)
+    assert np.allclose(ratio, channel.output_load(FREQ, 15e6, 0.26), rtol=1e-12)
+
+
+def test_fit_ctle_recovers_load_share():
+    print("fitting a CTLE with the low pass's load at 15 MHz")
+    data = -channel.ctle(FREQ, rgb_ctle_at(15e6))
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit_ctle(FREQ, data, *fit.CTLE_BAND)
+    found, worst = fit.fit_ctle(FREQ, data, *fit.CTLE_BAND, load_corner=15e6)
+    assert worst < 0.01
+    assert found.load_share == pytest.approx(0.26, rel=1e-2)
+    assert found.load_corner == 15e6
+    assert found.zero == pytest.approx(4.7e6, rel=1e-2)
+    assert found.gain == pytest.approx(0.245, rel=1e-3)
+
+
+def test_fit_ctle_bad_load_corner_fails():
+    data = channel.ctle(FREQ, rgb_ctle_at(15e6))
+    for corner in (math.nan, math.inf, 0.0, -15e6):
+        with pytest.raises(fit.FitError, match="corner"):
+            fit.fit_ctle(FREQ, data, *fit.CTLE_BAND, load_corner=corner)
+
+
 def test_fit_threshold_recovers_pole_and_coupling():
     tia_out = channel.tia(FREQ, channel.Tia(21e3, 80e6, 0.7, 70e6, 130e6))
     ref = tia_out * (1 - channel.threshold_path(FREQ, 9.7e3, 0.003))
@@ -341,3 +381,26 @@ def test_fit_blocks_leaves_out_a_misfit_code():
     assert ("left_out", 1) in misses and ("left_out", 0) not in misses
     with pytest.raises(fit.FitError):
         fit.fit_blocks(500e3, freq, tia, ref, {1: (freq, notched)}, leave_out_misfits=True)
+
+
+def test_fit_blocks_adds_the_load_where_needed():
+    tia = channel.tia(FREQ, channel.Tia(21e3, 80e6, 0.7, 70e6, 130e6))
+    ref = tia * (1 - channel.threshold_path(FREQ, 9.7e3, 0.003))
+    corners = {0: 70e6, 7: 15e6}
+    passes = {code: (FREQ, channel.pole(FREQ, corner)) for code, corner in corners.items()}
+
+    print("fitting blocks with the low pass's load at every code")
+    rgb = {code: (FREQ, channel.ctle(FREQ, rgb_ctle_at(corner))) for code, corner in corners.items()}
+    blocks, misses = fit.fit_blocks(5e6, FREQ, tia, ref, rgb, passes)
+    assert sorted(blocks.ctle) == [0, 7]
+    for code, corner in corners.items():
+        assert blocks.ctle[code].load_share == pytest.approx(0.26, rel=1e-2)
+        assert blocks.ctle[code].load_corner == pytest.approx(corner, rel=1e-3)
+
+    print("fitting blocks whose CTLE fits without the load")
+    white = {code: (FREQ, channel.ctle(FREQ, ctle_at(zero))) for code, zero in ((0, 650e3), (7, 350e3))}
+    blocks, _ = fit.fit_blocks(500e3, FREQ, tia, ref, white, passes)
+    assert all(stage.load_share == 0.0 and stage.load_corner == math.inf for stage in blocks.ctle.values())
+
+    with pytest.raises(fit.FitError, match="codes"):
+        fit.fit_blocks(5e6, FREQ, tia, ref, rgb, {0: passes[0]})
