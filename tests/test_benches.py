@@ -93,6 +93,39 @@ def test_circuit_polarity_and_pins():
     assert "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en range iinj inj_data sorlux_rx" in text
 
 
+def test_circuit_range_sets_pin_and_led_pole():
+    white = chain.circuit("dc 0.5", "dc 0", code=3)
+    rgb = chain.circuit("dc 0.5", "dc 0", code=3, rgb=True)
+    assert "vrange range_in 0 {0*vdd}" in white and "vrange range_in 0 {1*vdd}" in rgb
+    white_cap = float(next(line for line in white.splitlines() if line.startswith("cled")).split()[3])
+    rgb_cap = float(next(line for line in rgb.splitlines() if line.startswith("cled")).split()[3])
+
+    # rled is 1 kOhm, so each cap gives its LED pole
+    assert 1 / (2 * math.pi * 1e3 * white_cap) == pytest.approx(500e3, rel=1e-5)
+    assert 1 / (2 * math.pi * 1e3 * rgb_cap) == pytest.approx(5e6, rel=1e-5)
+    assert chain.led_pole(False) == 500e3 and chain.led_pole(True) == 5e6
+
+
+@pytest.mark.parametrize("text, rgb", [("0", False), ("1", True), ("1.0", True), ("0.0", False)])
+def test_trim_range_levels(text, rgb):
+    assert ngspice.trim_range(text) is rgb
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "rgb", ""])
+def test_trim_range_bad_fails(text):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.trim_range(text)
+
+
+def test_setting_reads_range():
+    environ = {"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.8",
+               "SIGNOFF_CORNER": "tt"}
+    assert not ngspice.Setting(environ).rgb
+    assert ngspice.Setting({**environ, "SIGNOFF_RANGE": "1"}).rgb
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.Setting({**environ, "SIGNOFF_RANGE": "3"})
+
+
 def test_echoed_takes_last_value():
     log = "x = 1\nrt_kohm = 18.5\nnoise\nrt_kohm = 21.25\n"
     assert ngspice.echoed(log, ["rt_kohm", "x"]) == {"rt_kohm": 21.25, "x": 1.0}

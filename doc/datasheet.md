@@ -1,6 +1,6 @@
 # sorlux-rx datasheet
 
-sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A kit. It receives 20 Mb/s on-off keyed light from a phosphor white LED whose own bandwidth is 500 kHz, and gives you one decided bit a clock on DOUT. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean, which is the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration places its zero on the LED pole and restores an equalized channel of more than 10 MHz. A StrongARM slicer with a NOR SR latch decides each bit on the rising clock edge. A slow servo sinks the mean photocurrent above about 13 uA from the TIA input, so DC light from daylight or lamps does not use up the TIA's range. For production test, TEST_EN opens the switch in series with the degeneration capacitor, and a current injector drives the PRBS7 pattern of the BIST logic into the TIA input, so the part tests itself without light.
+sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A kit. It receives 20 Mb/s on-off keyed light from a phosphor white LED whose own bandwidth is 500 kHz, and gives you one decided bit a clock on DOUT. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean, which is the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration places its zero on the LED pole and restores an equalized channel of more than 10 MHz. A StrongARM slicer with a NOR SR latch decides each bit on the rising clock edge. A slow servo sinks the mean photocurrent above about 13 uA from the TIA input, so DC light from daylight or lamps does not use up the TIA's range. For production test, TEST_EN opens the switch in series with the degeneration capacitor, and a current injector drives the PRBS7 pattern of the BIST logic into the TIA input, so the part tests itself without light. RANGE switches most of the degeneration capacitor out for a phosphor-free RGB LED, whose own pole sits near 5 MHz, so the same receiver serves tunable-colour luminaires.
 
 ## Block diagram
 
@@ -9,7 +9,7 @@ sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A
  500 kHz  1.6 pF, 0.4 A/W     ^       |                                 rx_ctle          rx_slicer --DOUT--> rx_bist
                               |       +--> rx_ref --REF----+-----> INP             OUTN --> INN   ^  NOR SR     |
                               +--< rx_dcr <----------------+                                      |             |
- tester 5 uA --IINJ--> rx_inj-+                          TRIM[2:0] TEST_EN VBP <-- rx_bias       CLK            |
+ tester 5 uA --IINJ--> rx_inj-+                          TRIM[2:0] TEST_EN RANGE VBP <-- rx_bias       CLK            |
                          ^ DATA <-------------------------------------------------------------------- INJ_DATA --+
 ```
 
@@ -18,7 +18,8 @@ sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A
 | rx_tia | Shunt-feedback TIA on an inverter core whose current source follows VBT. Rf is 21.7 kOhm at tt (a 1.8 kOhm tap and two straight segments), Cf 67 fF. | yes |
 | rx_ref | RC averager of 1.6 MOhm and 10.2 pF, a pole near 10 kHz | no |
 | rx_dcr | DC light servo: compares REF with a quarter-scale TIA replica at a 13 uA mean, integrates on 30 pF of gate, and sinks the excess mean current from PD through a degenerated NMOS | no |
-| rx_ctle | PMOS pair with split tails, Rs in a 3-bit trim ladder (0.72 to 1.40 of 103 kOhm) and Cs with its TEST_EN switch, cascodes, bleed sinks | yes |
+| rx_ctle | PMOS pair with split tails, Rs in a 3-bit trim ladder (0.72 to 1.40 of 103 kOhm), and Cs in a large and a small part, each on its own switch, cascodes, bleed sinks | yes |
+| rx_lpf | RC low pass between the CTLE and the slicer, 30 kOhm a side with capacitance switched by the trim code | yes |
 | rx_slicer | StrongARM comparator with a current-limited tail and a NOR SR latch | yes |
 | rx_bias | Constant-gm bias with start-up, giving VBP for the CTLE tails and VBT for the TIA | no |
 | rx_inj | 1:4 current mirror of the tester's 5 uA, steered into PD by INJ_DATA | no |
@@ -34,7 +35,8 @@ sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A
 | CLK | digital input | 20 MHz sampling clock. The slicer decides on the rising edge. |
 | DOUT | digital output | 1 when light is on. Valid from 10 ns after the rising edge of CLK until the next rising edge. |
 | TRIM0, TRIM1, TRIM2 | digital inputs | CTLE degeneration trim code, TRIM0 the least significant bit. A higher code gives more Rs, which lowers the zero and raises the peaking, and more capacitance in the low pass before the slicer, which lowers its corner. |
-| TEST_EN | digital input | High for production test. Opens the degeneration capacitor's switch and enables the injector. |
+| TEST_EN | digital input | High for production test. Opens both switches of the degeneration capacitor and enables the injector. |
+| RANGE | digital input | Low for a phosphor white LED (pole near 500 kHz), high for a phosphor-free RGB LED (pole near 5 MHz). High opens the switch of the large part of the degeneration capacitor, which moves the CTLE zero up by about a decade. |
 | IINJ | analog | In test mode the tester draws 5 uA out of this pin, and the injector mirrors it 1:4. |
 | INJ_DATA | digital input | Injector data. High steers 20 uA into PD. |
 
@@ -62,9 +64,9 @@ The parameter SETTLE_BITS (2500 by default) is the number of bits that the gener
 | Photodiode | 1.6 pF, 0.4 A/W, cathode at VDD |
 | Light | 20 uA peak-to-peak photocurrent with a 10 uA mean, on-off keyed at 20 Mb/s |
 | DC light | up to 200 uA of photocurrent under the signal, ramping at up to 0.28 uA/us (see DC light) |
-| LED | single pole at 500 kHz |
+| LED | single pole at 500 kHz (white, RANGE low) or 5 MHz (RGB, RANGE high) |
 | Clock | 20 MHz, rising edge at the eye's centre |
-| Trim inputs, TEST_EN, INJ_DATA | driven from standard cells on the digital supply |
+| Trim inputs, TEST_EN, RANGE, INJ_DATA | driven from standard cells on the digital supply |
 
 ## Electrical characteristics
 
@@ -145,12 +147,16 @@ After a 10 uA step the mean lies about 7 uA above the servo's set-point, where o
 
 The CTLE zero must sit on the LED pole, and the spreads of the resistors, the capacitor and temperature move it by up to 36%. You choose the code at test: sweep the eight codes, measure the channel from the LED drive to the slicer input, and take the flattest from 100 kHz to 5 MHz. Of equally flat codes, take the one with more bandwidth. The trim and link benches make the same choice from an AC run of the whole chain through the LED model, and the model makes it from its own equations. A code one step from the ideal keeps the zero within 10% of the LED pole.
 
+Trim each range on its own, with RANGE set as it will be used and the matching LED. Behind the RGB LED the small part of Cs alone sets the zero, and the source nodes' own junctions are a larger share of it, so the RGB code need not equal the white one. Over the four corners the white range trims to codes 0 to 7 and the RGB range also to codes 0 to 7, with the flatness at the end codes under 0.5 dB (trim bench, extracted). The same code also sets the low pass before the slicer in both ranges.
+
 ## Test mode
 
 1. Hold rst_n low, set TEST_EN high, and draw 5 uA out of IINJ. Leave the photodiode dark.
 2. Release rst_n. rx_bist runs its generator into INJ_DATA for SETTLE_BITS clocks while REF settles to the test-mode mean, then compares 127 received bits with the pattern's own history.
 3. Read the result once done is high. pass is 1 for a good part. err_count[6:0] is the number of errors, and err_count[7] shows that the window did not hold exactly 64 ones. A DOUT stuck at 0 gives err_count[7] with no counted errors, and one stuck at 1 gives it with 127. Any odd number of errors also sets err_count[7], so judge a part by pass.
-4. Set TEST_EN low for normal operation. This closes the degeneration capacitor's switch and turns the injector off, and clears the BIST.
+4. Set TEST_EN low for normal operation. This closes the degeneration capacitor's switches as RANGE selects, turns the injector off, and clears the BIST.
+
+RANGE may be high or low during the test, because TEST_EN opens both parts of the degeneration capacitor either way (test_mode bench with RANGE high at tt, extracted).
 
 Dropping TEST_EN or asserting rst_n during the window clears the count and restarts the settle count. done then rises on the (SETTLE_BITS + 127)th rising edge of clk after TEST_EN is high and rst_n is released again.
 
