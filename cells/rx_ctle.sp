@@ -39,10 +39,10 @@ xsw2 tap3 TRIM2 tap4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32
 * The large part sets the zero on the white LED's 500 kHz pole, with the small
 * part beside it. The small part alone puts the zero near 5 MHz for the RGB LED,
 * with the source nodes' own junctions and wiring, a larger share of it.
-xcs0 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ four units stacked
-xcs1 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ zero at 534 kHz on the schematic with the small part, for the drawn plates and source-node wiring
-xcs2 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xcs3 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcs0 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ four units stacked
+xcs1 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ zero near 500 kHz at tt drawn, low enough for ss, -20 C, 1.62 V with low passives at code 7
+xcs2 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+xcs3 sourcea bignode sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 xcss sourcea smallnode sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ about a tenth, flattest at code 3 behind the RGB LED at tt, extracted
 xswb bignode BIGOFF sourceb VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=34.8 as=34.8 pd=244.35 ps=244.35 $ Ron 60 Ohm at ss_cold
 xsws smallnode TEST_EN sourceb VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ Ron 0.5 kOhm, pole near 700 MHz

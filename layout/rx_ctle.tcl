@@ -39,7 +39,7 @@ set rs0_l 12.32
 set rs1_l 23.79
 set rs2_l 46.73
 set rsb_l 39.67
-set cs_large_w 24
+set cs_large_w 24.6
 set cs_large_units 4
 set cs_small_w 13.3
 

@@ -10,14 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 CROSSINGS = ["ff_hot_low", "ff_hot_high", "tt_low", "tt_high", "ss_cold_low", "ff_cold_high"]
 
-# each block's shortest bench at every crossing, and the longer runs where a case needs them
+# each block's shortest bench at every crossing, and the longer runs where a case needs them; a plain run also
+# runs the rows of the RGB range, since they set RANGE through the run's parameters
 RUNS = [(bench, corner, []) for bench in ("tia_loop", "bias_start", "ctle_peak", "slicer", "trim", "test_mode", "model",
                                                    "dcr_loop", "noise", "link")
         for corner in CROSSINGS]
 RUNS += [("offset", corner, ["--samples", "20", "--at", "temp=27"]) for corner in ("tt_low", "tt_high")]
 RUNS += [("offset", corner, ["--samples", "0"]) for corner in CROSSINGS]
 RUNS += [(bench, "ff_hot_low", ["--schematic"]) for bench in ("ctle_peak", "trim", "link")]
-RUNS += [(bench, corner, ["--at", "range=1"]) for bench in ("trim", "ctle_peak", "model", "link") for corner in CROSSINGS]
 
 
 def run_bench(bench, runs):

@@ -1,8 +1,8 @@
 # sorlux-rx
 
-sorlux-rx is the visible-light receiver front end of a SKY130 smart-building sensor chip. It takes commands and firmware from LED luminaires at 20 Mb/s on-off keying, through a phosphor white LED whose own bandwidth is only 500 kHz. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean as the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration puts its zero on the LED pole and restores a channel of more than 10 MHz. An RC low pass whose corner follows the same trim code limits the band of boosted noise that reaches the slicer, and a clocked StrongARM slicer decides each bit. For production test, TEST_EN opens the degeneration capacitor's switch and a current injector drives a PRBS7 pattern from the BIST logic into the TIA input.
+sorlux-rx is the visible-light receiver front end of a SKY130 smart-building sensor chip. It takes commands and firmware from LED luminaires at 20 Mb/s on-off keying, through a phosphor white LED whose own bandwidth is only 500 kHz. A shunt-feedback TIA turns the photodiode current into a voltage, and an RC averager makes its running mean as the slicing threshold, so the signal path has no coupling capacitor. A PMOS-input CTLE with RC source degeneration puts its zero on the LED pole and restores a channel of more than 10 MHz. An RC low pass whose corner follows the same trim code limits the band of boosted noise that reaches the slicer, and a clocked StrongARM slicer decides each bit. For production test, TEST_EN opens the degeneration capacitor's switches and a current injector drives a PRBS7 pattern from the BIST logic into the TIA input. RANGE switches most of the degeneration capacitor out, which moves the zero a decade up for a phosphor-free RGB LED.
 
-Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthesisable SystemVerilog. The TIA, the CTLE and the slicer are drawn by short Magic scripts from the kit's device generators. The low pass rx_lpf is not drawn yet.
+Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthesisable SystemVerilog. The TIA, the CTLE, the low pass and the slicer are drawn by short Magic scripts from the kit's device generators.
 
 ```
  bench                         sorlux_rx                                                          logic
@@ -10,7 +10,7 @@ Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthe
  500 kHz      1.6 pF, 0.4 A/W    ^       |                                rx_ctle                          rx_slicer --DOUT--> rx_bist
                                  |       +--> rx_ref --REF----+----> INP             OUTN --> rx_lpf --> INN   ^  NOR SR     |
                                  +--< rx_dcr <----------------+                                                 |             |
- tester 5 uA --IINJ--> rx_inj ---+                          TRIM[2:0] TEST_EN VBP <-- rx_bias   TRIM[2:0]      CLK (bench)    |
+ tester 5 uA --IINJ--> rx_inj ---+                          TRIM[2:0] TEST_EN RANGE VBP <-- rx_bias   TRIM[2:0]      CLK (bench)    |
                          ^ DATA <-------------------------------------------------------------------------------- INJ_DATA ---+
 ```
 
@@ -18,7 +18,7 @@ Every block is transistor-level SPICE on the sky130A kit, and the BIST is synthe
 
 The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions, electrical characteristics with the run behind each figure, the trim and test-mode procedures, the areas and the main curves. This section keeps the short table.
 
-rx_tia, rx_ctle and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref, rx_dcr, rx_inj and the low pass rx_lpf stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
+rx_tia, rx_ctle, rx_lpf and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref, rx_dcr and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
 The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit 2b2ab96. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr, the low pass and the 90 uA CTLE joined the receiver, so rows added since have none, and the others describe that older design. The worst corner is given.
 
@@ -100,15 +100,15 @@ make sim     # the link bench at tt: errors, eye and power
 make test    # installs missing Python packages, runs the unit tests, then signoff run on every configuration
 ```
 
-`make sim` installs the Python packages, builds the BIST image and the three layouts, and runs `signoff sim signoff/sorlux_rx.toml link --corner tt`, showing the bench's log as it is written. It takes about 4 minutes. Any other bench runs the same way with its name and a corner, and `--schematic` simulates the drawn blocks from their schematics.
+`make sim` installs the Python packages, builds the BIST image and the four layouts, and runs `signoff sim signoff/sorlux_rx.toml link --corner tt`, showing the bench's log as it is written. It takes about 4 minutes. Any other bench runs the same way with its name and a corner, and `--schematic` simulates the drawn blocks from their schematics.
 
 | Target | Does |
 |---|---|
-| `make layout` | Draws rx_tia, rx_ctle and rx_slicer from the kit's device generators into `build/gds/`. A Tcl error fails it. |
+| `make layout` | Draws rx_tia, rx_ctle, rx_lpf and rx_slicer from the kit's device generators into `build/gds/`. A Tcl error fails it. |
 | `make crossings` | Runs every bench of the receiver except recovery and the BIST's at every crossing, the offset bench also with 20 mismatch samples at tt with low and high passives, and rewrites `doc/crossings.md`. It took 23 minutes on 8 cores at commit 571af5d. |
 | `make light-steps` | Runs the light_step bench at tt, which counts the errors after steps of DC light during PRBS7. It is not part of CI, and takes about 21 minutes on two cores. |
 | `make offset-breakdown` | Runs the offset bench with mismatch in one device group at a time, at tt with low passives. |
-| `make plots` | Redraws the datasheet's curves in `doc/`: the equalized response, the model against the transistors, the eye at tt and ff_cold, the recovery after DC light steps, and the layouts. |
+| `make plots` | Redraws the datasheet's curves in `doc/`: the equalized response and the eye at tt and ff_cold in both ranges, the model against the transistors, the noise at the slicer, the recovery after DC light steps, and the layouts. |
 | `make flow` | Runs rx_bist through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners, as the bist_flow bench does. |
 
 ## Files
