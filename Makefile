@@ -39,7 +39,7 @@ test: unit signoff
 plots: deps layout
 	signoff sim signoff/sorlux_rx.toml trim --corner tt
 	$(PYTHON) scripts/plot_response.py build/signoff/sorlux_rx.sim.trim/spec/trim/tt doc/equalized_response.png
-	$(PYTHON) scripts/plot_response.py build/signoff/sorlux_rx.sim.trim/spec/trim/tt_range_1.0 doc/equalized_response_rgb.png \
+	$(PYTHON) scripts/plot_response.py build/signoff/sorlux_rx.sim.trim/spec/trim/tt_range_1 doc/equalized_response_rgb.png \
 		"RGB LED, RANGE high, tt, extracted front end (trim bench)"
 	signoff sim signoff/sorlux_rx.toml model --corner ff_cold
 	rm -rf build/plots/model_ff_cold && mkdir -p build/plots && cp -r build/signoff/sorlux_rx.sim.model/spec/model/ff_cold build/plots/model_ff_cold
@@ -48,14 +48,14 @@ plots: deps layout
 	$(PYTHON) scripts/plot_noise.py doc/slicer_noise.png tt build/signoff/sorlux_rx.sim.model/spec/model/tt ff_cold build/plots/model_ff_cold
 	mkdir -p build/plots
 	signoff sim signoff/sorlux_rx.toml link --corner ff_cold
-	rm -rf build/plots/link_ff_cold build/plots/link_ff_cold_range_1.0
+	rm -rf build/plots/link_ff_cold build/plots/link_ff_cold_range_1
 	cp -r build/signoff/sorlux_rx.sim.link/spec/link/ff_cold build/plots/link_ff_cold
-	cp -r build/signoff/sorlux_rx.sim.link/spec/link/ff_cold_range_1.0 build/plots/link_ff_cold_range_1.0
+	cp -r build/signoff/sorlux_rx.sim.link/spec/link/ff_cold_range_1 build/plots/link_ff_cold_range_1
 	signoff sim signoff/sorlux_rx.toml link --corner tt
 	$(PYTHON) scripts/plot_eye.py doc/eye.png "tt, code from the link bench" build/signoff/sorlux_rx.sim.link/spec/link/tt \
 		"ff_cold, code from the link bench" build/plots/link_ff_cold
-	$(PYTHON) scripts/plot_eye.py doc/eye_rgb.png "tt, RGB range" build/signoff/sorlux_rx.sim.link/spec/link/tt_range_1.0 \
-		"ff_cold, RGB range" build/plots/link_ff_cold_range_1.0
+	$(PYTHON) scripts/plot_eye.py doc/eye_rgb.png "tt, RGB range" build/signoff/sorlux_rx.sim.link/spec/link/tt_range_1 \
+		"ff_cold, RGB range" build/plots/link_ff_cold_range_1
 	signoff sim signoff/sorlux_rx.toml recovery --corner tt
 	$(PYTHON) scripts/plot_recovery.py build/signoff/sorlux_rx.sim.recovery/spec/recovery/tt doc/recovery.png
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py

@@ -1,22 +1,23 @@
 # Bench CPU times
 
-Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with rx_tia, rx_ctle and rx_slicer extracted. The rows for trim, link, ctle_peak, noise, model, tia_loop and offset were measured on the circuits of commit 2b2ab96 with up to eight runs at a time, so they read somewhat high. The other rows are from commit 571af5d (recovery from 4e74a13), and the 90 uA CTLE has made every run of the whole receiver slower since. Each includes signoff's own set-up of that run, which extracts the drawn blocks that the bench uses, so the shortest benches read several seconds high. The offset run is one sample without mismatch, which costs the same as one with.
+Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with rx_tia, rx_ctle, rx_lpf and rx_slicer extracted. A plain run at a corner also runs the rows of the RGB range, so the rows for trim, link, ctle_peak, model and test_mode were measured as the pair of runs at tt on commit a75ab2b, with one other signoff run beside them, and are given as the mean of the pair. The link bench's white run holds three PRBS7 runs and its RGB run two, so the pair took 442 s. The rows for tia_loop, noise and offset are from commit 2b2ab96, and the other rows from commit 571af5d (recovery from 4e74a13). Each includes signoff's own set-up of that run, which extracts the drawn blocks that the bench uses, so the shortest benches read several seconds high. The offset run is one sample without mismatch, which costs the same as one with.
 
 | Bench | CPU a run | Runs in CI | CPU in CI |
 |---|---|---|---|
-| trim | 21 s | 4 | 1.4 min |
-| link | 293 s | 4 | 19.5 min |
-| test_mode | 140 s | 4 | 9.3 min |
+| trim | 13 s | 8, four in each range | 1.7 min |
+| link | 221 s | 8, four in each range | 29.5 min |
+| test_mode | 161 s | 4, and 1 with RANGE high | 13.4 min |
 | tia_loop | 10 s | 4, and 4 more for the planted fault dcr_inputs_swapped | 1.3 min |
 | bias_start | 20 s | 4, and 4 more for the planted fault startup_gate_on_vss | 2.6 min |
-| ctle_peak | 10 s | 4, and 5 in `signoff/rx_ctle.toml` | 1.5 min |
+| ctle_peak | 6 s | 8, 4 more for the planted fault range_gate_on_test_en, and 10 in `signoff/rx_ctle.toml` | 2.2 min |
 | slicer | 7 s | 4, and 3 in `signoff/rx_slicer.toml` | 0.8 min |
 | offset | 80 s | 60 with mismatch, and 4 without | 85 min |
 | noise | 9 s | 4 | 0.6 min |
-| model | 24 s | 4, and 4 more for each of the planted faults cs_side_halved and low_pass_bits_swapped | 4.8 min |
+| model | 19 s | 8, and 4 more for each of the planted faults cs_side_halved and low_pass_bits_swapped | 5.1 min |
+| lpf_corner | 2 s | 5 in `signoff/rx_lpf.toml` | 0.2 min |
 | dcr_loop | 2 s | 4 | 0.1 min |
 | recovery | 156 s | 1 | 2.6 min |
 | bist_sim | 1 s | 1, and 1 more for the planted fault bist_prbs_tap | 0.1 min |
 | bist_flow | 98 s | 1 | 1.6 min |
 
-The rows add up to about 131 CPU-minutes, against 126 CPU-minutes of user time for the whole `.ci/run` on a clean clone of commit 2b2ab96, with nothing else running, which took 20.2 minutes of wall time on 8 cores. On 2 cores it would take about 65 minutes, inside the 120 minutes and the 200 CPU-minutes that CI allows. The 90 uA CTLE has more fingers in its extracted netlist, and the link bench now holds a third PRBS7 run at the weakest light, so the whole run costs about 50 CPU-minutes more than at commit 571af5d. The offset row dominates, because each of its 64 runs has its own trim search and ten bisection trials of the whole extracted receiver. The link bench holds three PRBS7 runs, the nominal light, 200 uA of DC light and the weakest light, after one trim search. The recovery bench holds the clock low for 3 ms after each light step, so ngspice takes long steps until the 3 us of clocked data. It also runs ten ramps of DC light, five rates each way, each held for 0.2 to 0.9 ms with long steps before its 3 us of clocked data, at about 10 s a ramp. Its time was measured at commit 4e74a13, with no other run of this worktree beside it. The light_step bench of `make light-steps` is not part of CI. Its two steps keep the clock running for 203 us each, at about 0.3 CPU-s a bit, and run side by side on two cores. One run took 42 CPU-minutes and 21 minutes of wall time at commit 1214fa9.
+The rows add up to about 147 CPU-minutes, against 148 CPU-minutes of user time for the whole `.ci/run` on a clean clone of commit a75ab2b. That run took 37.3 minutes of wall time on 8 cores, with `make crossings` running three benches at a time beside it. The run on a clean clone of commit 3328f0a, also beside `make crossings`, took 23.5 minutes and 145 CPU-minutes up to the fault that failed it. On 2 cores the whole run would take about 75 minutes, inside the 120 minutes and the 200 CPU-minutes that CI allows. The RGB range added about 20 CPU-minutes, most of it in the link bench's four runs with RANGE high. The offset row dominates, because each of its 64 runs has its own trim search and ten bisection trials of the whole extracted receiver. The recovery bench holds the clock low for 3 ms after each light step, so ngspice takes long steps until the 3 us of clocked data. It also runs ten ramps of DC light, five rates each way, each held for 0.2 to 0.9 ms with long steps before its 3 us of clocked data, at about 10 s a ramp. The light_step bench of `make light-steps` is not part of CI. Its two steps keep the clock running for 203 us each, at about 0.3 CPU-s a bit, and run side by side on two cores. One run took 42 CPU-minutes and 21 minutes of wall time at commit 1214fa9. `make crossings` took 49 minutes of wall time on commit a75ab2b with three benches at a time, beside the CI run for most of it.

@@ -115,6 +115,9 @@ With the shorter Rs, rs0 ends below the top of the TEST_EN switch, and the trim 
 ### RGB zero 15% low once drawn
 The small part of Cs was first 15 um a side, which put the zero at 4.86 MHz at tt on the schematic and made code 3 the flattest behind the RGB LED (trim bench, schematic, outside CI). Drawn, the zero fell to 4.13 MHz (ctle_peak bench of `signoff/rx_ctle.toml` with RANGE high, extracted), and the trim search chose code 1 at tt and code 0 at ss_cold and ss_hot (trim bench, extracted, outside CI). The source nodes' drawn wiring and junctions add about 100 fF to the small part's 460 fF, where they add only 2% to the whole Cs. The small unit is now 13.3 um a side, and tt trims to code 3 again. Over the four corners the RGB range still uses every code from 0 (ss_hot) to 7 (ff_cold), because the junctions' share of the small Cs does not follow the MIM's spread, but the flatness at both ends is under 0.15 dB (same bench, extracted, outside CI).
 
+### Trim range run out at a cold crossing after the split
+With the large units still at 24 um and the small unit cut to 13.3 um, the whole Cs was 2.3% under its value before the split. At ss, -20 C, 1.62 V with low passives the white range then trimmed to code 7 with its zero still high, so the equalized bandwidth was 9.60 MHz with 1.47 dB of flatness, under the specification's 10 MHz, and the least peaking was 25.98 dB (`make crossings` on commit facad0a, extracted). The large units are now 24.6 um a side, 2.3% more Cs than before the split, which gives 10.35 MHz and 26.05 dB at that crossing (`signoff sim` of the trim and ctle_peak benches in `crossings/crossings.toml`, extracted, outside CI). The crossings with high passives and tt with high passives then trim to code 0, with 0.61 dB of flatness at most.
+
 ## rx_lpf
 
 The cases below were met in scratch decks and in `signoff sim` runs on scratch copies of the working tree after commit cfa7308, with rx_tia, rx_ctle and rx_slicer extracted and rx_lpf simulated from its schematic.
