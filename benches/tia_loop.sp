@@ -7,7 +7,7 @@ TIA loop gain with its real loads
 .include ../cells/rx_ctle.sp
 .include ../cells/rx_lpf.sp
 .include ../cells/rx_slicer.sp
-.param vdd=1.8
+.param vdd=1.8 range=0
 
 * supplies
 vdd VDD 0 {vdd}
@@ -20,7 +20,7 @@ xbias VDD 0 VBP VBT rx_bias
 ipd VDD IN dc 10u
 cpd IN VDD 1.6p
 
-* injector with TEST_EN low, tester not connected; RANGE low with it
+* injector with TEST_EN low, tester not connected
 xbufen 0 0 0 VBENCH VBENCH TEST_EN sky130_fd_sc_hd__buf_2
 xbufdata 0 0 0 VBENCH VBENCH DATA sky130_fd_sc_hd__buf_2
 itester IINJ 0 0
@@ -34,13 +34,15 @@ xref 0 OUT REF rx_ref
 vdcr IN DCR_SINK dc 0
 xdcr VDD 0 DCR_SINK REF VBT rx_dcr
 
-* CTLE at the mid code with TEST_EN low, through its supply probe, loaded by the slicer in reset
+* CTLE at the mid code with TEST_EN low and RANGE from the run, through its supply probe, loaded by the slicer in reset
+vrange RANGE_IN 0 dc {range*vdd}
+xbufrange RANGE_IN 0 0 VBENCH VBENCH RANGE sky130_fd_sc_hd__buf_2
 xbuftrim0 VBENCH 0 0 VBENCH VBENCH TRIM0 sky130_fd_sc_hd__buf_2
 xbuftrim1 VBENCH 0 0 VBENCH VBENCH TRIM1 sky130_fd_sc_hd__buf_2
 xbuftrim2 0 0 0 VBENCH VBENCH TRIM2 sky130_fd_sc_hd__buf_2
 xbufclk 0 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__clkbuf_4
 vctle VDD CTLE_VDD dc 0
-xctle CTLE_VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN TEST_EN rx_ctle
+xctle CTLE_VDD 0 REF OUT EQP EQN VBP TRIM0 TRIM1 TRIM2 TEST_EN RANGE rx_ctle
 xlpf 0 EQP EQN SLP SLN TRIM0 TRIM1 TRIM2 rx_lpf
 xslicer VDD 0 SLP SLN CLK DOUT DOUTB rx_slicer
 xload DOUT 0 0 VBENCH VBENCH DOUT_BUF sky130_fd_sc_hd__buf_2
