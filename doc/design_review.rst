@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R37 comes from a review of the remaining steps after DC light, and D5 to D9 were found while the sensitivity work was built. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``. R35 and R41 belong to the RGB trim range, and D11 to D13 were found while it was built. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts (and rx_lpf since commit facad0a), and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R37 comes from a review of the remaining steps after DC light, and D5 to D9 were found while the sensitivity work was built. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``. R35 and R41 belong to the RGB trim range, and D11 to D14 were found while it was built. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts (and rx_lpf since commit facad0a), and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -190,12 +190,12 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - R35
      - minor
      - A RANGE switch in series with the TEST_EN switch costs about 0.16 dB of peaking against 0.17 dB of margin at ss, -20 C, 1.62 V with low passives.
-     - Each part of Cs has its own single switch. The large part (four 24.6 um units) switches on a gate that is TEST_EN or RANGE, from a NOR and an inverter inside rx_ctle, and the small part (one 13.3 um unit) on TEST_EN. The least white-range peaking is 26.59 dB at ss_cold and 27.11 dB at tt (extracted, CI run of commit a75ab2b), and 26.05 dB at that crossing (``make crossings`` on the same commit). With RANGE high it is 20.0 to 20.6 dB at the four corners.
+     - Each part of Cs has its own single switch. The large part (four 24.6 um units) switches on a gate that is TEST_EN or RANGE, from a NOR and an inverter inside rx_ctle, and the small part (one 13.3 um unit) on TEST_EN. The least white-range peaking is 26.59 dB at ss_cold and 27.11 dB at tt (extracted, CI run of commit b5b37d1), and 26.05 dB at that crossing (``make crossings`` on the same commit). With RANGE high it is 20.0 to 20.6 dB at the four corners.
      - Rows ``ctle_peaking``, ``ctle_peaking_margin`` and ``rgb_peaking`` (ctle_peak bench) at every corner in CI, ``ctle_peaking_alone`` and ``ctle_peaking_rgb_alone`` in ``signoff/rx_ctle.toml``, the planted fault range_gate_on_test_en, which ``rgb_peaking`` catches, and the crossings record in both ranges.
    * - R41
      - serious
      - Behind the RGB LED the ones reach the full half swing, 3.3 uA deeper below the servo's set-point than behind the white LED, so the RGB link with DC light at ff, 85 C, 1.62 V would lose the eye that the white link barely keeps.
-     - Not built, because the case does not fail on the drawn receiver. With 200 uA of DC light the RGB link keeps 0 errors and an eye of 122 mV at ss_hot and at least 61.1 mV over the four corners (extracted, CI run of commit a75ab2b), and 52.6 and 103.9 mV at ff, 85 C, 1.62 V with low and high passives, where the white link keeps 38.9 and 39.9 mV (``make crossings`` on the same commit). Behind the white LED the CTLE's higher peaking leaves its ones closer to the TIA's floor. A lower RGB set-point would also take ss_hot, whose set-point is 10.6 uA, under the 10 uA mean. The white case stays on the pending list as crossing_ambient_eye.
+     - Not built, because the case does not fail on the drawn receiver. With 200 uA of DC light the RGB link keeps 0 errors and an eye of 122 mV at ss_hot and at least 61.1 mV over the four corners (extracted, CI run of commit b5b37d1), and 52.6 and 103.9 mV at ff, 85 C, 1.62 V with low and high passives, where the white link keeps 38.9 and 39.9 mV (``make crossings`` on the same commit). Behind the white LED the CTLE's higher peaking leaves its ones closer to the TIA's floor. A lower RGB set-point would also take ss_hot, whose set-point is 10.6 uA, under the 10 uA mean. The white case stays on the pending list as crossing_ambient_eye.
      - Rows ``rgb_ambient_errors``, ``rgb_ambient_bits`` and ``rgb_ambient_eye`` (link bench with RANGE high) at every corner in CI, and the link bench at the crossings.
    * - D1
      - minor
@@ -250,15 +250,20 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - D11
      - minor
      - With the small part of Cs at 15 um, the drawn CTLE's RGB zero was 4.13 MHz at tt against 4.86 MHz on the schematic, so the RGB trim searched to code 1 at tt and to code 0 at ss_cold and ss_hot, the end of its range (trim bench, extracted, outside CI).
-     - The small unit is 13.3 um, and tt trims to code 3 again. The four corners still use codes 0 to 7 behind the RGB LED, with at most 0.13 dB of flatness (extracted, CI run of commit a75ab2b).
+     - The small unit is 13.3 um, and tt trims to code 3 again. The four corners still use codes 0 to 7 behind the RGB LED, with at most 0.13 dB of flatness (extracted, CI run of commit b5b37d1).
      - Rows ``rgb_bandwidth`` and ``rgb_flatness`` (trim bench with RANGE high) at every corner in CI.
    * - D12
      - minor
      - Drawn, rx_lpf keeps about 8 fF a side more on the CTLE's outputs than its schematic, which took the least peaking at ss_cold from 26.58 to 26.44 dB, under the 26.5 dB of ctle_peaking_margin (ctle_peak bench, extracted, outside CI).
-     - The fixed capacitor is the generator's smallest plate, 9 fF. The least peaking at ss_cold is 26.59 dB (extracted, CI run of commit a75ab2b).
+     - The fixed capacitor is the generator's smallest plate, 9 fF. The least peaking at ss_cold is 26.59 dB (extracted, CI run of commit b5b37d1).
      - Row ``ctle_peaking_margin`` at every corner in CI, and ``lpf_trim_ratio`` in ``signoff/rx_lpf.toml``.
    * - D13
      - serious
      - After the split, the whole Cs was 2.3% under its old value, and at ss, -20 C, 1.62 V with low passives the white range ran out of trim code: the equalized bandwidth was 9.60 MHz at code 7, under the specification's 10 MHz, and the least peaking 25.98 dB (``make crossings`` on commit facad0a, extracted).
      - The large units are 24.6 um, 2.3% more Cs than before the split. That crossing gives 10.35 MHz and 26.05 dB (``make crossings`` on commit a75ab2b), and the four corners keep 12.0 MHz and 26.59 dB at least (CI run of the same commit).
      - Rows ``eq_bandwidth`` and ``ctle_peaking`` at every corner in CI, and the crossings record.
+   * - D14
+     - serious
+     - With RANGE high the CTLE's small Cs leaves more of its input capacitance off TIA_OUT, so the TIA's crossover rises (73 to 94 MHz at tt) and its loop phase margin at ss, -20 C, 1.62 V with low passives is 48.9 deg, under the specification's 50 deg, against 50.7 deg with RANGE low (``make crossings`` with --benches tia_loop on commit b5b37d1, extracted).
+     - None yet. The four corners keep 57.4 deg at least with RANGE high (ss_cold). The item crossing_rgb_tia_margin is on the pending list.
+     - Row ``rgb_tia_phase_margin`` (tia_loop bench with RANGE high) at every corner in CI, and the crossings record.

@@ -20,7 +20,7 @@ The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions
 
 rx_tia, rx_ctle, rx_lpf and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref, rx_dcr and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
-The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit a75ab2b. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr, the low pass, the 90 uA CTLE and the RGB range joined the receiver, so rows added since have none, and the others describe that older design. The worst corner is given.
+The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit b5b37d1. The CI run of commit a75ab2b, the same circuits without the two rows of the TIA loop with RANGE high, gave the same figures. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr, the low pass, the 90 uA CTLE and the RGB range joined the receiver, so rows added since have none, and the others describe that older design. The worst corner is given.
 
 | Row | Limit | Schematic, worst (730012c) | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
@@ -77,6 +77,8 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | rgb_bandwidth, RANGE high, 5 MHz LED | at least 10 MHz | not run | 18.5 | 15.5 (ff_cold) | met |
 | rgb_flatness, 100 kHz to 5 MHz | at most 2 dB | not run | 0.102 | 0.131 (ff_cold) | met |
 | rgb_peaking, least of eight codes | 12 to 24 dB | not run | 20.5 | 20.0 (ff_cold) | met |
+| rgb_tia_phase_margin | at least 50 deg | not run | 70.2 | 57.4 (ss_cold) | met |
+| rgb_dcr_nominal_current | at most 0.5 uA | not run | 0.0415 | 0.0895 (ss_hot) | met |
 | rgb_errors | 0 | not run | 0 | 0 | met |
 | rgb_bits | at least 127 | not run | 127 | 127 | met |
 | rgb_eye | at least 50 mV | not run | 102 | 63.3 (ff_cold) | met |

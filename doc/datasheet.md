@@ -73,7 +73,7 @@ The parameter SETTLE_BITS (2500 by default) is the number of bits that the gener
 Unless a row says otherwise, each figure is over the four corners of the specification's limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low), with the trim code that each bench searches for itself. Worst is the least or the greatest over those corners, whichever the limit bounds, with the corner in brackets.
 
 The source column says how each figure was made.
-- **Extracted:** the CI run of `signoff run signoff/sorlux_rx.toml` on commit a75ab2b, in a clean clone, with rx_tia, rx_ctle, rx_lpf and rx_slicer simulated from their extracted layouts (capacitance only) and the other blocks as schematics.
+- **Extracted:** the CI run of `signoff run signoff/sorlux_rx.toml` on commit b5b37d1, in a clean clone, with rx_tia, rx_ctle, rx_lpf and rx_slicer simulated from their extracted layouts (capacitance only) and the other blocks as schematics.
 - **Block, extracted:** the same CI run of the block's own configuration (`signoff/rx_tia.toml`, `rx_ctle.toml`, `rx_lpf.toml` or `rx_slicer.toml`), on that block alone.
 - **Model:** the model bench in the same CI run, with its parameters fitted to block runs on the extracted netlists.
 - **RTL and flow:** the bist_sim and bist_flow benches in the same CI run.
@@ -132,6 +132,8 @@ With RANGE high, behind the RGB LED modelled as one pole at 5 MHz, each bench se
 | Equalized bandwidth | LED drive to slicer input, -3 dB from 100 kHz | 18.5 | 15.5 (ff_cold) | at least 10 | MHz | extracted, trim bench |
 | Flatness | 100 kHz to 5 MHz | 0.10 | 0.13 (ff_cold) | at most 2 | dB | extracted, trim bench |
 | CTLE peaking | least of the eight codes, with the low pass as load | 20.5 | 20.0 (ff_cold), 20.6 (ss_cold) | 12 to 24 | dB | extracted, ctle_peak bench |
+| TIA loop phase margin | | 70.2 | 57.4 (ss_cold) | at least 50 | deg | extracted, tia_loop bench |
+| DC light servo current at the nominal light | 10 uA mean | 0.041 | 0.089 (ss_hot) | at most 0.5 | uA | extracted, tia_loop bench |
 | Bit errors | 127 bits of PRBS7, after a DC light step | 0 | 0 | 0 | | extracted, link bench |
 | Eye height | at the slicer input | 102 | 63.3 (ff_cold) | at least 50 | mV | extracted, link bench |
 | Bit errors with DC light | 200 uA of DC light added | 0 | 0 | 0 | | extracted, link bench |
@@ -141,7 +143,7 @@ With RANGE high, behind the RGB LED modelled as one pole at 5 MHz, each bench se
 | Sensitivity | as in the white range | 1.18 | 1.43 (ff_cold) | at most 1.5 (stretch, tt) | uA peak-to-peak | model |
 | Sensitivity with DC light | 200 uA of DC light | 2.47 | 3.00 (ss_hot) | | uA peak-to-peak | model |
 
-The RGB range's least peaking bounds are the project's own. Its lower bound is the 7 dB that a 5 MHz pole needs at 10 MHz with room for the pair's roll-off, and its upper bound is under the white range's peaking, which a large part of Cs left switched in would give. The RGB sensitivity is lower than the white one, because the CTLE boosts the TIA's noise only from its zero near 5 MHz upward.
+The RGB range's rows are the project's own. The servo's loop rows do not depend on RANGE, because the dcr_loop bench loads REF with a fixed estimate of the CTLE's gates. Its lower bound is the 7 dB that a 5 MHz pole needs at 10 MHz with room for the pair's roll-off, and its upper bound is under the white range's peaking, which a large part of Cs left switched in would give. The RGB sensitivity is lower than the white one, because the CTLE boosts the TIA's noise only from its zero near 5 MHz upward.
 
 The noise row, the sensitivity at tt against 3 uA and the RGB sensitivity at tt against 1.5 uA are stretch rows, which are printed and gate nothing. All three are met. The bounds of 10 to 16 MHz on the bandwidth, 26.5 dB on the peaking, 4 uA on the sensitivity at every corner and 12 uA with DC light are the project's own, and gate like the specification's.
 
@@ -149,11 +151,11 @@ The noise row, the sensitivity at tt against 3 uA and the RGB sensitivity at tt 
 
 rx_dcr keeps the TIA's mean output near where the nominal light puts it. It compares REF with a set-point and sinks the excess mean current from PD through a degenerated NMOS, so the TIA sees the signal around a mean near the set-point. The set-point is the output of a quarter-scale replica of the TIA fed a quarter of the set-point current, 13.1 uA at tt and 10.6 to 15.9 uA over the corners and crossings (scratch operating points, schematic, commit a75ab2b), so at the nominal 10 uA mean the servo sinks almost nothing and adds almost no noise. Part of that current comes from VBT and part from a gate voltage over a resistor, whose temperature coefficients largely cancel, because at 85 C the TIA has the least range for a mean above the nominal. A small path integrates the error with a crossover of a few kHz, well below the averager's corner, and rejects 120 Hz lamp ripple tenfold or more. A large path takes over past about 80 mV of error, so a step of DC light settles in well under a millisecond, and a clamp keeps the integrator from winding up while the TIA is saturated.
 
-rx_dcr draws 66 uA at tt (bias_start bench, extracted, CI run of commit 571af5d, before the CTLE's change), most of it in the replica, which carries a quarter of the TIA's core current. The supply power at tt is 1.005 mW with the 90 uA CTLE tails (link bench, extracted, CI run of commit a75ab2b).
+rx_dcr draws 66 uA at tt (bias_start bench, extracted, CI run of commit 571af5d, before the CTLE's change), most of it in the replica, which carries a quarter of the TIA's core current. The supply power at tt is 1.005 mW with the 90 uA CTLE tails (link bench, extracted, CI run of commit b5b37d1).
 
-With 200 uA of DC light the link keeps 0 errors and an eye of at least 63.5 mV at the four corners behind the white LED, and 61.1 mV behind the RGB LED (link bench, extracted, CI run of commit a75ab2b). The servo's set-point is the same in both ranges. After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
+With 200 uA of DC light the link keeps 0 errors and an eye of at least 63.5 mV at the four corners behind the white LED, and 61.1 mV behind the RGB LED (link bench, extracted, CI run of commit b5b37d1). The servo's set-point is the same in both ranges. After a change of DC light, the receiver needs about 0.5 ms before it decides bits correctly again. A controller that sees errors after a change of light should wait 2 ms before it retries.
 
-The servo follows a ramp of DC light of up to 0.28 uA/us rising and 0.48 uA/us falling, such as 180 uA up from darkness in 0.64 ms. Once it has caught the ramp, REF stays still and 48 bits give no error (recovery bench at tt, extracted, CI run of commit a75ab2b). While the servo follows a ramp, the TIA's mean lies about 135 mV away from its steady level, because the large path carries the ramp only past that error. On a rising ramp the ones then clip at the TIA's floor, and the eye at the slicer narrows to 16.6 mV at 0.2 uA/us, against 104 mV on a falling ramp, so a rising ramp leaves little margin for noise. A luminaire dimmed from off to full over 1 ms changes by 0.2 uA/us, and daylight changes over seconds.
+The servo follows a ramp of DC light of up to 0.28 uA/us rising and 0.48 uA/us falling, such as 180 uA up from darkness in 0.64 ms. Once it has caught the ramp, REF stays still and 48 bits give no error (recovery bench at tt, extracted, CI run of commit b5b37d1). While the servo follows a ramp, the TIA's mean lies about 135 mV away from its steady level, because the large path carries the ramp only past that error. On a rising ramp the ones then clip at the TIA's floor, and the eye at the slicer narrows to 16.6 mV at 0.2 uA/us, against 104 mV on a falling ramp, so a rising ramp leaves little margin for noise. A luminaire dimmed from off to full over 1 ms changes by 0.2 uA/us, and daylight changes over seconds.
 
 A step of DC light with a 2 ns edge during PRBS7 gives a burst of errors, because REF follows the TIA's mean over 16 us and the servo has to start from its clamp (light_step bench at tt, extracted, `signoff sim` on commit 1214fa9).
 
@@ -168,7 +170,7 @@ After a 10 uA step the mean lies about 7 uA above the servo's set-point, where o
 
 The CTLE zero must sit on the LED pole, and the spreads of the resistors, the capacitor and temperature move it by up to 36%. You choose the code at test: sweep the eight codes, measure the channel from the LED drive to the slicer input, and take the flattest from 100 kHz to 5 MHz. Of equally flat codes, take the one with more bandwidth. The trim and link benches make the same choice from an AC run of the whole chain through the LED model, and the model makes it from its own equations. A code one step from the ideal keeps the zero within 10% of the LED pole.
 
-Trim each range on its own, with RANGE set as it will be used and the matching LED. Behind the RGB LED the small part of Cs alone sets the zero, and the source nodes' own junctions are a larger share of it, so the RGB code need not equal the white one. Over the four corners the white range trims to codes 0 to 6 and the RGB range to codes 0 to 7, with the flatness at the end codes under 0.5 dB (trim bench, extracted, CI run of commit a75ab2b). The same code also sets the low pass before the slicer in both ranges.
+Trim each range on its own, with RANGE set as it will be used and the matching LED. Behind the RGB LED the small part of Cs alone sets the zero, and the source nodes' own junctions are a larger share of it, so the RGB code need not equal the white one. Over the four corners the white range trims to codes 0 to 6 and the RGB range to codes 0 to 7, with the flatness at the end codes under 0.5 dB (trim bench, extracted, CI run of commit b5b37d1). The same code also sets the low pass before the slicer in both ranges.
 
 ## Test mode
 
@@ -185,7 +187,7 @@ Dropping TEST_EN or asserting rst_n during the window clears the count and resta
 
 | Block | Area | Source |
 |---|---|---|
-| rx_tia | 2440 um2 | drawn, from the CI run of `signoff/rx_tia.toml` on commit a75ab2b |
+| rx_tia | 2440 um2 | drawn, from the CI run of `signoff/rx_tia.toml` on commit b5b37d1 |
 | rx_ctle | 21174 um2 | drawn, from the CI run of `signoff/rx_ctle.toml` |
 | rx_lpf | 1471 um2 | drawn, from the CI run of `signoff/rx_lpf.toml` |
 | rx_slicer | 483 um2 | drawn, from the CI run of `signoff/rx_slicer.toml` |
@@ -283,10 +285,10 @@ The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 4.2% 
 
 - The slicer's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model takes it from the input pair's integration (0.36 mV rms at 27 C) and says so.
 - `.noise` leaves out the averager's res_xhigh_po resistor, which ngspice makes almost silent. By hand it adds about 0.7 nA over 10 kHz to 10 MHz.
-- The link bench's runs carry no noise, so the sensitivity with and without DC light is the model's. The nominal 20 uA signal keeps a bit error ratio of 1e-6 under 200 uA of DC light at every corner, with the sensitivity at 9.9 to 10.5 uA (model bench, CI run of commit a75ab2b). Behind the RGB LED it is 2.5 to 3.0 uA.
-- The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit a75ab2b), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
+- The link bench's runs carry no noise, so the sensitivity with and without DC light is the model's. The nominal 20 uA signal keeps a bit error ratio of 1e-6 under 200 uA of DC light at every corner, with the sensitivity at 9.9 to 10.5 uA (model bench, CI run of commit b5b37d1). Behind the RGB LED it is 2.5 to 3.0 uA.
+- The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit b5b37d1), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
 - rx_bias, rx_ref, rx_dcr and rx_inj are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
 - Extraction is of capacitance only.
-- At the crossings outside the four corners some project rows miss (`make crossings` on commit a75ab2b, `doc/crossings.md`, extracted), and every row of the specification holds. At ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%), and the least CTLE peaking is 26.05 dB there and 26.47 dB at ff, 85 C, 1.62 V with low passives (limit 26.5 dB). The noise over 10 kHz to 10 MHz is 65.4 nA at ff, 85 C, 1.62 V with low passives and 61.4 nA at tt with low passives, against the stretch row's 60 nA. With 200 uA of DC light the white-range link keeps 0 errors at ff, 85 C, 1.62 V, but its eye is 38.9 mV with low passives and 39.9 mV with high passives, under the project's 50 mV, because its ones clip at the TIA's floor while the servo holds the mean above the nominal. The RGB range keeps 52.6 and 103.9 mV there. With RANGE high the model stops at the two crossings with ff and high passives, and its sensitivity is 1.58 uA at ff, 85 C, 1.62 V with low passives. Each is on the pending list.
+- At the crossings outside the four corners some project rows miss (`make crossings` on commit a75ab2b, `doc/crossings.md`, extracted), and every row of the specification holds with RANGE low. At ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%), and the least CTLE peaking is 26.05 dB there and 26.47 dB at ff, 85 C, 1.62 V with low passives (limit 26.5 dB). The noise over 10 kHz to 10 MHz is 65.4 nA at ff, 85 C, 1.62 V with low passives and 61.4 nA at tt with low passives, against the stretch row's 60 nA. With 200 uA of DC light the white-range link keeps 0 errors at ff, 85 C, 1.62 V, but its eye is 38.9 mV with low passives and 39.9 mV with high passives, under the project's 50 mV, because its ones clip at the TIA's floor while the servo holds the mean above the nominal. The RGB range keeps 52.6 and 103.9 mV there. With RANGE high the model stops at the two crossings with ff and high passives, and its sensitivity is 1.58 uA at ff, 85 C, 1.62 V with low passives. With RANGE high the TIA's phase margin at ss, -20 C, 1.62 V with low passives is 48.9 deg, under the specification's 50 deg, against 50.7 deg with RANGE low (`make crossings` with --benches tia_loop on commit b5b37d1). Each is on the pending list.
 - err_count[7] is set by any odd number of errors as well as by a stuck DOUT. Read a part as good only from pass.
 - SETTLE_BITS must be at least the receiver's latency plus 7 (the receiver's latency is 1 bit), or stale bits enter the first checks after a restart.

@@ -118,6 +118,9 @@ The small part of Cs was first 15 um a side, which put the zero at 4.86 MHz at t
 ### Trim range run out at a cold crossing after the split
 With the large units still at 24 um and the small unit cut to 13.3 um, the whole Cs was 2.3% under its value before the split. At ss, -20 C, 1.62 V with low passives the white range then trimmed to code 7 with its zero still high, so the equalized bandwidth was 9.60 MHz with 1.47 dB of flatness, under the specification's 10 MHz, and the least peaking was 25.98 dB (`make crossings` on commit facad0a, extracted). The large units are now 24.6 um a side, 2.3% more Cs than before the split, which gives 10.35 MHz and 26.05 dB at that crossing (`signoff sim` of the trim and ctle_peak benches in `crossings/crossings.toml`, extracted, outside CI). The crossings with high passives and tt with high passives then trim to code 0, with 0.61 dB of flatness at most.
 
+### TIA margin lower with RANGE high
+With the large part of Cs switched out, the CTLE's input capacitance on TIA_OUT is smaller, because the source nodes follow the gates more closely. The TIA's crossover rose from 73 to 94 MHz at tt, and its phase margin fell from 60.3 to 57.4 deg at ss_cold and from 50.7 to 48.9 deg at ss, -20 C, 1.62 V with low passives (tia_loop bench with RANGE high, extracted, `signoff sim` outside CI and `make crossings` with --benches tia_loop on commit b5b37d1). The corners keep the specification's 50 deg, and the row rgb_tia_phase_margin holds them there. The crossing is not mended yet. A fixed capacitor on TIA_OUT would cost the TIA's bandwidth at ss_hot, which has 2.3 MHz of margin.
+
 ## rx_lpf
 
 The cases below were met in scratch decks and in `signoff sim` runs on scratch copies of the working tree after commit cfa7308, with rx_tia, rx_ctle and rx_slicer extracted and rx_lpf simulated from its schematic.
