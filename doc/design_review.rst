@@ -249,12 +249,12 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - Row ``ambient_eye`` at every corner in CI, and the link bench at the crossings.
    * - D11
      - minor
-     - With the small part of Cs at 15 um, the drawn CTLE's RGB zero was 4.13 MHz at tt against 4.86 MHz on the schematic, so the RGB trim searched to code 1 at tt and to code 0 at ss_cold and ss_hot, the end of its range (trim bench, extracted, outside CI).
+     - With the small part of Cs at 15 um, the drawn CTLE's RGB zero was 4.13 MHz at tt against 4.86 MHz on the schematic, so the RGB trim searched to code 1 at tt and to code 0 at ss_cold and ss_hot, the end of its range (trim bench, extracted, `signoff sim` on a copy of the working tree before commit facad0a, outside CI).
      - The small unit is 13.3 um, and tt trims to code 3 again. The four corners still use codes 0 to 7 behind the RGB LED, with at most 0.13 dB of flatness (extracted, CI run of commit b5b37d1).
      - Rows ``rgb_bandwidth`` and ``rgb_flatness`` (trim bench with RANGE high) at every corner in CI.
    * - D12
      - minor
-     - Drawn, rx_lpf keeps about 8 fF a side more on the CTLE's outputs than its schematic, which took the least peaking at ss_cold from 26.58 to 26.44 dB, under the 26.5 dB of ctle_peaking_margin (ctle_peak bench, extracted, outside CI).
+     - Drawn, rx_lpf keeps about 8 fF a side more on the CTLE's outputs than its schematic, which took the least peaking at ss_cold from 26.58 to 26.44 dB, under the 26.5 dB of ctle_peaking_margin (ctle_peak bench, extracted, `signoff sim` on a copy of the working tree before commit facad0a, outside CI).
      - The fixed capacitor is the generator's smallest plate, 9 fF. The least peaking at ss_cold is 26.59 dB (extracted, CI run of commit b5b37d1).
      - Row ``ctle_peaking_margin`` at every corner in CI, and ``lpf_trim_ratio`` in ``signoff/rx_lpf.toml``.
    * - D13

@@ -179,7 +179,7 @@ Trim each range on its own, with RANGE set as it will be used and the matching L
 3. Read the result once done is high. pass is 1 for a good part. err_count[6:0] is the number of errors, and err_count[7] shows that the window did not hold exactly 64 ones. A DOUT stuck at 0 gives err_count[7] with no counted errors, and one stuck at 1 gives it with 127. Any odd number of errors also sets err_count[7], so judge a part by pass.
 4. Set TEST_EN low for normal operation. This closes the degeneration capacitor's switches as RANGE selects, turns the injector off, and clears the BIST.
 
-RANGE may be high or low during the test, because TEST_EN opens both parts of the degeneration capacitor either way (test_mode bench with RANGE high at tt, extracted).
+RANGE may be high or low during the test, because TEST_EN opens both parts of the degeneration capacitor either way (test_mode bench with RANGE high at tt, extracted, CI run of commit b5b37d1).
 
 Dropping TEST_EN or asserting rst_n during the window clears the count and restarts the settle count. done then rises on the (SETTLE_BITS + 127)th rising edge of clk after TEST_EN is high and rst_n is released again.
 

@@ -113,10 +113,10 @@ A pair of 448/0.165 um left the tails 20 mV more Vds at ss, -20 C, 1.62 V with l
 With the shorter Rs, rs0 ends below the top of the TEST_EN switch, and the trim switch row, placed 1.2 um above rs0, overlapped it (licon.1 to licon.3 and met2.2, then nwell.2a). The row now sits above whichever is higher, with the n-well gap above the test switch.
 
 ### RGB zero 15% low once drawn
-The small part of Cs was first 15 um a side, which put the zero at 4.86 MHz at tt on the schematic and made code 3 the flattest behind the RGB LED (trim bench, schematic, outside CI). Drawn, the zero fell to 4.13 MHz (ctle_peak bench of `signoff/rx_ctle.toml` with RANGE high, extracted), and the trim search chose code 1 at tt and code 0 at ss_cold and ss_hot (trim bench, extracted, outside CI). The source nodes' drawn wiring and junctions add about 100 fF to the small part's 460 fF, where they add only 2% to the whole Cs. The small unit is now 13.3 um a side, and tt trims to code 3 again. Over the four corners the RGB range still uses every code from 0 (ss_hot) to 7 (ff_cold), because the junctions' share of the small Cs does not follow the MIM's spread, but the flatness at both ends is under 0.15 dB (same bench, extracted, outside CI).
+The small part of Cs was first 15 um a side, which put the zero at 4.86 MHz at tt on the schematic and made code 3 the flattest behind the RGB LED (trim bench, schematic, `signoff sim` on a copy of the working tree before commit facad0a, outside CI). Drawn, the zero fell to 4.13 MHz (ctle_peak bench of `signoff/rx_ctle.toml` with RANGE high, extracted, `signoff sim` on a copy of the working tree before commit facad0a, outside CI), and the trim search chose code 1 at tt and code 0 at ss_cold and ss_hot (trim bench, extracted, `signoff sim` on a copy of the working tree before commit facad0a, outside CI). The source nodes' drawn wiring and junctions add about 100 fF to the small part's 460 fF, where they add only 2% to the whole Cs. The small unit is now 13.3 um a side, and tt trims to code 3 again. Over the four corners the RGB range still uses every code from 0 (ss_hot) to 7 (ff_cold), because the junctions' share of the small Cs does not follow the MIM's spread, but the flatness at both ends is under 0.15 dB (trim bench, extracted, CI run of commit b5b37d1).
 
 ### Trim range run out at a cold crossing after the split
-With the large units still at 24 um and the small unit cut to 13.3 um, the whole Cs was 2.3% under its value before the split. At ss, -20 C, 1.62 V with low passives the white range then trimmed to code 7 with its zero still high, so the equalized bandwidth was 9.60 MHz with 1.47 dB of flatness, under the specification's 10 MHz, and the least peaking was 25.98 dB (`make crossings` on commit facad0a, extracted). The large units are now 24.6 um a side, 2.3% more Cs than before the split, which gives 10.35 MHz and 26.05 dB at that crossing (`signoff sim` of the trim and ctle_peak benches in `crossings/crossings.toml`, extracted, outside CI). The crossings with high passives and tt with high passives then trim to code 0, with 0.61 dB of flatness at most.
+With the large units still at 24 um and the small unit cut to 13.3 um, the whole Cs was 2.3% under its value before the split. At ss, -20 C, 1.62 V with low passives the white range then trimmed to code 7 with its zero still high, so the equalized bandwidth was 9.60 MHz with 1.47 dB of flatness, under the specification's 10 MHz, and the least peaking was 25.98 dB (`make crossings` on commit facad0a, extracted). The large units are now 24.6 um a side, 2.3% more Cs than before the split, which gives 10.35 MHz and 26.05 dB at that crossing (`make crossings` on commit a75ab2b, extracted). The crossings with high passives and tt with high passives then trim to code 0, with 0.61 dB of flatness at most.
 
 ### TIA margin lower with RANGE high
 With the large part of Cs switched out, the CTLE's input capacitance on TIA_OUT is smaller, because the source nodes follow the gates more closely. The TIA's crossover rose from 73 to 94 MHz at tt, and its phase margin fell from 60.3 to 57.4 deg at ss_cold and from 50.7 to 48.9 deg at ss, -20 C, 1.62 V with low passives (tia_loop bench with RANGE high, extracted, `signoff sim` outside CI and `make crossings` with --benches tia_loop on commit b5b37d1). The corners keep the specification's 50 deg, and the row rgb_tia_phase_margin holds them there. The crossing is not mended yet. A fixed capacitor on TIA_OUT would cost the TIA's bandwidth at ss_hot, which has 2.3 MHz of margin.
@@ -138,7 +138,7 @@ The first low pass, with 85 kOhm and switched capacitors sized from the slicer's
 The series resistor and the capacitance behind it load the CTLE's outputs most where the corner lies near the CTLE's peak. With the 17.8 kOhm loads of the first CTLE and 60 kOhm resistors, the least peaking fell from 26.81 to 26.35 dB at ff_cold and to 25.94 dB at ff, 85 C, 1.62 V with low passives on the CTLE alone (`signoff/rx_ctle.toml`), under the 26 dB of its row. Larger resistors loaded less but put the code-0 corner too low for ss_hot (ctle_peaking_margin attempts 1 to 3). A bypass of the resistors at code 0, decoded by a NOR of the trim pins, held the peaking, but with the CTLE of the next case it left a die at ss_hot, which trims to code 0, at 4.21 uA of sensitivity and 13.2 uA with DC light (model bench). The CTLE redesigned for the noise row has 7.4 kOhm loads and about 0.4 dB more peaking, and it drives 30 kOhm resistors with a fixed 15 fF a side and no bypass. A fixed 30 fF gave 26.43 dB at ss_cold (attempt 4).
 
 ### Least peaking lost to the drawn low pass
-Drawn, rx_lpf took the CTLE's least peaking at ss_cold from 26.58 to 26.44 dB (ctle_peak bench of `signoff/sorlux_rx.toml`, extracted, outside CI), under the 26.5 dB of the row ctle_peaking_margin. The switched plates keep 2.0, 2.3 and 4.0 fF a side to VSS through their open switches, and the extractor adds about 5% between the plates of each MIM, so the drawn block has about 8 fF a side more than its schematic's 4 fF wiring estimate. The fixed capacitor was cut from 15 fF to the generator's smallest plate, 2 um a side (9 fF), which gives 26.53 dB at ss_cold. A plate of 2.2 um gave 26.51 dB.
+Drawn, rx_lpf took the CTLE's least peaking at ss_cold from 26.58 to 26.44 dB (ctle_peak bench of `signoff/sorlux_rx.toml`, extracted, `signoff sim` on a copy of the working tree before commit facad0a, outside CI), under the 26.5 dB of the row ctle_peaking_margin. The switched plates keep 2.0, 2.3 and 4.0 fF a side to VSS through their open switches, and the extractor adds about 5% between the plates of each MIM, so the drawn block has about 8 fF a side more than its schematic's 4 fF wiring estimate. The fixed capacitor was cut from 15 fF to the generator's smallest plate, 2 um a side (9 fF), which gave 26.53 dB at ss_cold, where a plate of 2.2 um gave 26.51 dB (same runs), and 26.59 dB once the large units of Cs grew to 24.6 um (CI run of commit b5b37d1).
 
 ### Eye with DC light at 85 C after the CTLE's change
 The 90 uA CTLE has a lower A0, and with 200 uA of DC light the link at ff, 85 C, 1.62 V keeps 0 errors but its eye is 38.2 mV with low passives and 39.3 mV with high passives, against 59 and 60 mV before (`signoff sim` of the link bench in `crossings/crossings.toml`, extracted, commit 91b807b). The servo's set-point at 85 C leaves too little swing above it. It is not mended yet; a set-point with a narrower spread at 85 C is the planned fix, and the case is on the pending list.
@@ -247,7 +247,7 @@ The sink's noise from its operating point, 4kT (gamma gm + g^2 Rs) / (1 + g Rs)^
 With the low pass loading the CTLE's outputs, the CTLE's response no longer fitted the form to 100 MHz within 0.5 dB (0.52 dB at ss_hot with 45 kOhm resistors, `signoff sim` of the model bench, extracted), and under the planted fault cs_side_halved the high codes missed by up to 0.58 dB, so the bench stopped instead of reading the zero (first CI run, commit 08898e0). The CTLE is now fitted up to 60 MHz, where the low pass has taken the response down, and a code that still misses is left out of the model's choice and counted by the row model_codes_left_out. The worst fit is 0.27 dB at the four corners (CI run of commit 2b2ab96).
 
 ### RGB range fitted with the white range's TIA
-The model bench first built its TIA run with RANGE low in either range. RANGE changes the CTLE's input capacitance on TIA_OUT, so in the RGB range the TIA was fitted with the white range's load (f0 83 MHz and Q 0.74 against 113 MHz and 0.99), and the model gave 24.6 MHz against 22.0 MHz from the chain at tt, 11.6% (model bench with RANGE high, schematic, outside CI). Every block run now takes the bench's range.
+The model bench first built its TIA run with RANGE low in either range. RANGE changes the CTLE's input capacitance on TIA_OUT, so in the RGB range the TIA was fitted with the white range's load (f0 83 MHz and Q 0.74 against 113 MHz and 0.99), and the model gave 24.6 MHz against 22.0 MHz from the chain at tt, 11.6% (model bench with RANGE high, schematic, `signoff sim` on a copy of the working tree before commit facad0a, outside CI). Every block run now takes the bench's range.
 
 ### CTLE form missed in the RGB range
 With RANGE high, codes 3 to 7 missed the CTLE form by 0.54 to 0.66 dB (same run). The low pass's series resistor R and switched capacitance C sit across the CTLE's load RD, which adds a zero at 1/RC and a pole at 1/((R + RD) C). Behind the white LED these lie on the degeneration pole near 16 MHz and the pair absorbs them, but in the RGB range they fall at 15 to 77 MHz while the response still rises. The CTLE form now has a factor for that load, whose share RD/R is fitted where any code misses; it reads 0.25 to 0.28 in the RGB range against 7.4/30 = 0.247 by design, and every code fits within 0.01 dB at tt. In the white range no code misses, so the form without the load is used there and its figures did not move.
