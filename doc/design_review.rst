@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R37 comes from a review of the remaining steps after DC light, and D5 to D9 were found while the sensitivity work was built. R29 to R31 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``. R35 and R41 belong to the RGB trim range, and D11 to D14 were found while it was built. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts (and rx_lpf since commit facad0a), and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R37 comes from a review of the remaining steps after DC light, and D5 to D9 were found while the sensitivity work was built. R29 to R31 and R38 to R40 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``. R35 and R41 belong to the RGB trim range, and D11 to D14 were found while it was built. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts (and rx_lpf since commit facad0a), and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1

@@ -176,6 +176,9 @@ The first ramp runs of the recovery bench failed in the measurement with "the sw
 ### Coinciding clock and LED edges in long runs
 The light_step bench's step runs of 200 us stopped with "Timestep too small" 135.452 us into the run, with trapezoidal and with Gear integration alike (`signoff sim` of the light_step bench at tt, extracted, commits bc1d564 and 73d0714). At the eye scan's phase of 1.5 ns, the clock's rising edge ends 2 ns into each bit, exactly where the LED drive's 2 ns edge ends, and at bit 2707 the two breakpoints came out a rounding error apart. The clock of the light_step runs and of the recovery bench's ramps is now 0.1 ns later. The link bench and the recovery bench's steps keep the coincidence, but their clocked records are a few microseconds long.
 
+### Planted fault lost when its block was drawn
+The fault low_pass_bits_swapped patched only rx_lpf's schematic. Once rx_lpf was drawn and its capacitors and cw lines changed, the patch no longer applied, and the CI run of commit 3328f0a failed on it. A patch to the schematic alone would not have reached the simulated block either, because the benches simulate the drawn block's extraction. The patch now swaps the bits in the schematic and in the drawing's pin labels alike, with `build = "make layout"`, and the model bench reads 3 rising steps with it at tt (`signoff sim`, extracted, outside CI).
+
 ## Layout
 
 ### Generator traps
@@ -251,6 +254,9 @@ The model bench first built its TIA run with RANGE low in either range. RANGE ch
 
 ### CTLE form missed in the RGB range
 With RANGE high, codes 3 to 7 missed the CTLE form by 0.54 to 0.66 dB (same run). The low pass's series resistor R and switched capacitance C sit across the CTLE's load RD, which adds a zero at 1/RC and a pole at 1/((R + RD) C). Behind the white LED these lie on the degeneration pole near 16 MHz and the pair absorbs them, but in the RGB range they fall at 15 to 77 MHz while the response still rises. The CTLE form now has a factor for that load, whose share RD/R is fitted where any code misses; it reads 0.25 to 0.28 in the RGB range against 7.4/30 = 0.247 by design, and every code fits within 0.01 dB at tt. In the white range no code misses, so the form without the load is used there and its figures did not move.
+
+### TIA form missed at two crossings with RANGE high
+With RANGE high, the TIA's response at ff, 85 C, 1.62 V and at ff, -20 C, 1.98 V, both with high passives, misses the TIA form by 0.69 and 0.82 dB near 200 MHz, so the model bench stops there (`make crossings` on commit a75ab2b, extracted). The smaller load on TIA_OUT raises the TIA's Q to about 1 there. A fit up to 100 MHz held within 0.36 dB at those crossings, but with it the TIA's response at ff_cold in the RGB range never fell 3 dB inside the band, so the fit had no start, and the RGB agreement at ss_hot rose to 5.1% (model bench, extracted, `signoff sim` on a copy of commit a75ab2b, outside CI). The band stays at 200 MHz, and the case is on the pending list.
 
 ## rx_bist
 
