@@ -6,12 +6,19 @@
 xmta sourcea VBP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=3 nf=12 ad=130.5 as=130.5 pd=906.96 ps=906.96 $ 90 uA, same Vdsat as at 300/3
 xmtb sourceb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=3 nf=12 ad=130.5 as=130.5 pd=906.96 ps=906.96 $ 90 uA
 
+* gate resistor on the TIA side
+* With Cs at the sources, the pair's gate shows a negative resistance near the
+* TIA loop's crossover, which took the TIA's phase margin under 50 deg with no
+* light. A resistor in series with the INN gate masks it. INP is held by the
+* averager's capacitor and has none, because its noise would reach the slicer.
+xrgn INN GATEN VSS sky130_fd_pr__res_high_po w=0.69 l=7 $ 3.6 kOhm at tt, noise 0.3 nA under its row at ff_cold
+
 * input pair, drains crossed for a non-inverting output
 * The pair is 27% wider than at 60 uA, which limits the rise of its Vsg and
 * so the loss of the tails' Vds at ss_cold. Its gate capacitance grows by
 * about 29%. A 448/0.165 um pair gave twice the offset sigma.
 xmpa draina INP sourcea sourcea sky130_fd_pr__pfet_01v8 w=448 l=0.18 nf=28 ad=129.9 as=129.9 pd=912.24 ps=912.24 $ Vsd 0.21 V at ss_hot
-xmpb drainb INN sourceb sourceb sky130_fd_pr__pfet_01v8 w=448 l=0.18 nf=28 ad=129.9 as=129.9 pd=912.24 ps=912.24 $ tail Vds 0.37 V at ss_cold
+xmpb drainb GATEN sourceb sourceb sky130_fd_pr__pfet_01v8 w=448 l=0.18 nf=28 ad=129.9 as=129.9 pd=912.24 ps=912.24 $ tail Vds 0.37 V at ss_cold
 
 * cascodes, gates at VSS
 * The short pair has gm/gds near 8, so without cascodes its output

@@ -7,6 +7,8 @@ set tail_nf 12
 set pair_w 448
 set pair_l 0.18
 set pair_nf 28
+set gate_resistor_w 0.69
+set gate_resistor_l 7
 set cascode_w 192
 set cascode_l 0.18
 set cascode_nf 12
@@ -427,6 +429,10 @@ foreach {name segments} {rsa 2 rs0 1 rs1 1 rs2 2 rsb 2} {
     resistor_cell $name $rs_w [set ${name}_l] $segments ${high_po}_0p69
 }
 
+# gate resistor on INN
+# Its ring contact is on top, because its gate head at the bottom drops to GATEN.
+resistor_cell rgn $gate_resistor_w $gate_resistor_l 1 ${high_po}_0p69 viagb 0 viagt 100
+
 # degeneration capacitor, the large part's units stacked
 set mim sky130_fd_pr__cap_mim_m3_1
 device cs_large $mim [dict create w $cs_large_w l $cs_large_w ny $cs_large_units] w $cs_large_w l $cs_large_w ny $cs_large_units
@@ -469,8 +475,8 @@ set bus(bleed) [expr {$sink_y + [row_height $sink_row] + $margin + $half_bus}]
 set bus(VSS) [expr {$bus(bleed) + [um $bus_pitch]}]
 set cascode_y [expr {$bus(VSS) + $half_bus + $margin}]
 row $cascode_row {0 0 1 1 2 2} $cascode_y $well_gap
-set bus(INN) [expr {$cascode_y + [row_height $cascode_row] + $margin + $half_bus}]
-set pair_y [expr {$bus(INN) + $half_bus + $margin}]
+set bus(GATEN) [expr {$cascode_y + [row_height $cascode_row] + $margin + $half_bus}]
+set pair_y [expr {$bus(GATEN) + $half_bus + $margin}]
 row $pair_row {0 0 1 1 2 2} $pair_y $well_gap
 set bus(INP) [expr {$pair_y + [row_height $pair_row] + $margin + $half_bus}]
 set track_y $bus(INP)
@@ -479,6 +485,13 @@ foreach net {sourcea sourceb tap1 tap4} {
     set track($net) $track_y
 }
 set band_y [expr {$track_y + $half_bus + $margin}]
+
+# Place the gate resistor at the right end of the pair row, with its top where
+# a centred 10 um resistor would have it, because a lower ring contact would
+# meet the pair's drain bands on metal2.
+set gate_resistor_y [expr {$pair_y + ([row_height $pair_row] - [height_of [instance list celldef rgn]]) / 2 + [um [expr {(10 - $gate_resistor_l) / 2.0}]]}]
+lassign [ring pair_dummy_right] x1 y1 x2
+place rgn [expr {$x2 + [um $ring_gap]}] $gate_resistor_y
 
 # middle band: Rs and Cs symmetric about x = 0, the small part of Cs under
 # the large one, the trim segments and switches on the right
@@ -612,7 +625,7 @@ foreach side {left right} {
     nets tail_b_$side VDD sourceb VBP VDD
     nets pair_dummy_$side sourcea sourcea sourcea sourcea dummy
     nets pair_a_$side sourcea draina INP sourcea
-    nets pair_b_$side sourceb drainb INN sourceb
+    nets pair_b_$side sourceb drainb GATEN sourceb
     nets cascode_dummy_$side draina draina draina draina dummy
     nets cascode_a_$side draina OUTN VSS draina
     nets cascode_b_$side drainb OUTP VSS drainb
@@ -839,6 +852,19 @@ proc drop {name segment net} {
     via_at via2 $x $track($net) h all
     lappend track_x($net) $x
 }
+
+# Drop the gate resistor to GATEN below the pair row, its ring to the VSS trunk
+set h [head rgn 0 bottom]
+set x [centre_x $h]
+via_at via1 $x [centre_y $h] v all
+vertical metal2 $x [centre_y $h] $bus(GATEN)
+lappend bus_x(GATEN) $x
+
+set y [lindex [ring rgn] 3]
+set trunk [lindex $trunk_x(VSS) end]
+via_at via1 $x $y h all
+horizontal metal2 $y $x $trunk 0.3
+via_at via2 $trunk $y h all
 
 # VSS rail under the middle band, on every resistor's guard ring
 set left 1000000000
@@ -1106,7 +1132,7 @@ foreach net {sourcea sourceb tap1 tap4} {
         [expr {[tcl::mathfunc::min {*}$xs] - [um 0.3]}] [expr {[tcl::mathfunc::max {*}$xs] + [um 0.3]}]] left right
     horizontal metal2 $y $left $right $bus_width
 }
-foreach net {bleed VSS INN INP VBP} {
+foreach net {bleed VSS GATEN INP VBP} {
     set xs $bus_x($net)
     set y $bus($net)
     lassign [reach $net [expr {$y - $half_bus}] [expr {$y + $half_bus}] \
@@ -1142,9 +1168,16 @@ proc pin {name layer x y} {
 foreach net {VDD VSS OUTP OUTN} {
     pin $net metal3 [lindex $trunk_x($net) 0] $trunk_mid($net)
 }
-foreach net {INP INN VBP} {
+foreach net {INP VBP} {
     pin $net metal2 [tcl::mathfunc::min {*}$bus_x($net)] $bus($net)
 }
+
+# Label INN on metal1 over its resistor head, because the drain bands of the
+# pair row pass over the head in metal2. A port label needs a shape of the top
+# cell, so the head's metal1 is repeated there.
+set h [head rgn 0 top]
+vertical metal1 [centre_x $h] [expr {[centre_y $h] - [um 0.5]}] [expr {[centre_y $h] + [um 0.5]}]
+pin INN metal1 [centre_x $h] [centre_y $h]
 foreach {name net} {switch_0 TRIM0 switch_1 TRIM1 switch_2 TRIM2} {
     pin $net metal3 $gate_x($name) [expr {$switch_top + [um $label_reach] / 2}]
 }
