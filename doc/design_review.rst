@@ -264,6 +264,11 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - Rows ``eq_bandwidth`` and ``ctle_peaking`` at every corner in CI, and the crossings record.
    * - D14
      - serious
-     - With RANGE high the CTLE's small Cs leaves more of its input capacitance off TIA_OUT, so the TIA's crossover rises (73 to 94 MHz at tt) and its loop phase margin at ss, -20 C, 1.62 V with low passives is 48.9 deg, under the specification's 50 deg, against 50.7 deg with RANGE low (``make crossings`` with --benches tia_loop on commit b5b37d1, extracted).
-     - None yet. The four corners keep 57.4 deg at least with RANGE high (ss_cold). The item crossing_rgb_tia_margin is on the pending list.
+     - With RANGE high the CTLE's small Cs leaves more of its input capacitance off TIA_OUT, so the TIA's crossover rises (73 to 94 MHz at tt) and its loop phase margin at ss, -20 C, 1.62 V with low passives was 48.9 deg at the mean light and 42.1 deg with no light, under the specification's 50 deg (tia_loop bench, extracted, before commit 4d9951a).
+     - Mended with D15's gate resistor: 52.2 deg at that crossing with RANGE high, with no light or at the mean (``signoff sim`` of tia_loop on commit fb8c46b, extracted).
      - Row ``rgb_tia_phase_margin`` (tia_loop bench with RANGE high) at every corner in CI, and the crossings record.
+   * - D15
+     - minor
+     - With no light the CTLE gate's negative resistance left TIA_OUT underdamped: 42.1 to 45.6 deg at ss, -20 C, 1.62 V, low passives.
+     - 3.6 kOhm on the INN gate, 52.2 deg there.
+     - ``tia_phase_margin``, ``rgb_tia_phase_margin``, fault ``gate_resistor_bridged``.

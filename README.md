@@ -20,7 +20,7 @@ The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions
 
 rx_tia, rx_ctle, rx_lpf and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref, rx_dcr and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
-The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit b5b37d1. The CI run of commit a75ab2b, the same circuits without the two rows of the TIA loop with RANGE high, gave the same figures. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr, the low pass, the 90 uA CTLE and the RGB range joined the receiver, so rows added since have none, and the others describe that older design. The worst corner is given.
+The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit b5b37d1, except the rows tia_phase_margin, rgb_tia_phase_margin and noise, which are from `signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b, after the CTLE's INN gate resistor, and the rx_ctle row, from `signoff run signoff/rx_ctle.toml` on the same circuits. The CI run of commit a75ab2b, the same circuits without the two rows of the TIA loop with RANGE high, gave the same figures. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr, the low pass, the 90 uA CTLE and the RGB range joined the receiver, so rows added since have none, and the others describe that older design. The worst corner is given.
 
 | Row | Limit | Schematic, worst (730012c) | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | test_errors | 0 | 0 | 0 | 0 | met |
 | test_bits | at least 127 | 127 | 127 | 127 | met |
 | injector_amplitude | 17 to 23 uA | 19.7 (ss_cold) | 19.9 | 19.7 (ss_cold) | met |
-| tia_phase_margin | at least 50 deg | 62.4 (ss_cold) | 70.1 | 60.3 (ss_cold) | met |
+| tia_phase_margin, no light to the 10 uA mean, and test mode with INJ_DATA low | at least 50 deg | 62.4 (ss_cold, mean only) | 70.7 | 57.3 (ss_cold, test mode) | met |
 | startup_fast_ramp | at most 5 us | 2.864 (ss_cold) | 2.42 | 3.04 (ss_cold) | met |
 | startup_slow_ramp | at most 5 us | 0 | 0 | 0 | met |
 | tia_dark_headroom | at most 0.65 V | 0.5972 (ss_cold) | 0.555 | 0.598 (ss_cold) | met |
@@ -77,7 +77,7 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | rgb_bandwidth, RANGE high, 5 MHz LED | at least 10 MHz | not run | 18.5 | 15.5 (ff_cold) | met |
 | rgb_flatness, 100 kHz to 5 MHz | at most 2 dB | not run | 0.102 | 0.131 (ff_cold) | met |
 | rgb_peaking, least of eight codes | 12 to 24 dB | not run | 20.5 | 20.0 (ff_cold) | met |
-| rgb_tia_phase_margin | at least 50 deg | not run | 70.2 | 57.4 (ss_cold) | met |
+| rgb_tia_phase_margin, no light to the 10 uA mean, and test mode with INJ_DATA low | at least 50 deg | not run | 65.8 | 57.0 (ss_cold, no light) | met |
 | rgb_dcr_nominal_current | at most 0.5 uA | not run | 0.0415 | 0.0895 (ss_hot) | met |
 | rgb_errors | 0 | not run | 0 | 0 | met |
 | rgb_bits | at least 127 | not run | 127 | 127 | met |
@@ -88,7 +88,7 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | rgb_model_agreement | at most 10 % | not run | 0.352 | 0.352 (tt) | met |
 | rgb_test_errors, tt only | 0 | not run | 0 |  | met |
 | rgb_test_bits, tt only | at least 127 | not run | 127 |  | met |
-| noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 50.4 | 58.2 (ff_cold) | met, gates nothing |
+| noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 52.2 | 59.7 (ff_cold) | met, gates nothing |
 | model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 2.40 |  | met, gates nothing |
 | rgb_model_sensitivity, tt only (stretch) | at most 1.5 uA | not run | 1.18 |  | met, gates nothing |
 
@@ -99,7 +99,7 @@ Each drawn block also has its own configuration of kind analog, which checks DRC
 | Block | Configuration | Row on the block alone | Extracted, worst corner | Area |
 |---|---|---|---|---|
 | rx_tia | `signoff/rx_tia.toml` | tia_bandwidth, at least 35 MHz with 1.9 pF at IN | 37.3 MHz (ss_hot) | 2440 um2 |
-| rx_ctle | `signoff/rx_ctle.toml` | ctle_peaking_alone, at least 26 dB, also at ff, 85 C, 1.62 V with low passives; ctle_peaking_rgb_alone, 12 to 24 dB with RANGE high | 26.8 dB and 19.4 dB (both at that crossing) | 21174 um2 |
+| rx_ctle | `signoff/rx_ctle.toml` | ctle_peaking_alone, at least 26 dB, also at ff, 85 C, 1.62 V with low passives; ctle_peaking_rgb_alone, 12 to 24 dB with RANGE high | 27.0 dB and 19.4 dB (both at that crossing) | 21174 um2 |
 | rx_lpf | `signoff/rx_lpf.toml` | lpf_trim_ratio, the corner at code 0 over that at code 7, at least 3.5, also at fs, -20 C, 1.98 V with low passives | 4.14 (that crossing) | 1471 um2 |
 | rx_slicer | `signoff/rx_slicer.toml` | slicer_decision, at most 10 ns, with the planted layout fault slicer_latch_via | 4.69 ns (ss_cold) | 483 um2 |
 

@@ -1,13 +1,13 @@
 # Bench CPU times
 
-Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with rx_tia, rx_ctle, rx_lpf and rx_slicer extracted. A plain run at a corner also runs the rows of the RGB range, so the rows for trim, link, ctle_peak, model and test_mode were measured as the pair of runs at tt on commit a75ab2b, with one other signoff run beside them, and are given as the mean of the pair. The link bench's white run holds three PRBS7 runs and its RGB run two, so the pair took 442 s. The rows for tia_loop, noise and offset are from commit 2b2ab96, and the other rows from commit 571af5d (recovery from 4e74a13). Each includes signoff's own set-up of that run, which extracts the drawn blocks that the bench uses, so the shortest benches read several seconds high. The offset run is one sample without mismatch, which costs the same as one with.
+Each time is the user CPU time of one run at tt, measured with `/usr/bin/time` around `signoff sim signoff/sorlux_rx.toml BENCH --corner tt` on the 8-core development machine, with rx_tia, rx_ctle, rx_lpf and rx_slicer extracted. A plain run at a corner also runs the rows of the RGB range, so the rows for trim, link, ctle_peak, model and test_mode were measured as the pair of runs at tt on commit a75ab2b, with one other signoff run beside them, and are given as the mean of the pair. The link bench's white run holds three PRBS7 runs and its RGB run two, so the pair took 442 s. The tia_loop row is the pair of runs at tt on commit fb8c46b, given as the mean, where each run computes the loop three times (the mean light, no light and test mode). The rows for noise and offset are from commit 2b2ab96, and the other rows from commit 571af5d (recovery from 4e74a13). Each includes signoff's own set-up of that run, which extracts the drawn blocks that the bench uses, so the shortest benches read several seconds high. The offset run is one sample without mismatch, which costs the same as one with.
 
 | Bench | CPU a run | Runs in CI | CPU in CI |
 |---|---|---|---|
 | trim | 13 s | 8, four in each range | 1.7 min |
 | link | 221 s | 8, four in each range | 29.5 min |
 | test_mode | 161 s | 4, and 1 with RANGE high | 13.4 min |
-| tia_loop | 10 s | 4, and 4 more for the planted fault dcr_inputs_swapped | 1.3 min |
+| tia_loop | 28 s | 8, four in each range, and 8 more for each of the planted faults dcr_inputs_swapped and gate_resistor_bridged | 11.2 min |
 | bias_start | 20 s | 4, and 4 more for the planted fault startup_gate_on_vss | 2.6 min |
 | ctle_peak | 6 s | 8, 4 more for the planted fault range_gate_on_test_en, and 10 in `signoff/rx_ctle.toml` | 2.2 min |
 | slicer | 7 s | 4, and 3 in `signoff/rx_slicer.toml` | 0.8 min |

@@ -18,7 +18,7 @@ sorlux-rx is a visible-light receiver front end for a sensor chip on the sky130A
 | rx_tia | Shunt-feedback TIA on an inverter core whose current source follows VBT. Rf is 21.7 kOhm at tt (a 1.8 kOhm tap and two straight segments), Cf 67 fF. | yes |
 | rx_ref | RC averager of 1.6 MOhm and 10.2 pF, a pole near 10 kHz | no |
 | rx_dcr | DC light servo: compares REF with a quarter-scale TIA replica at a 13 uA mean, integrates on 30 pF of gate, and sinks the excess mean current from PD through a degenerated NMOS | no |
-| rx_ctle | PMOS pair with split tails, Rs in a 3-bit trim ladder (0.72 to 1.40 of 103 kOhm), and Cs in a large and a small part, each on its own switch, cascodes, bleed sinks | yes |
+| rx_ctle | PMOS pair with split tails, Rs in a 3-bit trim ladder (0.72 to 1.40 of 103 kOhm), and Cs in a large and a small part, each on its own switch, cascodes, bleed sinks, and 3.6 kOhm in series with the INN gate, which keeps the TIA loop damped | yes |
 | rx_lpf | RC low pass between the CTLE and the slicer, 30 kOhm a side with capacitance switched by the trim code | yes |
 | rx_slicer | StrongARM comparator with a current-limited tail and a NOR SR latch | yes |
 | rx_bias | Constant-gm bias with start-up, giving VBP for the CTLE tails and VBT for the TIA | no |
@@ -78,7 +78,7 @@ The source column says how each figure was made.
 - **Model:** the model bench in the same CI run, with its parameters fitted to block runs on the extracted netlists.
 - **RTL and flow:** the bist_sim and bist_flow benches in the same CI run.
 
-The rows below are for the white LED, with RANGE low.
+The rows below are for the white LED, with RANGE low. The rows of the TIA's phase margin and of the noise name their own run, on commit fb8c46b, which added the 3.6 kOhm gate resistor on the CTLE's INN. The other rows are from the CI run of commit b5b37d1, before it, and the CI run of the current commit writes its own figures to `build/signoff/sorlux_rx/spec/values.csv`.
 
 | Parameter | Conditions | tt | Worst | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The rows below are for the white LED, with RANGE low.
 | Input offset, one sigma | 20 fixed-seed mismatch samples at tt, at -20, 27 and 85 C | 0.934 to 0.962 | 0.962 (27 C) | at most 1.5 | uA | extracted, offset bench |
 | Input offset without mismatch | at the searched code | 0.070 | 0.102 (ff_cold) | -0.5 to 0.5 | uA | extracted, offset bench |
 | TIA output with no light | | 0.555 | 0.598 (ss_cold) | at most 0.65 | V | extracted, tia_loop bench |
-| TIA loop phase margin | | 70.1 | 60.3 (ss_cold) | at least 50 | deg | extracted, tia_loop bench |
+| TIA loop phase margin | no light to the 10 uA mean, and test mode with INJ_DATA low | 70.7 | 57.3 (ss_cold, test mode) | at least 50 | deg | extracted, tia_loop bench, `signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b |
 | TIA bandwidth alone | 1.9 pF at IN | 53.6 | 37.3 (ss_hot) | at least 35 | MHz | block, extracted |
 | CTLE supply current with no light | against the mean light | -0.29 | -2.71 (ss_cold) | -4 to 4 | % | extracted, tia_loop bench |
 | DC light servo current at the nominal light | 10 uA mean | 0.041 | 0.089 (ss_hot) | at most 0.5 | uA | extracted, tia_loop bench |
@@ -113,7 +113,7 @@ The rows below are for the white LED, with RANGE low.
 | Bias start-up | fast supply ramp, slow ramp, with the servo's current among the live currents | 2.42, 0 | 3.04 (ss_cold), 0 | at most 5 | us | extracted, bias_start bench |
 | Test mode errors | 127 bits counted by rx_bist in d_cosim | 0 | 0 | 0 | | extracted, test_mode bench |
 | Injector amplitude | 5 uA drawn from IINJ | 19.9 | 19.7 (ss_cold) | 17 to 23 | uA | extracted, test_mode bench |
-| Noise at the slicer input | 10 kHz to 10 MHz, referred to the input through the passband transimpedance (.noise estimate) | 50.4 | 58.2 (ff_cold) | at most 60 (stretch) | nA | extracted, noise bench |
+| Noise at the slicer input | 10 kHz to 10 MHz, referred to the input through the passband transimpedance (.noise estimate) | 52.2 | 59.7 (ff_cold) | at most 60 (stretch) | nA | extracted, noise bench, `signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b |
 | Model against transistors | equalized bandwidth at the model's code | 0.8 | 4.0 (ff_cold) | at most 10 | % | model |
 | CTLE zero against the LED pole | at the model's code | 4.3 | 6.7 (ss_hot) | at most 10 | % | model |
 | Sensitivity | Q = 4.753 (bit error ratio 1e-6), slicer noise estimated, the signal's own shot noise counted | 2.40 | 2.66 (ss_hot) | at most 3 (stretch, tt), at most 4 | uA peak-to-peak | model |
@@ -132,7 +132,7 @@ With RANGE high, behind the RGB LED modelled as one pole at 5 MHz, each bench se
 | Equalized bandwidth | LED drive to slicer input, -3 dB from 100 kHz | 18.5 | 15.5 (ff_cold) | at least 10 | MHz | extracted, trim bench |
 | Flatness | 100 kHz to 5 MHz | 0.10 | 0.13 (ff_cold) | at most 2 | dB | extracted, trim bench |
 | CTLE peaking | least of the eight codes, with the low pass as load | 20.5 | 20.0 (ff_cold), 20.6 (ss_cold) | 12 to 24 | dB | extracted, ctle_peak bench |
-| TIA loop phase margin | | 70.2 | 57.4 (ss_cold) | at least 50 | deg | extracted, tia_loop bench |
+| TIA loop phase margin | no light to the 10 uA mean, and test mode with INJ_DATA low | 65.8 | 57.0 (ss_cold, no light) | at least 50 | deg | extracted, tia_loop bench, `signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b |
 | DC light servo current at the nominal light | 10 uA mean | 0.041 | 0.089 (ss_hot) | at most 0.5 | uA | extracted, tia_loop bench |
 | Bit errors | 127 bits of PRBS7, after a DC light step | 0 | 0 | 0 | | extracted, link bench |
 | Eye height | at the slicer input | 102 | 63.3 (ff_cold) | at least 50 | mV | extracted, link bench |
@@ -289,6 +289,6 @@ The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 4.2% 
 - The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit b5b37d1), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
 - rx_bias, rx_ref, rx_dcr and rx_inj are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
 - Extraction is of capacitance only.
-- At the crossings outside the four corners some project rows miss (`make crossings` on commit a75ab2b, `doc/crossings.md`, extracted), and every row of the specification holds with RANGE low. At ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%), and the least CTLE peaking is 26.05 dB there and 26.47 dB at ff, 85 C, 1.62 V with low passives (limit 26.5 dB). The noise over 10 kHz to 10 MHz is 65.4 nA at ff, 85 C, 1.62 V with low passives and 61.4 nA at tt with low passives, against the stretch row's 60 nA. With 200 uA of DC light the white-range link keeps 0 errors at ff, 85 C, 1.62 V, but its eye is 38.9 mV with low passives and 39.9 mV with high passives, under the project's 50 mV, because its ones clip at the TIA's floor while the servo holds the mean above the nominal. The RGB range keeps 52.6 and 103.9 mV there. With RANGE high the model stops at the two crossings with ff and high passives, and its sensitivity is 1.58 uA at ff, 85 C, 1.62 V with low passives. With RANGE high the TIA's phase margin at ss, -20 C, 1.62 V with low passives is 48.9 deg, under the specification's 50 deg, against 50.7 deg with RANGE low (`make crossings` with --benches tia_loop on commit b5b37d1). Each is on the pending list.
+- At the crossings outside the four corners some project rows miss (`make crossings` on commit a75ab2b, `doc/crossings.md`, extracted). At ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%), and the least CTLE peaking is 26.05 dB there and 26.47 dB at ff, 85 C, 1.62 V with low passives (limit 26.5 dB). The noise over 10 kHz to 10 MHz is 65.4 nA at ff, 85 C, 1.62 V with low passives and 61.4 nA at tt with low passives, against the stretch row's 60 nA. With 200 uA of DC light the white-range link keeps 0 errors at ff, 85 C, 1.62 V, but its eye is 38.9 mV with low passives and 39.9 mV with high passives, under the project's 50 mV, because its ones clip at the TIA's floor while the servo holds the mean above the nominal. The RGB range keeps 52.6 and 103.9 mV there. With RANGE high the model stops at the two crossings with ff and high passives, and its sensitivity is 1.58 uA at ff, 85 C, 1.62 V with low passives. With no light and in test mode the TIA's phase margin at ss, -20 C, 1.62 V with low passives is 52.2 deg at least in both ranges (`signoff sim` of the tia_loop bench on commit fb8c46b, extracted). The other figures of this paragraph are from before the CTLE's gate resistor. Each is on the pending list.
 - err_count[7] is set by any odd number of errors as well as by a stuck DOUT. Read a part as good only from pass.
 - SETTLE_BITS must be at least the receiver's latency plus 7 (the receiver's latency is 1 bit), or stale bits enter the first checks after a restart.

@@ -119,7 +119,16 @@ The small part of Cs was first 15 um a side, which put the zero at 4.86 MHz at t
 With the large units still at 24 um and the small unit cut to 13.3 um, the whole Cs was 2.3% under its value before the split. At ss, -20 C, 1.62 V with low passives the white range then trimmed to code 7 with its zero still high, so the equalized bandwidth was 9.60 MHz with 1.47 dB of flatness, under the specification's 10 MHz, and the least peaking was 25.98 dB (`make crossings` on commit facad0a, extracted). The large units are now 24.6 um a side, 2.3% more Cs than before the split, which gives 10.35 MHz and 26.05 dB at that crossing (`make crossings` on commit a75ab2b, extracted). The crossings with high passives and tt with high passives then trim to code 0, with 0.61 dB of flatness at most.
 
 ### TIA margin lower with RANGE high
-With the large part of Cs switched out, the CTLE's input capacitance on TIA_OUT is smaller, because the source nodes follow the gates more closely. The TIA's crossover rose from 73 to 94 MHz at tt, and its phase margin fell from 60.3 to 57.4 deg at ss_cold and from 50.7 to 48.9 deg at ss, -20 C, 1.62 V with low passives (tia_loop bench with RANGE high, extracted, `signoff sim` outside CI and `make crossings` with --benches tia_loop on commit b5b37d1). The corners keep the specification's 50 deg, and the row rgb_tia_phase_margin holds them there. The crossing is not mended yet. A fixed capacitor on TIA_OUT would cost the TIA's bandwidth at ss_hot, which has 2.3 MHz of margin.
+With the large part of Cs switched out, the CTLE's input capacitance on TIA_OUT is smaller, because the source nodes follow the gates more closely. The TIA's crossover rose from 73 to 94 MHz at tt, and its phase margin fell from 60.3 to 57.4 deg at ss_cold and from 50.7 to 48.9 deg at ss, -20 C, 1.62 V with low passives (tia_loop bench with RANGE high, extracted, `signoff sim` outside CI and `make crossings` with --benches tia_loop on commit b5b37d1). Those figures are at the mean light only. The gate resistor of the next entry mends the crossing.
+
+### TIA phase margin under 50 deg with no light
+The tia_loop bench first computed the loop at the 10 uA mean only. With no light, and in test mode with INJ_DATA low, with the top level's 15 fF on TIA_OUT and 10 fF on REF, the margin at ss, -20 C, 1.62 V with low passives was 45.6 deg with RANGE low, 42.1 deg with RANGE high and 42.8 deg in test mode, and 48.9 deg at ss_cold with RANGE high (tia_loop bench, extracted, `signoff sim` on a copy of commit 6d91352 with the new bench, outside CI). With no light TIA_OUT sits about 0.24 V higher, the core NMOS leaves triode, and the DC loop gain at ss_cold rises from 56 to 74. With Cs at its sources the CTLE pair's gate shows a negative resistance near the crossover, which is strongest with the large part of Cs out, so TIA_OUT is left with little damping. These attempts were run with bench-level parts on the same copies:
+
+- An RC snubber from TIA_OUT to VSS. Ideal parts of 8 kOhm and 0.25 pF gave 52.0 deg at that crossing with 36.5 MHz of TIA bandwidth at ss_hot. With a MIM capacitor and res_high_po, the MIM's corners of 11.5% either way work against both ends, and the best sizes gave 49.6 deg with 35.5 MHz, or 51.0 deg with 34.9 MHz, under the 35 MHz of tia_bandwidth. A PMOS gate capacitor lost most of its effect with no light, where its overdrive is small. Not kept.
+- Cf larger by 10 or 25 fF gave 45.2 and 49.4 deg, with 35.2 and 32.4 MHz at ss_hot. Not kept.
+- 5 kOhm in series with both CTLE gates gave 56.0 deg at least over the corners and crossings, but the noise at ff_cold rose from 58.2 to 62.1 nA, over the stretch row's 60 nA, because the resistors' thermal noise reaches the slicer with the CTLE's boost. Not kept.
+
+The CTLE now has 3.6 kOhm (res_high_po, 0.69 by 7 um) on the INN gate alone. INP sits on REF, which the averager's capacitor holds, so it needs none. Drawn, the least margin over no light, the mean and test mode is 57.3 deg at ss_cold with RANGE low and 57.0 deg with RANGE high, and the noise at ff_cold is 59.7 nA (`signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b), with 52.2 deg at the crossing in both ranges (`signoff sim` of tia_loop on commit fb8c46b). The resistor also raised the least peaking of the CTLE alone from 26.8 to 27.0 dB at ff, 85 C, 1.62 V with low passives (`signoff run signoff/rx_ctle.toml`). With l = 7 um the resistor's ring contact met the pair's drain bands on metal2, so it is placed with its top where a 10 um resistor would have it.
 
 ## rx_lpf
 
