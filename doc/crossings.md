@@ -16,67 +16,67 @@ This file is written by `scripts/crossings.py` (`make crossings`), and is not ed
 `signoff sim crossings/crossings.toml tia_loop --corner ff_hot_low`
 
 ```
-tia_loop ff_hot_low: dcr_nominal_ua=0.046766, crossover_hz=7.0569e+07, loop_phase_deg=74.707, pm_deg=74.707, dark_out_v=0.50926, ctle_mean_ua=248.01, ctle_dark_pct=-0.25184
-tia_loop ff_hot_low range=1: dcr_nominal_ua=0.046766, crossover_hz=8.877e+07, loop_phase_deg=79.643, pm_deg=79.643, dark_out_v=0.50926, ctle_mean_ua=248.01, ctle_dark_pct=-0.25184
-row tia_phase_margin, met on the schematic: 74.7071 deg (at least 50) at ff_hot_low
+tia_loop ff_hot_low: crossover_hz=6.1896e+07..8.9991e+07, loop_phase_deg=72.614..80.717, dcr_nominal_ua=0.046766, dark_out_v=0.50926, ctle_mean_ua=248.01, ctle_dark_pct=-0.25184, pm_mean_deg=80.717, pm_dark_deg=72.614, pm_test_deg=73.413, pm_deg=72.614
+tia_loop ff_hot_low range=1: crossover_hz=7.7297e+07..8.9991e+07, loop_phase_deg=68.027..80.808, dcr_nominal_ua=0.046766, dark_out_v=0.50926, ctle_mean_ua=248.01, ctle_dark_pct=-0.25184, pm_mean_deg=80.808, pm_dark_deg=68.027, pm_test_deg=73.413, pm_deg=68.027
+row tia_phase_margin, met on the schematic: 72.6136 deg (at least 50) at ff_hot_low
 row tia_dark_headroom, met on the schematic: 0.509264 V (at most 0.65) at ff_hot_low
 row ctle_dark_current, met on the schematic: -0.251844 % (at least -4, at most 4) at ff_hot_low
 row dcr_nominal_current, met on the schematic: 0.0467661 uA (at most 0.5) at ff_hot_low
-row rgb_tia_phase_margin, met on the schematic: 79.6432 deg (at least 50) at ff_hot_low range=1
+row rgb_tia_phase_margin, met on the schematic: 68.0267 deg (at least 50) at ff_hot_low range=1
 row rgb_dcr_nominal_current, met on the schematic: 0.0467661 uA (at most 0.5) at ff_hot_low range=1
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner ff_hot_high`
 
 ```
-tia_loop ff_hot_high: dcr_nominal_ua=0.058504, crossover_hz=5.2238e+07, loop_phase_deg=93.408, pm_deg=93.408, dark_out_v=0.49486, ctle_mean_ua=183.29, ctle_dark_pct=-0.29161
-tia_loop ff_hot_high range=1: dcr_nominal_ua=0.058504, crossover_hz=6.3765e+07, loop_phase_deg=98.824, pm_deg=98.825, dark_out_v=0.49486, ctle_mean_ua=183.29, ctle_dark_pct=-0.2916
-row tia_phase_margin, met on the schematic: 93.4077 deg (at least 50) at ff_hot_high
+tia_loop ff_hot_high: crossover_hz=4.5677e+07..7.6196e+07, loop_phase_deg=80.145..96.78, dcr_nominal_ua=0.058504, dark_out_v=0.49486, ctle_mean_ua=183.29, ctle_dark_pct=-0.29161, pm_mean_deg=96.78, pm_dark_deg=82.841, pm_test_deg=80.145, pm_deg=80.145
+tia_loop ff_hot_high range=1: crossover_hz=5.5587e+07..7.6196e+07, loop_phase_deg=75.636..98.462, dcr_nominal_ua=0.058504, dark_out_v=0.49486, ctle_mean_ua=183.29, ctle_dark_pct=-0.2916, pm_mean_deg=98.462, pm_dark_deg=75.636, pm_test_deg=80.145, pm_deg=75.636
+row tia_phase_margin, met on the schematic: 80.1452 deg (at least 50) at ff_hot_high
 row tia_dark_headroom, met on the schematic: 0.494857 V (at most 0.65) at ff_hot_high
 row ctle_dark_current, met on the schematic: -0.291605 % (at least -4, at most 4) at ff_hot_high
 row dcr_nominal_current, met on the schematic: 0.0585039 uA (at most 0.5) at ff_hot_high
-row rgb_tia_phase_margin, met on the schematic: 98.8245 deg (at least 50) at ff_hot_high range=1
+row rgb_tia_phase_margin, met on the schematic: 75.636 deg (at least 50) at ff_hot_high range=1
 row rgb_dcr_nominal_current, met on the schematic: 0.0585039 uA (at most 0.5) at ff_hot_high range=1
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner tt_low`
 
 ```
-tia_loop tt_low: dcr_nominal_ua=0.040301, crossover_hz=8.1125e+07, loop_phase_deg=63.734, pm_deg=63.734, dark_out_v=0.56227, ctle_mean_ua=229.3, ctle_dark_pct=-0.26518
-tia_loop tt_low range=1: dcr_nominal_ua=0.040301, crossover_hz=1.0532e+08, loop_phase_deg=65.016, pm_deg=65.016, dark_out_v=0.56227, ctle_mean_ua=229.3, ctle_dark_pct=-0.26518
-row tia_phase_margin, met on the schematic: 63.7344 deg (at least 50) at tt_low
+tia_loop tt_low: crossover_hz=7.0793e+07..9.9081e+07, loop_phase_deg=67.157..72.938, dcr_nominal_ua=0.040301, dark_out_v=0.56227, ctle_mean_ua=229.3, ctle_dark_pct=-0.26518, pm_mean_deg=72.938, pm_dark_deg=68.66, pm_test_deg=67.157, pm_deg=67.157
+tia_loop tt_low range=1: crossover_hz=9.0054e+07..9.9081e+07, loop_phase_deg=61.792..68.365, dcr_nominal_ua=0.040301, dark_out_v=0.56227, ctle_mean_ua=229.3, ctle_dark_pct=-0.26518, pm_mean_deg=68.365, pm_dark_deg=61.792, pm_test_deg=67.157, pm_deg=61.792
+row tia_phase_margin, met on the schematic: 67.157 deg (at least 50) at tt_low
 row tia_dark_headroom, met on the schematic: 0.562268 V (at most 0.65) at tt_low
 row ctle_dark_current, met on the schematic: -0.26518 % (at least -4, at most 4) at tt_low
 row dcr_nominal_current, met on the schematic: 0.0403014 uA (at most 0.5) at tt_low
-row rgb_tia_phase_margin, met on the schematic: 65.0158 deg (at least 50) at tt_low range=1
+row rgb_tia_phase_margin, met on the schematic: 61.7919 deg (at least 50) at tt_low range=1
 row rgb_dcr_nominal_current, met on the schematic: 0.0403014 uA (at most 0.5) at tt_low range=1
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner tt_high`
 
 ```
-tia_loop tt_high: dcr_nominal_ua=0.049115, crossover_hz=6.7514e+07, loop_phase_deg=76.472, pm_deg=76.472, dark_out_v=0.54958, ctle_mean_ua=170, ctle_dark_pct=-0.30967
-tia_loop tt_high range=1: dcr_nominal_ua=0.049115, crossover_hz=8.666e+07, loop_phase_deg=75.754, pm_deg=75.754, dark_out_v=0.54958, ctle_mean_ua=170, ctle_dark_pct=-0.30967
-row tia_phase_margin, met on the schematic: 76.4723 deg (at least 50) at tt_high
+tia_loop tt_high: crossover_hz=5.8542e+07..8.3493e+07, loop_phase_deg=74.327..86.041, dcr_nominal_ua=0.049115, dark_out_v=0.54958, ctle_mean_ua=170, ctle_dark_pct=-0.30967, pm_mean_deg=86.041, pm_dark_deg=79.627, pm_test_deg=74.327, pm_deg=74.327
+tia_loop tt_high range=1: crossover_hz=7.2203e+07..8.3493e+07, loop_phase_deg=70.024..80.224, dcr_nominal_ua=0.049115, dark_out_v=0.54958, ctle_mean_ua=170, ctle_dark_pct=-0.30967, pm_mean_deg=80.224, pm_dark_deg=70.024, pm_test_deg=74.327, pm_deg=70.024
+row tia_phase_margin, met on the schematic: 74.3273 deg (at least 50) at tt_high
 row tia_dark_headroom, met on the schematic: 0.54958 V (at most 0.65) at tt_high
 row ctle_dark_current, met on the schematic: -0.309675 % (at least -4, at most 4) at tt_high
 row dcr_nominal_current, met on the schematic: 0.0491153 uA (at most 0.5) at tt_high
-row rgb_tia_phase_margin, met on the schematic: 75.7537 deg (at least 50) at tt_high range=1
+row rgb_tia_phase_margin, met on the schematic: 70.0237 deg (at least 50) at tt_high range=1
 row rgb_dcr_nominal_current, met on the schematic: 0.0491153 uA (at most 0.5) at tt_high range=1
 ```
 
 `signoff sim crossings/crossings.toml tia_loop --corner ss_cold_low`
 
 ```
-tia_loop ss_cold_low: dcr_nominal_ua=0.033191, crossover_hz=7.6319e+07, loop_phase_deg=50.669, pm_deg=50.669, dark_out_v=0.61236, ctle_mean_ua=188.46, ctle_dark_pct=-6.7246
-tia_loop ss_cold_low range=1: dcr_nominal_ua=0.033191, crossover_hz=9.7398e+07, loop_phase_deg=48.946, pm_deg=48.946, dark_out_v=0.61236, ctle_mean_ua=188.46, ctle_dark_pct=-6.7246
-row tia_phase_margin, met on the schematic: 50.669 deg (at least 50) at ss_cold_low
+tia_loop ss_cold_low: crossover_hz=6.2828e+07..7.096e+07, loop_phase_deg=52.204..61.279, dcr_nominal_ua=0.033191, dark_out_v=0.61236, ctle_mean_ua=188.46, ctle_dark_pct=-6.7246, pm_mean_deg=61.279, pm_dark_deg=59.608, pm_test_deg=52.204, pm_deg=52.204
+tia_loop ss_cold_low range=1: crossover_hz=6.9098e+07..8.4888e+07, loop_phase_deg=52.204..53.229, dcr_nominal_ua=0.033191, dark_out_v=0.61236, ctle_mean_ua=188.46, ctle_dark_pct=-6.7246, pm_mean_deg=53.229, pm_dark_deg=52.415, pm_test_deg=52.204, pm_deg=52.204
+row tia_phase_margin, met on the schematic: 52.2042 deg (at least 50) at ss_cold_low
 row tia_dark_headroom, met on the schematic: 0.612358 V (at most 0.65) at ss_cold_low
 row ctle_dark_current, missed on the schematic: -6.72462 % (at least -4, at most 4) at ss_cold_low
 row dcr_nominal_current, met on the schematic: 0.0331914 uA (at most 0.5) at ss_cold_low
-row rgb_tia_phase_margin, missed on the schematic: 48.9456 deg (at least 50) at ss_cold_low range=1
+row rgb_tia_phase_margin, met on the schematic: 52.2042 deg (at least 50) at ss_cold_low range=1
 row rgb_dcr_nominal_current, met on the schematic: 0.0331914 uA (at most 0.5) at ss_cold_low range=1
-failed with exit code 1: ic: 48.9456 deg (at least 50) at ss_cold_low range=1
+failed with exit code 1: ic: 52.2042 deg (at least 50) at ss_cold_low range=1
 row rgb_dcr_nominal_current, met on the schematic: 0.0331914 uA (at most 0.5) at ss_cold_low range=1
 Not a sign-off. Schematic of rx_bias, sky130_fd_sc_hd__buf_2, rx_inj, rx_ref, rx_dcr and 1 more; runs in build/signoff/crossings.sim.tia_loop/spec
 ```
@@ -84,13 +84,13 @@ Not a sign-off. Schematic of rx_bias, sky130_fd_sc_hd__buf_2, rx_inj, rx_ref, rx
 `signoff sim crossings/crossings.toml tia_loop --corner ff_cold_high`
 
 ```
-tia_loop ff_cold_high: dcr_nominal_ua=0.048181, crossover_hz=7.6928e+07, loop_phase_deg=78.894, pm_deg=78.894, dark_out_v=0.58467, ctle_mean_ua=151.14, ctle_dark_pct=-0.26193
-tia_loop ff_cold_high range=1: dcr_nominal_ua=0.048181, crossover_hz=9.9189e+07, loop_phase_deg=77.107, pm_deg=77.107, dark_out_v=0.58467, ctle_mean_ua=151.14, ctle_dark_pct=-0.26193
-row tia_phase_margin, met on the schematic: 78.8942 deg (at least 50) at ff_cold_high
+tia_loop ff_cold_high: crossover_hz=6.5977e+07..9.2829e+07, loop_phase_deg=81.104..91.091, dcr_nominal_ua=0.048181, dark_out_v=0.58467, ctle_mean_ua=151.14, ctle_dark_pct=-0.26193, pm_mean_deg=91.091, pm_dark_deg=86.793, pm_test_deg=81.104, pm_deg=81.104
+tia_loop ff_cold_high range=1: crossover_hz=8.0397e+07..9.2829e+07, loop_phase_deg=77.113..84.024, dcr_nominal_ua=0.048181, dark_out_v=0.58467, ctle_mean_ua=151.14, ctle_dark_pct=-0.26193, pm_mean_deg=84.024, pm_dark_deg=77.113, pm_test_deg=81.104, pm_deg=77.113
+row tia_phase_margin, met on the schematic: 81.104 deg (at least 50) at ff_cold_high
 row tia_dark_headroom, met on the schematic: 0.584668 V (at most 0.65) at ff_cold_high
 row ctle_dark_current, met on the schematic: -0.261932 % (at least -4, at most 4) at ff_cold_high
 row dcr_nominal_current, met on the schematic: 0.0481806 uA (at most 0.5) at ff_cold_high
-row rgb_tia_phase_margin, met on the schematic: 77.1066 deg (at least 50) at ff_cold_high range=1
+row rgb_tia_phase_margin, met on the schematic: 77.1134 deg (at least 50) at ff_cold_high range=1
 row rgb_dcr_nominal_current, met on the schematic: 0.0481806 uA (at most 0.5) at ff_cold_high range=1
 ```
 
