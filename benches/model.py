@@ -26,7 +26,8 @@ AMBIENT = 200e-6
 
 def tia_run(setting, ambient="dc 0", name="tia"):
     """The TIA at the mean light, with its photodiode, the injector and its real loads, from a small-signal
-    photocurrent: transimpedance, averager, input noise, and the operating point of the DC-light sink."""
+    photocurrent: transimpedance at TIA_OUT and at the CTLE pair's gate behind its gate resistor, averager, input
+    noise, and the operating point of the DC-light sink."""
     sink = "@m.xdut.xdcr.xms.msky130_fd_pr__nfet_01v8"
 
     # Run in the bench's range, because RANGE switches Cs and so the CTLE's input capacitance on TIA_OUT
@@ -45,7 +46,8 @@ def tia_run(setting, ambient="dc 0", name="tia"):
             f"ac {SWEEP}",
             "let tia_re = real(v(xdut.tia_out))", "let tia_im = imag(v(xdut.tia_out))",
             "let ref_re = real(v(xdut.ref))", "let ref_im = imag(v(xdut.ref))",
-            f"wrdata {name}_ac.txt tia_re tia_im ref_re ref_im",
+            "let gate_re = real(v(xdut.xctle.gaten))", "let gate_im = imag(v(xdut.xctle.gaten))",
+            f"wrdata {name}_ac.txt tia_re tia_im ref_re ref_im gate_re gate_im",
             f"noise v(xdut.tia_out) iac {SWEEP}",
             "setplot noise1", "let tia_input = inoise_spectrum", f"wrdata {name}_noise.txt tia_input",
             ".endc"]
@@ -60,7 +62,8 @@ def tia_run(setting, ambient="dc 0", name="tia"):
     freq = np.array(response["frequency"])
     tia_out = ngspice.complex_column(response, "tia")
     ref = ngspice.complex_column(response, "ref")
-    return levels, freq, tia_out, ref, np.array(density["frequency"]), np.array(density["tia_input"])
+    gate = ngspice.complex_column(response, "gate")
+    return levels, freq, tia_out, ref, gate, np.array(density["frequency"]), np.array(density["tia_input"])
 
 
 def ctle_circuit(levels, rgb):
@@ -85,14 +88,16 @@ def ctle_circuit(levels, rgb):
 
 
 def ctle_run(setting, levels):
-    """The CTLE's and the low pass's responses, and the noise at the slicer input and at the CTLE's outputs, at each trim
-    code."""
+    """The CTLE's responses from its pair's gate and the low pass's responses, and the noise at the slicer input and at
+    the CTLE's outputs, at each trim code. The gate resistor's pole into the pair is the TIA's, because the TIA's
+    output impedance sets it with the resistor."""
     body = [ctle_circuit(levels, setting.rgb), ".param trim_b0=0 trim_b1=0 trim_b2=0",
             ".control", "set wr_vecnames", "set wr_singlescale"]
     for code in chain.CODES:
         body += [f"alterparam trim_b{k}={bit}" for k, bit in enumerate(chain.bits_of(code))]
         body += ["reset", f"ac {SWEEP}",
-                 "let ctle_re = real(v(eqp) - v(eqn))", "let ctle_im = imag(v(eqp) - v(eqn))",
+                 "let ctle = (v(eqp) - v(eqn)) / v(xctle.gaten)",
+                 "let ctle_re = real(ctle)", "let ctle_im = imag(ctle)",
                  "let lowpass = (v(slp) - v(sln)) / (v(eqp) - v(eqn))",
                  "let pass_re = real(lowpass)", "let pass_im = imag(lowpass)",
                  f"wrdata ctle_ac{code}.txt ctle_re ctle_im pass_re pass_im",
@@ -127,22 +132,23 @@ def main():
 
     # simulate the blocks
     print(f"model: TIA block at {setting.corner}", flush=True)
-    levels, freq, tia_out, ref, tia_noise_freq, tia_noise = tia_run(setting)
+    levels, freq, tia_out, ref, gate, tia_noise_freq, tia_noise = tia_run(setting)
     print(f"model: TIA block with {AMBIENT * 1e6:.0f} uA of DC light", flush=True)
-    ambient_levels, _, _, _, ambient_freq, ambient_noise = tia_run(setting, f"dc {AMBIENT:g}", "tia_ambient")
+    ambient_levels, _, _, _, _, ambient_freq, ambient_noise = tia_run(setting, f"dc {AMBIENT:g}", "tia_ambient")
     print(f"model: CTLE block at TIA_OUT {levels['tia_level_v']:.3f} V, REF {levels['ref_level_v']:.3f} V, eight codes",
           flush=True)
     ctle_responses, pass_responses, ctle_noise, ctle_output_noise = ctle_run(setting, levels)
 
     # fit the model's parameters
     blocks, misses = fit.fit_blocks(chain.led_pole(setting.rgb), freq, tia_out, ref, ctle_responses, pass_responses,
-                                    leave_out_misfits=True)
+                                    leave_out_misfits=True, gate=gate)
     left_out = sorted(key[1] for key in misses if isinstance(key, tuple) and key[0] == "left_out")
     for code in left_out:
         print(f"model: code {code} left out, {misses[('left_out', code)]}", flush=True)
     tia = blocks.tia
     print(f"model: TIA {tia.transimpedance / 1e3:.2f} kOhm, f0 {tia.natural / 1e6:.1f} MHz, Q {tia.quality:.3f}, "
-          f"pole {tia.pole / 1e6:.0f} MHz, zero {tia.zero / 1e6:.0f} MHz (fit within {misses['tia']:.2f} dB)", flush=True)
+          f"poles {tia.pole / 1e6:.0f} and {tia.gate_pole / 1e6:.0f} MHz, zero {tia.zero / 1e6:.0f} MHz at the CTLE's gate "
+          f"(fit within {misses['tia']:.2f} dB)", flush=True)
     print(f"model: averager pole {blocks.ref_pole / 1e3:.2f} kHz, {blocks.ref_coupling * 100:.2f}% of TIA_OUT coupled "
           f"to REF (fit within {misses['threshold']:.2f} dB)", flush=True)
     for code, stage in blocks.ctle.items():

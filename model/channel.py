@@ -8,14 +8,18 @@ import numpy as np
 
 @dataclass(frozen=True)
 class Tia:
-    """Shunt-feedback TIA with the photodiode at its input: the loop's pole pair, and a pole and
-    zero of the output node with the CTLE's input on it."""
+    """Shunt-feedback TIA with the photodiode at its input, seen at the CTLE pair's gate: the
+    loop's pole pair, a pole and zero of the output node with the CTLE's input on it, and the
+    pole of the CTLE's gate resistor into the pair's gate. The response does not tell the two
+    real poles apart, so a fit reports the lower as pole. A gate pole at infinity leaves the
+    resistor out."""
 
     transimpedance: float
     natural: float
     quality: float
     pole: float
     zero: float
+    gate_pole: float = math.inf
 
 
 @dataclass(frozen=True)
@@ -77,10 +81,10 @@ def second_order(freq, natural, quality):
 
 
 def tia(freq, stage):
-    """Rt (1 + s / wz) / ((1 + s / (Q w0) + s^2 / w0^2) (1 + s / wp))"""
+    """Rt (1 + s / wz) / ((1 + s / (Q w0) + s^2 / w0^2) (1 + s / wp) (1 + s / wg))"""
     freq = np.asarray(freq, dtype=float)
     return (stage.transimpedance * second_order(freq, stage.natural, stage.quality) * pole(freq, stage.pole)
-            * (1 + 1j * freq / stage.zero))
+            * pole(freq, stage.gate_pole) * (1 + 1j * freq / stage.zero))
 
 
 def output_load(freq, corner, share):

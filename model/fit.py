@@ -14,9 +14,16 @@ MOST_RESIDUAL_DB = 0.5
 # response takes a shape that its form leaves out, and the low pass has taken
 # the response down by then.
 TIA_BAND = (10e3, 200e6)
+
+# The gate resistor's pole lies near the TIA's crossover in one range and above it in the
+# other, so its fit starts at these multiples of the TIA's 3 dB corner.
+TIA_GATE_POLE_STARTS = (1, 2, 4, 20)
 THRESHOLD_BAND = (1e3, 100e6)
 CTLE_BAND = (10e3, 60e6)
 LOW_PASS_BAND = (100e3, 100e6)
+
+# natural logs of parameters beyond this, 1e100 or 1e-100, stand for infinity or zero
+LOG_SPAN = 230
 
 # the low pass is a series resistor into gates, so its passband gain is 1
 LOW_PASS_GAIN_MISS = 0.01
@@ -49,10 +56,12 @@ def _response(freq, data, low, high, what):
     return freq[inside], sign * data[inside]
 
 
-def _fit(freq, data, form, guess, what):
-    """Least squares on the complex log of model over data, in the log of each positive parameter."""
+def _least_squares(freq, data, form, guess, what):
+    """Least squares on the complex log of model over data, in the log of each positive parameter: returns
+    (values, worst magnitude residual in dB)."""
+    # a pole that the data does not hold runs off to infinity, so each log is held within LOG_SPAN
     def residual(logs):
-        ratio = form(freq, np.exp(logs)) / data
+        ratio = form(freq, np.exp(np.clip(logs, -LOG_SPAN, LOG_SPAN))) / data
         return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
 
     if not all(value > 0 and math.isfinite(value) for value in guess):
@@ -60,11 +69,28 @@ def _fit(freq, data, form, guess, what):
     found = least_squares(residual, np.log(guess), method="lm", max_nfev=4000)
     if not found.success:
         raise FitError(f"{what}: the fit did not converge ({found.message})")
-    values = np.exp(found.x)
-    worst_db = 20 / math.log(10) * np.max(np.abs(residual(found.x)[:freq.size]))
-    if worst_db > MOST_RESIDUAL_DB:
-        raise FitError(f"{what}: the fit misses the response by {worst_db:.2f} dB")
-    return values, worst_db
+    return np.exp(np.clip(found.x, -LOG_SPAN, LOG_SPAN)), 20 / math.log(10) * np.max(np.abs(residual(found.x)[:freq.size]))
+
+
+def _fit(freq, data, form, guesses, what):
+    """The best of the fits from one starting guess or a list of them, which must leave no more than
+    MOST_RESIDUAL_DB: returns (values, worst dB)."""
+    if not isinstance(guesses[0], (list, tuple)):
+        guesses = [guesses]
+    best, failures = None, []
+    for guess in guesses:
+        try:
+            values, worst_db = _least_squares(freq, data, form, guess, what)
+        except FitError as error:
+            failures.append(error)
+            continue
+        if best is None or worst_db < best[1]:
+            best = (values, worst_db)
+    if best is None:
+        raise failures[0]
+    if best[1] > MOST_RESIDUAL_DB:
+        raise FitError(f"{what}: the fit misses the response by {best[1]:.2f} dB")
+    return best
 
 
 def corner_of(freq, magnitude, level):
@@ -93,15 +119,17 @@ def fit_threshold(freq, tia_out, ref, low, high):
 
 
 def fit_tia(freq, data, low, high):
-    """The TIA's transimpedance: returns (Tia, worst residual in dB)."""
+    """The TIA's transimpedance at the CTLE pair's gate: returns (Tia, worst residual in dB). The two real poles are
+    started at several ratios, because they trade places; the lower is returned as pole and the higher as gate_pole."""
     freq, data = _response(freq, data, low, high, "TIA fit")
     rt = abs(data[0])
     corner = corner_of(freq, np.abs(data), rt / math.sqrt(2))
     if corner is None:
         raise FitError("TIA fit: the response never falls 3 dB")
-    values, worst = _fit(freq, data, lambda f, p: channel.tia(f, channel.Tia(*p)),
-                         [rt, corner, 0.7, 4 * corner, 6 * corner], "TIA fit")
-    return channel.Tia(*(float(value) for value in values)), worst
+    guesses = [[rt, corner, 0.7, 4 * corner, 6 * corner, ratio * corner] for ratio in TIA_GATE_POLE_STARTS]
+    values, worst = _fit(freq, data, lambda f, p: channel.tia(f, channel.Tia(*p)), guesses, "TIA fit")
+    rt, natural, quality, first, zero, second = (float(value) for value in values)
+    return channel.Tia(rt, natural, quality, min(first, second), zero, max(first, second)), worst
 
 
 def fit_ctle(freq, data, low, high, load_corner=None):
@@ -164,15 +192,19 @@ def rising_steps(poles, codes):
     return sum(poles[high] >= poles[low] for low, high in zip(codes, codes[1:]))
 
 
-def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses, low_pass_responses=None, leave_out_misfits=False):
+def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses, low_pass_responses=None, leave_out_misfits=False,
+               gate=None):
     """Every block's parameters from the block runs: TIA_OUT and REF over a small-signal photocurrent on one sweep,
     {code: (freq, CTLE response)}, and {code: (freq, slicer input over CTLE output)} where the chain has a low pass.
     Returns (Blocks, {"tia", "threshold", code or ("low_pass", code): worst residual in dB}).
 
+    Where the CTLE has a gate resistor, gate is the same photocurrent's response at the pair's gate, the TIA is fitted
+    to it, and each CTLE response is taken from that gate.
+
     Where the chain has a low pass and a code's CTLE response misses the form without its load, every code is fitted
     with the load. With leave_out_misfits, a code whose CTLE response the form cannot represent is left out of
     Blocks.ctle and its error is kept in misses under ("left_out", code); a fit with no CTLE code left fails."""
-    tia, tia_miss = fit_tia(freq, tia_out, *TIA_BAND)
+    tia, tia_miss = fit_tia(freq, tia_out if gate is None else gate, *TIA_BAND)
     ref_pole, coupling, threshold_miss = fit_threshold(freq, tia_out, ref, *THRESHOLD_BAND)
     misses = {"tia": tia_miss, "threshold": threshold_miss}
 

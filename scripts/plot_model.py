@@ -28,7 +28,8 @@ def main(folder, output, title):
         table = ngspice.read_table(folder / f"ctle_ac{each}.txt")
         ctle_responses[each] = (np.array(table["frequency"]), ngspice.complex_column(table, "ctle"))
     blocks, _ = fit.fit_blocks(chain.LED_POLE, np.array(response["frequency"]), ngspice.complex_column(response, "tia"),
-                               ngspice.complex_column(response, "ref"), ctle_responses)
+                               ngspice.complex_column(response, "ref"), ctle_responses,
+                               gate=ngspice.complex_column(response, "gate"))
     tia = blocks.tia
 
     simulated = ngspice.read_table(folder / f"ac{code}.txt")

@@ -80,6 +80,31 @@ def test_fit_tia_recovers_parameters():
     assert found.quality == pytest.approx(0.7, rel=1e-2)
 
 
+def test_tia_gate_pole_known():
+    flat = channel.Tia(20e3, 1e12, 0.5, 1e12, 1e12, 30e6)
+    value = channel.tia(30e6, flat)
+    assert abs(value) == pytest.approx(20e3 / math.sqrt(2), rel=1e-3)
+    assert math.degrees(np.angle(value)) == pytest.approx(-45, abs=0.1)
+    assert channel.tia(30e6, channel.Tia(20e3, 1e12, 0.5, 1e12, 1e12)) == pytest.approx(20e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(70e6, 250e6), (250e6, 70e6)])
+def test_fit_tia_recovers_gate_pole_in_either_order(first, second):
+    found, worst = fit.fit_tia(FREQ, -channel.tia(FREQ, channel.Tia(21e3, 80e6, 0.7, first, 130e6, second)),
+                               10e3, 200e6)
+    assert worst < 0.01
+    assert found.pole == pytest.approx(70e6, rel=1e-2)
+    assert found.gate_pole == pytest.approx(250e6, rel=1e-2)
+    assert found.zero == pytest.approx(130e6, rel=1e-2)
+
+
+def test_fit_tia_without_gate_pole_sends_it_out_of_band():
+    found, worst = fit.fit_tia(FREQ, -channel.tia(FREQ, channel.Tia(21e3, 80e6, 0.7, 70e6, 130e6)), 10e3, 200e6)
+    assert worst < 0.01
+    assert found.gate_pole > 20e9
+    assert np.all(np.isfinite([found.pole, found.gate_pole]))
+
+
 def test_fit_ctle_recovers_zero_and_pair():
     stage = ctle_at(480e3, natural=36e6, quality=0.43, third=190e6)
     found, worst = fit.fit_ctle(FREQ, channel.ctle(FREQ, stage), 10e3, 100e6)
@@ -238,6 +263,21 @@ def test_fit_blocks_recovers_every_block():
     assert blocks.ctle[0].zero == pytest.approx(650e3, rel=1e-3)
     assert blocks.ctle[7].zero == pytest.approx(350e3, rel=1e-3)
     assert set(misses) == {"tia", "threshold", 0, 7}
+
+
+def test_fit_blocks_takes_the_tia_at_the_gate():
+    stage = channel.Tia(21e3, 80e6, 0.7, 70e6, 130e6)
+    tia_out = channel.tia(FREQ, stage)
+    gate = tia_out * channel.pole(FREQ, 150e6)
+    ref = tia_out * (1 - channel.threshold_path(FREQ, 9.7e3, 0.003))
+    responses = {0: (FREQ, channel.ctle(FREQ, ctle_at(650e3)))}
+    blocks, _ = fit.fit_blocks(500e3, FREQ, tia_out, ref, responses, gate=gate)
+    assert blocks.tia.gate_pole == pytest.approx(150e6, rel=1e-2)
+    assert blocks.ref_pole == pytest.approx(9.7e3, rel=1e-3)
+    blocks, _ = fit.fit_blocks(500e3, FREQ, tia_out, ref, responses)
+    assert blocks.tia.gate_pole > 20e9
+    with pytest.raises(fit.FitError, match="length"):
+        fit.fit_blocks(500e3, FREQ, tia_out, ref, responses, gate=gate[:-1])
 
 
 # DC light
