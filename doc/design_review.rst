@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R37 comes from a review of the remaining steps after DC light, and D5 to D9 were found while the sensitivity work was built. R29 to R31 and R38 to R40 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``. R35 and R41 belong to the RGB trim range, and D11 to D14 were found while it was built. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts (and rx_lpf since commit facad0a), and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
+The plan of sorlux-rx was reviewed before any design work by reviewers who had only the specification and the plan. Findings R1 to R15 come from that review. S1 and S2 come from a second reading of the plan, and each was checked by the shortest simulation that could show it before the circuit was changed. R16 to R24 come from a review of the receiver as built, by one reviewer who had the specification, the updated plan and the project. R25 to R27 were found while the BIST testbench and the model were written, by reading the RTL and by the model bench's own runs. R28 to R36 come from a review of the plan's steps beyond the specification (light range, sensitivity and the RGB trim range), by one reviewer who worked by reading and hand calculation. D1 to D4 were found while that work was built and run. R37 comes from a review of the remaining steps after DC light, and D5 to D9 were found while the sensitivity work was built. R29 to R31 and R38 to R40 belong to the gain steps, which are not built yet and are listed in ``signoff/pending``. R35 and R41 belong to the RGB trim range, and D11 to D14 were found while it was built. D15 was found in the TIA's loop with no light, D16 in the model after D15's mend, and D17 in the offset bench's CI run. A figure marked extracted is from the front end with rx_tia, rx_ctle and rx_slicer extracted from their layouts (and rx_lpf since commit facad0a), and every other figure is from schematic simulations. Each is from the run named in the last column. "CI" means ``signoff run`` on the configurations in ``signoff/``, as ``.ci/run`` calls it. A run marked "outside CI" was a scratch deck or a ``signoff sim`` run and is not repeated by CI.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
    * - D10
      - serious
      - With the 90 uA CTLE, whose A0 is lower, the link with 200 uA of DC light at ff, 85 C, 1.62 V keeps 0 errors but its eye is 38.2 mV with low passives and 39.3 mV with high passives, against 59 and 60 mV before (``signoff sim`` of the link bench in ``crossings/crossings.toml``, extracted, commit 91b807b, outside CI).
-     - None yet. The four corners keep at least 63.5 mV, and the crossings 38.9 and 39.9 mV (CI run and ``make crossings`` on commit a75ab2b). The ones clip at the TIA's floor near 0.09 V while the servo holds the mean above the nominal. The set-point's spread comes from currents that follow the resistors (the constant-gm bias and a gate voltage over a resistor), so a narrower spread at 85 C needs a current that does not, which the chip does not have yet. The item crossing_ambient_eye is on the pending list.
+     - None yet. The four corners keep at least 63.5 mV (CI run of commit a75ab2b), and the crossings 38.7 and 40.3 mV (``make crossings`` on commit 91361a1). The ones clip at the TIA's floor near 0.09 V while the servo holds the mean above the nominal. The set-point's spread comes from currents that follow the resistors (the constant-gm bias and a gate voltage over a resistor), so a narrower spread at 85 C needs a current that does not, which the chip does not have yet. The item crossing_ambient_eye is on the pending list.
      - Row ``ambient_eye`` at every corner in CI, and the link bench at the crossings.
    * - D11
      - minor
@@ -272,3 +272,13 @@ The plan of sorlux-rx was reviewed before any design work by reviewers who had o
      - With no light the CTLE gate's negative resistance left TIA_OUT underdamped: 42.1 to 45.6 deg at ss, -20 C, 1.62 V, low passives.
      - 3.6 kOhm on the INN gate, 52.2 deg there.
      - ``tia_phase_margin``, ``rgb_tia_phase_margin``, fault ``gate_resistor_bridged``.
+   * - D16
+     - serious
+     - The CTLE's gate resistor put a pole in its response from INN and a lead in TIA_OUT's, so the model's fits missed by up to 1.31 dB and the model bench stopped at six of eight corner and range cases (``signoff sim`` on a copy of commit bb4d486, extracted, outside CI).
+     - The model's TIA is fitted at the pair's gate with one more real pole, and each CTLE response is taken from that gate: every fit within 0.5 dB (``signoff sim`` on commit 91361a1).
+     - The model's rows at every corner in both ranges in CI, and the fit tests of ``tests/test_model.py``.
+   * - D17
+     - minor
+     - The operating point could put the slicer's output latch at its metastable point, which moved the slicer input at the mean by 80 uV, so the offset bench stopped at one of its 60 runs (CI run of commit 91361a1, extracted).
+     - A ``.nodeset`` starts the latch with DOUT high in the chain's decks and the model's CTLE deck.
+     - Row ``offset_sigma`` (60 runs) in CI.

@@ -20,7 +20,7 @@ The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions
 
 rx_tia, rx_ctle, rx_lpf and rx_slicer are drawn in Magic and simulated from their extracted layouts, with capacitance only. rx_bias, rx_ref, rx_dcr and rx_inj stay schematic, and the wires between blocks carry estimated loads in `cells/sorlux_rx.sp`. The limits file's four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -20 C, low).
 
-The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit b5b37d1, except the rows tia_phase_margin, rgb_tia_phase_margin and noise, which are from `signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b, after the CTLE's INN gate resistor, and the rx_ctle row, from `signoff run signoff/rx_ctle.toml` on the same circuits. The CI run of commit a75ab2b, the same circuits without the two rows of the TIA loop with RANGE high, gave the same figures. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr, the low pass, the 90 uA CTLE and the RGB range joined the receiver, so rows added since have none, and the others describe that older design. The worst corner is given.
+The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/run` on a clean clone of commit b5b37d1, except the rows tia_phase_margin, rgb_tia_phase_margin and noise, which are from `signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b, after the CTLE's INN gate resistor, and the rx_ctle row, from `signoff run signoff/rx_ctle.toml` on the same circuits. The rows of the model bench are from the CI run of commit 91361a1, once the model fitted the TIA at the CTLE pair's gate. The CI run of commit a75ab2b, the same circuits without the two rows of the TIA loop with RANGE high, gave the same figures. The BIST rows are from the same run, as RTL simulation and the stock flow, and the model rows compare the model with the chain on the same netlists. The schematic figures are from one `signoff sim signoff/sorlux_rx.toml` of every bench with `--schematic`, at the same corners and samples, on commit 730012c, before rx_dcr, the low pass, the 90 uA CTLE and the RGB range joined the receiver, so rows added since have none, and the others describe that older design. The worst corner is given.
 
 | Row | Limit | Schematic, worst (730012c) | Extracted, tt | Extracted, worst | Status |
 |---|---|---|---|---|---|
@@ -45,8 +45,8 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | offset_systematic | -0.5 to 0.5 uA | 0.2207 (ss_cold) | 0.0704 | 0.102 (ff_cold) | met |
 | ctle_dc_gain_least | at least 0.15 | 0.2234 (ff_cold) | 0.186 | 0.179 (ff_cold) | met |
 | ctle_dc_gain_most | at most 0.6 | 0.454 (ss_cold) | 0.330 | 0.353 (ss_cold) | met |
-| model_agreement, equalized bandwidth | at most 10 % | 2.76 (ff_cold) | 0.767 | 3.96 (ff_cold) | met |
-| model_zero | at most 10 % | 6.25 (ss_hot) | 4.27 | 6.68 (ss_hot) | met |
+| model_agreement, equalized bandwidth | at most 10 % | 2.76 (ff_cold) | 2.11 | 3.38 (ss_cold) | met |
+| model_zero | at most 10 % | 6.25 (ss_hot) | 4.28 | 6.69 (ss_hot) | met |
 | bist_failures, with the reset test | 0 | RTL | 0 |  | met |
 | bist_unknown | 0 | RTL | 0 |  | met |
 | flow_violations | 0 | flow | 0 |  | met |
@@ -68,8 +68,8 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | ramp_errors, tt only | 0 | not run | 0 |  | met |
 | eq_bandwidth_most | at most 16 MHz | not run | 12.4 | 12.4 (tt) | met |
 | ctle_peaking_margin | at least 26.5 dB | not run | 27.1 | 26.6 (ss_cold) | met |
-| model_sensitivity_every_corner | at most 4 uA | not run | 2.40 | 2.66 (ss_hot) | met |
-| model_sensitivity_ambient, 200 uA of DC light | at most 12 uA | not run | 9.92 | 10.5 (ff_cold) | met |
+| model_sensitivity_every_corner | at most 4 uA | not run | 2.34 | 2.56 (ss_hot) | met |
+| model_sensitivity_ambient, 200 uA of DC light | at most 12 uA | not run | 9.94 | 10.6 (ff_cold) | met |
 | model_codes_left_out | 0 | not run | 0 | 0 | met |
 | low_pass_steps | 0 | not run | 0 | 0 | met |
 | weakest_errors, 6 uA pp | 0 | not run | 0 | 0 | met |
@@ -85,12 +85,12 @@ The extracted figures are from the `signoff run signoff/sorlux_rx.toml` of `.ci/
 | rgb_ambient_errors, 200 uA of DC light | 0 | not run | 0 | 0 | met |
 | rgb_ambient_bits | at least 127 | not run | 127 | 127 | met |
 | rgb_ambient_eye | at least 50 mV | not run | 92.7 | 61.1 (ff_cold) | met |
-| rgb_model_agreement | at most 10 % | not run | 0.352 | 0.352 (tt) | met |
+| rgb_model_agreement | at most 10 % | not run | 0.273 | 0.318 (ff_cold) | met |
 | rgb_test_errors, tt only | 0 | not run | 0 |  | met |
 | rgb_test_bits, tt only | at least 127 | not run | 127 |  | met |
 | noise, .noise estimate (stretch) | at most 60 nA | 78.6 (ff_cold) | 52.2 | 59.7 (ff_cold) | met, gates nothing |
-| model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 2.40 |  | met, gates nothing |
-| rgb_model_sensitivity, tt only (stretch) | at most 1.5 uA | not run | 1.18 |  | met, gates nothing |
+| model_sensitivity, tt only (stretch) | at most 3 uA | 6.93 | 2.34 |  | met, gates nothing |
+| rgb_model_sensitivity, tt only (stretch) | at most 1.5 uA | not run | 1.19 |  | met, gates nothing |
 
 The rows tia_dark_headroom, slicer_decision, slicer_errors, ctle_dark_current, offset_systematic, ctle_dc_gain_least, ctle_dc_gain_most and model_zero, and every row from ambient_errors to rgb_test_bits, are the project's own. Rows that are not met are listed in `signoff/pending`, which CI prints, with their best figures.
 

@@ -78,7 +78,7 @@ The source column says how each figure was made.
 - **Model:** the model bench in the same CI run, with its parameters fitted to block runs on the extracted netlists.
 - **RTL and flow:** the bist_sim and bist_flow benches in the same CI run.
 
-The rows below are for the white LED, with RANGE low. The rows of the TIA's phase margin and of the noise name their own run, on commit fb8c46b, which added the 3.6 kOhm gate resistor on the CTLE's INN. The other rows are from the CI run of commit b5b37d1, before it, and the CI run of the current commit writes its own figures to `build/signoff/sorlux_rx/spec/values.csv`.
+The rows below are for the white LED, with RANGE low. The rows of the TIA's phase margin and of the noise name their own run, on commit fb8c46b, which added the 3.6 kOhm gate resistor on the CTLE's INN. The model's rows name the CI run of commit 91361a1, where the model fits the TIA at the CTLE pair's gate. The other rows are from the CI run of commit b5b37d1, before it, and the CI run of the current commit writes its own figures to `build/signoff/sorlux_rx/spec/values.csv`.
 
 | Parameter | Conditions | tt | Worst | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -114,11 +114,11 @@ The rows below are for the white LED, with RANGE low. The rows of the TIA's phas
 | Test mode errors | 127 bits counted by rx_bist in d_cosim | 0 | 0 | 0 | | extracted, test_mode bench |
 | Injector amplitude | 5 uA drawn from IINJ | 19.9 | 19.7 (ss_cold) | 17 to 23 | uA | extracted, test_mode bench |
 | Noise at the slicer input | 10 kHz to 10 MHz, referred to the input through the passband transimpedance (.noise estimate) | 52.2 | 59.7 (ff_cold) | at most 60 (stretch) | nA | extracted, noise bench, `signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b |
-| Model against transistors | equalized bandwidth at the model's code | 0.8 | 4.0 (ff_cold) | at most 10 | % | model |
-| CTLE zero against the LED pole | at the model's code | 4.3 | 6.7 (ss_hot) | at most 10 | % | model |
-| Sensitivity | Q = 4.753 (bit error ratio 1e-6), slicer noise estimated, the signal's own shot noise counted | 2.40 | 2.66 (ss_hot) | at most 3 (stretch, tt), at most 4 | uA peak-to-peak | model |
-| Sensitivity with DC light | as above, with 200 uA of DC light and its shot noise | 9.92 | 10.5 (ff_cold) | at most 12 | uA peak-to-peak | model |
-| Low pass pole at the searched code | fitted to the low pass's block run | 24.3 | 17.9 (ff_cold, code 7) to 51.9 (ss_hot, code 0) | falls at every code step | MHz | model |
+| Model against transistors | equalized bandwidth at the model's code | 2.1 | 3.4 (ss_cold) | at most 10 | % | model, CI run of commit 91361a1 |
+| CTLE zero against the LED pole | at the model's code | 4.3 | 6.7 (ss_hot) | at most 10 | % | model, CI run of commit 91361a1 |
+| Sensitivity | Q = 4.753 (bit error ratio 1e-6), slicer noise estimated, the signal's own shot noise counted | 2.34 | 2.56 (ss_hot) | at most 3 (stretch, tt), at most 4 | uA peak-to-peak | model, CI run of commit 91361a1 |
+| Sensitivity with DC light | as above, with 200 uA of DC light and its shot noise | 9.94 | 10.6 (ff_cold) | at most 12 | uA peak-to-peak | model, CI run of commit 91361a1 |
+| Low pass pole at the searched code | fitted to the low pass's block run | 24.3 | 17.9 (ff_cold, code 7) to 51.9 (ss_hot, code 0) | falls at every code step | MHz | model, CI run of commit 91361a1 |
 | BIST testbench failures | 15 cases at three settle counts, and the reset test | 0 | | 0 | | RTL |
 | BIST outputs unknown after reset | | 0 | | 0 | | RTL |
 | BIST routing violations | detailed-route DRC, antenna, slew, capacitance, fanout | 0 | | 0 | | flow |
@@ -139,9 +139,9 @@ With RANGE high, behind the RGB LED modelled as one pole at 5 MHz, each bench se
 | Bit errors with DC light | 200 uA of DC light added | 0 | 0 | 0 | | extracted, link bench |
 | Eye height with DC light | 200 uA of DC light added | 92.7 | 61.1 (ff_cold) | at least 50 | mV | extracted, link bench |
 | Test mode errors | TEST_EN and RANGE high, tt only | 0 | | 0 | | extracted, test_mode bench |
-| Model against transistors | equalized bandwidth at the model's code | 0.35 | 0.35 (tt) | at most 10 | % | model |
-| Sensitivity | as in the white range | 1.18 | 1.43 (ff_cold) | at most 1.5 (stretch, tt) | uA peak-to-peak | model |
-| Sensitivity with DC light | 200 uA of DC light | 2.47 | 3.00 (ss_hot) | | uA peak-to-peak | model |
+| Model against transistors | equalized bandwidth at the model's code | 0.27 | 0.32 (ff_cold) | at most 10 | % | model, CI run of commit 91361a1 |
+| Sensitivity | as in the white range | 1.19 | 1.43 (ff_cold) | at most 1.5 (stretch, tt) | uA peak-to-peak | model, CI run of commit 91361a1 |
+| Sensitivity with DC light | 200 uA of DC light | 2.57 | 3.11 (ss_hot) | | uA peak-to-peak | model, CI run of commit 91361a1 |
 
 The RGB range's rows are the project's own. The servo's loop rows do not depend on RANGE, because the dcr_loop bench loads REF with a fixed estimate of the CTLE's gates. Its lower bound is the 7 dB that a 5 MHz pole needs at 10 MHz with room for the pair's roll-off, and its upper bound is under the white range's peaking, which a large part of Cs left switched in would give. The RGB sensitivity is lower than the white one, because the CTLE boosts the TIA's noise only from its zero near 5 MHz upward.
 
@@ -245,9 +245,9 @@ The drawn blocks, from the GDS that `make layout` builds (`scripts/plot_layout.p
 | Block | Form | From |
 |---|---|---|
 | LED | 1 / (1 + s / wl), wl at 500 kHz, or 5 MHz with RANGE high | the bench's LED model |
-| TIA | Rt (1 + s / wz) / ((1 + s / (Q w0) + s^2 / w0^2) (1 + s / wp)) | AC of the TIA with the photodiode, the injector and its real loads, from a small-signal photocurrent |
+| TIA | Rt (1 + s / wz) / ((1 + s / (Q w0) + s^2 / w0^2) (1 + s / wp) (1 + s / wg)), where wg is the CTLE's gate resistor into its pair's gate, and the fit cannot tell wp from wg | AC of the TIA with the photodiode, the injector and its real loads, from a small-signal photocurrent, at the CTLE pair's gate behind that resistor |
 | Threshold | (1 - k) (s / wr) / (1 + s / wr), TIA_OUT less REF | the same run, REF over TIA_OUT |
-| CTLE | A0 (1 + s / wz) / ((1 + s / (Q wp) + s^2 / wp^2) (1 + s / wp3)) at each code, fitted from 10 kHz to 60 MHz, times (1 + s / wl) / (1 + (1 + RD / R) s / wl) for the low pass's load where a code misses without it | AC of the CTLE from ideal sources at the TIA's levels, loaded by the low pass, the slicer and the wire estimates |
+| CTLE | A0 (1 + s / wz) / ((1 + s / (Q wp) + s^2 / wp^2) (1 + s / wp3)) at each code, fitted from 10 kHz to 60 MHz, times (1 + s / wl) / (1 + (1 + RD / R) s / wl) for the low pass's load where a code misses without it | AC of the CTLE from ideal sources at the TIA's levels, taken from its pair's gate, loaded by the low pass, the slicer and the wire estimates |
 | Low pass | 1 / (1 + s / wl) at each code | the same run, slicer input over CTLE output |
 | Noise | the TIA's input noise through the front end, plus the noise of the CTLE and the low pass at the slicer input | `.noise` of the same two runs |
 | Slicer noise | sqrt(8 k T gamma / (gm T)) | an estimate, with gm of 0.5 mS and T of 0.5 ns for the input pair |
@@ -256,39 +256,40 @@ The drawn blocks, from the GDS that `make layout` builds (`scripts/plot_layout.p
 
 A code whose CTLE response the form misses by more than 0.5 dB is left out and counted (row model_codes_left_out). It picks the flattest code by the same rule as the trim bench, predicts the equalized bandwidth there, and the bench then runs the chain's AC at that code. The sensitivity is 2 Q i_n at Q = 4.753 for a bit error ratio of 1e-6 (FSO receiver thesis, Section 3.3, equation 3.3 and Table 3.2), where i_n is the noise at the slicer input from 10 kHz to 1 GHz, with the slicer's own estimate added, referred to the input through the transimpedance at 1 MHz. The photocurrent's shot noise adds g I to the noise power, where g is what 1 A of mean photocurrent adds at the input and I is half the peak-to-peak plus the DC light, so the sensitivity solves i = 2 Q sqrt(i_n^2 + g (i / 2 + I_dc)). With DC light the TIA run is repeated with 200 uA added, so i_n holds the servo sink's own noise at that operating point. The offset referral gives the photocurrent of 1 mV at the CTLE input (1 / Rt) and at the slicer input (1 / (A0 Rt)).
 
-The model's parameters at each corner, from the same CI run:
+The model's parameters at each corner, from the model bench of the CI run of commit 91361a1 (extracted front end):
 
 | Quantity | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Trim code picked by the model (and by the trim bench) | 3 | 1 | 0 | 7 |
-| TIA Rt | 21.3 kOhm | 23.6 kOhm | 24.4 kOhm | 18.2 kOhm |
-| TIA pole pair, f0 and Q | 78.6 MHz, 0.73 | 59.9 MHz, 0.85 | 71.1 MHz, 0.61 | 95.4 MHz, 0.80 |
-| Averager pole, TIA_OUT coupled to REF | 9.63 kHz, 0.41% | 7.47 kHz, 0.40% | 7.47 kHz, 0.38% | 12.79 kHz, 0.42% |
+| Trim code picked by the model (the trim bench's own pick) | 3 (3) | 1 (1) | 0 (0) | 7 (6) |
+| TIA Rt at the CTLE's gate | 21.4 kOhm | 23.7 kOhm | 24.5 kOhm | 18.2 kOhm |
+| TIA pole pair, f0 and Q | 56.1 MHz, 0.80 | 47.3 MHz, 0.89 | 47.7 MHz, 0.70 | 67.5 MHz, 0.85 |
+| TIA real poles and zero | 255, 3621 MHz; 1159 MHz | 195, 886 MHz; 512 MHz | 168, 897 MHz; 408 MHz | 367 MHz and none in band; 3865 MHz |
+| Averager pole, TIA_OUT coupled to REF | 9.63 kHz, 0.41% | 7.47 kHz, 0.39% | 7.47 kHz, 0.37% | 12.78 kHz, 0.44% |
 | CTLE A0, zero | 0.249, 479 kHz | 0.317, 486 kHz | 0.315, 467 kHz | 0.180, 472 kHz |
-| CTLE pole pair and Q, third pole | 47.1 MHz, 0.29, 790 MHz | 34.8 MHz, 0.33, 5058 MHz | 32.8 MHz, 0.33, 1515 MHz | 85.3 MHz, 0.21, 386 MHz |
+| CTLE pole pair and Q, third pole | 47.1 MHz, 0.29, 788 MHz | 34.8 MHz, 0.33, 4997 MHz | 32.8 MHz, 0.33, 1511 MHz | 85.3 MHz, 0.21, 386 MHz |
 | Ideal peaking p1 / z | 29.9 dB | 28.5 dB | 28.4 dB | 32.0 dB |
 | Low pass pole | 24.3 MHz | 34.4 MHz | 51.9 MHz | 17.9 MHz |
-| Equalized bandwidth, model and chain | 12.51, 12.42 MHz | 12.09, 12.03 MHz | 12.50, 12.41 MHz | 13.02, 12.52 MHz |
-| Passband transimpedance at 1 MHz | 5.46 kOhm | 7.57 kOhm | 8.07 kOhm | 3.40 kOhm |
-| Noise, 10 kHz to 10 MHz, at the input | 50.5 nA | 40.3 nA | 46.5 nA | 59.9 nA |
-| Slicer input noise to 1 GHz, and the slicer's estimate | 1.27, 0.36 mV | 1.77, 0.33 mV | 2.14, 0.40 mV | 0.82, 0.33 mV |
-| The signal's own shot noise at the sensitivity, at the input | 70 nA | 72 nA | 74 nA | 77 nA |
-| Sensitivity at Q = 4.753 | 2.40 uA | 2.36 uA | 2.66 uA | 2.59 uA |
-| With 200 uA of DC light: circuit noise and shot noise at the input | 499, 917 nA | 470, 954 nA | 511, 916 nA | 533, 973 nA |
-| Sensitivity at Q = 4.753 with 200 uA of DC light | 9.9 uA | 10.1 uA | 10.0 uA | 10.5 uA |
+| Equalized bandwidth, model and chain | 12.76, 13.04 MHz | 12.37, 12.81 MHz | 12.81, 13.12 MHz | 13.23, 12.99 MHz |
+| Passband transimpedance at 1 MHz | 5.49 kOhm | 7.61 kOhm | 8.10 kOhm | 3.41 kOhm |
+| Noise, 10 kHz to 10 MHz, at the input | 52.0 nA | 41.8 nA | 48.3 nA | 61.0 nA |
+| Slicer input noise to 1 GHz, and the slicer's estimate | 1.24, 0.36 mV | 1.69, 0.33 mV | 2.06, 0.40 mV | 0.80, 0.33 mV |
+| The signal's own shot noise at the sensitivity, at the input | 69 nA | 70 nA | 72 nA | 77 nA |
+| Sensitivity at Q = 4.753 | 2.34 uA | 2.25 uA | 2.56 uA | 2.53 uA |
+| With 200 uA of DC light: circuit noise and shot noise at the input | 498, 919 nA | 461, 941 nA | 504, 908 nA | 533, 977 nA |
+| Sensitivity at Q = 4.753 with 200 uA of DC light | 9.9 uA | 10.0 uA | 9.9 uA | 10.6 uA |
 | Servo sink noise, 10 kHz to 10 MHz, white estimate and simulated | 9.0, 18.4 nA | 8.2, 16.8 nA | 9.1, 17.2 nA | 8.9, 19.7 nA |
-| Input current of 1 mV at the CTLE input, at the slicer input | 0.047, 0.188 uA | 0.042, 0.134 uA | 0.041, 0.130 uA | 0.055, 0.306 uA |
+| Input current of 1 mV at the CTLE input, at the slicer input | 0.047, 0.188 uA | 0.042, 0.133 uA | 0.041, 0.130 uA | 0.055, 0.305 uA |
 
-The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 4.2% at every corner (0.2% at tt, 4.2% at ss_hot). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.66 uA at tt. With RANGE high the same bench runs every block in that range, and the low pass's load on the CTLE's outputs is fitted with a share RD / R of 0.26 to 0.29, against 0.247 by design. The model then agrees with the chain within 0.4% at the four corners. The CTLE is fitted only up to 60 MHz, where the low pass has taken the response down, so its third pole is poorly set at ss_cold and ss_hot. At the six crossings the model's agreement is 0.1 to 4.1%, its sensitivity at most 2.99 uA and with 200 uA of DC light at most 11.3 uA, both at ss, -20 C, 1.62 V with low passives (`make crossings` on commit a75ab2b, `doc/crossings.md`). With RANGE high the model stops at the two crossings with ff and high passives, because the TIA's form misses its response near 200 MHz by 0.69 and 0.82 dB there. That case is on the pending list.
+The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 3.5% at every corner (0.4% at tt, 3.5% at ss_hot). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.66 uA at tt. With RANGE high the same bench runs every block in that range, and the low pass's load on the CTLE's outputs is fitted with a share RD / R of 0.26 to 0.29, against 0.247 by design. The model then agrees with the chain within 0.4% at the four corners. The CTLE is fitted only up to 60 MHz, where the low pass has taken the response down, so its third pole is poorly set at ss_cold and ss_hot. The TIA is fitted at the CTLE pair's gate up to 200 MHz, because TIA_OUT's own response near 100 MHz takes a shape that the form leaves out once the gate resistor turns the CTLE's load from a capacitance into a resistance; at ff_cold the second real pole lies beyond the band. At the six crossings the model's agreement is 0.9 to 3.4% in the white range and 0.10 to 0.67% in the RGB range, its sensitivity at most 2.87 uA and with 200 uA of DC light at most 11.2 uA, both at ss, -20 C, 1.62 V with low passives (`make crossings` on commit 91361a1, `doc/crossings.md`).
 
 ## Limitations
 
 - The slicer's noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The model takes it from the input pair's integration (0.36 mV rms at 27 C) and says so.
 - `.noise` leaves out the averager's res_xhigh_po resistor, which ngspice makes almost silent. By hand it adds about 0.7 nA over 10 kHz to 10 MHz.
-- The link bench's runs carry no noise, so the sensitivity with and without DC light is the model's. The nominal 20 uA signal keeps a bit error ratio of 1e-6 under 200 uA of DC light at every corner, with the sensitivity at 9.9 to 10.5 uA (model bench, CI run of commit b5b37d1). Behind the RGB LED it is 2.5 to 3.0 uA.
-- The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit b5b37d1), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
+- The link bench's runs carry no noise, so the sensitivity with and without DC light is the model's. The nominal 20 uA signal keeps a bit error ratio of 1e-6 under 200 uA of DC light at every corner, with the sensitivity at 9.9 to 10.6 uA (model bench, CI run of commit 91361a1). Behind the RGB LED it is 2.6 to 3.1 uA.
+- The servo sink's white-noise estimate is about half the simulated figure (8.2 to 9.1 nA against 16.8 to 19.7 nA, model bench, CI run of commit 91361a1), because the kit's model adds flicker noise and more channel noise. The sensitivity takes the simulated figure.
 - rx_bias, rx_ref, rx_dcr and rx_inj are simulated as schematics with estimated wire loads, and the nets between blocks carry estimates of 10 to 15 fF.
 - Extraction is of capacitance only.
-- At the crossings outside the four corners some project rows miss (`make crossings` on commit a75ab2b, `doc/crossings.md`, extracted). At ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%), and the least CTLE peaking is 26.05 dB there and 26.47 dB at ff, 85 C, 1.62 V with low passives (limit 26.5 dB). The noise over 10 kHz to 10 MHz is 65.4 nA at ff, 85 C, 1.62 V with low passives and 61.4 nA at tt with low passives, against the stretch row's 60 nA. With 200 uA of DC light the white-range link keeps 0 errors at ff, 85 C, 1.62 V, but its eye is 38.9 mV with low passives and 39.9 mV with high passives, under the project's 50 mV, because its ones clip at the TIA's floor while the servo holds the mean above the nominal. The RGB range keeps 52.6 and 103.9 mV there. With RANGE high the model stops at the two crossings with ff and high passives, and its sensitivity is 1.58 uA at ff, 85 C, 1.62 V with low passives. With no light and in test mode the TIA's phase margin at ss, -20 C, 1.62 V with low passives is 52.2 deg at least in both ranges (`signoff sim` of the tia_loop bench on commit fb8c46b, extracted). The other figures of this paragraph are from before the CTLE's gate resistor. Each is on the pending list.
+- At the crossings outside the four corners some project rows miss (`make crossings` on commit 91361a1, `doc/crossings.md`, extracted). At ss, -20 C, 1.62 V with low passives the CTLE's dark current is 6.7% low (limit 4%), and the least CTLE peaking is 26.44 dB there (limit 26.5 dB). The noise over 10 kHz to 10 MHz is 67.2 nA at ff, 85 C, 1.62 V with low passives and 63.1 nA at tt with low passives, against the stretch row's 60 nA. With 200 uA of DC light the white-range link keeps 0 errors at ff, 85 C, 1.62 V, but its eye is 38.7 mV with low passives and 40.3 mV with high passives, under the project's 50 mV, because its ones clip at the TIA's floor while the servo holds the mean above the nominal. The RGB range keeps 55.1 and 104.1 mV there. With RANGE high the model's sensitivity is 1.59 uA at ff, 85 C, 1.62 V with low passives, against the stretch row's 1.5 uA. With no light and in test mode the TIA's phase margin at ss, -20 C, 1.62 V with low passives is 52.2 deg at least in both ranges. Each miss is on the pending list.
 - err_count[7] is set by any odd number of errors as well as by a stuck DOUT. Read a part as good only from pass.
 - SETTLE_BITS must be at least the receiver's latency plus 7 (the receiver's latency is 1 bit), or stale bits enter the first checks after a restart.

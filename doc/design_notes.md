@@ -233,6 +233,9 @@ The bench now reads the offset without a ramp. Each trial starts from the operat
 
 The time steps decided the static trial as much as the ramp. With default steps the bisection read 0.77 uA at ff_cold, where steps of at most 0.1 and 0.05 ns throughout both left the bracket at 0.078 to 0.094 uA; `.option trtol=1` left it at 0.125 to 0.141 uA and `reltol=1e-4` at 0.063 to 0.078 uA. Fine steps for 3 ns after each read edge matched the 0.1 ns run at ff_cold and tt but read -0.055 uA at ss_cold against +0.055 uA, because the slicer regenerates slowest there; 6 ns matched. At ss_cold DOUT moved up to 6.7 ns after a read edge, in the trial 0.1 mV from the trip, and the latch takes longer still nearer balance, so the fine steps run to 8 ns, and the bench fails if DOUT moves later in a trial more than 50 nA from the trip, where a decision made with the coarse steps could move the figure by more than that. The bench's figure then held within 0.018 uA when its own choices changed: at ff_cold 0.095 uA as built, 0.109 uA with the reads 200 ns later, 0.097 uA over -6 to +6 uA and 0.103 uA with 0.05 ns fine steps; at tt 0.071, 0.070, 0.053 and 0.071 uA; at ss_cold 0.057 and 0.056 uA as built and with the later reads. Two mismatch samples at tt, 27 C, read 0.398 and -0.439 uA, the same as with 0.1 ns steps throughout, where the ramp had read 0.608 and -0.393 uA. offset_systematic now reads 0.071 uA at tt, 0.057 at ss_cold, 0.048 at ss_hot and 0.095 at ff_cold (`signoff sim`, extracted, one run at a time), against -0.004, 0.31, 0.10 and 0.13 uA with the ramp. A run takes 51 to 60 CPU-s with signoff's set-up (54 to 58 s at tt), against 52 s at tt (`doc/cpu_times.md`) and 69 s at ff_cold for the ramp.
 
+### Slicer latch at its metastable point in the operating point
+In the CI run of commit 91361a1, offset_sigma stopped at one of its 60 runs (tt, 85 C, mismatch sample 19), because the bench's check that the trim search and the bisection draw the same mismatch failed: the slicer input at the mean read -0.5504 mV in the search and -0.4699 mV in the bisection (extracted). The same sample in `signoff sim` failed the same way. A dump of every node showed the slicer's output latch, which holds through reset, at Q = 0.90 V and QB = 0.88 V in the search's operating point, its metastable point, and at Q = 1.8 V, QB = 0 in the bisection's. An added element anywhere in the deck, such as an unconnected resistor, moved the solution from the one to the other. The chain's decks, and the model's CTLE deck that holds the slicer, now set the latch with DOUT high by a `.nodeset`, and both runs read -0.4699 mV.
+
 ## Model
 
 The first two cases were met in `signoff sim signoff/sorlux_rx.toml model` runs at one corner each, on the extracted front end.
@@ -265,7 +268,10 @@ The model bench first built its TIA run with RANGE low in either range. RANGE ch
 With RANGE high, codes 3 to 7 missed the CTLE form by 0.54 to 0.66 dB (same run). The low pass's series resistor R and switched capacitance C sit across the CTLE's load RD, which adds a zero at 1/RC and a pole at 1/((R + RD) C). Behind the white LED these lie on the degeneration pole near 16 MHz and the pair absorbs them, but in the RGB range they fall at 15 to 77 MHz while the response still rises. The CTLE form now has a factor for that load, whose share RD/R is fitted where any code misses; it reads 0.25 to 0.28 in the RGB range against 7.4/30 = 0.247 by design, and every code fits within 0.01 dB at tt. In the white range no code misses, so the form without the load is used there and its figures did not move.
 
 ### TIA form missed at two crossings with RANGE high
-With RANGE high, the TIA's response at ff, 85 C, 1.62 V and at ff, -20 C, 1.98 V, both with high passives, misses the TIA form by 0.69 and 0.82 dB near 200 MHz, so the model bench stops there (`make crossings` on commit a75ab2b, extracted). The smaller load on TIA_OUT raises the TIA's Q to about 1 there. A fit up to 100 MHz held within 0.36 dB at those crossings, but with it the TIA's response at ff_cold in the RGB range never fell 3 dB inside the band, so the fit had no start, and the RGB agreement at ss_hot rose to 5.1% (model bench, extracted, `signoff sim` on a copy of commit a75ab2b, outside CI). The band stays at 200 MHz, and the case is on the pending list.
+With RANGE high, the TIA's response at ff, 85 C, 1.62 V and at ff, -20 C, 1.98 V, both with high passives, misses the TIA form by 0.69 and 0.82 dB near 200 MHz, so the model bench stops there (`make crossings` on commit a75ab2b, extracted). The smaller load on TIA_OUT raises the TIA's Q to about 1 there. A fit up to 100 MHz held within 0.36 dB at those crossings, but with it the TIA's response at ff_cold in the RGB range never fell 3 dB inside the band, so the fit had no start, and the RGB agreement at ss_hot rose to 5.1% (model bench, extracted, `signoff sim` on a copy of commit a75ab2b, outside CI). The band stayed at 200 MHz. Since the model's TIA is fitted at the CTLE pair's gate (below), the model bench runs at both crossings with RANGE high, and the RGB agreement at the six crossings is 0.10 to 0.67% (`make crossings` on commit 91361a1, extracted).
+
+### Fits missed after the CTLE's gate resistor
+The 3.6 kOhm resistor on the CTLE's INN gate came in without a run of the model bench, and the CI run of commit bb4d486 failed on the model's rows. `signoff sim` of the model bench on a copy of that commit (extracted, outside CI) stopped at six of the eight corner and range cases and left one code out at ff_cold. The resistor into the pair's gate capacitance adds a pole to the CTLE's response from INN, so in the white range the codes at ss_cold and ss_hot missed the CTLE form by 0.53 to 0.89 dB. It also turns the load on TIA_OUT from a capacitance into a resistance near 100 MHz, so with RANGE high TIA_OUT's response missed the TIA form by 0.81 to 1.31 dB. The TIA's response at the pair's gate, behind the resistor, fits the TIA form with one more real pole within 0.13 dB in all eight cases, while TIA_OUT's does not fit it. The model's TIA is therefore the response at that gate, and each CTLE response is taken from the gate. Every fit holds within 0.5 dB at the four corners in both ranges, with no code left out (`signoff sim` of the model bench on commit 91361a1, extracted).
 
 ## rx_bist
 
