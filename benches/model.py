@@ -81,8 +81,7 @@ def ctle_circuit(levels, rgb):
     lines += ["", "xctle vdd_ip 0 inp inn eqp eqn vbp trim0 trim1 trim2 test_en range rx_ctle",
               "xlpf 0 eqp eqn slp sln trim0 trim1 trim2 rx_lpf",
               "xslicer vdd_ip 0 slp sln clk dout doutb rx_slicer",
-              "* the slicer's output latch in one state, not at its metastable point",
-              ".nodeset v(xslicer.q)={vdd} v(xslicer.qb)=0",
+              chain.latch_nodeset("xslicer"),
               "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2", "",
               "* top-level wire estimates"]
     lines += [f"cw{net.lower()} {net.lower()} 0 {wires[net]:.4e}" for net in ("EQP", "EQN", "VBP", "VBT")]

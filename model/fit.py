@@ -14,13 +14,13 @@ MOST_RESIDUAL_DB = 0.5
 # response takes a shape that its form leaves out, and the low pass has taken
 # the response down by then.
 TIA_BAND = (10e3, 200e6)
+THRESHOLD_BAND = (1e3, 100e6)
+CTLE_BAND = (10e3, 60e6)
+LOW_PASS_BAND = (100e3, 100e6)
 
 # The gate resistor's pole lies near the TIA's crossover in one range and above it in the
 # other, so its fit starts at these multiples of the TIA's 3 dB corner.
 TIA_GATE_POLE_STARTS = (1, 2, 4, 20)
-THRESHOLD_BAND = (1e3, 100e6)
-CTLE_BAND = (10e3, 60e6)
-LOW_PASS_BAND = (100e3, 100e6)
 
 # natural logs of parameters beyond this, 1e100 or 1e-100, stand for infinity or zero
 LOG_SPAN = 230
@@ -198,8 +198,8 @@ def fit_blocks(led_pole, freq, tia_out, ref, ctle_responses, low_pass_responses=
     {code: (freq, CTLE response)}, and {code: (freq, slicer input over CTLE output)} where the chain has a low pass.
     Returns (Blocks, {"tia", "threshold", code or ("low_pass", code): worst residual in dB}).
 
-    Where the CTLE has a gate resistor, gate is the same photocurrent's response at the pair's gate, the TIA is fitted
-    to it, and each CTLE response is taken from that gate.
+    Where the CTLE has a gate resistor, gate is the same photocurrent's response at the pair's gate and the TIA is
+    fitted to it; each CTLE response must then be the one from that gate, not from INN.
 
     Where the chain has a low pass and a code's CTLE response misses the form without its load, every code is fitted
     with the load. With leave_out_misfits, a code whose CTLE response the form cannot represent is left out of

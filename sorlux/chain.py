@@ -73,15 +73,21 @@ def circuit(drive, clock, code=0, test_en=0, tester=0.0, ambient="dc 0", rgb=Fal
         "",
         "xdut vdd_ip 0 pd clk dout trim0 trim1 trim2 test_en range iinj inj_data sorlux_rx",
         "",
-        "* The slicer's output latch holds through reset, so with CLK low the operating point also has the latch's",
-        "* metastable point, which moved the CTLE's outputs by 80 uV in one offset sample at 85 C; start it with DOUT high",
-        ".nodeset v(xdut.xslicer.q)={vdd} v(xdut.xslicer.qb)=0",
+        latch_nodeset("xdut.xslicer"),
         "",
         "* DOUT into a kit cell",
         "xload dout 0 0 vdd_b vdd_b dout_buf sky130_fd_sc_hd__buf_2",
         "cload dout_buf 0 5f",
     ]
     return "\n".join(lines)
+
+
+def latch_nodeset(slicer):
+    """A .nodeset that starts the output latch of the rx_slicer instance slicer with DOUT high.
+
+    The latch holds through reset, so with CLK low the operating point also has the latch's metastable point, which
+    moved the CTLE's outputs by 80 uV in one offset sample at 85 C."""
+    return f".nodeset v({slicer}.q)={{vdd}} v({slicer}.qb)=0"
 
 
 def kit_pins(levels, clock):

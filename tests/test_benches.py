@@ -54,6 +54,13 @@ def test_trim_bits():
         chain.bits_of(8)
 
 
+def test_latch_nodeset_sets_dout_high_in_the_receiver():
+    # Q high and QB low give DOUT high; the receiver's circuit carries it once, on its own slicer
+    assert chain.latch_nodeset("xdut.xslicer") == ".nodeset v(xdut.xslicer.q)={vdd} v(xdut.xslicer.qb)=0"
+    lines = chain.circuit("dc 0.5", "dc 0").split("\n")
+    assert lines.count(chain.latch_nodeset("xdut.xslicer")) == 1
+
+
 def test_prbs_drive_levels_and_edges():
     text = chain.prbs_drive([1, 1, 0], 100e-9)
     numbers = [float(word) for word in text[4:-1].split()]
