@@ -280,7 +280,7 @@ The model's parameters at each corner, from the model bench of the CI run of com
 | Servo sink noise, 10 kHz to 10 MHz, white estimate and simulated | 9.0, 18.4 nA | 8.2, 16.8 nA | 9.1, 17.2 nA | 8.9, 19.7 nA |
 | Input current of 1 mV at the CTLE input, at the slicer input | 0.047, 0.188 uA | 0.042, 0.133 uA | 0.041, 0.130 uA | 0.055, 0.305 uA |
 
-The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 3.5% at every corner (0.4% at tt, 3.5% at ss_hot). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.66 uA at tt. With RANGE high the same bench runs every block in that range, and the low pass's load on the CTLE's outputs is fitted with a share RD / R of 0.26 to 0.29, against 0.247 by design. The model then agrees with the chain within 0.4% at the four corners. The CTLE is fitted only up to 60 MHz, where the low pass has taken the response down, so its third pole is poorly set at ss_cold and ss_hot. The TIA is fitted at the CTLE pair's gate up to 200 MHz, because TIA_OUT's own response near 100 MHz takes a shape that the form leaves out once the gate resistor turns the CTLE's load from a capacitance into a resistance; at ff_cold the second real pole lies beyond the band. At the six crossings the model's agreement is 0.9 to 3.4% in the white range and 0.10 to 0.67% in the RGB range, its sensitivity at most 2.87 uA and with 200 uA of DC light at most 11.2 uA, both at ss, -20 C, 1.62 V with low passives (`make crossings` on commit 91361a1, `doc/crossings.md`).
+The model's noise over 10 kHz to 10 MHz agrees with the noise bench within 3.5% at every corner (0.4% at tt, 3.5% at ss_hot). With the figures of 1 mV, you can refer an offset at either input to the photocurrent: a slicer offset of 3.5 mV is 0.66 uA at tt. With RANGE high the same bench runs every block in that range, and the low pass's load on the CTLE's outputs is fitted with a share RD / R of 0.26 to 0.29, against 0.247 by design. The model then agrees with the chain within 0.4% at the four corners. The CTLE is fitted only up to 60 MHz, where the low pass has taken the response down, so its third pole is poorly set at ss_cold and ss_hot. The TIA is fitted at the CTLE pair's gate up to 200 MHz, because TIA_OUT's own response near 100 MHz takes a shape that the form leaves out once the gate resistor turns the CTLE's load from a capacitance into a resistance; at ff_cold the second real pole lies beyond the band. At the six crossings the model's agreement is 0.9 to 3.4% in the white range and 0.10 to 0.67% in the RGB range, its sensitivity at most 2.87 uA and with 200 uA of DC light at most 11.2 uA, both at ss, -20 C, 1.62 V with low passives (model bench, `make crossings` on commit 91361a1, extracted, `doc/crossings.md`).
 
 ## Limitations
 

@@ -128,7 +128,7 @@ The tia_loop bench first computed the loop at the 10 uA mean only. With no light
 - Cf larger by 10 or 25 fF gave 45.2 and 49.4 deg, with 35.2 and 32.4 MHz at ss_hot. Not kept.
 - 5 kOhm in series with both CTLE gates gave 56.0 deg at least over the corners and crossings, but the noise at ff_cold rose from 58.2 to 62.1 nA, over the stretch row's 60 nA, because the resistors' thermal noise reaches the slicer with the CTLE's boost. Not kept.
 
-The CTLE now has 3.6 kOhm (res_high_po, 0.69 by 7 um) on the INN gate alone. INP sits on REF, which the averager's capacitor holds, so it needs none. Drawn, the least margin over no light, the mean and test mode is 57.3 deg at ss_cold with RANGE low and 57.0 deg with RANGE high, and the noise at ff_cold is 59.7 nA (`signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b), with 52.2 deg at the crossing in both ranges (`signoff sim` of tia_loop on commit fb8c46b). The resistor also raised the least peaking of the CTLE alone from 26.8 to 27.0 dB at ff, 85 C, 1.62 V with low passives (`signoff run signoff/rx_ctle.toml`). With l = 7 um the resistor's ring contact met the pair's drain bands on metal2, so it is placed with its top where a 10 um resistor would have it. At the crossings the listed misses moved by less than a tenth: the noise at ff, 85 C, 1.62 V with low passives rose from 65.4 to 67.2 nA, the ambient eye there read 38.7 and 40.3 mV against 38.9 and 39.9 mV, the dark current stayed at 6.72%, and the least peaking rose from 26.05 to 26.44 dB at ss, -20 C, 1.62 V with low passives (`make crossings` on commits a75ab2b and 91361a1).
+The CTLE now has 3.6 kOhm (res_high_po, 0.69 by 7 um) on the INN gate alone. INP sits on REF, which the averager's capacitor holds, so it needs none. Drawn, the least margin over no light, the mean and test mode is 57.3 deg at ss_cold with RANGE low and 57.0 deg with RANGE high, and the noise at ff_cold is 59.7 nA (`signoff run signoff/sorlux_rx.toml` on a clean clone of commit fb8c46b), with 52.2 deg at the crossing in both ranges (`signoff sim` of tia_loop on commit fb8c46b). The resistor also raised the least peaking of the CTLE alone from 26.8 to 27.0 dB at ff, 85 C, 1.62 V with low passives (`signoff run signoff/rx_ctle.toml`). With l = 7 um the resistor's ring contact met the pair's drain bands on metal2, so it is placed with its top where a 10 um resistor would have it. At the crossings the listed misses moved by less than a tenth: the noise at ff, 85 C, 1.62 V with low passives rose from 65.4 to 67.2 nA, the ambient eye there read 38.7 and 40.3 mV against 38.9 and 39.9 mV, the dark current stayed at 6.72%, and the least peaking rose from 26.05 to 26.44 dB at ss, -20 C, 1.62 V with low passives (`make crossings` on commits a75ab2b and 91361a1, extracted).
 
 ## rx_lpf
 
